@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------
+# decks.py : KLayout deck runs over the drawn cells
+# ------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+TIMEOUT = 300
+STREAMS = (b"\x00\x06\x00\x02", b"%SEMI-OASIS\r\n", b"\x1f\x8b")
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:   str
+    layout: Path
+
+
+@dataclass(frozen=True)
+class Deck:
+    name:       str
+    script:     Path
+    categories: tuple
+    score:      object
+    figure:     str
+    variables:  object = dict
+
+
+# ---- configuration -----------------------------------------------
+
+def read_config(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DeckError(f"cannot read configuration {path}: {error}") from error
+
+    library = config.get("library", {})
+    names   = library.get("cells", [])
+    pattern = library.get("layout")
+    entries = config.get("cell", [])
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise DeckError(f"{path}: [library] cells must be a list of names")
+    if not isinstance(entries, list):
+        raise DeckError(f"{path}: cell must be an array of tables ([[cell]])")
+
+    names   = list(names)
+    layouts = {}
+    for entry in entries:
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise DeckError(f"{path}: [[cell]] entry without a name")
+        if name not in names:
+            names.append(name)
+        if "layout" in entry:
+            layouts[name] = entry["layout"]
+
+    cells = []
+    for name in names:
+        layout = layouts.get(name)
+        if layout is None and isinstance(pattern, str):
+            layout = pattern.replace("{cell}", name)
+        if not isinstance(layout, str) or not layout:
+            raise DeckError(f"{name}: {path} gives no layout file")
+        cells.append(Cell(name, Path(layout)))
+
+    if not cells:
+        raise DeckError(f"{path}: no cells listed")
+    return cells
+
+
+def is_drawn(cell):
+    return Path("cells", f"{cell.name}.cdl").is_file()
+
+
+def check_layout(cell):
+    try:
+        with open(cell.layout, "rb") as handle:
+            head = handle.read(16)
+    except OSError as error:
+        raise DeckError(f"{cell.name}: cannot read layout {cell.layout} ({error.strerror})") from error
+    if not head.startswith(STREAMS):
+        raise DeckError(f"{cell.name}: layout {cell.layout} is not a GDSII or OASIS stream")
+
+
+# ---- klayout run -------------------------------------------------
+
+def run_folder(name):
+    folder = Path("build", "decks", name)
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+    except OSError as error:
+        raise DeckError(f"cannot empty run folder {folder} ({error})") from error
+    return folder
+
+
+def first_error(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    errors = [line for line in lines if line.startswith("ERROR")]
+    return (errors or lines or ["no output"])[0]
+
+
+def run_deck(klayout, deck, cell, folder, variables):
+    report  = folder / f"{cell.name}.lyrdb"
+    log     = folder / f"{cell.name}.log"
+    command = [klayout, "-b", "-r", str(deck.script),
+               "-rd", f"input={cell.layout}",
+               "-rd", f"topcell={cell.name}",
+               "-rd", f"report={report}"]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+
+    try:
+        result = subprocess.run(command, capture_output=True, text=True,
+                                errors="replace", timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise DeckError(f"{cell.name}: klayout timed out after {TIMEOUT} s") from error
+    except OSError as error:
+        raise DeckError(f"{cell.name}: cannot start klayout ({error})") from error
+
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DeckError(f"{cell.name}: klayout exited with {result.returncode} on "
+                        f"{cell.layout}: {first_error(result.stderr)} (log {log})")
+    return read_report(report, deck.categories)
+
+
+# ---- report ------------------------------------------------------
+
+def unquote(text):
+    text = (text or "").strip()
+    if len(text) > 1 and text[0] == text[-1] == "'":
+        return text[1:-1]
+    return text
+
+
+def read_report(path, categories):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except FileNotFoundError as error:
+        raise DeckError(f"report {path} was not written") from error
+    except (OSError, ElementTree.ParseError) as error:
+        raise DeckError(f"report {path} cannot be parsed ({error})") from error
+    if root.tag != "report-database":
+        raise DeckError(f"report {path} is not a marker database")
+
+    declared = [unquote(element.findtext("name")) for element in root.findall("categories/category")]
+    missing  = [name for name in categories if name not in declared]
+    unknown  = [name for name in declared if name not in categories]
+    if missing:
+        raise DeckError(f"report {path} lacks categories {', '.join(missing)}")
+    if unknown:
+        raise DeckError(f"report {path} has unknown categories {', '.join(unknown)}")
+
+    counts = dict.fromkeys(categories, 0)
+    for item in root.findall("items/item"):
+        category     = unquote(item.findtext("category"))
+        multiplicity = (item.findtext("multiplicity") or "1").strip()
+        if category not in counts or not multiplicity.isdigit():
+            raise DeckError(f"report {path} has an item that cannot be read "
+                            f"(category {category!r}, multiplicity {multiplicity!r})")
+        counts[category] += int(multiplicity)
+    return counts
+
+
+# ---- driver ------------------------------------------------------
+
+def check_cells(deck, cells, variables):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise DeckError("klayout is not on PATH")
+
+    folder  = run_folder(deck.name)
+    workers = max(1, min(len(cells), os.cpu_count() or 1))
+
+    def attempt(cell):
+        try:
+            return run_deck(klayout, deck, cell, folder, variables)
+        except DeckError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(cells, pool.map(attempt, cells)))
+
+    errors = [result for result in results.values() if isinstance(result, DeckError)]
+    if errors:
+        raise DeckError("\n".join(str(error) for error in errors))
+    return results
+
+
+def main(argv, deck):
+    if len(argv) != 2:
+        print(f"usage: {Path(argv[0]).name} CONFIGURATION", file=sys.stderr)
+        return 2
+
+    try:
+        cells   = read_config(argv[1])
+        drawn   = [cell for cell in cells if is_drawn(cell)]
+        undrawn = [cell for cell in cells if not is_drawn(cell)]
+        if undrawn:
+            print("not drawn yet:", " ".join(cell.name for cell in undrawn))
+        if not drawn:
+            raise DeckError("no cell of the configuration is drawn yet, so nothing was checked")
+
+        problems = []
+        for cell in drawn:
+            try:
+                check_layout(cell)
+            except DeckError as error:
+                problems.append(str(error))
+        if problems:
+            raise DeckError("\n".join(problems))
+
+        results = check_cells(deck, drawn, deck.variables())
+    except DeckError as error:
+        for line in str(error).splitlines():
+            print(f"{deck.name}: {line}", file=sys.stderr)
+        return 1
+
+    scores = {cell.name: deck.score(counts) for cell, counts in results.items()}
+    print(f"{deck.figure} = {sum(scores.values())}")
+    for name, score in scores.items():
+        print(f"{name}_{deck.figure} = {score}")
+    print(f"undrawn = {len(undrawn)}")
+    return 0
