@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,8 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-TIMEOUT = 300
-STREAMS = (b"\x00\x06\x00\x02", b"%SEMI-OASIS\r\n", b"\x1f\x8b")
+TIMEOUT   = 300
+STREAMS   = (b"\x00\x06\x00\x02", b"%SEMI-OASIS\r\n", b"\x1f\x8b")
+CELL_NAME = re.compile(r"\w+", re.ASCII)
 
 
 class DeckError(Exception):
@@ -46,13 +48,18 @@ def read_config(path):
         raise DeckError(f"cannot read configuration {path}: {error}") from error
 
     library = config.get("library", {})
+    entries = config.get("cell", [])
+    if not isinstance(library, dict):
+        raise DeckError(f"{path}: library must be a table ([library])")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise DeckError(f"{path}: cell must be an array of tables ([[cell]])")
+
     names   = library.get("cells", [])
     pattern = library.get("layout")
-    entries = config.get("cell", [])
     if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
         raise DeckError(f"{path}: [library] cells must be a list of names")
-    if not isinstance(entries, list):
-        raise DeckError(f"{path}: cell must be an array of tables ([[cell]])")
+    if len(set(names)) != len(names):
+        raise DeckError(f"{path}: [library] cells lists a cell twice")
 
     names   = list(names)
     layouts = {}
@@ -67,6 +74,8 @@ def read_config(path):
 
     cells = []
     for name in names:
+        if not CELL_NAME.fullmatch(name):
+            raise DeckError(f"{path}: cell name {name!r} is not letters, digits and underscores")
         layout = layouts.get(name)
         if layout is None and isinstance(pattern, str):
             layout = pattern.replace("{cell}", name)
@@ -115,10 +124,13 @@ def first_error(text):
 def run_deck(klayout, deck, cell, folder, variables):
     report  = folder / f"{cell.name}.lyrdb"
     log     = folder / f"{cell.name}.log"
+
+    # KLayout takes a relative report path from the folder of the
+    # input layout, so both paths are handed over absolute.
     command = [klayout, "-b", "-r", str(deck.script),
-               "-rd", f"input={cell.layout}",
+               "-rd", f"input={cell.layout.resolve()}",
                "-rd", f"topcell={cell.name}",
-               "-rd", f"report={report}"]
+               "-rd", f"report={report.resolve()}"]
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
 
@@ -130,10 +142,16 @@ def run_deck(klayout, deck, cell, folder, variables):
     except OSError as error:
         raise DeckError(f"{cell.name}: cannot start klayout ({error})") from error
 
-    log.write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log.write_text(output)
     if result.returncode != 0:
         raise DeckError(f"{cell.name}: klayout exited with {result.returncode} on "
-                        f"{cell.layout}: {first_error(result.stderr)} (log {log})")
+                        f"{cell.layout}: {first_error(output)} (log {log})")
+
+    # An error while the report is saved still ends with exit code 0.
+    if any(line.startswith("ERROR") for line in output.splitlines()):
+        raise DeckError(f"{cell.name}: klayout reported an error on "
+                        f"{cell.layout}: {first_error(output)} (log {log})")
     return read_report(report, deck.categories)
 
 
@@ -175,6 +193,46 @@ def read_report(path, categories):
     return counts
 
 
+# ---- extracted netlist -------------------------------------------
+
+DEVICE = re.compile(r"^[XM]\S*\s.*\bsg13_lv_[np]mos\b", re.IGNORECASE)
+
+
+def netlist_devices(path):
+    # Cell name and MOS device count of the netlist that signoff extracted.
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read the extracted netlist {path} ({error.strerror})") from error
+    name, count = None, 0
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            name = words[1]
+        elif DEVICE.match(line):
+            count += 1
+    if name is None:
+        raise DeckError(f"the extracted netlist {path} holds no .subckt")
+    return name, count
+
+
+def cross_check(results):
+    # Under signoff, the named cell's gates must match its extracted devices one for one.
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        print("netlist count: not run, SIGNOFF_NETLIST is not set")
+        return
+    name, devices = netlist_devices(path)
+    counts = {cell.name: result for cell, result in results.items()}
+    if name not in counts:
+        raise DeckError(f"{name}: the extracted netlist names a cell that is not drawn")
+    gates = counts[name]["gate"]
+    if gates != devices:
+        raise DeckError(f"{name}: the deck found {gates} gates, the extracted netlist holds "
+                        f"{devices} devices")
+    print(f"netlist count: {name} has {gates} gates and {devices} extracted devices")
+
+
 # ---- driver ------------------------------------------------------
 
 def check_cells(deck, cells, variables):
@@ -208,7 +266,7 @@ def main(argv, deck):
     try:
         cells   = read_config(argv[1])
         drawn   = [cell for cell in cells if is_drawn(cell)]
-        undrawn = [cell for cell in cells if not is_drawn(cell)]
+        undrawn = [cell for cell in cells if cell not in drawn]
         if undrawn:
             print("not drawn yet:", " ".join(cell.name for cell in undrawn))
         if not drawn:
@@ -224,6 +282,7 @@ def main(argv, deck):
             raise DeckError("\n".join(problems))
 
         results = check_cells(deck, drawn, deck.variables())
+        cross_check(results)
     except DeckError as error:
         for line in str(error).splitlines():
             print(f"{deck.name}: {line}", file=sys.stderr)

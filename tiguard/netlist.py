@@ -79,7 +79,7 @@ def device_parameters(text, cell):
 
 # ---- reader --------------------------------------------------------
 
-def read(path, band_capacity=None, least_width=0, least_length=0):
+def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
     cell = os.path.splitext(os.path.basename(path))[0]
     try:
         text = open(path).read()
@@ -120,7 +120,7 @@ def read(path, band_capacity=None, least_width=0, least_length=0):
                                f"{'NMOS' if kind == 'n' else 'PMOS'} bulk to {SUPPLIES[kind]}")
         width = nm(device.parameter("W"))
         length = nm(device.parameter("L"))
-        fingers = int(float(keys.get("NG", "1"))) * 1
+        fingers = int(float(keys.get("NG", "1")))
         copies = int(float(keys.get("M", "1")))
         if fingers < 1 or copies < 1:
             raise NetlistError(f"{cell}: device {name} has ng or m below 1")
@@ -132,9 +132,9 @@ def read(path, band_capacity=None, least_width=0, least_length=0):
             if finger_width > capacity:
                 fingers = math.ceil(width / capacity)
                 finger_width = width // fingers
-        if finger_width * fingers != width:
+        if finger_width * fingers != width or finger_width % grid:
             raise NetlistError(f"{cell}: device {name} W {width / 1000} um does not split "
-                               f"into {fingers} equal fingers on the 1 nm grid")
+                               f"into {fingers} equal fingers on the {grid} nm grid")
         if finger_width < least_width:
             raise NetlistError(f"{cell}: device {name} finger width {finger_width / 1000} um "
                                f"is below a contacted diffusion")

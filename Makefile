@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------
+# Makefile : draw, extract and sign off the tiguard cells
+# ------------------------------------------------------------------
+
+VENV     := .venv
+PACKAGES := klayout==0.30.12 networkx==3.6.1 numpy==2.4.6 pytest==9.2.0
+PYTHON   := python3
+CONFIG   := signoff/central.toml
+CDL      := $(sort $(wildcard cells/*.cdl))
+CELLS    := $(notdir $(basename $(CDL)))
+SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
+
+# python3 is the environment's, for signoff's benches and faults too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cells extract rules template test unit signoff clean
+
+all: venv cells extract
+
+# ---- python environment --------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# ---- draw ----------------------------------------------------------
+
+cells: build/gds/.drawn
+
+build/gds/.drawn: $(CDL) $(wildcard cells/*.pairs) $(SOURCES)
+	$(PYTHON) -m tiguard --gds build/gds --lef lef $(CDL)
+	touch $@
+
+# ---- extract -------------------------------------------------------
+
+extract: build/extracted/.done
+
+build/extracted/.done: build/gds/.drawn
+	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+# ---- rule table and template ---------------------------------------
+
+rules:
+	$(PYTHON) -m tiguard.rules
+
+template:
+	$(PYTHON) -m tiguard.template
+
+# ---- tests and sign-off --------------------------------------------
+
+test: venv unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+* DANGLE_X1 : port B reaches no device, so it cannot be routed
+.SUBCKT DANGLE_X1 A B Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

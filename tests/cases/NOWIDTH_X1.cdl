@@ -1,0 +1,5 @@
+* NOWIDTH_X1 : a device with no W
+.SUBCKT NOWIDTH_X1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,5 @@
+* WIDE_X1 : PMOS 10 nm wider than the PMOS band, drawn as two fingers
+.SUBCKT WIDE_X1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.34u l=0.13u
+.ENDS

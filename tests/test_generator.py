@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------
+# test_generator.py : generator inputs, limits and determinism
+# ------------------------------------------------------------------
+
+import csv
+import os
+import subprocess
+import sys
+
+import pytest
+
+from tiguard import netlist, order, place, route, rules, template
+from tiguard.__main__ import spacing_ok
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def draw(tmp_path, *cells, extra=()):
+    out = tmp_path / "out"
+    command = [sys.executable, "-m", "tiguard", "--gds", str(out), "--lef", str(out), *extra]
+    command += [os.path.join(CASES, cell + ".cdl") if "/" not in cell else cell for cell in cells]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return result, out
+
+
+# ---- bad inputs ----------------------------------------------------
+
+@pytest.mark.parametrize("cell, words", [
+    ("GARBLED_X1", ["GARBLED_X1", "four nodes", "line 3"]),
+    ("MODEL_X1",   ["MODEL_X1", "MN0", "sg13_hv_nmos"]),
+    ("NOWIDTH_X1", ["NOWIDTH_X1", "MN0", "no W"]),
+    ("NOLENGTH_X1", ["NOLENGTH_X1", "MP0", "no L"]),
+    ("PAIR_X1",    ["PAIR_X1", "net QN"]),
+    ("DANGLE_X1",  ["DANGLE_X1", "port B"]),
+    ("NARROW_X1",  ["NARROW_X1", "MN0", "0.295"]),
+])
+def test_bad_input_fails_cleanly(tmp_path, cell, words):
+    result, out = draw(tmp_path, cell)
+    assert result.returncode == 1
+    for word in words:
+        assert word in result.stderr
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_missing_file_fails(tmp_path):
+    result, out = draw(tmp_path, str(tmp_path / "ABSENT_X1.cdl"))
+    assert result.returncode == 1
+    assert "ABSENT_X1" in result.stderr
+    assert not out.exists()
+
+
+def test_rule_missing_from_table(tmp_path):
+    table = tmp_path / "rules.csv"
+    with open(os.path.join(ROOT, "rules", "sg13g2_rules.csv")) as source, open(table, "w") as target:
+        target.writelines(line for line in source if not line.startswith("Cnt.f,"))
+    result, out = draw(tmp_path, "INV_X1", extra=["--rules", str(table)])
+    assert result.returncode == 1
+    assert "Cnt.f" in result.stderr
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_one_bad_cell_writes_nothing(tmp_path):
+    result, out = draw(tmp_path, os.path.join(ROOT, "cells", "INV_X1.cdl"), "NOWIDTH_X1")
+    assert result.returncode == 1
+    assert not out.exists() or not list(out.iterdir())
+
+
+# ---- limits --------------------------------------------------------
+
+def test_contacted_width_is_the_least(tmp_path):
+    result, out = draw(tmp_path, "CONTACT_X1")
+    assert result.returncode == 0, result.stderr
+
+
+def test_band_width_splits_into_fingers():
+    t = template.derive()
+    capacity = {"n": t.nmos_top - t.nmos_bottom, "p": t.pmos_top - t.pmos_bottom}
+    full = netlist.read(os.path.join(CASES, "FULL_X1.cdl"), capacity, 300, 130)
+    wide = netlist.read(os.path.join(CASES, "WIDE_X1.cdl"), capacity, 300, 130)
+    assert capacity["p"] == 1330
+    assert [f.width for f in full.fingers if f.kind == "p"] == [1330]
+    assert [f.width for f in wide.fingers if f.kind == "p"] == [670, 670]
+
+
+def test_template_height_and_tracks():
+    t = template.derive()
+    assert t.height == 5040
+    assert (t.pin_track_low, t.pin_track_high) == (2, 10)
+    assert t.n_gate_track < t.p_gate_track
+
+
+# ---- order and spacing ---------------------------------------------
+
+def nand2():
+    return netlist.read(os.path.join(CASES, "NAND2_X1.cdl"))
+
+
+def test_order_shares_the_series_node():
+    cell = nand2()
+    best = order.candidates(cell, 1)[0]
+    assert order.score(best)[0] == 2
+    assert len(best) == 2
+
+
+def test_order_picks_least_in_both_orders():
+    for reverse in (False, True):
+        cell = netlist.read(os.path.join(CASES, "AOI_X1.cdl"))
+        if reverse:
+            cell.fingers.reverse()
+        scores = [order.score(sequence)[0] for sequence in order.candidates(cell, 16)]
+        assert scores == sorted(scores)
+        assert scores[0] == 2 and scores[-1] == 3
+
+
+def least_distance(p, first, second):
+    least = None
+    for _band, _x, net_a, strip_a in p.strips:
+        for _band, _x, net_b, strip_b in p.strips:
+            if (net_a, net_b) != (first, second):
+                continue
+            a, b = strip_a.box, strip_b.box
+            dx = max(a.left - b.right, b.left - a.right, 0)
+            dy = max(a.bottom - b.top, b.bottom - a.top, 0)
+            distance = (dx * dx + dy * dy) ** 0.5
+            least = distance if least is None else min(least, distance)
+    return least
+
+
+def test_spacing_holds_at_the_least_distance_and_fails_past_it():
+    t = template.derive()
+    cell = nand2()
+    p = place.place(cell, t, order.candidates(cell, 1)[0])
+    near = int(least_distance(p, "Y", "VSS"))
+    far = int(least_distance(p, "Y", "VDD"))
+    assert near != far
+    assert spacing_ok(p, [("Y", "VSS", near), ("Y", "VDD", far)])
+    for pairs in ([("Y", "VSS", near + 5), ("Y", "VDD", far)],
+                  [("Y", "VDD", far), ("Y", "VSS", near + 5)],
+                  [("Y", "VSS", near), ("Y", "VDD", far + 5)]):
+        assert not spacing_ok(p, pairs)
+
+
+# ---- router --------------------------------------------------------
+
+def crossing_placement(nets):
+    t = template.derive()
+    cell = netlist.Cell("CROSS_X1", ["VDD", "VSS"])
+    p = place.Placement(cell, t)
+    p.width = t.site_width
+    x = t.pitch_m2 // 2
+    for net, low, high in nets:
+        for k in (low, high):
+            y = k * t.pitch_m1
+            p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
+    return p
+
+
+def test_router_joins_two_terminals():
+    routes = route.route(crossing_placement([("A", 2, 10)]))
+    assert {(node[1], node[2]) for node in routes["A"].wires} >= {(1, 2), (1, 10)}
+
+
+def test_router_fails_when_nets_must_cross():
+    nets = [("A", 2, 10), ("B", 5, 7), ("C", 3, 9)]
+    with pytest.raises(route.RouteError) as error:
+        route.route(crossing_placement(nets))
+    assert "CROSS_X1" in str(error.value)
+
+
+# ---- determinism ---------------------------------------------------
+
+def test_same_inputs_same_bytes(tmp_path):
+    first, out_first = draw(tmp_path / "one", os.path.join(ROOT, "cells", "INV_X1.cdl"))
+    second, out_second = draw(tmp_path / "two", os.path.join(ROOT, "cells", "INV_X1.cdl"))
+    assert first.returncode == 0 and second.returncode == 0
+    for name in ("INV_X1.gds", "INV_X1.lef"):
+        assert (out_first / name).read_bytes() == (out_second / name).read_bytes()
