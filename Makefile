@@ -13,7 +13,7 @@ SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 # python3 is the environment's, for signoff's benches and faults too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells extract rules template test unit signoff clean
+.PHONY: all venv cells extract rules template doc test unit signoff clean
 
 all: venv cells extract
 
@@ -49,6 +49,9 @@ rules:
 
 template:
 	$(PYTHON) -m tiguard.template
+
+doc:
+	$(PYTHON) -m tiguard.template --rst > doc/template.rst
 
 # ---- tests and sign-off --------------------------------------------
 

@@ -176,3 +176,10 @@ def test_same_inputs_same_bytes(tmp_path):
     assert first.returncode == 0 and second.returncode == 0
     for name in ("INV_X1.gds", "INV_X1.lef"):
         assert (out_first / name).read_bytes() == (out_second / name).read_bytes()
+
+
+# ---- datasheet table -----------------------------------------------
+
+def test_datasheet_template_table_is_current():
+    committed = open(os.path.join(ROOT, "doc", "template.rst")).read()
+    assert committed == template.rst_table(template.derive())

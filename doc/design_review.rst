@@ -1,0 +1,169 @@
+=====================
+tiguard design review
+=====================
+
+1 Findings
+==========
+
+The table below holds one row for every finding of the design review of the
+architecture (sections 1 to 12 of that review), with its failing case, its
+severity, the fix taken, and the test or run that covers it. Where the part is
+not built yet, the last column names the step that will cover it, and the item
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - HLATN_X1 with kit-like C-element widths upsets on a QN strike near
+       26 fC to 37 fC, far below a ceiling of about 120 fC.
+     - serious
+     - HLATN_X1 is sized by schematic strikes on QN and every internal net
+       against a schematic LATN_X1 ceiling before it is drawn.
+     - Not built yet. The pre-layout strike run of the HLATN_X1 step and the
+       strike bench (spec row hlatn_holds).
+   * - 2
+     - A strike on the single inverted enable opens TG1 and TG2 together and
+       writes D into both paths.
+     - serious
+     - Two inverted enables, one for TG1 and TG3 and one for TG2 and TG4;
+       every internal net and the output are struck, with D equal and
+       opposite.
+     - Not built yet. The strike bench (strike.hlatn_upsets).
+   * - 3
+     - Rings drawn as the kit's ntap1 PCell bring nBuLay and need a cell
+       about 5.85 um tall.
+     - serious
+     - The rings are plain ptap and ntap diffusion with no nBuLay, Substrate
+       layer or tap labels.
+     - rings.drc as the signoff bench rings (spec row rings_closed, 0 on
+       INV_X1 and FILL_X1) and its unit test with nBuLay; the kit DRC of
+       signoff's drc check passes on both cells at 5.04 um.
+   * - 4
+     - C2_X1 described as a latch cannot pass the liberty and arcs checks.
+     - serious
+     - A statetable with positive-unate A to Y and B to Y arcs and a
+       ``vectors`` sequence, tried with ``signoff run --only
+       liberty,arcs,logic`` before the cell is drawn.
+     - Not built yet. The C2_X1 and PULSEGEN_X1 step.
+   * - 5
+     - one_loop removing X4 and TG4 deletes C2, so the fault is caught only
+       by a crash.
+     - serious
+     - one_loop removes TG4 only, so B2 floats in hold.
+     - Not built yet. The faults check with the strike bench (row
+       tiguard:fault:one_loop).
+   * - 6
+     - Planted layout faults ran their decks on the clean GDS.
+     - serious
+     - Each fault's build redraws what its patch touches.
+     - The open_ring fault builds with ``make cells`` and is caught by spec
+       row rings_closed in the faults check of ``signoff run
+       signoff/central.toml``.
+   * - 7
+     - A measured ceiling could not be written into the locked limits.
+     - serious
+     - The rule is locked (ceiling ratio at least 10, no upsets), not the
+       number.
+     - The locked spec rows ceiling_rule and hlatn_holds. Their bench is not
+       built yet.
+   * - 8
+     - A label-based spacing deck passed a node that it could not find.
+     - serious
+     - Nets are found by extraction matched to the schematic, and
+       spacing.missing is held at 0.
+     - Not built yet. The spacing deck with HLATN_X1 (spec rows pairs_apart
+       and pairs_found). The generator already stops on a pair that names a
+       net the cell lacks (test_generator, case PAIR_X1).
+   * - 9
+     - Characterisation was budgeted at a quarter of its cost.
+     - serious
+     - One ngspice process serves many points, constraint tables are 4 by
+       4, and the characteriser prints runs and time per cell.
+     - Not built yet. The AOI21_X1 and characteriser step, by its CI log.
+   * - 10
+     - The strike study ran three times.
+     - serious
+     - Studies run only as signoff benches, with copies of a cell in one
+       ngspice process.
+     - The Makefile has no study target. The strike bench is not built yet.
+   * - 11
+     - The order of work forced HLATN_X1 to be redrawn, and the first step
+       was too large.
+     - serious
+     - Schematic LATN_X1 and strike sizing come before HLATN_X1 is drawn,
+       and the first step is split.
+     - The order of the project's issues.
+   * - 12a
+     - Metal1 tracks 1 and 11 lie 0.12 um from the 0.44 um rails, under
+       M1.b.
+     - minor
+     - Pins and routes keep to tracks 2 to 10.
+     - The template (``pin_track_low`` and ``pin_track_high``), its unit
+       test, and signoff's drc and lef checks on INV_X1.
+   * - 12b
+     - PULSEGEN_X1's Verilog from a Liberty with no function never pulses.
+     - moderate
+     - A behavioural pulse model and a ``vectors`` sequence.
+     - Not built yet. The C2_X1 and PULSEGEN_X1 step.
+   * - 12c
+     - The plan put the area cost of the template on the duplicated gate
+       contacts.
+     - minor
+     - INV_X1 takes four sites, 1.78 times sg13g2_inv_1, of which the height
+       is 1.33.
+     - ``inv_area_ratio`` = 1.7778 in ``signoff run signoff/central.toml`` on
+       the landing of the template.
+
+2 Cases of the second review
+============================
+
+The cases below came from a second reading of the plan and the
+specification. Each held for the plan. The parts that they concern are not
+built yet, so the rule is written into the description of the part in the
+datasheet (section 3) and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 26
+
+   * - case
+     - failing case
+     - rule taken
+     - covered by
+   * - 1
+     - Both loops read the QN pin, so a heavily loaded QN is still above the
+       thresholds of X3 and X4 when P falls, and TG3 and TG4 pull B1 and B2
+       back.
+     - QN is driven from the C-element node through two inverters, and the
+       loops read the inner node; the capture run is repeated at QN's
+       Liberty maximum load.
+     - Not built yet. The chain bench of the HLATN_X1 step (row
+       tiguard:case:qn_load).
+   * - 2
+     - PULSEGEN_X1 has only a CLK to P rising arc, so timing analysis sees no
+       closing edge at G.
+     - Rise and fall arcs from rising CLK, and ``pulse_clock :
+       rise_triggered_high_pulse``; OpenSTA must show setup and hold at the
+       fall of P.
+     - Not built yet. The PULSEGEN_X1 Liberty and the block's timing (row
+       tiguard:case:pulse_fall).
+   * - 3
+     - The two inverted enables and QN are not listed pairs, so diffusion
+       sharing may put them side by side.
+     - Every pair between {B1, C1, first inverted enable} and {B2, C2, second
+       inverted enable}, and QN against all six, at 2.0 um.
+     - Not built yet. cells/HLATN_X1.pairs and the spacing deck (row
+       tiguard:case:enable_pairs).
+   * - 4
+     - The Verilog latch model lets data pass two stages in one pulse.
+     - The model delays D by the filter delay before the stored state, and
+       the block's chain is simulated at gate level once.
+     - Not built yet. verilog/HLATN_X1.v and the block (row
+       tiguard:case:two_stages).
