@@ -183,3 +183,23 @@ def test_same_inputs_same_bytes(tmp_path):
 def test_datasheet_template_table_is_current():
     committed = open(os.path.join(ROOT, "doc", "template.rst")).read()
     assert committed == template.rst_table(template.derive())
+
+
+def test_least_strips_bound():
+    cell = netlist.read(os.path.join(CASES, "AOI_X1.cdl"))
+    nmos = [f for f in cell.fingers if f.kind == "n"]
+    pmos = [f for f in cell.fingers if f.kind == "p"]
+    assert (order.least_strips(nmos), order.least_strips(pmos)) == (1, 1)
+    assert order.least_strips(nmos[:1] + nmos[2:]) == 1
+    assert order.least_strips([]) == 0
+
+
+def test_multiplier_is_not_counted_twice():
+    cell = netlist.read(os.path.join(CASES, "COPIES_X1.cdl"))
+    assert [(f.kind, f.width) for f in cell.fingers] == [("n", 740), ("n", 740), ("p", 1120)]
+
+
+@pytest.mark.parametrize("width, height", [(1.33, 5040), (1.335, 5460)])
+def test_height_grows_just_past_the_pmos_limit(monkeypatch, width, height):
+    monkeypatch.setattr(template, "X1_PMOS_W", width)
+    assert template.derive().height == height

@@ -115,25 +115,27 @@ def closed(region, space):
     return region.sized(space // 2).sized(-(space // 2)).merged()
 
 
-def grow_to_area(region, area):
+def grow_to_area(region, area, grid):
+    # Lengthen a piece of metal below the area rule along its longer side.
     result = db.Region()
     for polygon in region.each():
-        box = polygon.bbox()
+        result.insert(polygon)
         if polygon.area() >= area:
-            result.insert(polygon)
             continue
+        box = polygon.bbox()
         if box.width() >= box.height():
             need = -(-area // box.height()) - box.width()
-            grown = db.Box(box.left - need // 2 - 5, box.bottom, box.right + need // 2 + 5, box.top)
+            side = -(-need // (2 * grid)) * grid
+            result.insert(db.Box(box.left - side, box.bottom, box.right + side, box.top))
         else:
             need = -(-area // box.width()) - box.height()
-            grown = db.Box(box.left, box.bottom - need // 2 - 5, box.right, box.top + need // 2 + 5)
-        result.insert(polygon)
-        result.insert(grown)
+            side = -(-need // (2 * grid)) * grid
+            result.insert(db.Box(box.left, box.bottom - side, box.right, box.top + side))
     return result.merged()
 
 
 def net_regions(p, layer, space, area):
+    grid = p.template.grid
     regions = {}
     for shape in p.shapes:
         if shape.layer == layer:
@@ -141,7 +143,7 @@ def net_regions(p, layer, space, area):
     result = {}
     for net, region in regions.items():
         region = closed(region.merged(), space) if net is not None else region.merged()
-        result[net] = grow_to_area(region, area) if net is not None else region
+        result[net] = grow_to_area(region, area, grid) if net is not None else region
     return result
 
 

@@ -118,12 +118,14 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
         if bulk != SUPPLIES[kind]:
             raise NetlistError(f"{cell}: device {name} has bulk {bulk}; the rings tie "
                                f"{'NMOS' if kind == 'n' else 'PMOS'} bulk to {SUPPLIES[kind]}")
-        width = nm(device.parameter("W"))
         length = nm(device.parameter("L"))
         fingers = int(float(keys.get("NG", "1")))
         copies = int(float(keys.get("M", "1")))
         if fingers < 1 or copies < 1:
             raise NetlistError(f"{cell}: device {name} has ng or m below 1")
+
+        # The SPICE reader has already multiplied W by m.
+        width = nm(device.parameter("W")) // copies
         if length < least_length:
             raise NetlistError(f"{cell}: device {name} has L {length / 1000} um, below Gat.a")
         finger_width = width // fingers

@@ -19,14 +19,14 @@ def diffusion_graph(fingers):
     return graph
 
 
-def least_breaks(fingers):
-    # Each connected part of the diffusion graph needs one strip per pair of odd nodes.
+def least_strips(fingers):
+    # Each connected part of a band's diffusion graph needs a strip for each pair of odd nodes.
     graph = diffusion_graph(fingers)
-    breaks = 0
+    strips = 0
     for part in nx.connected_components(graph):
         odd = sum(1 for node in part if graph.degree(node) % 2)
-        breaks += max(1, odd // 2)
-    return breaks - 1 if breaks else 0
+        strips += max(1, odd // 2)
+    return strips
 
 
 # ---- columns -------------------------------------------------------
@@ -87,11 +87,14 @@ def candidates(cell, count=16):
     if not base:
         return [[]]
     found = []
+    bound = sum(least_strips([f for f in cell.fingers if f.kind == kind]) for kind in "np")
     if len(base) <= EXHAUSTIVE:
         for order in itertools.permutations(range(len(base))):
             sequence = [base[index] for index in order]
             breaks, flips_n, flips_p = score(sequence)
             found.append((breaks, order, apply(sequence, flips_n, flips_p)))
+            if sum(1 for item in found if item[0] <= bound) >= count:
+                break
     else:
         beam = [((), 0)]
         for _ in range(len(base)):

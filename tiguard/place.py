@@ -64,7 +64,6 @@ def contact_needed(cell, sequence):
 
 def positions(cell, t, sequence):
     needs = contact_needed(cell, sequence)
-    half_cont = t.cont // 2
     grid = t.pitch_m2 // 2
     xs = []
     last = {0: None, 1: None}

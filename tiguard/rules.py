@@ -1,24 +1,6 @@
 # ------------------------------------------------------------------
-# rules.py : SG13G2 design rule table, written from the kit and read back
+# rules.py : design rule table from the kit's DRC files
 # ------------------------------------------------------------------
-"""Design rule values for IHP SG13G2, taken from the kit's DRC rule files.
-
-Run as ``python -m tiguard.rules`` to write ``rules/sg13g2_rules.csv``
-from the kit found under ``$PDK_ROOT``:
-
-* every numeric entry of the kit's rule value table (key ``drc_rules``)
-  becomes a row; the rule name is the key with ``_`` turned into ``.``;
-* a rule the table lacks is taken from the statement of the kit's
-  maximal DRC deck that reports it, ``.output("NAME", "... = VALUE")``,
-  where the text after the last ``=`` of the message is a number;
-  outputs whose message ends in no number give no row and are counted.
-
-``--check`` parses the kit again and compares it with the table on disk.
-
-The rest of the generator reads the table with ``load()`` and asks for
-single values with ``value()``; a missing rule or a garbled row raises
-``RuleError``.
-"""
 
 from __future__ import annotations
 
@@ -33,17 +15,15 @@ import tempfile
 from pathlib import Path
 from typing import NamedTuple
 
+# ---- locations ---------------------------------------------------
 
-# ------------------------------------------------------------------
-# where things are
-# ------------------------------------------------------------------
-PROJECT_ROOT = Path(__file__).resolve().parent.parent
+PROJECT_ROOT  = Path(__file__).resolve().parent.parent
 DEFAULT_TABLE = PROJECT_ROOT / "rules" / "sg13g2_rules.csv"
 
-DECK_DIR = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+DECK_DIR     = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
 TABLE_SOURCE = f"{DECK_DIR}/sg13g2_tech_default.json"
-DECK_SOURCE = f"{DECK_DIR}/sg13g2_maximal.drc"
-TABLE_KEY = "drc_rules"
+DECK_SOURCE  = f"{DECK_DIR}/sg13g2_maximal.drc"
+TABLE_KEY    = "drc_rules"
 
 HEADER = ("rule", "value_um", "source", "line")
 BANNER = (
@@ -52,57 +32,55 @@ BANNER = (
 )
 
 
-# ------------------------------------------------------------------
-# records
-# ------------------------------------------------------------------
+# ---- records -----------------------------------------------------
+
 class RuleError(ValueError):
-    """A rule is missing, or a rule file cannot be read or parsed."""
+    pass
 
 
 class Rule(NamedTuple):
-    name: str
-    value: float
+    name:   str
+    value:  float
     source: str
-    line: int
+    line:   int
 
 
 class KitParse(NamedTuple):
-    rows: list[Rule]              # sorted by rule name
-    from_table: int               # rows from the rule value table
-    from_deck: int                # rows from deck output statements
-    skipped_outputs: list[str]    # deck outputs the table lacks, no number
-    table_non_numeric: list[str]  # table keys whose value is not a number
-    disagreements: list[str]      # deck values that differ from the table
+    rows:              list[Rule]  # sorted by rule name
+    from_table:        int         # rows from the rule value table
+    from_deck:         int         # rows from deck output statements
+    skipped_outputs:   list[str]   # deck outputs the table lacks, no number
+    table_non_numeric: list[str]   # table keys whose value is not a number
+    disagreements:     list[str]   # deck values that differ from the table
 
 
-# ------------------------------------------------------------------
-# kit parsing
-# ------------------------------------------------------------------
+# ---- kit parsing -------------------------------------------------
+
 _OUTPUT_CALL = re.compile(r'\.output\(\s*"([^"\\]*)"\s*,\s*"([^"\\]*)"\s*\)')
-_NUMBER = re.compile(r"[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
-_LINE = re.compile(r"[0-9]+")
+_NUMBER      = re.compile(r"[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+_LINE        = re.compile(r"[0-9]+")
 
 
 def rule_name(key: str) -> str:
-    """Rule name for a table key: ``M1_b`` -> ``M1.b``."""
     return key.replace("_", ".")
 
 
 def _read_text(path: Path) -> str:
     if not path.is_file():
         raise RuleError(f"{path}: kit file is missing")
+
     try:
         return path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise RuleError(f"{path}: cannot read kit file: {exc}") from exc
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"{path}: cannot read kit file: {error}") from error
 
 
 def _no_duplicates(pairs):
     seen = {}
-    for key, val in pairs:
+    for key, value in pairs:
         if key in seen:
             raise RuleError(f"key {key!r} appears more than once")
-        seen[key] = val
+        seen[key] = value
     return seen
 
 
@@ -110,68 +88,73 @@ def _reject_constant(name):
     raise RuleError(f"non-finite number {name}")
 
 
-def _is_number(val) -> bool:
-    return isinstance(val, (int, float)) and not isinstance(val, bool)
+def _is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def _parse_table(path: Path):
-    """Rows and non-numeric keys of the rule value table."""
     text = _read_text(path)
+
+    # The json module keeps the last of duplicate keys and accepts NaN and
+    # Infinity; both are refused here so a damaged table cannot slip through.
     try:
         data = json.loads(text, object_pairs_hook=_no_duplicates,
                           parse_constant=_reject_constant)
-    except json.JSONDecodeError as exc:
-        raise RuleError(f"{path}: not valid JSON: {exc}") from exc
-    except RuleError as exc:
-        raise RuleError(f"{path}: {exc}") from exc
+    except json.JSONDecodeError as error:
+        raise RuleError(f"{path}: not valid JSON: {error}") from error
+    except RuleError as error:
+        raise RuleError(f"{path}: {error}") from error
+
     if not isinstance(data, dict) or not isinstance(data.get(TABLE_KEY), dict):
         raise RuleError(f"{path}: no object under key {TABLE_KEY!r}")
     entries = data[TABLE_KEY]
     if not entries:
         raise RuleError(f"{path}: {TABLE_KEY!r} holds no entries")
 
+    # numeric entries and the one line each sits on
     lines = text.splitlines()
     rows, non_numeric = [], []
-    for key, val in entries.items():
-        if not _is_number(val):
+    for key, value in entries.items():
+        if not _is_number(value):
             non_numeric.append(key)
             continue
+
         pattern = re.compile(r'^\s*"' + re.escape(key) + r'"\s*:')
-        found = [i for i, ln in enumerate(lines, 1) if pattern.search(ln)]
+        found = [i for i, line in enumerate(lines, 1) if pattern.search(line)]
         if len(found) != 1:
-            raise RuleError(f"{path}: key {key!r} found on {len(found)} lines, "
-                            "expected exactly one")
-        rows.append(Rule(rule_name(key), float(val), TABLE_SOURCE, found[0]))
+            raise RuleError(f"{path}: key {key!r} found on {len(found)} "
+                            "lines, expected exactly one")
+        rows.append(Rule(rule_name(key), float(value), TABLE_SOURCE, found[0]))
     return rows, non_numeric
 
 
 def _parse_deck(path: Path):
-    """(name, message, line) for every ``.output(`` call of the deck."""
     outputs = []
-    for lineno, text in enumerate(_read_text(path).splitlines(), 1):
+    for line_number, text in enumerate(_read_text(path).splitlines(), 1):
         calls = text.count(".output(")
         if not calls:
             continue
+
         found = _OUTPUT_CALL.findall(text)
         if len(found) != calls:
-            raise RuleError(f"{path}:{lineno}: .output( call not understood: "
-                            f"{text.strip()}")
-        outputs.extend((name, msg, lineno) for name, msg in found)
+            raise RuleError(f"{path}:{line_number}: .output( call not "
+                            f"understood: {text.strip()}")
+        outputs.extend((name, message, line_number) for name, message in found)
+
     if not outputs:
         raise RuleError(f"{path}: no .output( statements found")
     return outputs
 
 
 def _trailing_number(message: str):
-    """Number after the last ``=`` of a message, or None."""
     if "=" not in message:
         return None
+
     tail = message.rsplit("=", 1)[1].strip()
     return float(tail) if _NUMBER.fullmatch(tail) else None
 
 
 def parse_kit_report(pdk_root) -> KitParse:
-    """Parse the kit's DRC rule files; rows plus what was left out."""
     if pdk_root is None or str(pdk_root) == "":
         raise RuleError("PDK_ROOT is not set")
     root = Path(pdk_root)
@@ -181,6 +164,7 @@ def parse_kit_report(pdk_root) -> KitParse:
     table_rows, non_numeric = _parse_table(root / TABLE_SOURCE)
     outputs = _parse_deck(root / DECK_SOURCE)
 
+    # rules from the value table
     by_name = {}
     for row in table_rows:
         if row.name in by_name:
@@ -189,48 +173,50 @@ def parse_kit_report(pdk_root) -> KitParse:
                             f"give rule {row.name}")
         by_name[row.name] = row
 
-    deck_rows, skipped, disagree, deck_seen = {}, [], [], {}
-    for name, msg, lineno in outputs:
+    # The deck fills in only rules the table lacks, taking the number after
+    # the last "=" of the output message. Where both give a value the table
+    # wins and the deck's value is reported as a disagreement.
+    deck_rows, skipped, disagreements, deck_seen = {}, [], [], {}
+    for name, message, line_number in outputs:
         if name in deck_seen:
-            raise RuleError(f"{root / DECK_SOURCE}:{lineno}: rule {name} is "
-                            f"also reported on line {deck_seen[name]}")
-        deck_seen[name] = lineno
-        number = _trailing_number(msg)
+            raise RuleError(f"{root / DECK_SOURCE}:{line_number}: rule "
+                            f"{name} is also reported on line "
+                            f"{deck_seen[name]}")
+        deck_seen[name] = line_number
+
+        number = _trailing_number(message)
         if name in by_name:
             if number is not None and number != by_name[name].value:
-                disagree.append(f"{name}: table {by_name[name].value!r} "
-                                f"(line {by_name[name].line}), deck "
-                                f"{number!r} (line {lineno})")
+                disagreements.append(f"{name}: table {by_name[name].value!r} "
+                                     f"(line {by_name[name].line}), deck "
+                                     f"{number!r} (line {line_number})")
             continue
         if number is None:
             skipped.append(name)
             continue
-        deck_rows[name] = Rule(name, number, DECK_SOURCE, lineno)
+        deck_rows[name] = Rule(name, number, DECK_SOURCE, line_number)
 
     rows = sorted([*by_name.values(), *deck_rows.values()],
-                  key=lambda r: r.name)
+                  key=lambda row: row.name)
     return KitParse(rows, len(by_name), len(deck_rows), skipped,
-                    non_numeric, disagree)
+                    non_numeric, disagreements)
 
 
 def parse_kit(pdk_root) -> list[Rule]:
-    """Rows of the rule table, parsed from the kit under ``pdk_root``."""
     return parse_kit_report(pdk_root).rows
 
 
-# ------------------------------------------------------------------
-# the CSV table
-# ------------------------------------------------------------------
+# ---- CSV table ---------------------------------------------------
+
 def format_value(value: float) -> str:
     return repr(float(value))
 
 
 def render(rows) -> str:
-    """Text of the CSV table for ``rows`` (sorted here by rule name)."""
     lines = [BANNER, ",".join(HEADER) + "\n"]
-    for row in sorted(rows, key=lambda r: r.name):
+    for row in sorted(rows, key=lambda row: row.name):
         for field in (row.name, row.source):
-            if not field or any(c in field for c in ',"\n\r'):
+            if not field or any(char in field for char in ',"\n\r'):
                 raise RuleError(f"rule {row.name!r}: field {field!r} cannot "
                                 "be written to the table")
         lines.append(f"{row.name},{format_value(row.value)},{row.source},"
@@ -239,44 +225,50 @@ def render(rows) -> str:
 
 
 def load(path=None) -> dict[str, Rule]:
-    """Read the rule table; name -> Rule.  Default: the committed table."""
     path = Path(path) if path is not None else DEFAULT_TABLE
     try:
         text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise RuleError(f"{path}: cannot read rule table: {exc}") from exc
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"{path}: cannot read rule table: {error}") from error
 
     table: dict[str, Rule] = {}
     header_seen = False
-    for lineno, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         if line.startswith("#"):
             continue
+
+        # header
         fields = next(csv.reader([line]), [])
         if not header_seen:
             if tuple(fields) != HEADER:
-                raise RuleError(f"{path}:{lineno}: expected header "
+                raise RuleError(f"{path}:{line_number}: expected header "
                                 f"{','.join(HEADER)!r}, found {line!r}")
             header_seen = True
             continue
+
+        # one rule row
         if len(fields) != len(HEADER):
-            raise RuleError(f"{path}:{lineno}: expected {len(HEADER)} fields, "
-                            f"found {len(fields)}: {line!r}")
+            raise RuleError(f"{path}:{line_number}: expected {len(HEADER)} "
+                            f"fields, found {len(fields)}: {line!r}")
         name, value_text, source, line_text = fields
         if not name or not source:
-            raise RuleError(f"{path}:{lineno}: empty rule name or source")
+            raise RuleError(f"{path}:{line_number}: empty rule name or source")
+
         if not _NUMBER.fullmatch(value_text):
-            raise RuleError(f"{path}:{lineno}: value of rule {name} is not a "
-                            f"number: {value_text!r}")
+            raise RuleError(f"{path}:{line_number}: value of rule {name} is "
+                            f"not a number: {value_text!r}")
         value = float(value_text)
         if not math.isfinite(value):
-            raise RuleError(f"{path}:{lineno}: value of rule {name} is not "
-                            f"finite: {value_text!r}")
+            raise RuleError(f"{path}:{line_number}: value of rule {name} is "
+                            f"not finite: {value_text!r}")
+
         if not _LINE.fullmatch(line_text) or int(line_text) < 1:
-            raise RuleError(f"{path}:{lineno}: line of rule {name} is not a "
-                            f"positive integer: {line_text!r}")
+            raise RuleError(f"{path}:{line_number}: line of rule {name} is "
+                            f"not a positive integer: {line_text!r}")
         if name in table:
-            raise RuleError(f"{path}:{lineno}: rule {name} appears twice")
+            raise RuleError(f"{path}:{line_number}: rule {name} appears twice")
         table[name] = Rule(name, value, source, int(line_text))
+
     if not header_seen:
         raise RuleError(f"{path}: no header line")
     if not table:
@@ -285,7 +277,6 @@ def load(path=None) -> dict[str, Rule]:
 
 
 def value(table, name: str, cell: str | None = None) -> float:
-    """Value of rule ``name`` in micrometres; RuleError when missing."""
     rule = table.get(name)
     if rule is None:
         where = f"{cell}: " if cell else ""
@@ -295,37 +286,40 @@ def value(table, name: str, cell: str | None = None) -> float:
 
 
 def compare(expected, actual) -> list[str]:
-    """Differences between two tables (name -> Rule), one line each."""
-    diffs = []
+    differences = []
     for name in sorted(set(expected) | set(actual)):
-        exp, act = expected.get(name), actual.get(name)
-        if act is None:
-            diffs.append(f"{name}: in the kit, missing from the table")
-        elif exp is None:
-            diffs.append(f"{name}: in the table, not in the kit")
+        expected_rule, actual_rule = expected.get(name), actual.get(name)
+        if actual_rule is None:
+            differences.append(f"{name}: in the kit, missing from the table")
+        elif expected_rule is None:
+            differences.append(f"{name}: in the table, not in the kit")
         else:
             for field in ("value", "source", "line"):
-                if getattr(exp, field) != getattr(act, field):
-                    diffs.append(f"{name}: {field} is {getattr(act, field)!r} "
-                                 f"in the table, {getattr(exp, field)!r} "
-                                 "in the kit")
-    return diffs
+                kit_value   = getattr(expected_rule, field)
+                table_value = getattr(actual_rule, field)
+                if kit_value != table_value:
+                    differences.append(f"{name}: {field} is {table_value!r} "
+                                       f"in the table, {kit_value!r} "
+                                       "in the kit")
+    return differences
 
 
-# ------------------------------------------------------------------
-# command line
-# ------------------------------------------------------------------
+# ---- command line ------------------------------------------------
+
 def _write_atomic(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
-                               dir=path.parent)
+
+    # Write to a temporary file beside the table and rename it over, so a
+    # failed or interrupted run never leaves a half-written table.
+    fd, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
+                                     dir=path.parent)
     try:
-        with os.fdopen(fd, "w", encoding="utf-8", newline="") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
+        with os.fdopen(fd, "w", encoding="utf-8", newline="") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
     except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
+        if os.path.exists(temporary):
+            os.unlink(temporary)
         raise
 
 
@@ -345,25 +339,32 @@ def main(argv=None) -> int:
     try:
         kit = parse_kit_report(os.environ.get("PDK_ROOT"))
         text = render(kit.rows)
+
+        # check against the table on disk
         if args.check:
             table = load(args.out)
-            diffs = compare({r.name: r for r in kit.rows}, table)
-            if not diffs and args.out.read_text(encoding="utf-8") != text:
-                diffs.append("rows agree, but the file text differs from "
-                             "what the generator writes")
-            for diff in diffs:
-                print(f"{args.out}: {diff}")
-            if diffs:
-                print(f"{args.out}: {len(diffs)} difference(s) from the kit",
-                      file=sys.stderr)
+            kit_rows = {row.name: row for row in kit.rows}
+            differences = compare(kit_rows, table)
+            if (not differences
+                    and args.out.read_text(encoding="utf-8") != text):
+                differences.append("rows agree, but the file text differs "
+                                   "from what the generator writes")
+
+            for difference in differences:
+                print(f"{args.out}: {difference}")
+            if differences:
+                print(f"{args.out}: {len(differences)} difference(s) from "
+                      "the kit", file=sys.stderr)
                 return 1
             print(f"{args.out}: matches the kit ({len(kit.rows)} rules)")
             return 0
+
         _write_atomic(args.out, text)
-    except RuleError as exc:
-        print(f"tiguard.rules: error: {exc}", file=sys.stderr)
+    except RuleError as error:
+        print(f"tiguard.rules: error: {error}", file=sys.stderr)
         return 1
 
+    # summary
     print(f"wrote {args.out}: {len(kit.rows)} rules, {kit.from_table} from "
           f"the rule value table, {kit.from_deck} from deck statements")
     print(f"skipped deck outputs with no trailing number: "
