@@ -115,11 +115,10 @@ def test_order_picks_least_in_both_orders():
 
 def least_distance(p, first, second):
     least = None
-    for _band, _x, net_a, strip_a in p.strips:
-        for _band, _x, net_b, strip_b in p.strips:
+    for net_a, a in p.diffusion:
+        for net_b, b in p.diffusion:
             if (net_a, net_b) != (first, second):
                 continue
-            a, b = strip_a.box, strip_b.box
             dx = max(a.left - b.right, b.left - a.right, 0)
             dy = max(a.bottom - b.top, b.bottom - a.top, 0)
             distance = (dx * dx + dy * dy) ** 0.5
@@ -131,14 +130,22 @@ def test_spacing_holds_at_the_least_distance_and_fails_past_it():
     t = template.derive()
     cell = nand2()
     p = place.place(cell, t, order.candidates(cell, 1)[0])
-    near = int(least_distance(p, "Y", "VSS"))
-    far = int(least_distance(p, "Y", "VDD"))
-    assert near != far
-    assert spacing_ok(p, [("Y", "VSS", near), ("Y", "VDD", far)])
-    for pairs in ([("Y", "VSS", near + 5), ("Y", "VDD", far)],
-                  [("Y", "VDD", far), ("Y", "VSS", near + 5)],
-                  [("Y", "VSS", near), ("Y", "VDD", far + 5)]):
+    near = int(least_distance(p, "N1", "VSS"))
+    far = int(least_distance(p, "N1", "VDD"))
+    assert near < far
+    assert spacing_ok(p, [("N1", "VSS", near), ("N1", "VDD", far)])
+    for pairs in ([("N1", "VSS", near + 5), ("N1", "VDD", far)],
+                  [("N1", "VDD", far), ("N1", "VSS", near + 5)],
+                  [("N1", "VSS", near), ("N1", "VDD", far + 5)]):
         assert not spacing_ok(p, pairs)
+
+
+def test_uncontacted_node_has_diffusion():
+    t = template.derive()
+    cell = nand2()
+    p = place.place(cell, t, order.candidates(cell, 1)[0])
+    assert "N1" not in {net for _band, _x, net, _strip in p.strips}
+    assert least_distance(p, "N1", "Y") is not None
 
 
 # ---- router --------------------------------------------------------
@@ -203,3 +210,12 @@ def test_multiplier_is_not_counted_twice():
 def test_height_grows_just_past_the_pmos_limit(monkeypatch, width, height):
     monkeypatch.setattr(template, "X1_PMOS_W", width)
     assert template.derive().height == height
+
+
+def test_template_needs_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(template.TemplateError, match="tech LEF"):
+        template.derive()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(template.TemplateError, match="PDK_ROOT"):
+        template.derive()

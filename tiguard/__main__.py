@@ -16,11 +16,9 @@ CANDIDATES = 16
 
 def spacing_ok(p, pairs):
     # Least edge distance between the source or drain diffusion of each listed pair.
-    if not pairs:
-        return True
     boxes = {}
-    for band, x, net, strip in p.strips:
-        boxes.setdefault(net, []).append(strip.box)
+    for net, box in p.diffusion:
+        boxes.setdefault(net, []).append(box)
     for first, second, distance in pairs:
         for a in boxes.get(first, []):
             for b in boxes.get(second, []):

@@ -14,7 +14,6 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal1.txt": (8, 25),
     "Metal2":     (10, 0),
-    "Metal2.pin": (10, 2),
     "pSD":        (14, 0),
     "Via1":       (19, 0),
     "NWell":      (31, 0),

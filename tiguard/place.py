@@ -23,12 +23,12 @@ class Shape:
 
 @dataclass
 class Placement:
-    cell:     object
-    template: object
-    width:    int = 0
-    shapes:   list = field(default_factory=list)
-    gates:    list = field(default_factory=list)
-    strips:   list = field(default_factory=list)
+    cell:      object
+    template:  object
+    width:     int = 0
+    shapes:    list = field(default_factory=list)
+    strips:    list = field(default_factory=list)
+    diffusion: list = field(default_factory=list)
 
     def add(self, layer, left, bottom, right, top, net=None):
         shape = Shape(layer, db.Box(left, bottom, right, top), net)
@@ -150,7 +150,6 @@ def gate_shapes(p, band, x, finger):
     p.add("GatPoly", x - head, y - head, x + head, y + head)
     p.add("Cont", x - t.cont // 2, y - t.cont // 2, x + t.cont // 2, y + t.cont // 2)
     p.add("Metal1", x - t.cont // 2, y - pad, x + t.cont // 2, y + pad, finger.gate)
-    p.gates.append((band, x, finger))
 
 
 def place(cell, t, sequence):
@@ -178,12 +177,14 @@ def place(cell, t, sequence):
                 if before.width < finger.width:
                     left = x_before + before.length // 2 + t.poly_activ
                 p.add("Activ", left, bottom, x, top)
+                start = x_before + before.length // 2
                 if shared[index][band]:
                     middle = snap_down((x_before + x) // 2, t.grid)
                     contact_stack(p, band, middle, low, high, finger.left)
             else:
                 left_x = x - reach
-                p.add("Activ", left_x - t.cont // 2 - t.cont_activ, bottom, x, top)
+                start = left_x - t.cont // 2 - t.cont_activ
+                p.add("Activ", start, bottom, x, top)
                 contact_stack(p, band, left_x, bottom, top, finger.left)
             following = None
             if index + 1 < len(sequence):
@@ -193,13 +194,17 @@ def place(cell, t, sequence):
                 if following.width < finger.width:
                     right = xs[index + 1] - following.length // 2 - t.poly_activ
                 p.add("Activ", x, bottom, right, top)
+                end = xs[index + 1] - following.length // 2
             else:
                 right_x = x + reach
                 edge = right_x + t.cont // 2 + t.cont_activ
                 p.add("Activ", x, bottom, edge, top)
+                end = edge
                 contact_stack(p, band, right_x, bottom, top, finger.right)
                 right_edge = max(right_edge, edge + t.activ_x)
             right_edge = max(right_edge, x + half + t.gate_x)
+            p.diffusion.append((finger.left, db.Box(start, bottom, x - half, top)))
+            p.diffusion.append((finger.right, db.Box(x + half, bottom, end, top)))
             gate_shapes(p, band, x, finger)
             previous = (index, finger)
     p.width = snap_up(right_edge, t.site_width)
