@@ -219,3 +219,15 @@ def test_template_needs_the_kit(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(template.TemplateError, match="PDK_ROOT"):
         template.derive()
+
+
+@pytest.mark.parametrize("second, near", [
+    ((260, 0, 360, 100), True),
+    ((280, 0, 380, 100), False),
+    ((227, 227, 300, 300), True),
+    ((228, 228, 300, 300), False),
+])
+def test_spacing_to_fixed_metal(second, near):
+    first = (0, 0, 100, 100)
+    assert route.closer_than(first, second, 180) is near
+    assert route.closer_than(second, first, 180) is near

@@ -38,7 +38,7 @@ def closer_than(a, b, space):
     if dx < 0 and dy < 0:
         return True
     if dx >= space or dy >= space:
-        return dx < 0 and dy < space or dy < 0 and dx < space
+        return False
     return max(dx, 0) ** 2 + max(dy, 0) ** 2 < space * space
 
 
