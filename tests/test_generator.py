@@ -2,14 +2,13 @@
 # test_generator.py : generator inputs, limits and determinism
 # ------------------------------------------------------------------
 
-import csv
 import os
 import subprocess
 import sys
 
 import pytest
 
-from tiguard import netlist, order, place, route, rules, template
+from tiguard import netlist, order, place, route, template
 from tiguard.__main__ import spacing_ok
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -34,6 +33,7 @@ def draw(tmp_path, *cells, extra=()):
     ("PAIR_X1",    ["PAIR_X1", "net QN"]),
     ("DANGLE_X1",  ["DANGLE_X1", "port B"]),
     ("NARROW_X1",  ["NARROW_X1", "MN0", "0.295"]),
+    ("SPLIT_X1",   ["SPLIT_X1", "MN0", "3 equal copies"]),
 ])
 def test_bad_input_fails_cleanly(tmp_path, cell, words):
     result, out = draw(tmp_path, cell)

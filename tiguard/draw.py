@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from tiguard.route import M1, M2
+from tiguard.route import M1
 
 LAYERS = {
     "Activ":      (1, 0),

@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -126,6 +125,8 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
 
         # The SPICE reader has already multiplied W by m.
         width = nm(device.parameter("W")) // copies
+        if width * copies != nm(device.parameter("W")):
+            raise NetlistError(f"{cell}: device {name} W does not split into {copies} equal copies")
         if length < least_length:
             raise NetlistError(f"{cell}: device {name} has L {length / 1000} um, below Gat.a")
         finger_width = width // fingers

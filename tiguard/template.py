@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 
@@ -182,7 +181,7 @@ def derive(table=None, cell=None):
     # x: column spacing
     t.set("gate_length", r("Gat.a"), ["Gat.a"], "least gate length")
     t.set("cont_to_gate", r("Cnt.f"), ["Cnt.f"], "contact on Activ to GatPoly")
-    t.set("gate_space", max(r("Gat.b"), 0), ["Gat.b"], "GatPoly space")
+    t.set("gate_space", r("Gat.b"), ["Gat.b"], "GatPoly space")
     t.set("activ_space", r("Act.b"), ["Act.b"], "Activ space")
     t.set("activ_end", r("Act.c"), ["Act.c"], "Activ past a gate with no contact")
     t.set("m1_space", r("M1.b"), ["M1.b"], "Metal1 space")
@@ -277,8 +276,7 @@ def text_table(t):
 def rst_table(t):
     rows = [("number", "value", "derived from", "reason")]
     for number in t.numbers.values():
-        used = ", ".join(rule.split(":")[0].split("/")[-1] + (":" + rule.split(":")[1] if ":" in rule else "")
-                         for rule in number.rules)
+        used = ", ".join(os.path.basename(rule) for rule in number.rules)
         rows.append((f"``{number.name}``", shown(number), used, number.reason))
     widths = [max(len(row[index]) for row in rows) for index in range(4)]
     rule = " ".join("=" * width for width in widths)
