@@ -13,9 +13,9 @@ SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 # python3 is the environment's, for signoff's benches and faults too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells extract rules template doc test unit signoff clean
+.PHONY: all venv cells extract char views rules template doc test unit signoff clean
 
-all: venv cells extract
+all: venv cells extract char
 
 # ---- python environment --------------------------------------------
 
@@ -41,6 +41,23 @@ extract: build/extracted/.done
 build/extracted/.done: build/gds/.drawn
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
+
+# ---- characterise -------------------------------------------------
+# build/lib and build/verilog are compared with the committed lib/ and
+# verilog/ by signoff; make views copies them over for a commit
+
+TYPICAL := build/lib/tiguard_typ_1p20V_25C.lib
+
+char: build/lib/.done
+
+build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/verilog.py
+	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char
+	$(PYTHON) -m tiguard.verilog $(TYPICAL) build/verilog
+	touch $@
+
+views: char
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ---- rule table and template ---------------------------------------
 

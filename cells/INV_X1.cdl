@@ -1,6 +1,7 @@
 * INV_X1 : inverter, kit inv_1 device sizes
 .SUBCKT INV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
+*.FUNCTION Y = !A
 MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ENDS

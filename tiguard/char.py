@@ -1,0 +1,767 @@
+# ------------------------------------------------------------------
+# char.py : Liberty characterisation of extracted cells
+# ------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from dataclasses import dataclass, field
+from multiprocessing import Pool
+from pathlib import Path
+
+import numpy as np
+
+from tiguard.liberty import Function, LibertyError
+
+SLEWS       = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS       = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+DELAY_AT    = 0.5
+SLEW_LOW    = 0.2
+SLEW_HIGH   = 0.8
+SETTLED     = 0.02
+START       = 0.1
+SETTLE_BASE = 1.0
+SETTLE_LOAD = 40.0
+ATTEMPTS    = 3
+CAP_SLEW    = 2
+OPTIONS     = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
+OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+GENERATOR   = "python3 -m tiguard.char"
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+
+@dataclass
+class CellSpec:
+    name:      str
+    ports:     list
+    inputs:    list
+    outputs:   list
+    functions: dict = field(default_factory=dict)
+    area:      float = 0.0
+    netlist:   str = ""
+
+
+# ---- waveform measurement ----------------------------------------
+
+def crossing(time_points, values, level, edge, after=-math.inf, before=math.inf):
+    # First crossing of level in the direction of edge inside the window.
+    time_points = np.asarray(time_points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time_points.size < 2 or time_points.size != values.size:
+        raise CharError("waveform has fewer than two points or unequal lengths")
+    below = values < level
+    if edge == "rise":
+        hits = np.nonzero(below[:-1] & ~below[1:])[0]
+    elif edge == "fall":
+        hits = np.nonzero(~below[:-1] & below[1:])[0]
+    else:
+        raise CharError(f"unknown edge {edge!r}")
+    for k in hits:
+        v0, v1 = values[k], values[k + 1]
+        t0, t1 = time_points[k], time_points[k + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after <= when <= before:
+            return float(when)
+    raise CharError(f"no {edge} crossing of {level:.4g} V between {after:.4g} and {before:.4g} ns")
+
+
+def delay(time_points, source, sink, vdd, source_edge, sink_edge, after=-math.inf, before=math.inf):
+    start = crossing(time_points, source, DELAY_AT * vdd, source_edge, after, before)
+    end = crossing(time_points, sink, DELAY_AT * vdd, sink_edge, after, before)
+    return end - start
+
+
+def transition(time_points, values, vdd, edge, after=-math.inf, before=math.inf):
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    if edge == "rise":
+        first = crossing(time_points, values, low, "rise", after, before)
+        second = crossing(time_points, values, high, "rise", first, before)
+    else:
+        first = crossing(time_points, values, high, "fall", after, before)
+        second = crossing(time_points, values, low, "fall", first, before)
+    return second - first
+
+
+def integral(time_points, values, start, end):
+    time_points = np.asarray(time_points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time_points > start) & (time_points < end)
+    t = np.concatenate(([start], time_points[inside], [end]))
+    v = np.interp(t, time_points, values)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def value_at(time_points, values, when):
+    return float(np.interp(when, time_points, values))
+
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise CharError("no side state to choose from")
+    if any(math.isnan(value) for value in values):
+        raise CharError("a side state has no value")
+    return max(values)
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise CharError("no side state to average")
+    return float(np.mean(values))
+
+
+# ---- ngspice output ----------------------------------------------
+
+def read_wrdata(text):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise CharError("ngspice wrote no data")
+    names = lines[0]
+    if names[0] != "time":
+        raise CharError(f"ngspice data has no time column: {' '.join(names[:3])}")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise CharError(f"ngspice data line {number} has {len(words)} fields, not {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise CharError(f"ngspice data line {number}: {error}") from error
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise CharError("ngspice data time is not increasing")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def read_printed(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([\w().\[\]@:]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise CharError(f"ngspice printed {line.strip()!r}") from error
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise CharError(f"ngspice printed no value for {', '.join(missing[:3])}")
+    return [found[name.lower()] for name in names]
+
+
+# ---- cell description --------------------------------------------
+
+def read_cell(cdl, lef, extracted):
+    name = Path(cdl).stem
+    try:
+        text = Path(cdl).read_text()
+    except OSError as error:
+        raise CharError(f"{name}: cannot read {cdl}") from error
+    ports, directions, functions = None, {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == name:
+            ports = words[2:]
+        elif words[:1] == ["*.PININFO"]:
+            for word in words[1:]:
+                pin, _, kind = word.partition(":")
+                directions[pin] = kind
+        elif words[:1] == ["*.FUNCTION"]:
+            pin, _, expression = line[len("*.FUNCTION"):].partition("=")
+            try:
+                functions[pin.strip()] = Function(expression.strip())
+            except LibertyError as error:
+                raise CharError(f"{name}: function of {pin.strip()}: {error}") from error
+    if ports is None:
+        raise CharError(f"{name}: {cdl} has no .SUBCKT {name}")
+    signals = [port for port in ports if directions.get(port) in ("I", "O")]
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise CharError(f"{name}: PININFO lacks {', '.join(missing)}")
+    inputs = [port for port in signals if directions[port] == "I"]
+    outputs = [port for port in signals if directions[port] == "O"]
+    for output in outputs:
+        if output not in functions:
+            raise CharError(f"{name}: output {output} has no *.FUNCTION")
+        strays = set(functions[output].inputs()) - set(inputs)
+        if strays:
+            raise CharError(f"{name}: function of {output} names {', '.join(sorted(strays))}, not inputs")
+    return CellSpec(name, ports, inputs, outputs, functions, lef_area(lef, name), extracted)
+
+
+def lef_area(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{name}: cannot read {path}") from error
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharError(f"{name}: {path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def subckt_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"{name}: cannot read the extracted netlist {path}") from error
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{name}: {path} has no .subckt {name}")
+
+
+# ---- arcs --------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    pin:    str
+    output: str
+    sense:  str
+    states: tuple
+
+
+def arcs(spec):
+    found = []
+    for output in spec.outputs:
+        function = spec.functions[output]
+        for pin in spec.inputs:
+            others = [other for other in spec.inputs if other != pin]
+            states, senses = [], set()
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                values = dict(zip(others, levels))
+                low = function.evaluate({**values, pin: 0})
+                high = function.evaluate({**values, pin: 1})
+                if low != high:
+                    states.append(tuple(sorted(values.items())))
+                    senses.add("positive_unate" if high else "negative_unate")
+            if not states:
+                continue
+            if len(senses) > 1:
+                raise CharError(f"{spec.name}: {pin} to {output} is not unate")
+            found.append(Arc(pin, output, senses.pop(), tuple(states)))
+    return found
+
+
+def output_edges(sense):
+    # Output edge after the input rise and after the input fall.
+    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+
+
+# ---- decks -------------------------------------------------------
+
+def header(corner, title):
+    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"* {title}",
+             "* ------------------------------------------------------------------",
+             f"* {title.split()[0]}.sp : characterisation run at {corner.name}",
+             "* ------------------------------------------------------------------",
+             f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             f".param vdd = {corner.vdd:g}"]
+    return lines
+
+
+def spiceinit():
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def arc_deck(spec, corner, arc, slew, settle):
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    rise_at = START
+    fall_at = rise_at + ramp + settle
+    stop = fall_at + ramp + settle
+    ports = subckt_ports(spec.netlist, spec.name)
+    vdd = corner.vdd
+
+    lines = header(corner, f"{spec.name} {arc.pin} to {arc.output} at slew {slew:g} ns")
+    lines += [f".include {Path(spec.netlist).resolve()}", "vhigh high 0 {vdd}"]
+    vectors = []
+    for k, (state, load) in enumerate(itertools.product(arc.states, LOADS)):
+        levels = dict(state)
+        nodes = []
+        for port in ports:
+            if port == arc.pin:
+                nodes.append(f"in{k}")
+            elif port in levels:
+                nodes.append("high" if levels[port] else "0")
+            elif port == arc.output:
+                nodes.append(f"out{k}")
+            elif port == "VDD":
+                nodes.append(f"supply{k}")
+            elif port == "VSS":
+                nodes.append("0")
+            else:
+                nodes.append(f"open{k}_{port}")
+        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
+        lines.append(f"vsupply{k} supply{k} 0 {{vdd}}")
+        lines.append(f"vin{k} in{k} 0 pwl(0 0 {rise_at:.6g}n 0 {rise_at + ramp:.6g}n {{vdd}} "
+                     f"{fall_at:.6g}n {{vdd}} {fall_at + ramp:.6g}n 0)")
+        lines.append(f"cload{k} out{k} 0 {load:g}p")
+        vectors += [f"v(in{k})", f"v(out{k})", f"i(vsupply{k})", f"i(vin{k})"]
+    step = max(stop / 400, 0.002)
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(vectors)}",
+              f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
+              f"wrdata out.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+    timing = {"rise_at": rise_at, "fall_at": fall_at, "stop": stop, "ramp": ramp}
+    return "\n".join(lines) + "\n", timing
+
+
+def leakage_deck(spec, corner):
+    # Each state has its own supply and its own source for the high inputs, so that the
+    # gate and junction current of a high input counts as leakage as well.
+    ports = subckt_ports(spec.netlist, spec.name)
+    lines = header(corner, f"{spec.name} leakage")
+    lines.append(f".include {Path(spec.netlist).resolve()}")
+    states = list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    names = []
+    for k, levels in enumerate(states):
+        values = dict(zip(spec.inputs, levels))
+        nodes = []
+        for port in ports:
+            if port in values:
+                nodes.append(f"high{k}" if values[port] else "0")
+            elif port == "VDD":
+                nodes.append(f"supply{k}")
+            elif port == "VSS":
+                nodes.append("0")
+            else:
+                nodes.append(f"open{k}_{port}")
+        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
+        lines.append(f"vsupply{k} supply{k} 0 {{vdd}}")
+        lines.append(f"vhigh{k} high{k} 0 {{vdd}}")
+        names += [f"i(vsupply{k})", f"i(vhigh{k})"]
+    lines += [f".option {OPTIONS}", ".control", "op", f"print {' '.join(names)}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", states, names
+
+
+# ---- runs --------------------------------------------------------
+
+def run_ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("out.txt", "run.log"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if status or errors:
+        detail = errors[0] if errors else f"exit status {status}"
+        raise CharError(f"ngspice failed in {folder}: {detail}")
+    return text
+
+
+def measure_arc(data, spec, corner, arc, timing):
+    vdd = corner.vdd
+    after_rise, after_fall = output_edges(arc.sense)
+    windows = (("rise", timing["rise_at"], timing["fall_at"], after_rise),
+               ("fall", timing["fall_at"], timing["stop"], after_fall))
+    time_points = data["time"] * 1e9
+    results = []
+    for k, (state, load) in enumerate(itertools.product(arc.states, LOADS)):
+        source = data[f"v(in{k})"]
+        sink = data[f"v(out{k})"]
+        supply = -data[f"i(vsupply{k})"]
+        feed = -data[f"i(vin{k})"]
+        copy = {"state": state, "load": load, "input": {}}
+        for input_edge, start, end, output_edge in windows:
+            rail = vdd if output_edge == "rise" else 0.0
+            settled = value_at(time_points, sink, end)
+            if abs(settled - rail) > SETTLED * vdd:
+                raise SettleError(f"{arc.output} of copy {k} is {settled:.3f} V at {end:.3g} ns, "
+                                  f"not settled")
+            leak_before = value_at(time_points, supply, start)
+            leak_after = value_at(time_points, supply, end)
+            charge = integral(time_points, supply, start, end)
+            charge -= (leak_before + leak_after) / 2 * (end - start)
+            energy = vdd * charge * 1e-9
+            if output_edge == "rise":
+                energy -= load * 1e-12 * vdd * vdd
+            copy[output_edge] = {
+                "delay":  delay(time_points, source, sink, vdd, input_edge, output_edge, start, end),
+                "slew":   transition(time_points, sink, vdd, output_edge, start, end),
+                "energy": energy * 1e12,
+            }
+            copy["input"][input_edge] = abs(integral(time_points, feed, start, end)) * 1e-9 / vdd * 1e12
+        results.append(copy)
+    return results
+
+
+class SettleError(CharError):
+    pass
+
+
+def arc_job(job):
+    spec, corner, arc, index, folder = job
+    settle = SETTLE_BASE + SETTLE_LOAD * max(LOADS)
+    began = time.perf_counter()
+    runs = 0
+    for attempt in range(ATTEMPTS):
+        deck, timing = arc_deck(spec, corner, arc, SLEWS[index], settle)
+        run_ngspice(folder, deck)
+        runs += 1
+        try:
+            data = read_wrdata((folder / "out.txt").read_text())
+        except OSError as error:
+            raise CharError(f"ngspice wrote no data in {folder}") from error
+        try:
+            copies = measure_arc(data, spec, corner, arc, timing)
+        except SettleError:
+            if attempt == ATTEMPTS - 1:
+                raise
+            settle *= 2
+            continue
+        except CharError as error:
+            raise CharError(f"{spec.name} {arc.pin} to {arc.output} at {corner.name}, "
+                            f"slew {SLEWS[index]:g} ns: {error}") from error
+        return ("arc", spec.name, corner.name, arc, index, copies, runs, time.perf_counter() - began)
+
+
+def leakage_job(job):
+    spec, corner, folder = job
+    began = time.perf_counter()
+    deck, states, names = leakage_deck(spec, corner)
+    text = run_ngspice(folder, deck)
+    currents = read_printed(text, names)
+    powers = {}
+    for k, state in enumerate(states):
+        supply, high = currents[2 * k], currents[2 * k + 1]
+        powers[state] = -(supply + high) * corner.vdd * 1e12
+    if any(power < 0 for power in powers.values()):
+        raise CharError(f"{spec.name} at {corner.name}: the sources take in power in leakage")
+    return ("leakage", spec.name, corner.name, powers, 1, time.perf_counter() - began)
+
+
+def run_job(job):
+    if job[0] == "arc":
+        return arc_job(job[1:])
+    return leakage_job(job[1:])
+
+
+# ---- tables ------------------------------------------------------
+
+def arc_tables(arc, slices):
+    # Delays and transitions take the worst side state at each point, energies their mean.
+    tables = {}
+    for edge in ("rise", "fall"):
+        for quantity in ("delay", "slew", "energy"):
+            table = np.zeros((len(SLEWS), len(LOADS)))
+            for index, copies in slices.items():
+                for column, load in enumerate(LOADS):
+                    values = [copy[edge][quantity] for copy in copies if copy["load"] == load]
+                    pick = worst(values) if quantity != "energy" else mean(values)
+                    table[index, column] = pick
+            tables[edge, quantity] = table
+    return tables
+
+
+def pin_capacitance(copies):
+    least = [copy for copy in copies if copy["load"] == LOADS[0]]
+    if not least:
+        raise CharError("no copy at the least load for the pin capacitance")
+    rise = float(np.mean([copy["input"]["rise"] for copy in least]))
+    fall = float(np.mean([copy["input"]["fall"] for copy in least]))
+    return rise, fall
+
+
+def condition(names, levels):
+    return "&".join(name if level else f"!{name}" for name, level in zip(names, levels))
+
+
+# ---- liberty -----------------------------------------------------
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def index_line(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(kind, template, table, indent):
+    pad = " " * indent
+    rows = [f'{pad}    "{index_line(row)}"' for row in table]
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{index_line(SLEWS)}");',
+             f'{pad}  index_2 ("{index_line(LOADS)}");',
+             f"{pad}  values ( \\"]
+    lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def library_header(corner, library):
+    lines = [
+        f"library ({library}) {{",
+        "  /* ------------------------------------------------------------------",
+        f"     {library}.lib : tiguard cells at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
+        "     ------------------------------------------------------------------",
+        f"     Generated by {GENERATOR} from the extracted netlists; do not edit. */",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        f"  default_max_transition : {number(SLEWS[-1])};",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        "  lu_table_template (TIMING_DELAY_7x7ds1) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{index_line(SLEWS)}");',
+        f'    index_2 ("{index_line(LOADS)}");',
+        "  }",
+        "  power_lut_template (POWER_7x7ds1) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{index_line(SLEWS)}");',
+        f'    index_2 ("{index_line(LOADS)}");',
+        "  }",
+    ]
+    return lines
+
+
+def cell_lines(spec, result):
+    lines = [f"  cell ({spec.name}) {{", f"    area : {number(spec.area)};"]
+    if not spec.inputs and not spec.outputs:
+        lines += ["    dont_touch : true;", "    dont_use : true;", "    is_filler_cell : true;"]
+    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    if spec.inputs:
+        leakage = result["leakage"]
+        lines.append(f"    cell_leakage_power : {number(np.mean(list(leakage.values())))};")
+        for levels in sorted(leakage):
+            lines += ["    leakage_power () {",
+                      f'      when : "{condition(spec.inputs, levels)}";',
+                      f"      value : {number(leakage[levels])};", "    }"]
+    for pin in spec.inputs:
+        rise, fall = result["capacitance"][pin]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};", "    }"]
+    for output in spec.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{spec.functions[output].text}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {number(LOADS[-1])};"]
+        for arc, tables in result["arcs"]:
+            if arc.output != output:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            lines += table_lines("cell_rise", "TIMING_DELAY_7x7ds1", tables["rise", "delay"], 8)
+            lines += table_lines("rise_transition", "TIMING_DELAY_7x7ds1", tables["rise", "slew"], 8)
+            lines += table_lines("cell_fall", "TIMING_DELAY_7x7ds1", tables["fall", "delay"], 8)
+            lines += table_lines("fall_transition", "TIMING_DELAY_7x7ds1", tables["fall", "slew"], 8)
+            lines.append("      }")
+        for arc, tables in result["arcs"]:
+            if arc.output != output:
+                continue
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            lines += table_lines("rise_power", "POWER_7x7ds1", tables["rise", "energy"], 8)
+            lines += table_lines("fall_power", "POWER_7x7ds1", tables["fall", "energy"], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner, library, specs, results):
+    lines = library_header(corner, library)
+    for spec in specs:
+        lines += cell_lines(spec, results[spec.name])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# ---- configuration -----------------------------------------------
+
+def read_config(path):
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+        for include in ([config["include"]] if "include" in config else []):
+            config = {**tomllib.loads(Path(include).read_text()), **config}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"cannot read configuration {path}: {error}") from error
+    corners = []
+    for entry in config.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            libs = entry["lib"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from error
+        if len(libs) != 1:
+            raise CharError(f"{path}: corner {corner.name} names {len(libs)} Liberty files, not one")
+        corners.append((corner, Path(libs[0]).name))
+    if not corners:
+        raise CharError(f"{path}: no corner")
+    cells = config.get("library", {}).get("cells", [])
+    return corners, cells
+
+
+def specs_for(cells, cell_folder, lef_folder, extracted_folder):
+    specs = []
+    for name in cells:
+        cdl = Path(cell_folder) / f"{name}.cdl"
+        if not cdl.exists():
+            continue
+        specs.append(read_cell(cdl, Path(lef_folder) / f"{name}.lef",
+                               Path(extracted_folder) / f"{name}.spice"))
+    if not specs:
+        raise CharError("no drawn cell to characterise")
+    return specs
+
+
+# ---- characterisation --------------------------------------------
+
+def jobs_for(specs, corners, work):
+    jobs = []
+    for corner, _ in corners:
+        for spec in specs:
+            if not spec.inputs:
+                continue
+            folder = Path(work) / corner.name / spec.name
+            jobs.append(("leakage", spec, corner, folder / "leakage"))
+            for arc in arcs(spec):
+                for index in range(len(SLEWS)):
+                    name = f"{arc.pin}_{arc.output}_s{index}"
+                    jobs.append(("arc", spec, corner, arc, index, folder / name))
+    jobs.sort(key=lambda job: -len(job[3].states) if job[0] == "arc" else 0)
+    return jobs
+
+
+def characterise(specs, corners, work, workers, report=print):
+    jobs = jobs_for(specs, corners, work)
+    collected, runs, seconds = {}, {}, {}
+    began = time.perf_counter()
+    step = max(1, len(jobs) // 10)
+    with Pool(workers) as pool:
+        for done, outcome in enumerate(pool.imap_unordered(run_job, jobs), 1):
+            kind, cell, corner = outcome[:3]
+            key = (cell, corner)
+            runs[key] = runs.get(key, 0) + outcome[-2]
+            seconds[key] = seconds.get(key, 0.0) + outcome[-1]
+            collected.setdefault(key, []).append(outcome)
+            if done % step == 0 or done == len(jobs):
+                report(f"char: {done} of {len(jobs)} decks done, {time.perf_counter() - began:.0f} s")
+
+    results = {}
+    for corner, _ in corners:
+        for spec in specs:
+            key = (spec.name, corner.name)
+            result = {"arcs": [], "capacitance": {}, "leakage": {}}
+            slices = {}
+            for outcome in collected.get(key, []):
+                if outcome[0] == "leakage":
+                    result["leakage"] = outcome[3]
+                else:
+                    _, _, _, arc, index, copies = outcome[:6]
+                    slices.setdefault(arc, {})[index] = copies
+            for arc in arcs(spec):
+                if len(slices.get(arc, {})) != len(SLEWS):
+                    raise CharError(f"{spec.name} at {corner.name}: {arc.pin} to {arc.output} is incomplete")
+                result["arcs"].append((arc, arc_tables(arc, slices[arc])))
+            for pin in spec.inputs:
+                copies = [copy for arc in arcs(spec) if arc.pin == pin
+                          for copy in slices[arc][CAP_SLEW]]
+                if not copies:
+                    raise CharError(f"{spec.name}: input {pin} reaches no output")
+                result["capacitance"][pin] = pin_capacitance(copies)
+            results[key] = result
+            if key in runs:
+                report(f"char: {spec.name} {corner.name}: {runs[key]} runs, {seconds[key]:.1f} s")
+    total = sum(runs.values())
+    report(f"char: {total} runs in {time.perf_counter() - began:.1f} s on {workers} workers")
+    return results
+
+
+def write_atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tiguard.char", description="Liberty from the extracted cells")
+    parser.add_argument("config")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    options = parser.parse_args(argv)
+    try:
+        corners, cells = read_config(options.config)
+        specs = specs_for(cells, options.cells, options.lef, options.extracted)
+        results = characterise(specs, corners, options.work, options.workers)
+        texts = {}
+        for corner, filename in corners:
+            by_cell = {spec.name: results[spec.name, corner.name] for spec in specs}
+            texts[filename] = library_text(corner, Path(filename).stem, specs, by_cell)
+    except CharError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    for filename, text in texts.items():
+        write_atomic(Path(options.out) / filename, text)
+        print(f"char: wrote {Path(options.out) / filename}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

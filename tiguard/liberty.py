@@ -1,0 +1,402 @@
+# ------------------------------------------------------------------
+# liberty.py : Liberty reader and boolean function parser
+# ------------------------------------------------------------------
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ---- groups ------------------------------------------------------
+
+class Group:
+    def __init__(self, kind, args, line=0):
+        self.kind    = kind
+        self.args    = list(args)
+        self.line    = line
+        self.attrs   = {}
+        self.complex = []
+        self.groups  = []
+
+    def __repr__(self):
+        return f"Group({self.kind!r}, {self.args!r}, line {self.line})"
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def find(self, kind, name=None):
+        for group in self.groups:
+            if group.kind == kind and (name is None or group.name == name):
+                return group
+        return None
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def table(self, kind):
+        group = self.find(kind)
+        if group is None:
+            raise LibertyError(f"line {self.line}: {self.kind} ({self.name}) "
+                               f"has no {kind} table")
+
+        found = [args for name, args in group.complex if name == "values"]
+        if len(found) != 1:
+            raise LibertyError(f"line {group.line}: {kind} table has "
+                               f"{len(found)} values attributes, expected one")
+
+        rows = []
+        for text in found[0]:
+            try:
+                rows.append([float(entry) for entry in text.split(",")])
+            except ValueError:
+                raise LibertyError(f"line {group.line}: {kind} table row "
+                                   f"{text!r} is not a list of numbers") from None
+        if not rows or any(len(row) != len(rows[0]) for row in rows):
+            raise LibertyError(f"line {group.line}: {kind} table rows are "
+                               "empty or of unequal length")
+        return np.array(rows, dtype=float)
+
+
+# ---- tokens ------------------------------------------------------
+
+_TOKEN = re.compile(r"""
+      (?P<space>    \s+ )
+    | (?P<comment>  /\*.*?\*/ )
+    | (?P<open>     /\* )
+    | (?P<continue> \\[ \t]*\r?\n )
+    | (?P<string>   "[^"]*" )
+    | (?P<quote>    " )
+    | (?P<punct>    [(){}:;,] )
+    | (?P<word>     (?:[^\s(){}:;,"\\/]|/(?!\*))+ )
+    | (?P<bad>      . )
+""", re.VERBOSE | re.DOTALL)
+
+_CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
+_NUMBER       = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+def _tokens(text):
+    tokens = []
+    line = 1
+    for match in _TOKEN.finditer(text):
+        kind, value = match.lastgroup, match.group()
+
+        if kind == "open":
+            raise LibertyError(f"line {line}: comment is not closed")
+        if kind == "quote":
+            raise LibertyError(f"line {line}: quoted string is not closed")
+        if kind == "bad":
+            raise LibertyError(f"line {line}: unexpected character {value!r}")
+
+        if kind == "string":
+            tokens.append(("string", _CONTINUATION.sub("", value[1:-1]), line))
+        elif kind in ("punct", "word"):
+            tokens.append((value if kind == "punct" else "word", value, line))
+        line += value.count("\n")
+
+    tokens.append(("end", "", line))
+    return tokens
+
+
+# ---- statements --------------------------------------------------
+
+class _Parser:
+    def __init__(self, tokens):
+        self.tokens   = tokens
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position]
+
+    def take(self):
+        token = self.tokens[self.position]
+        if token[0] != "end":
+            self.position += 1
+        return token
+
+    def fail(self, token, message):
+        found = "end of text" if token[0] == "end" else repr(token[1])
+        raise LibertyError(f"line {token[2]}: {message}, found {found}")
+
+    def expect(self, kind, message):
+        token = self.take()
+        if token[0] != kind:
+            self.fail(token, message)
+        return token
+
+    def value(self, name):
+        token = self.take()
+        if token[0] == "string":
+            return token[1]
+        if token[0] != "word":
+            self.fail(token, f"attribute {name} has no value")
+        if _NUMBER.fullmatch(token[1]):
+            return float(token[1])
+        return token[1]
+
+    def arguments(self, name):
+        self.expect("(", f"expected '(' after {name}")
+        args = []
+        if self.peek()[0] == ")":
+            self.take()
+            return args
+        while True:
+            token = self.take()
+            if token[0] not in ("word", "string"):
+                self.fail(token, f"expected an argument of {name}")
+            args.append(token[1])
+
+            token = self.take()
+            if token[0] == ")":
+                return args
+            if token[0] != ",":
+                self.fail(token, f"expected ',' or ')' in the arguments "
+                                 f"of {name}")
+
+    # A statement may leave out its semicolon only when it is the last one
+    # before the closing brace of its group.
+    def end_of_statement(self, name):
+        token = self.peek()
+        if token[0] == ";":
+            self.take()
+        elif token[0] != "}":
+            self.fail(token, f"expected ';' after {name}")
+
+    def body(self, group):
+        while True:
+            token = self.peek()
+            if token[0] == "}":
+                self.take()
+                return
+            if token[0] == "end":
+                raise LibertyError(f"line {token[2]}: end of text inside "
+                                   f"{group.kind} ({group.name}) opened on "
+                                   f"line {group.line}, missing '}}'")
+            if token[0] == ";":
+                self.take()
+                continue
+            self.statement(group)
+
+    def group(self, name, line):
+        group = Group(name, self.arguments(name), line)
+        self.expect("{", f"expected '{{' after {name} (...)")
+        self.body(group)
+        return group
+
+    def statement(self, parent):
+        token = self.expect("word", "expected an attribute or group name")
+        name, line = token[1], token[2]
+
+        following = self.peek()
+        if following[0] == ":":
+            self.take()
+            parent.attrs[name] = self.value(name)
+            self.end_of_statement(name)
+        elif following[0] == "(":
+            args = self.arguments(name)
+            if self.peek()[0] == "{":
+                self.take()
+                group = Group(name, args, line)
+                self.body(group)
+                parent.groups.append(group)
+            else:
+                parent.complex.append((name, args))
+                self.end_of_statement(name)
+        else:
+            self.fail(following, f"statement {name} has neither ':' nor '('")
+
+    def library(self):
+        token = self.peek()
+        if token[0] == "end":
+            raise LibertyError(f"line {token[2]}: empty text, no library group")
+        if token[0] != "word" or token[1] != "library":
+            self.fail(token, "expected a library group")
+        self.take()
+
+        top = self.group("library", token[2])
+        rest = self.peek()
+        if rest[0] != "end":
+            self.fail(rest, "text after the library group")
+        return top
+
+
+def parse(text) -> Group:
+    return _Parser(_tokens(text)).library()
+
+
+def read(path) -> Group:
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read: {error}") from error
+
+    try:
+        return parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+# ---- boolean functions -------------------------------------------
+
+_FUNCTION_TOKEN = re.compile(r"""
+      (?P<space> \s+ )
+    | (?P<name>  [A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])? )
+    | (?P<const> [01](?![0-9A-Za-z_]) )
+    | (?P<op>    [!'&*|+^()] )
+    | (?P<bad>   . )
+""", re.VERBOSE | re.DOTALL)
+
+_OPERATORS = {"and": "&", "xor": "^", "or": "|"}
+
+
+class Function:
+    def __init__(self, text):
+        if not isinstance(text, str):
+            raise LibertyError(f"function {text!r} is not a string")
+        self.text      = text
+        self._tokens   = self._lex(text)
+        self._position = 0
+
+        self.tree = self._or()
+        if self._peek() is not None:
+            self._fail(f"unexpected {self._peek()[1]!r}")
+
+    # tokens
+    def _lex(self, text):
+        tokens = []
+        for match in _FUNCTION_TOKEN.finditer(text):
+            kind = match.lastgroup
+            if kind == "bad":
+                raise LibertyError(f"function {text!r}: unexpected character "
+                                   f"{match.group()!r}")
+            if kind != "space":
+                tokens.append((kind, match.group()))
+        return tokens
+
+    def _peek(self):
+        if self._position < len(self._tokens):
+            return self._tokens[self._position]
+        return None
+
+    def _take(self):
+        token = self._peek()
+        self._position += 1
+        return token
+
+    def _fail(self, message):
+        raise LibertyError(f"function {self.text!r}: {message}")
+
+    # precedence climbing, loosest first
+    def _chain(self, kind, symbols, operand):
+        terms = [operand()]
+        while self._peek() in [("op", symbol) for symbol in symbols]:
+            self._take()
+            terms.append(operand())
+        return terms[0] if len(terms) == 1 else (kind, terms)
+
+    def _or(self):
+        return self._chain("or", "|+", self._xor)
+
+    def _xor(self):
+        return self._chain("xor", "^", self._and)
+
+    # Two operands side by side with no operator between them are ANDed.
+    def _and(self):
+        terms = [self._not()]
+        while True:
+            token = self._peek()
+            if token in (("op", "&"), ("op", "*")):
+                self._take()
+            elif token is None or token[0] == "op" and token[1] not in "!(":
+                break
+            terms.append(self._not())
+        return terms[0] if len(terms) == 1 else ("and", terms)
+
+    def _not(self):
+        if self._peek() == ("op", "!"):
+            self._take()
+            return ("not", self._not())
+
+        node = self._primary()
+        while self._peek() == ("op", "'"):
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _primary(self):
+        token = self._take()
+        if token is None:
+            self._fail("ends where an operand is expected")
+        kind, text = token
+        if kind == "name":
+            return ("var", text)
+        if kind == "const":
+            return ("const", text == "1")
+        if text == "(":
+            node = self._or()
+            if self._take() != ("op", ")"):
+                self._fail("'(' is not closed")
+            return node
+        self._fail(f"unexpected {text!r} where an operand is expected")
+
+    # queries
+    def inputs(self):
+        names = set()
+        stack = [self.tree]
+        while stack:
+            node = stack.pop()
+            if node[0] == "var":
+                names.add(node[1])
+            elif node[0] == "not":
+                stack.append(node[1])
+            elif node[0] != "const":
+                stack.extend(node[1])
+        return sorted(names)
+
+    def evaluate(self, values) -> bool:
+        def value(node):
+            kind = node[0]
+            if kind == "var":
+                if node[1] not in values:
+                    self._fail(f"no value given for {node[1]}")
+                return bool(values[node[1]])
+            if kind == "const":
+                return node[1]
+            if kind == "not":
+                return not value(node[1])
+
+            results = [value(term) for term in node[1]]
+            if kind == "and":
+                return all(results)
+            if kind == "or":
+                return any(results)
+            return sum(results) % 2 == 1
+        return value(self.tree)
+
+    def verilog(self) -> str:
+        def text(node):
+            kind = node[0]
+            if kind == "var":
+                return node[1]
+            if kind == "const":
+                return "1'b1" if node[1] else "1'b0"
+
+            if kind == "not":
+                inner = text(node[1])
+                return f"~{inner}" if node[1][0] in ("var", "const") else f"~({inner})"
+
+            parts = []
+            for term in node[1]:
+                part = text(term)
+                parts.append(f"({part})" if term[0] in _OPERATORS else part)
+            return f" {_OPERATORS[kind]} ".join(parts)
+        return text(self.tree)
