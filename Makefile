@@ -69,6 +69,7 @@ template:
 
 doc:
 	$(PYTHON) -m tiguard.template --rst > doc/template.rst
+	$(PYTHON) -m tiguard.compare > doc/kit_comparison.rst
 
 # ---- tests and sign-off --------------------------------------------
 
