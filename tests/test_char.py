@@ -249,3 +249,49 @@ def test_config_missing_fails(tmp_path):
     broken.write_text('[[corner]]\nname = "typ"\nvdd = 1.2\n')
     with pytest.raises(char.CharError, match="lacks"):
         char.read_config(broken)
+
+
+# ---- settling retries --------------------------------------------
+
+def settle_text(settle):
+    # The inverter's output needs 20 ns to reach its rail; windows shorter than that fail.
+    t = np.linspace(0, 2 * (0.2 + settle) + 0.1, 2001)
+    fall_at = 0.1 + 0.1 / 0.6 + settle
+    reach = min(0.1 + 20.0, fall_at)
+    source = np.interp(t, [0.1, 0.1 + 0.1 / 0.6, fall_at, fall_at + 0.1 / 0.6], [0, VDD, VDD, 0])
+    level = 0.0 if reach < fall_at else 0.05 * VDD
+    sink = np.interp(t, [0.15, reach, fall_at + 0.05, fall_at + 0.5], [VDD, level, level, VDD])
+    rows = [" time v(in0) v(out0) i(vsupply0) i(vin0)"]
+    rows += [f" {a * 1e-9:.9e} {b:.6e} {c:.6e} 0 0" for a, b, c in zip(t, source, sink)]
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("base, runs", [(6.0, 3), (3.0, None)])
+def test_settle_retries_by_count(monkeypatch, tmp_path, base, runs):
+    monkeypatch.setattr(char, "LOADS", (0.001,))
+    monkeypatch.setattr(char, "SETTLE_BASE", base)
+    monkeypatch.setattr(char, "SETTLE_LOAD", 0.0)
+    monkeypatch.setattr(char, "SLEWS", (0.1,))
+    monkeypatch.setattr(char, "subckt_ports", lambda path, name: ["A", "Y", "VDD", "VSS"])
+
+    def fake_run(folder, deck):
+        settle = float(deck.split("settle ")[1].split()[0])
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "out.txt").write_text(settle_text(settle))
+        return ""
+
+    def fake_deck(spec, corner, arc, slew, settle):
+        ramp = slew / 0.6
+        timing = {"rise_at": 0.1, "fall_at": 0.1 + ramp + settle, "ramp": ramp,
+                  "stop": 0.1 + 2 * (ramp + settle)}
+        return f"* settle {settle}\n", timing
+
+    monkeypatch.setattr(char, "run_ngspice", fake_run)
+    monkeypatch.setattr(char, "arc_deck", fake_deck)
+    arc = char.Arc("A", "Y", "negative_unate", ((),))
+    job = (spec("!A", ["A"]), char.Corner("typ", "tt", VDD, 25), arc, 0, tmp_path / "run")
+    if runs:
+        assert char.arc_job(job)[6] == runs
+    else:
+        with pytest.raises(char.CharError, match="not settled after 3 runs"):
+            char.arc_job(job)

@@ -288,6 +288,13 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def copy_lines(spec, ports, k, nodes):
+    # One copy of the cell on its own supply; ports not named are left open.
+    connected = [nodes.get(port, {"VDD": f"supply{k}", "VSS": "0"}.get(port, f"open{k}_{port}"))
+                 for port in ports]
+    return [f"x{k} {' '.join(connected)} {spec.name}", f"vsupply{k} supply{k} 0 {{vdd}}"]
+
+
 def arc_deck(spec, corner, arc, slew, settle):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     rise_at = START
@@ -300,23 +307,9 @@ def arc_deck(spec, corner, arc, slew, settle):
     lines += [f".include {Path(spec.netlist).resolve()}", "vhigh high 0 {vdd}"]
     vectors = []
     for k, (state, load) in enumerate(itertools.product(arc.states, LOADS)):
-        levels = dict(state)
-        nodes = []
-        for port in ports:
-            if port == arc.pin:
-                nodes.append(f"in{k}")
-            elif port in levels:
-                nodes.append("high" if levels[port] else "0")
-            elif port == arc.output:
-                nodes.append(f"out{k}")
-            elif port == "VDD":
-                nodes.append(f"supply{k}")
-            elif port == "VSS":
-                nodes.append("0")
-            else:
-                nodes.append(f"open{k}_{port}")
-        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
-        lines.append(f"vsupply{k} supply{k} 0 {{vdd}}")
+        nodes = {port: "high" if level else "0" for port, level in state}
+        nodes.update({arc.pin: f"in{k}", arc.output: f"out{k}"})
+        lines += copy_lines(spec, ports, k, nodes)
         lines.append(f"vin{k} in{k} 0 pwl(0 0 {rise_at:.6g}n 0 {rise_at + ramp:.6g}n {{vdd}} "
                      f"{fall_at:.6g}n {{vdd}} {fall_at + ramp:.6g}n 0)")
         lines.append(f"cload{k} out{k} 0 {load:g}p")
@@ -339,19 +332,8 @@ def leakage_deck(spec, corner):
     states = list(itertools.product((0, 1), repeat=len(spec.inputs)))
     names = []
     for k, levels in enumerate(states):
-        values = dict(zip(spec.inputs, levels))
-        nodes = []
-        for port in ports:
-            if port in values:
-                nodes.append(f"high{k}" if values[port] else "0")
-            elif port == "VDD":
-                nodes.append(f"supply{k}")
-            elif port == "VSS":
-                nodes.append("0")
-            else:
-                nodes.append(f"open{k}_{port}")
-        lines.append(f"x{k} {' '.join(nodes)} {spec.name}")
-        lines.append(f"vsupply{k} supply{k} 0 {{vdd}}")
+        nodes = {port: f"high{k}" if level else "0" for port, level in zip(spec.inputs, levels)}
+        lines += copy_lines(spec, ports, k, nodes)
         lines.append(f"vhigh{k} high{k} 0 {{vdd}}")
         names += [f"i(vsupply{k})", f"i(vhigh{k})"]
     lines += [f".option {OPTIONS}", ".control", "op", f"print {' '.join(names)}",
@@ -422,28 +404,26 @@ class SettleError(CharError):
 
 def arc_job(job):
     spec, corner, arc, index, folder = job
+    context = f"{spec.name} {arc.pin} to {arc.output} at {corner.name}, slew {SLEWS[index]:g} ns"
     settle = SETTLE_BASE + SETTLE_LOAD * max(LOADS)
     began = time.perf_counter()
-    runs = 0
-    for attempt in range(ATTEMPTS):
+    for runs in range(1, ATTEMPTS + 1):
         deck, timing = arc_deck(spec, corner, arc, SLEWS[index], settle)
         run_ngspice(folder, deck)
-        runs += 1
         try:
-            data = read_wrdata((folder / "out.txt").read_text())
+            text = (folder / "out.txt").read_text()
         except OSError as error:
-            raise CharError(f"ngspice wrote no data in {folder}") from error
+            raise CharError(f"{context}: ngspice wrote no data in {folder}") from error
         try:
-            copies = measure_arc(data, spec, corner, arc, timing)
-        except SettleError:
-            if attempt == ATTEMPTS - 1:
-                raise
+            copies = measure_arc(read_wrdata(text), spec, corner, arc, timing)
+        except SettleError as error:
+            failure = error
             settle *= 2
             continue
         except CharError as error:
-            raise CharError(f"{spec.name} {arc.pin} to {arc.output} at {corner.name}, "
-                            f"slew {SLEWS[index]:g} ns: {error}") from error
+            raise CharError(f"{context}: {error}") from error
         return ("arc", spec.name, corner.name, arc, index, copies, runs, time.perf_counter() - began)
+    raise CharError(f"{context}: {failure} after {ATTEMPTS} runs")
 
 
 def leakage_job(job):
