@@ -13,61 +13,13 @@ from tiguard import liberty, verilog
 from tiguard.liberty import LibertyError
 
 ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases" / "verilog"
 GENERATOR = "python3 -m tiguard.verilog"
 
 
-# ---- small library -----------------------------------------------
-
-# every entry distinct, so a wrong row, column or table shows
-def table(kind, base, rows=7, columns=7):
-    lines = ", \\\n".join(
-        '"' + ", ".join(f"{base + 0.01 * row + 0.001 * column:.4f}"
-                        for column in range(columns)) + '"'
-        for row in range(rows))
-    return f"      {kind} (delay_7x7) {{\n        values ({lines});\n      }}\n"
-
-
-def timing(pin, rise=0.1, fall=0.5, rise_kind="cell_rise", fall_kind="cell_fall",
-           rows=7):
-    return ("    timing () {\n"
-            f'      related_pin : "{pin}";\n'
-            "      timing_sense : negative_unate;\n"
-            + table(rise_kind, rise, rows) + table(fall_kind, fall)
-            + "    }\n")
-
-
-def aoi21(name="AOI21_X1", timings=None, function="!((A1&A2)|B)"):
-    if timings is None:
-        timings = timing("A1", 0.1, 0.5) + timing("A2", 0.2, 0.6) + timing("B", 0.3, 0.7)
-    return (f"  cell ({name}) {{\n"
-            "    area : 16.9344;\n"
-            "    pg_pin (VDD) { pg_type : primary_power; }\n"
-            "    pg_pin (VSS) { pg_type : primary_ground; }\n"
-            "    pin (A1) { direction : input; }\n"
-            "    pin (A2) { direction : input; }\n"
-            "    pin (B) { direction : input; }\n"
-            "    pin (Y) {\n"
-            "      direction : output;\n"
-            f'      function : "{function}";\n'
-            + timings
-            + "    }\n  }\n")
-
-
-FILLER = ("  cell (FILL_X1) {\n    area : 1.8144;\n"
-          "    pg_pin (VDD) { pg_type : primary_power; }\n"
-          "    pg_pin (VSS) { pg_type : primary_ground; }\n  }\n")
-
-
-def library_text(*cells):
-    return "library (tiguard_typ_1p20V_25C) {\n" + "".join(cells) + "}\n"
-
-
-def one_cell(text, name="AOI21_X1"):
-    return liberty.parse(library_text(text)).find("cell", name)
-
-
-def model(text, name="AOI21_X1"):
-    return verilog.module(one_cell(text, name), "tiguard_typ_1p20V_25C", GENERATOR)
+def model(case, name="AOI21_X1"):
+    cell = liberty.read(CASES / case).find("cell", name)
+    return verilog.module(cell, "tiguard_typ_1p20V_25C", GENERATOR)
 
 
 def compiles(path):
@@ -81,7 +33,7 @@ def compiles(path):
 # ---- module text -------------------------------------------------
 
 def test_aoi21_model(tmp_path):
-    text = model(aoi21())
+    text = model("aoi21.lib")
     assert text.startswith(
         "// ------------------------------------------------------------------\n"
         "// AOI21_X1.v : AOI21_X1 functional model with typical delays\n"
@@ -106,26 +58,18 @@ def test_aoi21_model(tmp_path):
 
 
 def test_swapped_tables_swap_edges():
-    swapped = timing("A1", 0.1, 0.5, rise_kind="cell_fall", fall_kind="cell_rise")
-    text = model(aoi21(timings=swapped))
+    text = model("swapped.lib")
     assert "(A1 => Y) = (0.5330, 0.1330);" in text
 
 
 def test_port_order():
-    cell = ("  cell (MIXED_X1) {\n"
-            "    pg_pin (VDD) { pg_type : primary_power; }\n"
-            "    pin (B) { direction : input; }\n"
-            '    pin (ZN) { direction : output; function : "!(B|A)"; }\n'
-            "    pin (A) { direction : input; }\n"
-            '    pin (Z) { direction : output; function : "B|A"; }\n'
-            "    pg_pin (VSS) { pg_type : primary_ground; }\n  }\n")
-    text = model(cell, "MIXED_X1")
+    text = model("mixed.lib", "MIXED_X1")
     assert "module MIXED_X1 (ZN, Z, B, A);\n  output ZN, Z;\n  input  B, A;\n" in text
     assert "VDD" not in text and "VSS" not in text
 
 
 def test_filler(tmp_path):
-    text = model(FILLER, "FILL_X1")
+    text = model("aoi21.lib", "FILL_X1")
     assert "module FILL_X1 ();\n  specify\n  endspecify\nendmodule\n" in text
     path = tmp_path / "FILL_X1.v"
     path.write_text(text)
@@ -133,33 +77,31 @@ def test_filler(tmp_path):
 
 
 def test_output_is_repeatable():
-    assert model(aoi21()) == model(aoi21())
+    assert model("aoi21.lib") == model("aoi21.lib")
 
 
 # ---- refused cells -----------------------------------------------
 
 def test_missing_cell_fall():
-    text = timing("A1").split("      cell_fall")[0] + "    }\n"
     with pytest.raises(LibertyError) as error:
-        model(aoi21(timings=text))
+        model("no_cell_fall.lib")
     assert all(word in str(error.value) for word in ("AOI21_X1", "Y", "cell_fall"))
 
 
 def test_short_table():
     with pytest.raises(LibertyError) as error:
-        model(aoi21(timings=timing("A1", rows=6)))
+        model("short_table.lib")
     assert all(word in str(error.value) for word in ("AOI21_X1", "Y", "cell_rise", "6x7"))
 
 
 def test_output_without_function():
-    cell = aoi21().replace('      function : "!((A1&A2)|B)";\n', "")
     with pytest.raises(LibertyError, match="AOI21_X1.*no function"):
-        model(cell)
+        model("no_function.lib")
 
 
 def test_function_of_unknown_pin():
     with pytest.raises(LibertyError, match="IQ"):
-        model(aoi21(function="IQ"))
+        model("unknown_pin.lib")
 
 
 # ---- command line ------------------------------------------------
@@ -170,8 +112,7 @@ def run(*args):
 
 
 def test_cli_writes_every_cell(tmp_path):
-    lib = tmp_path / "typ.lib"
-    lib.write_text(library_text(aoi21(), FILLER))
+    lib = CASES / "aoi21.lib"
     out = tmp_path / "verilog"
 
     result = run(lib, out)
@@ -188,9 +129,7 @@ def test_cli_writes_every_cell(tmp_path):
 
 
 def test_cli_writes_nothing_on_failure(tmp_path):
-    broken = aoi21("BROKEN_X1", timings=timing("A1", rows=6))
-    lib = tmp_path / "typ.lib"
-    lib.write_text(library_text(aoi21(), broken))
+    lib = CASES / "one_broken.lib"
     out = tmp_path / "verilog"
 
     result = run(lib, out)
@@ -207,8 +146,7 @@ def test_cli_writes_nothing_on_failure(tmp_path):
 
 
 def test_cli_unknown_cell(tmp_path):
-    lib = tmp_path / "typ.lib"
-    lib.write_text(library_text(aoi21()))
+    lib = CASES / "aoi21_only.lib"
     result = run(lib, tmp_path / "verilog", "NAND2_X1")
     assert result.returncode != 0
     assert "NAND2_X1" in result.stderr
