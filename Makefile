@@ -13,7 +13,7 @@ SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 # python3 is the environment's, for signoff's benches and faults too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells extract char views rules template doc test unit signoff clean
+.PHONY: all venv cells extract char views rules template doc test unit signoff clean FORCE
 
 all: venv cells extract char
 
@@ -30,7 +30,12 @@ $(VENV)/.installed:
 
 cells: build/gds/.drawn
 
-build/gds/.drawn: $(CDL) $(wildcard cells/*.pairs) $(SOURCES)
+# rewritten only when the list of cells changes, so that a new cell redraws
+build/cells.list: FORCE
+	@mkdir -p build
+	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
+
+build/gds/.drawn: build/cells.list $(CDL) $(wildcard cells/*.pairs) $(SOURCES)
 	$(PYTHON) -m tiguard --gds build/gds --lef lef $(CDL)
 	touch $@
 
