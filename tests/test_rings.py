@@ -269,3 +269,19 @@ def test_missing_netlist(tmp_path):
     result = layouts.run_driver(DRIVER, tmp_path, netlist=tmp_path / "absent.spice")
     assert_failed(result)
     assert "cannot read the extracted netlist" in result.stderr
+
+
+# ---- run folder --------------------------------------------------
+
+def test_run_folder_per_signoff_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    first, second = tmp_path / "typ", tmp_path / "slow"
+    monkeypatch.setenv("SIGNOFF_DIR", str(first))
+    one = decks.run_folder("rings")
+    (one / "INV_X1.lyrdb").write_text("kept\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(second))
+    two = decks.run_folder("rings")
+    assert one == first / "decks" / "rings" and two == second / "decks" / "rings"
+    assert (one / "INV_X1.lyrdb").read_text() == "kept\n"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert decks.run_folder("rings") == Path("build") / "decks" / "rings"

@@ -105,7 +105,9 @@ def check_layout(cell):
 # ---- klayout run -------------------------------------------------
 
 def run_folder(name):
-    folder = Path("build", "decks", name)
+    # signoff runs the bench once per corner at the same time, each in its own SIGNOFF_DIR.
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else Path("build")
+    folder = base / "decks" / name
     try:
         if folder.exists():
             shutil.rmtree(folder)
@@ -241,7 +243,7 @@ def check_cells(deck, cells, variables):
         raise DeckError("klayout is not on PATH")
 
     folder  = run_folder(deck.name)
-    workers = max(1, min(len(cells), os.cpu_count() or 1))
+    workers = max(1, min(len(cells), len(os.sched_getaffinity(0))))
 
     def attempt(cell):
         try:

@@ -241,6 +241,7 @@ def project(folder, cells, undrawn=(), entries=()):
 def run_driver(driver, folder, path=None, netlist=None):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_NETLIST", None)
+    environment.pop("SIGNOFF_DIR", None)
     if path is not None:
         environment["PATH"] = str(path)
     if netlist is not None:
