@@ -225,6 +225,21 @@ def test_bad_cells_fail(name, message):
         char.read_cell(CASES / f"{name}.cdl", CASES / "NAND_X1.lef", CASES / "none.spice")
 
 
+def test_continued_port_lines():
+    found = char.read_cell(CASES / "LONG_X1.cdl", CASES / "NAND_X1.lef", CASES / "LONG_X1.spice")
+    assert found.ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert char.subckt_ports(CASES / "LONG_X1.spice", "LONG_X1") == found.ports
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(char.CharError, match="PDK_ROOT"):
+        char.spiceinit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(char.CharError, match="PDK_ROOT"):
+        char.header(char.Corner("typ", "tt", VDD, 25), "CELL leakage")
+
+
 def test_lef_without_size_fails():
     with pytest.raises(char.CharError, match="no SIZE"):
         char.lef_area(CASES / "NOSIZE.lef", "NAND_X1")

@@ -5,9 +5,9 @@
 import argparse
 import os
 import sys
-import tempfile
 
 from tiguard import draw, lef, netlist, order, place, route, rules, template
+from tiguard.files import write_atomic, write_text
 
 CANDIDATES = 16
 
@@ -52,23 +52,6 @@ def build(cdl, table=None):
         ly, metal = draw.layout(placement, routes)
         return cell, t, placement, ly, metal
     raise failure
-
-
-def write_atomic(path, writer):
-    folder = os.path.dirname(path) or "."
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, suffix=os.path.splitext(path)[1])
-    os.close(handle)
-    try:
-        writer(temporary)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-
-
-def write_text(path, text):
-    write_atomic(path, lambda name: open(name, "w").write(text))
 
 
 # ---- command -------------------------------------------------------

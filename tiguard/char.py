@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -18,7 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+from tiguard.files import write_text
 from tiguard.liberty import Function, LibertyError
+from tiguard.netlist import logical_lines
 
 SLEWS       = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS       = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
@@ -176,7 +177,7 @@ def read_cell(cdl, lef, extracted):
     except OSError as error:
         raise CharError(f"{name}: cannot read {cdl}") from error
     ports, directions, functions = None, {}, {}
-    for line in text.splitlines():
+    for _, line in logical_lines(text):
         words = line.split()
         if words[:1] and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == name:
             ports = words[2:]
@@ -223,7 +224,7 @@ def subckt_ports(path, name):
         text = Path(path).read_text()
     except OSError as error:
         raise CharError(f"{name}: cannot read the extracted netlist {path}") from error
-    for line in text.splitlines():
+    for _, line in logical_lines(text):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
@@ -269,8 +270,15 @@ def output_edges(sense):
 
 # ---- decks -------------------------------------------------------
 
+def kit_folder(name):
+    folder = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice" / name
+    if not folder.is_dir():
+        raise CharError(f"the kit's ngspice {name} are not at {folder}; is PDK_ROOT set?")
+    return folder
+
+
 def header(corner, title):
-    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = kit_folder("models")
     lines = [f"* {title}",
              "* ------------------------------------------------------------------",
              f"* {title.split()[0]}.sp : characterisation run at {corner.name}",
@@ -282,7 +290,7 @@ def header(corner, title):
 
 
 def spiceinit():
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = kit_folder("osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     return "\n".join(lines) + "\n"
@@ -708,14 +716,6 @@ def characterise(specs, corners, work, workers, report=print):
     return results
 
 
-def write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiguard.char", description="Liberty from the extracted cells")
     parser.add_argument("config")
@@ -738,7 +738,7 @@ def main(argv=None):
         print(f"char: {error}", file=sys.stderr)
         return 1
     for filename, text in texts.items():
-        write_atomic(Path(options.out) / filename, text)
+        write_text(Path(options.out) / filename, text)
         print(f"char: wrote {Path(options.out) / filename}")
     return 0
 

@@ -11,9 +11,10 @@ import math
 import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 from typing import NamedTuple
+
+from tiguard.files import write_text
 
 # ---- locations ---------------------------------------------------
 
@@ -306,23 +307,6 @@ def compare(expected, actual) -> list[str]:
 
 # ---- command line ------------------------------------------------
 
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write to a temporary file beside the table and rename it over, so a
-    # failed or interrupted run never leaves a half-written table.
-    fd, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
-                                     dir=path.parent)
-    try:
-        with os.fdopen(fd, "w", encoding="utf-8", newline="") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m tiguard.rules",
@@ -359,7 +343,7 @@ def main(argv=None) -> int:
             print(f"{args.out}: matches the kit ({len(kit.rows)} rules)")
             return 0
 
-        _write_atomic(args.out, text)
+        write_text(args.out, text)
     except RuleError as error:
         print(f"tiguard.rules: error: {error}", file=sys.stderr)
         return 1
