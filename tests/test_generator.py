@@ -6,9 +6,11 @@ import os
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from tiguard import netlist, order, place, route, template
+from tiguard.draw import neck_fills
 from tiguard.__main__ import spacing_ok
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -231,3 +233,90 @@ def test_spacing_to_fixed_metal(second, near):
     first = (0, 0, 100, 100)
     assert route.closer_than(first, second, 180) is near
     assert route.closer_than(second, first, 180) is near
+
+
+# ---- Metal1 neck fill ----------------------------------------------
+
+RULE = 160
+
+
+def width_errors(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
+    return region.merged().width_check(RULE).count()
+
+
+def fills_both_orders(first, second):
+    forward = sorted(str(box) for box in neck_fills([first, second], RULE))
+    backward = sorted(str(box) for box in neck_fills([second, first], RULE))
+    assert forward == backward
+    return neck_fills([first, second], RULE)
+
+
+@pytest.mark.parametrize("second", [
+    db.Box(160, 140, 360, 340),
+    db.Box(-160, -140, 40, 60),
+    db.Box(-160, 140, 40, 340),
+    db.Box(160, -140, 360, 60),
+])
+def test_corner_overlap_is_filled(second):
+    # 40 x 60 nm overlaps at each corner of the first box, one order or the other
+    first = db.Box(0, 0, 200, 200)
+    overlap = first & second
+    assert sorted((overlap.width(), overlap.height())) == [40, 60]
+    assert width_errors([first, second]) > 0
+    fills = fills_both_orders(first, second)
+    assert len(fills) == 2
+    assert width_errors([first, second, *fills]) == 0
+
+
+@pytest.mark.parametrize("span, filled", [(RULE - 1, True), (RULE, False)])
+def test_neck_fill_width_limit(span, filled):
+    # Overlaps of 40 x span and of span x 40
+    pairs = ((db.Box(0, 0, 200, 400), db.Box(160, 400 - span, 360, 600)),
+             (db.Box(0, 0, 400, 200), db.Box(400 - span, 160, 600, 360)))
+    for first, second in pairs:
+        overlap = first & second
+        assert sorted((overlap.width(), overlap.height())) == [40, span]
+        fills = fills_both_orders(first, second)
+        assert bool(fills) is filled
+        assert width_errors([first, second, *fills]) == 0
+
+
+def test_full_width_overlap_gets_no_fill():
+    assert fills_both_orders(db.Box(0, 0, 160, 400), db.Box(0, 300, 400, 460)) == []
+
+
+def test_box_inside_another_gets_no_fill():
+    outer = db.Box(0, 0, 400, 400)
+    assert fills_both_orders(outer, db.Box(50, 50, 100, 100)) == []
+    assert fills_both_orders(outer, db.Box(100, 100, 300, 300)) == []
+
+
+# ---- simulation netlist from a CDL ---------------------------------
+
+def test_spice_text_calls_the_kit_subcircuits():
+    text = netlist.spice_text(os.path.join(ROOT, "cells", "INV_X1.cdl"))
+    lines = [line for line in text.splitlines() if not line.startswith("*")]
+    assert lines[0] == ".SUBCKT INV_X1 A Y VDD VSS"
+    assert lines[1].startswith("XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u")
+    assert lines[2].startswith("XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u")
+    assert lines[-1] == ".ENDS"
+
+
+@pytest.mark.parametrize("cell, words", [("MODEL_X1", "not an sg13_lv device"),
+                                         ("NOSUBCKT_X1", "has no .SUBCKT NOSUBCKT_X1")])
+def test_spice_text_refuses(tmp_path, cell, words):
+    source = os.path.join(ROOT, "tests", "cases", f"{cell}.cdl")
+    with pytest.raises(netlist.NetlistError, match=words):
+        netlist.spice_text(str(source))
+    result = subprocess.run([sys.executable, "-m", "tiguard.netlist", str(source), str(tmp_path / "out.spice")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and words in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_spice_text_missing_file(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
+        netlist.spice_text(str(tmp_path / "GONE_X1.cdl"))

@@ -2,6 +2,8 @@
 # draw.py : template, devices and wiring into GDS
 # ------------------------------------------------------------------
 
+import itertools
+
 import klayout.db as db
 
 from tiguard.route import M1
@@ -114,6 +116,32 @@ def closed(region, space):
     return region.sized(space // 2).sized(-(space // 2)).merged()
 
 
+def neck_fills(boxes, width):
+    # Where two shapes of a net overlap by less than the width rule in both
+    # directions, the notches at the overlap's outer corners leave a diagonal
+    # neck; each notch is filled up to the rule's width, within both shapes' spans.
+    fills = []
+    for first, second in itertools.combinations(boxes, 2):
+        overlap = first & second
+        if overlap.empty() or overlap.width() >= width or overlap.height() >= width:
+            continue
+        if overlap == first or overlap == second:
+            continue
+        covered = lambda x, y: first.contains(db.Point(x, y)) or second.contains(db.Point(x, y))
+        for x, y, sx, sy in ((overlap.left, overlap.bottom, -1, -1), (overlap.right, overlap.bottom, 1, -1),
+                             (overlap.left, overlap.top, -1, 1), (overlap.right, overlap.top, 1, 1)):
+            if covered(x + sx, y + sy):
+                continue
+            along_x = [box for box in (first, second) if box.contains(db.Point(x + sx, y - sy))]
+            along_y = [box for box in (first, second) if box.contains(db.Point(x - sx, y + sy))]
+            if not along_x or not along_y:
+                continue
+            fill = db.Box(x, y, x + sx * width, y + sy * width)
+            span = db.Box(along_x[0].left, along_y[0].bottom, along_x[0].right, along_y[0].top)
+            fills.append(fill & span)
+    return fills
+
+
 def grow_to_area(region, area, grid):
     # Lengthen a piece of metal below the area rule along its longer side.
     result = db.Region()
@@ -133,14 +161,19 @@ def grow_to_area(region, area, grid):
     return result.merged()
 
 
-def net_regions(p, layer, space, area):
+def net_regions(p, layer, space, area, width):
     grid = p.template.grid
     regions = {}
+    boxes = {}
     for shape in p.shapes:
         if shape.layer == layer:
             regions.setdefault(shape.net, db.Region()).insert(shape.box)
+            boxes.setdefault(shape.net, []).append(shape.box)
     result = {}
     for net, region in regions.items():
+        if net is not None:
+            for fill in neck_fills(boxes[net], width):
+                region.insert(fill)
         region = closed(region.merged(), space) if net is not None else region.merged()
         result[net] = grow_to_area(region, area, grid) if net is not None else region
     return result
@@ -165,8 +198,9 @@ def layout(p, routes):
         top.shapes(index[name]).insert(plain[name].merged())
 
     metal = {}
-    for layer, space, least in (("Metal1", t.m1_space, t.m1_area), ("Metal2", t.m2_space, t.m2_area)):
-        metal[layer] = net_regions(p, layer, space, least)
+    for layer, space, least, width in (("Metal1", t.m1_space, t.m1_area, t.m1_width),
+                                       ("Metal2", t.m2_space, t.m2_area, t.m2_width)):
+        metal[layer] = net_regions(p, layer, space, least, width)
         for net in sorted(metal[layer], key=str):
             top.shapes(index[layer]).insert(metal[layer][net])
 

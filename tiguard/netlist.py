@@ -4,9 +4,12 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
+
+from tiguard.files import write_text
 
 MODELS = {"SG13_LV_NMOS": "n", "SG13_LV_PMOS": "p"}
 SUPPLIES = {"n": "VSS", "p": "VDD"}
@@ -173,3 +176,48 @@ def read_pairs(path, cell):
         pairs.append((first, second, nm(distance)))
     cell.pairs = pairs
     return pairs
+
+
+# ---- simulation netlist --------------------------------------------
+
+def spice_text(path):
+    # The kit's MOS models are subcircuits, so the M devices of a CDL become X calls.
+    cell = os.path.splitext(os.path.basename(path))[0]
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise NetlistError(f"{cell}: cannot read {path}: {error.strerror}")
+    lines = [f"* {cell}, simulation netlist from {os.path.basename(path)}"]
+    found = False
+    for _, line in logical_lines(text):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            found = True
+        if words[0][:1].upper() == "M":
+            if len(words) < 6 or words[5].upper() not in MODELS:
+                raise NetlistError(f"{cell}: device {words[0]} is not an sg13_lv device")
+            line = "X" + line.lstrip()
+        lines.append(line)
+    if not found:
+        raise NetlistError(f"{cell}: {path} has no .SUBCKT {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m tiguard.netlist CELL.cdl OUT.spice", file=sys.stderr)
+        return 2
+    try:
+        text = spice_text(argv[0])
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    write_text(argv[1], text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
