@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiguard import char
+from tiguard import char, liberty, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 VDD   = 1.2
@@ -199,7 +199,7 @@ def test_settle_limit(monkeypatch, last, settles):
     monkeypatch.setattr(char, "LOADS", (0.001,))
     arc = char.Arc("A", "Y", "negative_unate", ((),))
     corner = char.Corner("typ", "tt", VDD, 25)
-    timing = {"rise_at": 0.1, "fall_at": 2.0, "stop": 4.0}
+    timing = {"rise_at": 0.1, "rise_end": 2.0, "fall_at": 2.0, "stop": 4.0}
     cell = spec("!A", ["A"])
     if settles:
         char.measure_arc(settle_data(last), cell, corner, arc, timing)
@@ -297,7 +297,7 @@ def test_settle_retries_by_count(monkeypatch, tmp_path, base, runs):
 
     def fake_deck(spec, corner, arc, slew, settle):
         ramp = slew / 0.6
-        timing = {"rise_at": 0.1, "fall_at": 0.1 + ramp + settle, "ramp": ramp,
+        timing = {"rise_at": 0.1, "rise_end": 0.1 + ramp + settle, "fall_at": 0.1 + ramp + settle, "ramp": ramp,
                   "stop": 0.1 + 2 * (ramp + settle)}
         return f"* settle {settle}\n", timing
 
@@ -310,3 +310,403 @@ def test_settle_retries_by_count(monkeypatch, tmp_path, base, runs):
     else:
         with pytest.raises(char.CharError, match="not settled after 3 runs"):
             char.arc_job(job)
+
+
+# ---- next-state and pulse cells ----------------------------------
+
+C_ELEMENT = "(A&B)|(Y&(A|B))"
+INVERTING = "(!A&!B)|(Y&!(A&B))"
+CORNER    = char.Corner("typ_1p20V_25C", "tt", VDD, 25)
+
+
+def held(function, inputs=("A", "B")):
+    inputs = list(inputs)
+    return char.CellSpec("NEXT_X1", inputs + ["Y", "VDD", "VSS"], inputs, ["Y"],
+                         {"Y": char.Function(function)}, netlist=str(CASES / "NEXT_X1.spice"),
+                         kinds={"Y": "next"})
+
+
+def pulsed():
+    return char.CellSpec("PULSE_X1", ["CLK", "P", "VDD", "VSS"], ["CLK"], ["P"],
+                         {"P": char.Function("CLK")}, netlist=str(CASES / "PULSE_X1.spice"),
+                         kinds={"P": "pulse"})
+
+
+def test_next_and_pulse_cells_read():
+    found = char.read_cell(CASES / "NEXT_X1.cdl", CASES / "NAND_X1.lef", CASES / "NEXT_X1.spice")
+    assert found.inputs == ["A", "B"] and found.outputs == ["Y"]
+    assert found.kinds == {"Y": "next"}
+    assert found.functions["Y"].text == C_ELEMENT
+    assert found.loads("Y") == char.LOADS
+
+    found = char.read_cell(CASES / "PULSE_X1.cdl", CASES / "NAND_X1.lef", CASES / "PULSE_X1.spice")
+    assert found.inputs == ["CLK"] and found.outputs == ["P"]
+    assert found.kinds == {"P": "pulse"}
+    assert found.loads("P") == char.PULSE_LOADS == char.LOADS[:4]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("PULSE2_X1",    "PULSE P must name one input"),
+    ("PULSEINV_X1",  "PULSE P must name one input"),
+    ("PULSENET_X1",  "function of P names PN, not inputs"),
+    ("TWICE_X1",     "output Y is described twice"),
+    ("NOTOUT_X1",    "A described but not an output"),
+    ("NEXTSTRAY_X1", "function of Y names Q, not inputs"),
+    ("SELF_X1",      "function of Y names Y, not inputs"),
+])
+def test_bad_state_cells_fail(name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_cell(CASES / f"{name}.cdl", CASES / "NAND_X1.lef", CASES / "none.spice")
+
+
+def test_c_element_arcs():
+    found = {arc.pin: arc for arc in char.arcs(held(C_ELEMENT))}
+    assert set(found) == {"A", "B"}
+    for pin, other in (("A", "B"), ("B", "A")):
+        arc = found[pin]
+        assert (arc.output, arc.sense, arc.kind) == ("Y", "positive_unate", "next")
+        assert arc.states == (((other, 1),),)
+        assert arc.fall_states == (((other, 0),),)
+        assert arc.copies() == [(((other, 1),), ((other, 0),))]
+
+
+def test_inverting_c_element_arcs():
+    # The input rise still needs the other input high; the output now falls on it.
+    found = {arc.pin: arc for arc in char.arcs(held(INVERTING))}
+    for pin, other in (("A", "B"), ("B", "A")):
+        arc = found[pin]
+        assert arc.sense == "negative_unate"
+        assert arc.states == (((other, 1),),) and arc.fall_states == (((other, 0),),)
+        assert char.output_edges(arc.sense) == ("fall", "rise")
+
+
+def test_next_state_refusals():
+    with pytest.raises(char.CharError, match="A to Y is not unate"):
+        char.arcs(held("A^Y", ["A"]))
+    with pytest.raises(char.CharError, match="A moves Y on one input edge only"):
+        char.arcs(held("A|Y", ["A"]))
+
+
+def test_start_state_sets_the_output():
+    arc = next(arc for arc in char.arcs(held(C_ELEMENT)) if arc.pin == "A")
+    assert char.start_state(held(C_ELEMENT), arc, (("B", 1),)) == (("B", 0),)
+    inverting = held(INVERTING)
+    arc = next(arc for arc in char.arcs(inverting) if arc.pin == "A")
+    assert char.start_state(inverting, arc, (("B", 1),)) == (("B", 0),)
+
+
+def test_next_deck_moves_side_inputs_outside_windows():
+    cell = held(C_ELEMENT)
+    arc = next(arc for arc in char.arcs(cell) if arc.pin == "A")
+    deck, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    assert timing["rise_at"] == pytest.approx(char.START + char.PRESET)
+    assert timing["fall_at"] == pytest.approx(timing["rise_end"] + char.PRESET)
+
+    # B starts low to clear Y, is high for the A rise and low for the A fall
+    side = [line for line in deck.splitlines() if line.startswith("vside0_B ")]
+    assert side == [f"vside0_B side0_B 0 pwl(0 0 {char.START:g}n 0 "
+                    f"{char.START + char.SIDE_RAMP:g}n {{vdd}} {timing['rise_end']:.6g}n {{vdd}} "
+                    f"{timing['rise_end'] + char.SIDE_RAMP:.6g}n 0)"]
+    assert char.START + char.SIDE_RAMP < timing["rise_at"]
+    assert timing["rise_end"] + char.SIDE_RAMP < timing["fall_at"]
+    assert len([line for line in deck.splitlines() if line.startswith("cload")]) == len(char.LOADS)
+
+
+# ---- leakage of a held output ------------------------------------
+
+def test_c_element_leakage_states():
+    cell = held(C_ELEMENT)
+    assert char.leakage_names(cell) == ["A", "B", "Y"]
+    assert char.leakage_states(cell) == [(0, 0, 0), (0, 1, 0), (0, 1, 1),
+                                         (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    assert char.leakage_names(spec("!(A&B)", ["A", "B"])) == ["A", "B"]
+
+
+def leakage_text(states, offsets):
+    # Printed currents for every state, then each held level plus its offset.
+    lines = []
+    for k in range(len(states)):
+        lines += [f"i(vsupply{k}) = -1.0e-10", f"i(vhigh{k}) = 0.0"]
+    for k, levels in enumerate(states):
+        lines.append(f"v(held{k}_y) = {levels[-1] * VDD + offsets.get(levels, 0.0):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("state, offset, passes", [
+    ((0, 1, 1), -0.099 * VDD, True),
+    ((0, 1, 1), -0.101 * VDD, False),
+    ((1, 0, 0), 0.099 * VDD, True),
+    ((1, 0, 0), 0.101 * VDD, False),
+    ((1, 1, 1), -VDD, False),
+])
+def test_leakage_reads_back_held_level(monkeypatch, tmp_path, state, offset, passes):
+    cell = held(C_ELEMENT)
+    _, states, _ = char.leakage_deck(cell, CORNER)
+    text = leakage_text(states, {state: offset})
+    monkeypatch.setattr(char, "run_ngspice", lambda folder, deck: text)
+    job = (cell, CORNER, tmp_path / "leakage")
+    if passes:
+        powers = char.leakage_job(job)[3]
+        assert sorted(powers) == states
+        assert all(power == pytest.approx(120.0) for power in powers.values())
+    else:
+        condition = char.condition(["A", "B", "Y"], state)
+        with pytest.raises(char.CharError, match=f"Y settles at .* in leakage state {condition}$"):
+            char.leakage_job(job)
+
+
+def test_leakage_deck_steers_held_output():
+    deck, states, names = char.leakage_deck(held(C_ELEMENT), CORNER)
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [f".nodeset v(held{k}_Y)={levels[2] * VDD:g}" for k, levels in enumerate(states)]
+    assert names[-len(states):] == [f"v(held{k}_Y)" for k in range(len(states))]
+
+
+# ---- statetable --------------------------------------------------
+
+def statetable_rows(lines):
+    library = liberty.parse("library (small) {\n  cell (NEXT_X1) {\n" + "\n".join(lines) + "\n  }\n}\n")
+    table = library.find("cell").find("statetable")
+    return table.args, [" ".join(row.split()) for row in table.attrs["table"].split(",")]
+
+
+def test_c_element_statetable():
+    lines = char.statetable_lines(held(C_ELEMENT), "Y")
+    assert lines == ['    statetable ("A B", "IQ") {',
+                     '      table : "L L : - : L, \\',
+                     "              L H : - : N, \\",
+                     "              H L : - : N, \\",
+                     '              H H : - : H";',
+                     "    }"]
+    assert statetable_rows(lines) == (["A B", "IQ"],
+                                      ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"])
+
+
+def test_inverting_statetable():
+    _, rows = statetable_rows(char.statetable_lines(held(INVERTING), "Y"))
+    assert rows == ["L L : - : H", "L H : - : N", "H L : - : N", "H H : - : L"]
+
+
+# ---- pulse measurement -------------------------------------------
+
+PULSE_RISE = 0.35
+PULSE_FALL = 0.975
+PULSE_STEP = 0.01
+
+
+def pulse_data(timing, shape=None):
+    # Every copy has CLK from the deck's timing and a pulse that rises over 0.1 ns
+    # at 50% by PULSE_RISE and falls over 0.15 ns at 50% by PULSE_FALL, both
+    # PULSE_STEP later on each next copy; shape, when given, draws P instead.
+    ramp, rise_at, fall_at, stop = (timing[key] for key in ("ramp", "rise_at", "fall_at", "stop"))
+    corners = [rise_at, rise_at + ramp, fall_at, fall_at + ramp]
+    data = {}
+    grid = np.linspace(0, stop, 20001)
+    points = []
+    for k in range(len(char.PULSE_LOADS)):
+        shift = k * PULSE_STEP
+        if shape is None:
+            times = [0, PULSE_RISE + shift - 0.05, PULSE_RISE + shift + 0.05,
+                     PULSE_FALL + shift - 0.075, PULSE_FALL + shift + 0.075, stop]
+            levels = [0, 0, VDD, VDD, 0, 0]
+        else:
+            times, levels = shape(k)
+        points.append((times, levels))
+    t = np.union1d(grid, np.concatenate([corners] + [times for times, _ in points]))
+    data["time"] = t * 1e-9
+    for k, (times, levels) in enumerate(points):
+        data[f"v(in{k})"] = np.interp(t, corners, [0, VDD, VDD, 0])
+        data[f"v(out{k})"] = np.interp(t, times, levels)
+        data[f"i(vsupply{k})"] = np.zeros_like(t)
+        data[f"i(vin{k})"] = np.zeros_like(t)
+    return data
+
+
+@pytest.fixture
+def pulse_timing():
+    cell = pulsed()
+    (arc,) = char.arcs(cell)
+    _, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    return cell, arc, timing
+
+
+def test_pulse_arc():
+    (arc,) = char.arcs(pulsed())
+    assert arc == char.Arc("CLK", "P", "non_unate", ((),), ((),), "pulse")
+    assert arc.copies() == [((), ())]
+
+
+def test_pulse_deck_uses_pulse_loads(pulse_timing):
+    cell, arc, _ = pulse_timing
+    deck, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    loads = [line.split()[-1] for line in deck.splitlines() if line.startswith("cload")]
+    assert loads == [f"{load:g}p" for load in char.PULSE_LOADS]
+    assert timing["rise_at"] == char.START and timing["fall_at"] == timing["rise_end"]
+
+
+def test_pulse_edges_known(pulse_timing):
+    cell, arc, timing = pulse_timing
+    copies = char.measure_arc(pulse_data(timing), cell, CORNER, arc, timing)
+    trigger = timing["rise_at"] + timing["ramp"] / 2
+    assert [copy["load"] for copy in copies] == list(char.PULSE_LOADS)
+    for k, copy in enumerate(copies):
+        shift = k * PULSE_STEP
+        assert copy["rise"]["delay"] == pytest.approx(PULSE_RISE + shift - trigger, abs=1e-6)
+        assert copy["fall"]["delay"] == pytest.approx(PULSE_FALL + shift - trigger, abs=1e-6)
+        assert copy["rise"]["slew"] == pytest.approx(0.06, abs=1e-6)
+        assert copy["fall"]["slew"] == pytest.approx(0.09, abs=1e-6)
+
+
+def shaped(times, levels):
+    return lambda k: (times, levels)
+
+
+def test_inverted_pulse_fails(pulse_timing):
+    cell, arc, timing = pulse_timing
+    low = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [VDD, VDD, 0, 0, VDD, VDD])
+    with pytest.raises(char.CharError, match="before CLK rises") as error:
+        char.measure_arc(pulse_data(timing, low), cell, CORNER, arc, timing)
+    assert not isinstance(error.value, char.SettleError)
+
+
+def test_short_pulse_fails(pulse_timing):
+    cell, arc, timing = pulse_timing
+    runt = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [0, 0, 0.49 * VDD, 0.49 * VDD, 0, 0])
+    with pytest.raises(char.CharError, match="no rise crossing"):
+        char.measure_arc(pulse_data(timing, runt), cell, CORNER, arc, timing)
+
+
+@pytest.mark.parametrize("bump, passes", [(0.099, True), (0.101, False)])
+def test_pulse_after_clock_fall_limit(pulse_timing, bump, passes):
+    cell, arc, timing = pulse_timing
+    middle = (timing["fall_at"] + timing["stop"]) / 2
+    second = shaped([0, 0.3, 0.4, 0.9, 1.0, middle - 0.1, middle, middle + 0.1, timing["stop"]],
+                    [0, 0, VDD, VDD, 0, 0, bump * VDD, 0, 0])
+    data = pulse_data(timing, second)
+    if passes:
+        char.measure_arc(data, cell, CORNER, arc, timing)
+    else:
+        with pytest.raises(char.CharError, match="rises above 10% of VDD after CLK falls"):
+            char.measure_arc(data, cell, CORNER, arc, timing)
+
+
+@pytest.mark.parametrize("last, settles", [(0.019, True), (0.021, False)])
+def test_pulse_settle_limit(pulse_timing, last, settles):
+    cell, arc, timing = pulse_timing
+    tail = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["rise_end"], timing["rise_end"] + 0.1, timing["stop"]],
+                  [0, 0, VDD, VDD, last * VDD, last * VDD, 0, 0])
+    data = pulse_data(timing, tail)
+    if settles:
+        char.measure_arc(data, cell, CORNER, arc, timing)
+    else:
+        with pytest.raises(char.SettleError, match="P of copy 0 is .* not settled"):
+            char.measure_arc(data, cell, CORNER, arc, timing)
+
+
+def test_pulse_still_high_is_not_settled(pulse_timing):
+    cell, arc, timing = pulse_timing
+    long = shaped([0, 0.3, 0.4, timing["rise_end"] + 0.05, timing["rise_end"] + 0.15, timing["stop"]],
+                  [0, 0, VDD, VDD, 0, 0])
+    with pytest.raises(char.SettleError):
+        char.measure_arc(pulse_data(timing, long), cell, CORNER, arc, timing)
+
+
+def test_pulse_tables_have_pulse_loads():
+    (arc,) = char.arcs(pulsed())
+    edge = {"delay": 0.2, "slew": 0.05, "energy": 0.01}
+    copies = [{"state": (), "load": load, "rise": dict(edge), "fall": dict(edge, delay=0.6)}
+              for load in char.PULSE_LOADS]
+    slices = {index: copies for index in range(len(char.SLEWS))}
+    tables = char.arc_tables(arc, slices, char.PULSE_LOADS)
+    assert tables["rise", "delay"].shape == (len(char.SLEWS), 4)
+    assert np.all(tables["fall", "delay"] == 0.6)
+
+
+# ---- liberty of next-state and pulse cells -----------------------
+
+def constant_tables(loads, rise, fall):
+    tables = {}
+    for edge, delay in (("rise", rise), ("fall", fall)):
+        tables[edge, "delay"] = np.full((len(char.SLEWS), len(loads)), delay)
+        tables[edge, "slew"] = np.full((len(char.SLEWS), len(loads)), delay / 2)
+        tables[edge, "energy"] = np.full((len(char.SLEWS), len(loads)), 0.01)
+    return tables
+
+
+def constant_result(cell, rise, fall):
+    states = char.leakage_states(cell)
+    return {"arcs": [(arc, constant_tables(cell.loads(arc.output), rise, fall)) for arc in char.arcs(cell)],
+            "capacitance": {pin: (0.004, 0.005) for pin in cell.inputs},
+            "leakage": {levels: 100.0 + k for k, levels in enumerate(states)}}
+
+
+@pytest.fixture
+def state_library():
+    cells = [held(C_ELEMENT), pulsed()]
+    results = {"NEXT_X1": constant_result(cells[0], 0.2, 0.3),
+               "PULSE_X1": constant_result(cells[1], 0.25, 0.75)}
+    text = char.library_text(CORNER, "tiguard_typ_1p20V_25C", cells, results)
+    return liberty.parse(text)
+
+
+def test_library_has_pulse_templates(state_library):
+    loads = [float(load) for load in char.index_line(char.PULSE_LOADS).split(",")]
+    for kind, name in (("lu_table_template", "TIMING_DELAY_7x4ds1"), ("power_lut_template", "POWER_7x4ds1"),
+                       ("lu_table_template", "TIMING_DELAY_7x7ds1"), ("power_lut_template", "POWER_7x7ds1")):
+        template = state_library.find(kind, name)
+        assert template is not None, name
+        found = [float(value) for value in dict(template.complex)["index_2"][0].split(",")]
+        assert found == (loads if "7x4" in name else list(char.LOADS))
+
+
+def test_next_cell_liberty(state_library):
+    cell = state_library.find("cell", "NEXT_X1")
+    table = cell.find("statetable")
+    assert table.args == ["A B", "IQ"]
+    assert [" ".join(row.split()) for row in table.attrs["table"].split(",")] == [
+        "L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    assert sorted(group.attrs["when"] for group in cell.all("leakage_power")) == [
+        "!A&!B&!Y", "!A&B&!Y", "!A&B&Y", "A&!B&!Y", "A&!B&Y", "A&B&Y"]
+    for name in ("A", "B"):
+        assert "clock" not in cell.find("pin", name).attrs
+
+    output = cell.find("pin", "Y")
+    assert output.attrs["function"] == "IQ" and output.attrs["internal_node"] == "IQ"
+    assert "pulse_clock" not in output.attrs
+    for pin, other in (("A", "B"), ("B", "A")):
+        groups = [group for group in output.all("timing") if group.attrs["related_pin"] == pin]
+        assert sorted(group.attrs["when"] for group in groups) == sorted([other, f"!{other}"])
+        by_when = {group.attrs["when"]: group for group in groups}
+        rising, falling = by_when[other], by_when[f"!{other}"]
+        assert [group.kind for group in rising.groups] == ["cell_rise", "rise_transition"]
+        assert [group.kind for group in falling.groups] == ["cell_fall", "fall_transition"]
+        assert np.all(rising.table("cell_rise") == 0.2) and np.all(falling.table("cell_fall") == 0.3)
+        assert rising.table("cell_rise").shape == (7, 7)
+        assert all(group.attrs["timing_sense"] == "positive_unate" for group in groups)
+
+
+def test_pulse_cell_liberty(state_library):
+    cell = state_library.find("cell", "PULSE_X1")
+    assert cell.find("statetable") is None
+    assert cell.find("pin", "CLK").attrs["clock"] == "true"
+    output = cell.find("pin", "P")
+    assert output.attrs["pulse_clock"] == "rise_triggered_high_pulse"
+    assert "function" not in output.attrs and "internal_node" not in output.attrs
+    assert output.attrs["max_capacitance"] == pytest.approx(char.PULSE_LOADS[-1])
+
+    (timing,) = output.all("timing")
+    assert timing.attrs["related_pin"] == "CLK" and "when" not in timing.attrs
+    assert (timing.attrs["timing_type"], timing.attrs["timing_sense"]) == ("rising_edge", "non_unate")
+    for kind, value in (("cell_rise", 0.25), ("cell_fall", 0.75)):
+        assert timing.find(kind).args == ["TIMING_DELAY_7x4ds1"]
+        assert timing.table(kind).shape == (7, 4) and np.all(timing.table(kind) == value)
+    (power,) = output.all("internal_power")
+    assert power.find("rise_power").args == ["POWER_7x4ds1"]
+    assert power.table("fall_power").shape == (7, 4)
+
+
+def test_state_liberty_gives_verilog(state_library):
+    text = verilog.module(state_library.find("cell", "NEXT_X1"), "tiguard_typ_1p20V_25C", "test")
+    assert "      2'b11: IQ = 1'b1;\n" in text and "(A => Y) = (0.2000, 0.3000);" in text
+    text = verilog.module(state_library.find("cell", "PULSE_X1"), "tiguard_typ_1p20V_25C", "test")
+    assert "P_pulse <= #(0.2500) 1'b1;" in text and "P_pulse <= #(0.7500) 1'b0;" in text

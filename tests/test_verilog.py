@@ -151,3 +151,180 @@ def test_cli_unknown_cell(tmp_path):
     assert result.returncode != 0
     assert "NAND2_X1" in result.stderr
     assert not (tmp_path / "verilog").exists()
+
+
+# ---- state and pulse models --------------------------------------
+
+def simulate(tmp_path, text, bench, flags=()):
+    # Model and testbench through iverilog and vvp; lines the bench marks with @ come back.
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog or vvp is not on PATH"
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text(bench)
+    image = tmp_path / "bench.vvp"
+    result = subprocess.run([iverilog, *flags, "-o", str(image), str(tmp_path / "bench.v"),
+                             str(tmp_path / "model.v")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("@ ")]
+
+
+def test_c_element_model(tmp_path):
+    text = model("c2.lib", "C2_X1")
+    assert ("module C2_X1 (Y, A, B);\n"
+            "  output Y;\n"
+            "  input  A, B;\n\n"
+            "  reg IQ;\n\n"
+            "  always @(A or B)\n"
+            "    case ({A, B})\n"
+            "      2'b00: IQ = 1'b0;\n"
+            "      2'b11: IQ = 1'b1;\n"
+            "    endcase\n\n"
+            "  assign Y = IQ;\n") in text
+
+    # rise and fall from the two when groups of each pin
+    assert ("  specify\n"
+            "    (A => Y) = (0.3530, 0.3410);\n"
+            "    (B => Y) = (0.3630, 0.3560);\n"
+            "  endspecify\n") in text
+    path = tmp_path / "C2_X1.v"
+    path.write_text(text)
+    compiles(path)
+
+
+def test_pulse_model(tmp_path):
+    text = model("pulse.lib", "PULSEGEN_X1")
+    assert ("module PULSEGEN_X1 (P, CLK);\n"
+            "  output P;\n"
+            "  input  CLK;\n\n"
+            "  reg P_pulse;\n\n"
+            "  initial P_pulse = 1'b0;\n\n"
+            "  always @(posedge CLK) begin\n"
+            "    P_pulse <= #(0.2370) 1'b1;\n"
+            "    P_pulse <= #(0.7430) 1'b0;\n"
+            "  end\n\n"
+            "  assign P = P_pulse;\n\n"
+            "  specify\n"
+            "    (posedge CLK => (P : CLK)) = (0.2370, 0.7430);\n"
+            "  endspecify\n") in text
+    path = tmp_path / "PULSEGEN_X1.v"
+    path.write_text(text)
+    compiles(path)
+
+
+def test_pulse_just_after_rise(tmp_path):
+    text = model("pulse_just_after.lib", "PULSEGEN_X1")
+    assert "P_pulse <= #(0.2380) 1'b0;" in text
+    path = tmp_path / "PULSEGEN_X1.v"
+    path.write_text(text)
+    compiles(path)
+
+
+C_ELEMENT_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg A = 1'b0, B = 1'b0;
+  wire Y;
+  integer step;
+  reg [1:0] inputs [0:8];
+
+  C2_X1 under_test (.Y(Y), .A(A), .B(B));
+
+  initial begin
+    inputs[0] = 2'b00; inputs[1] = 2'b10; inputs[2] = 2'b11;
+    inputs[3] = 2'b01; inputs[4] = 2'b00; inputs[5] = 2'b01;
+    inputs[6] = 2'b11; inputs[7] = 2'b10; inputs[8] = 2'b00;
+    for (step = 0; step < 9; step = step + 1) begin
+      #1 {A, B} = inputs[step];
+      #0.9 $display("@ %b %b %b", A, B, Y);
+      #0.1;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_c_element_follows_and_holds(tmp_path, flags):
+    printed = simulate(tmp_path, model("c2.lib", "C2_X1"), C_ELEMENT_BENCH, flags)
+    level = "0"
+    expected = []
+    for a, b in ("00", "10", "11", "01", "00", "01", "11", "10", "00"):
+        level = a if a == b else level
+        expected.append([a, b, level])
+    assert printed == expected
+
+
+def test_c_element_path_delays(tmp_path):
+    bench = C_ELEMENT_BENCH.replace("  initial begin\n    inputs",
+                                    '  always @(Y) if ($realtime > 0.5) $display("@ %.4f %b", $realtime, Y);\n\n'
+                                    "  initial begin\n    inputs")
+    printed = simulate(tmp_path, model("c2.lib", "C2_X1"), bench, ("-gspecify",))
+    events = [line for line in printed if len(line) == 2]
+    # B rises at 5 ns, B falls at 9, A rises at 13 and A falls at 17
+    assert events == [["5.3630", "1"], ["9.3560", "0"], ["13.3530", "1"], ["17.3410", "0"]]
+
+
+PULSE_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg CLK = 1'b0;
+  wire P;
+
+  PULSEGEN_X1 under_test (.P(P), .CLK(CLK));
+
+  always @(P) if ($realtime > 0.9) $display("@ %.4f %b", $realtime, P);
+
+  initial begin
+    #1 CLK = 1'b1;
+    #HIGH CLK = 1'b0;
+    #(4 - HIGH) CLK = 1'b1;
+    #HIGH CLK = 1'b0;
+    #3 $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("high, flags", [
+    ("2", ()),
+    ("2", ("-gspecify",)),
+    ("0.5", ()),
+    pytest.param("0.5", ("-gspecify",)),
+])
+def test_pulse_follows_rising_clock(tmp_path, high, flags):
+    bench = PULSE_BENCH.replace("HIGH", high)
+    printed = simulate(tmp_path, model("pulse.lib", "PULSEGEN_X1"), bench, flags)
+    assert printed == [["1.2370", "1"], ["1.7430", "0"], ["5.2370", "1"], ["5.7430", "0"]]
+
+
+@pytest.mark.parametrize("case, cell, words", [
+    ("pulse_equal.lib",      "PULSEGEN_X1", ["PULSEGEN_X1", "falls at 0.2370 ns, not after it rises at 0.2370 ns"]),
+    ("pulse_early.lib",      "PULSEGEN_X1", ["PULSEGEN_X1", "falls at 0.2370 ns, not after it rises at 0.7430 ns"]),
+    ("pulse_two_groups.lib", "PULSEGEN_X1", ["PULSEGEN_X1", "P needs one rising_edge timing group"]),
+    ("pulse_falling.lib",    "PULSEGEN_X1", ["PULSEGEN_X1", "fall_triggered_low_pulse", "does not cover"]),
+    ("c2_garbled_row.lib",   "C2_X1",       ["C2_X1", "row 'L H : N' is not"]),
+    ("c2_bad_level.lib",     "C2_X1",       ["C2_X1", "row 'L X : - : N' has an input that is not L or H"]),
+    ("c2_other_pins.lib",    "C2_X1",       ["C2_X1", "must list the inputs A B and one node"]),
+    ("c2_other_node.lib",    "C2_X1",       ["C2_X1", "Y is not driven by node IQ"]),
+])
+def test_state_and_pulse_refused(case, cell, words):
+    with pytest.raises(LibertyError) as error:
+        model(case, cell)
+    assert all(word in str(error.value) for word in words), str(error.value)
+
+
+def test_pulse_table_of_five_loads():
+    with pytest.raises(LibertyError) as error:
+        model("pulse_7x5.lib", "PULSEGEN_X1")
+    assert all(word in str(error.value) for word in ("P", "cell_rise", "7x5", "expected 7x4 or 7x7"))
+
+
+def test_pulse_table_of_five_loads_refused():
+    with pytest.raises(LibertyError, match="PULSEGEN_X1.*cell_rise: shape 7x5"):
+        model("pulse_7x5.lib", "PULSEGEN_X1")
+
+
+def test_statetable_missing_row_refused():
+    with pytest.raises(LibertyError, match="H H"):
+        model("c2_missing_row.lib", "C2_X1")

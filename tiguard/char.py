@@ -32,6 +32,11 @@ SETTLE_BASE = 1.0
 SETTLE_LOAD = 40.0
 ATTEMPTS    = 3
 CAP_SLEW    = 2
+PULSE_LOADS = LOADS[:4]
+PRESET      = 0.5
+SIDE_RAMP   = 0.02
+PULSE_LOW   = 0.1
+HELD_SLACK  = 0.1
 OPTIONS     = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 GENERATOR   = "python3 -m tiguard.char"
@@ -58,6 +63,10 @@ class CellSpec:
     functions: dict = field(default_factory=dict)
     area:      float = 0.0
     netlist:   str = ""
+    kinds:     dict = field(default_factory=dict)
+
+    def loads(self, output):
+        return PULSE_LOADS if self.kinds.get(output) == "pulse" else LOADS
 
 
 # ---- waveform measurement ----------------------------------------
@@ -176,7 +185,7 @@ def read_cell(cdl, lef, extracted):
         text = Path(cdl).read_text()
     except OSError as error:
         raise CharError(f"{name}: cannot read {cdl}") from error
-    ports, directions, functions = None, {}, {}
+    ports, directions, functions, kinds = None, {}, {}, {}
     for _, line in logical_lines(text):
         words = line.split()
         if words[:1] and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == name:
@@ -185,12 +194,16 @@ def read_cell(cdl, lef, extracted):
             for word in words[1:]:
                 pin, _, kind = word.partition(":")
                 directions[pin] = kind
-        elif words[:1] == ["*.FUNCTION"]:
-            pin, _, expression = line[len("*.FUNCTION"):].partition("=")
+        elif words[:1] in (["*.FUNCTION"], ["*.NEXT"], ["*.PULSE"]):
+            pin, _, expression = line[len(words[0]):].partition("=")
+            pin = pin.strip()
+            if pin in functions:
+                raise CharError(f"{name}: output {pin} is described twice")
             try:
-                functions[pin.strip()] = Function(expression.strip())
+                functions[pin] = Function(expression.strip())
             except LibertyError as error:
-                raise CharError(f"{name}: function of {pin.strip()}: {error}") from error
+                raise CharError(f"{name}: function of {pin}: {error}") from error
+            kinds[pin] = {"*.FUNCTION": "function", "*.NEXT": "next", "*.PULSE": "pulse"}[words[0]]
     if ports is None:
         raise CharError(f"{name}: {cdl} has no .SUBCKT {name}")
     signals = [port for port in ports if directions.get(port) in ("I", "O")]
@@ -201,11 +214,17 @@ def read_cell(cdl, lef, extracted):
     outputs = [port for port in signals if directions[port] == "O"]
     for output in outputs:
         if output not in functions:
-            raise CharError(f"{name}: output {output} has no *.FUNCTION")
-        strays = set(functions[output].inputs()) - set(inputs)
+            raise CharError(f"{name}: output {output} has no *.FUNCTION, *.NEXT or *.PULSE")
+        names = set(functions[output].inputs())
+        strays = names - set(inputs) - ({output} if kinds[output] == "next" else set())
         if strays:
             raise CharError(f"{name}: function of {output} names {', '.join(sorted(strays))}, not inputs")
-    return CellSpec(name, ports, inputs, outputs, functions, lef_area(lef, name), extracted)
+        if kinds[output] == "pulse" and (len(names) != 1 or functions[output].text.strip() not in inputs):
+            raise CharError(f"{name}: *.PULSE {output} must name one input, the trigger")
+    strays = sorted(set(functions) - set(outputs))
+    if strays:
+        raise CharError(f"{name}: {', '.join(strays)} described but not an output")
+    return CellSpec(name, ports, inputs, outputs, functions, lef_area(lef, name), extracted, kinds)
 
 
 def lef_area(path, name):
@@ -235,16 +254,31 @@ def subckt_ports(path, name):
 
 @dataclass(frozen=True)
 class Arc:
-    pin:    str
-    output: str
-    sense:  str
-    states: tuple
+    pin:         str
+    output:      str
+    sense:       str
+    states:      tuple
+    fall_states: tuple = None
+    kind:        str = "function"
+
+    def copies(self):
+        # Side states of the input rise and of the input fall, one pair a copy.
+        if self.kind == "next":
+            return list(itertools.product(self.states, self.fall_states))
+        return [(state, state) for state in self.states]
 
 
 def arcs(spec):
     found = []
     for output in spec.outputs:
         function = spec.functions[output]
+        if spec.kinds.get(output) == "next":
+            found += next_state_arcs(spec, output)
+            continue
+        if spec.kinds.get(output) == "pulse":
+            trigger = function.text.strip()
+            found.append(Arc(trigger, output, "non_unate", ((),), ((),), "pulse"))
+            continue
         for pin in spec.inputs:
             others = [other for other in spec.inputs if other != pin]
             states, senses = [], set()
@@ -259,8 +293,53 @@ def arcs(spec):
                 continue
             if len(senses) > 1:
                 raise CharError(f"{spec.name}: {pin} to {output} is not unate")
-            found.append(Arc(pin, output, senses.pop(), tuple(states)))
+            found.append(Arc(pin, output, senses.pop(), tuple(states), tuple(states)))
     return found
+
+
+def next_state_arcs(spec, output):
+    # An input edge is an arc where, from a stable output, it moves the output;
+    # its side states are kept apart for the input rise and the input fall.
+    function = spec.functions[output]
+    found = []
+    for pin in spec.inputs:
+        others = [other for other in spec.inputs if other != pin]
+        edges = {"rise": [], "fall": []}
+        senses = set()
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = tuple(sorted(zip(others, levels)))
+            for before, after, edge in ((0, 1, "rise"), (1, 0, "fall")):
+                for level in (0, 1):
+                    values = {**dict(state), output: level}
+                    stable = function.evaluate({**values, pin: before}) == level
+                    moved = function.evaluate({**values, pin: after}) != level
+                    if stable and moved:
+                        edges[edge].append(state)
+                        rising_output = not level
+                        senses.add("positive_unate" if rising_output == (edge == "rise") else "negative_unate")
+        if not edges["rise"] and not edges["fall"]:
+            continue
+        if len(senses) > 1:
+            raise CharError(f"{spec.name}: {pin} to {output} is not unate")
+        if not edges["rise"] or not edges["fall"]:
+            raise CharError(f"{spec.name}: {pin} moves {output} on one input edge only")
+        found.append(Arc(pin, output, senses.pop(), tuple(edges["rise"]), tuple(edges["fall"]), "next"))
+    return found
+
+
+def start_state(spec, arc, state):
+    # Side levels at time zero that set the output before the input rise,
+    # whatever it held: the rise state itself where it can, else another.
+    function = spec.functions[arc.output]
+    wanted = 0 if output_edges(arc.sense)[0] == "rise" else 1
+    others = [name for name, _ in state]
+    candidates = [state] + [tuple(zip(others, levels))
+                            for levels in itertools.product((0, 1), repeat=len(others))]
+    for candidate in candidates:
+        values = {**dict(candidate), arc.pin: 0}
+        if all(function.evaluate({**values, arc.output: level}) == wanted for level in (0, 1)):
+            return candidate
+    raise CharError(f"{spec.name}: no input state sets {arc.output} before {arc.pin} rises")
 
 
 def output_edges(sense):
@@ -303,10 +382,22 @@ def copy_lines(spec, ports, k, nodes):
     return [f"x{k} {' '.join(connected)} {spec.name}", f"vsupply{k} supply{k} 0 {{vdd}}"]
 
 
+def side_source(k, pin, levels, times):
+    # Side input of a next-state arc: its start level, then the level of each
+    # window, each move a short ramp that ends before the window opens.
+    points = ["0", "{vdd}" if levels[0] else "0"]
+    for move, (before, after) in zip(times, zip(levels, levels[1:])):
+        points += [f"{move:.6g}n", "{vdd}" if before else "0",
+                   f"{move + SIDE_RAMP:.6g}n", "{vdd}" if after else "0"]
+    return f"vside{k}_{pin} side{k}_{pin} 0 pwl({' '.join(points)})"
+
+
 def arc_deck(spec, corner, arc, slew, settle):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    rise_at = START
-    fall_at = rise_at + ramp + settle
+    preset = PRESET if arc.kind == "next" else 0.0
+    rise_at = START + preset
+    rise_end = rise_at + ramp + settle
+    fall_at = rise_end + preset
     stop = fall_at + ramp + settle
     ports = subckt_ports(spec.netlist, spec.name)
     vdd = corner.vdd
@@ -314,10 +405,18 @@ def arc_deck(spec, corner, arc, slew, settle):
     lines = header(corner, f"{spec.name} {arc.pin} to {arc.output} at slew {slew:g} ns")
     lines += [f".include {Path(spec.netlist).resolve()}", "vhigh high 0 {vdd}"]
     vectors = []
-    for k, (state, load) in enumerate(itertools.product(arc.states, LOADS)):
-        nodes = {port: "high" if level else "0" for port, level in state}
+    for k, ((rise_state, fall_state), load) in enumerate(itertools.product(arc.copies(), spec.loads(arc.output))):
+        if arc.kind == "next":
+            start = dict(start_state(spec, arc, rise_state))
+            nodes = {port: f"side{k}_{port}" for port, _ in rise_state}
+        else:
+            nodes = {port: "high" if level else "0" for port, level in rise_state}
         nodes.update({arc.pin: f"in{k}", arc.output: f"out{k}"})
         lines += copy_lines(spec, ports, k, nodes)
+        if arc.kind == "next":
+            for port, level in rise_state:
+                levels = (start[port], level, dict(fall_state)[port])
+                lines.append(side_source(k, port, levels, (START, rise_end)))
         lines.append(f"vin{k} in{k} 0 pwl(0 0 {rise_at:.6g}n 0 {rise_at + ramp:.6g}n {{vdd}} "
                      f"{fall_at:.6g}n {{vdd}} {fall_at + ramp:.6g}n 0)")
         lines.append(f"cload{k} out{k} 0 {load:g}p")
@@ -327,26 +426,49 @@ def arc_deck(spec, corner, arc, slew, settle):
               f"save {' '.join(vectors)}",
               f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
               f"wrdata out.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
-    timing = {"rise_at": rise_at, "fall_at": fall_at, "stop": stop, "ramp": ramp}
+    timing = {"rise_at": rise_at, "rise_end": rise_end, "fall_at": fall_at, "stop": stop, "ramp": ramp}
     return "\n".join(lines) + "\n", timing
+
+
+def leakage_names(spec):
+    return spec.inputs + [output for output in spec.outputs if spec.kinds.get(output) == "next"]
+
+
+def leakage_states(spec):
+    # Every input state, and for a held output each level that the state keeps.
+    names = leakage_names(spec)
+    held = names[len(spec.inputs):]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, levels))
+        if all(spec.functions[output].evaluate(values) == values[output] for output in held):
+            states.append(levels)
+    return states
 
 
 def leakage_deck(spec, corner):
     # Each state has its own supply and its own source for the high inputs, so that the
-    # gate and junction current of a high input counts as leakage as well.
+    # gate and junction current of a high input counts as leakage as well. A held output
+    # is steered to its level by a nodeset and read back.
     ports = subckt_ports(spec.netlist, spec.name)
     lines = header(corner, f"{spec.name} leakage")
     lines.append(f".include {Path(spec.netlist).resolve()}")
-    states = list(itertools.product((0, 1), repeat=len(spec.inputs)))
-    names = []
+    names = leakage_names(spec)
+    held = names[len(spec.inputs):]
+    states = leakage_states(spec)
+    printed = []
     for k, levels in enumerate(states):
         nodes = {port: f"high{k}" if level else "0" for port, level in zip(spec.inputs, levels)}
+        nodes.update({output: f"held{k}_{output}" for output in held})
         lines += copy_lines(spec, ports, k, nodes)
         lines.append(f"vhigh{k} high{k} 0 {{vdd}}")
-        names += [f"i(vsupply{k})", f"i(vhigh{k})"]
-    lines += [f".option {OPTIONS}", ".control", "op", f"print {' '.join(names)}",
+        printed += [f"i(vsupply{k})", f"i(vhigh{k})"]
+        for output, level in zip(held, levels[len(spec.inputs):]):
+            lines.append(f".nodeset v(held{k}_{output})={corner.vdd * level:g}")
+    readback = [f"v(held{k}_{output})" for k in range(len(states)) for output in held]
+    lines += [f".option {OPTIONS}", ".control", "op", f"print {' '.join(printed + readback)}",
               "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", states, names
+    return "\n".join(lines) + "\n", states, printed + readback
 
 
 # ---- runs --------------------------------------------------------
@@ -370,30 +492,73 @@ def run_ngspice(folder, deck):
     return text
 
 
+def window_energy(time_points, supply, vdd, start, end):
+    # Supply energy in a window, less the leakage drawn at its two ends.
+    leak_before = value_at(time_points, supply, start)
+    leak_after = value_at(time_points, supply, end)
+    charge = integral(time_points, supply, start, end)
+    charge -= (leak_before + leak_after) / 2 * (end - start)
+    return vdd * charge * 1e-9
+
+
+def settled_at(time_points, sink, rail, when, vdd, output, k):
+    settled = value_at(time_points, sink, when)
+    if abs(settled - rail) > SETTLED * vdd:
+        raise SettleError(f"{output} of copy {k} is {settled:.3f} V at {when:.3g} ns, not settled")
+
+
+def pulse_edges(time_points, source, sink, vdd, start, end):
+    # Both edges of the output pulse are timed from the input rise.
+    trigger = crossing(time_points, source, DELAY_AT * vdd, "rise", start, end)
+    rise = crossing(time_points, sink, DELAY_AT * vdd, "rise", start, end)
+    fall = crossing(time_points, sink, DELAY_AT * vdd, "fall", rise, end)
+    return {"rise": (rise - trigger, transition(time_points, sink, vdd, "rise", start, fall)),
+            "fall": (fall - trigger, transition(time_points, sink, vdd, "fall", rise, end))}
+
+
+def pulse_copy(time_points, source, sink, supply, vdd, load, windows, arc, k):
+    # The rise window holds the whole pulse and the fall window none; the
+    # load is charged once per pulse.
+    (_, rise_start, rise_end, _), (_, fall_start, fall_end, _) = windows
+    before = value_at(time_points, sink, rise_start)
+    if before > PULSE_LOW * vdd:
+        raise CharError(f"{arc.output} of copy {k} is {before:.3f} V before {arc.pin} rises, "
+                        f"above {PULSE_LOW:.0%} of VDD")
+    settled_at(time_points, sink, 0.0, rise_end, vdd, arc.output, k)
+    edges = pulse_edges(time_points, source, sink, vdd, rise_start, rise_end)
+    inside = (time_points >= fall_start) & (time_points <= fall_end)
+    if np.max(sink[inside], initial=0.0) > PULSE_LOW * vdd:
+        raise CharError(f"{arc.output} of copy {k} rises above {PULSE_LOW:.0%} of VDD "
+                        f"after {arc.pin} falls")
+    energies = {"rise": window_energy(time_points, supply, vdd, rise_start, rise_end)
+                - load * 1e-12 * vdd * vdd,
+                "fall": window_energy(time_points, supply, vdd, fall_start, fall_end)}
+    return {edge: {"delay": edges[edge][0], "slew": edges[edge][1], "energy": energies[edge] * 1e12}
+            for edge in ("rise", "fall")}
+
+
 def measure_arc(data, spec, corner, arc, timing):
     vdd = corner.vdd
     after_rise, after_fall = output_edges(arc.sense)
-    windows = (("rise", timing["rise_at"], timing["fall_at"], after_rise),
+    windows = (("rise", timing["rise_at"], timing["rise_end"], after_rise),
                ("fall", timing["fall_at"], timing["stop"], after_fall))
     time_points = data["time"] * 1e9
     results = []
-    for k, (state, load) in enumerate(itertools.product(arc.states, LOADS)):
+    for k, (states, load) in enumerate(itertools.product(arc.copies(), spec.loads(arc.output))):
         source = data[f"v(in{k})"]
         sink = data[f"v(out{k})"]
         supply = -data[f"i(vsupply{k})"]
         feed = -data[f"i(vin{k})"]
-        copy = {"state": state, "load": load, "input": {}}
+        copy = {"state": states[0] if arc.kind == "function" else states, "load": load, "input": {}}
+        if arc.kind == "pulse":
+            copy.update(pulse_copy(time_points, source, sink, supply, vdd, load, windows, arc, k))
         for input_edge, start, end, output_edge in windows:
+            copy["input"][input_edge] = abs(integral(time_points, feed, start, end)) * 1e-9 / vdd * 1e12
+            if arc.kind == "pulse":
+                continue
             rail = vdd if output_edge == "rise" else 0.0
-            settled = value_at(time_points, sink, end)
-            if abs(settled - rail) > SETTLED * vdd:
-                raise SettleError(f"{arc.output} of copy {k} is {settled:.3f} V at {end:.3g} ns, "
-                                  f"not settled")
-            leak_before = value_at(time_points, supply, start)
-            leak_after = value_at(time_points, supply, end)
-            charge = integral(time_points, supply, start, end)
-            charge -= (leak_before + leak_after) / 2 * (end - start)
-            energy = vdd * charge * 1e-9
+            settled_at(time_points, sink, rail, end, vdd, arc.output, k)
+            energy = window_energy(time_points, supply, vdd, start, end)
             if output_edge == "rise":
                 energy -= load * 1e-12 * vdd * vdd
             copy[output_edge] = {
@@ -401,7 +566,6 @@ def measure_arc(data, spec, corner, arc, timing):
                 "slew":   transition(time_points, sink, vdd, output_edge, start, end),
                 "energy": energy * 1e12,
             }
-            copy["input"][input_edge] = abs(integral(time_points, feed, start, end)) * 1e-9 / vdd * 1e12
         results.append(copy)
     return results
 
@@ -413,7 +577,7 @@ class SettleError(CharError):
 def arc_job(job):
     spec, corner, arc, index, folder = job
     context = f"{spec.name} {arc.pin} to {arc.output} at {corner.name}, slew {SLEWS[index]:g} ns"
-    settle = SETTLE_BASE + SETTLE_LOAD * max(LOADS)
+    settle = SETTLE_BASE + SETTLE_LOAD * max(spec.loads(arc.output))
     began = time.perf_counter()
     for runs in range(1, ATTEMPTS + 1):
         deck, timing = arc_deck(spec, corner, arc, SLEWS[index], settle)
@@ -440,6 +604,14 @@ def leakage_job(job):
     deck, states, names = leakage_deck(spec, corner)
     text = run_ngspice(folder, deck)
     currents = read_printed(text, names)
+    held = leakage_names(spec)[len(spec.inputs):]
+    readback = iter(currents[2 * len(states):])
+    for levels in states:
+        for output, level in zip(held, levels[len(spec.inputs):]):
+            value = next(readback)
+            if abs(value - level * corner.vdd) > HELD_SLACK * corner.vdd:
+                raise CharError(f"{spec.name} at {corner.name}: {output} settles at {value:.3f} V "
+                                f"in leakage state {condition(leakage_names(spec), levels)}")
     powers = {}
     for k, state in enumerate(states):
         supply, high = currents[2 * k], currents[2 * k + 1]
@@ -457,14 +629,14 @@ def run_job(job):
 
 # ---- tables ------------------------------------------------------
 
-def arc_tables(arc, slices):
+def arc_tables(arc, slices, loads=LOADS):
     # Delays and transitions take the worst side state at each point, energies their mean.
     tables = {}
     for edge in ("rise", "fall"):
         for quantity in ("delay", "slew", "energy"):
-            table = np.zeros((len(SLEWS), len(LOADS)))
+            table = np.zeros((len(SLEWS), len(loads)))
             for index, copies in slices.items():
-                for column, load in enumerate(LOADS):
+                for column, load in enumerate(loads):
                     values = [copy[edge][quantity] for copy in copies if copy["load"] == load]
                     pick = worst(values) if quantity != "energy" else mean(values)
                     table[index, column] = pick
@@ -496,12 +668,12 @@ def index_line(values):
     return ", ".join(number(value) for value in values)
 
 
-def table_lines(kind, template, table, indent):
+def table_lines(kind, template, table, indent, loads=LOADS):
     pad = " " * indent
     rows = [f'{pad}    "{index_line(row)}"' for row in table]
     lines = [f"{pad}{kind} ({template}) {{",
              f'{pad}  index_1 ("{index_line(SLEWS)}");',
-             f'{pad}  index_2 ("{index_line(LOADS)}");',
+             f'{pad}  index_2 ("{index_line(loads)}");',
              f"{pad}  values ( \\"]
     lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
     lines += [f"{pad}  );", f"{pad}}}"]
@@ -549,13 +721,79 @@ def library_header(corner, library):
         f'    index_1 ("{index_line(SLEWS)}");',
         f'    index_2 ("{index_line(LOADS)}");',
         "  }",
-        "  power_lut_template (POWER_7x7ds1) {",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_line(SLEWS)}");',
-        f'    index_2 ("{index_line(LOADS)}");',
-        "  }",
     ]
+    for loads in (LOADS, PULSE_LOADS):
+        delay_template, power_template = template_names(loads)
+        if loads is not LOADS:
+            lines += [f"  lu_table_template ({delay_template}) {{",
+                      "    variable_1 : input_net_transition;",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f'    index_1 ("{index_line(SLEWS)}");',
+                      f'    index_2 ("{index_line(loads)}");',
+                      "  }"]
+        lines += [f"  power_lut_template ({power_template}) {{",
+                  "    variable_1 : input_transition_time;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{index_line(SLEWS)}");',
+                  f'    index_2 ("{index_line(loads)}");',
+                  "  }"]
+    return lines
+
+
+def template_names(loads):
+    shape = f"7x{len(loads)}ds1"
+    return f"TIMING_DELAY_{shape}", f"POWER_{shape}"
+
+
+def state_node(spec, output):
+    held = [name for name in spec.outputs if spec.kinds.get(name) == "next"]
+    return "IQ" if len(held) == 1 else f"IQ_{output}"
+
+
+def statetable_lines(spec, output):
+    # One row per input state: a level where the inputs set it, N where the
+    # node holds, and a row per present level where the node toggles.
+    function = spec.functions[output]
+    node = state_node(spec, output)
+    rows = []
+    for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
+        values = dict(zip(spec.inputs, levels))
+        inputs = " ".join("H" if level else "L" for level in levels)
+        after = [function.evaluate({**values, output: level}) for level in (0, 1)]
+        if after[0] == after[1]:
+            rows.append(f"{inputs} : - : {'H' if after[0] else 'L'}")
+        elif after == [False, True]:
+            rows.append(f"{inputs} : - : N")
+        else:
+            rows += [f"{inputs} : L : H", f"{inputs} : H : L"]
+    lines = [f'    statetable ("{" ".join(spec.inputs)}", "{node}") {{', "      table : \"" + rows[0]]
+    lines += [f"              {row}" for row in rows[1:]]
+    for k in range(len(lines) - 1, 1, -1):
+        lines[k - 1] += ", \\"
+    lines[-1] += '";'
+    lines.append("    }")
+    return lines
+
+
+def timing_lines(spec, arc, tables):
+    delay_template, _ = template_names(spec.loads(arc.output))
+    loads = spec.loads(arc.output)
+    pieces = {edge: table_lines("cell_" + edge, delay_template, tables[edge, "delay"], 8, loads)
+              + table_lines(edge + "_transition", delay_template, tables[edge, "slew"], 8, loads)
+              for edge in ("rise", "fall")}
+    start = ["      timing () {", f'        related_pin : "{arc.pin}";']
+    if arc.kind == "pulse":
+        return (start + ["        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+                + pieces["rise"] + pieces["fall"] + ["      }"])
+    if arc.kind == "function":
+        return (start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                + pieces["rise"] + pieces["fall"] + ["      }"])
+    lines = []
+    for output_edge, states in zip(output_edges(arc.sense), (arc.states, arc.fall_states)):
+        when = " | ".join(condition([name for name, _ in state], [level for _, level in state])
+                          for state in states)
+        lines += start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;",
+                          f'        when : "{when}";'] + pieces[output_edge] + ["      }"]
     return lines
 
 
@@ -570,36 +808,44 @@ def cell_lines(spec, result):
         lines.append(f"    cell_leakage_power : {number(np.mean(list(leakage.values())))};")
         for levels in sorted(leakage):
             lines += ["    leakage_power () {",
-                      f'      when : "{condition(spec.inputs, levels)}";',
+                      f'      when : "{condition(leakage_names(spec), levels)}";',
                       f"      value : {number(leakage[levels])};", "    }"]
+    for output in spec.outputs:
+        if spec.kinds.get(output) == "next":
+            lines += statetable_lines(spec, output)
+    triggers = {spec.functions[output].text.strip() for output in spec.outputs
+                if spec.kinds.get(output) == "pulse"}
     for pin in spec.inputs:
         rise, fall = result["capacitance"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin in triggers:
+            lines.append("      clock : true;")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};", "    }"]
     for output in spec.outputs:
-        lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f'      function : "{spec.functions[output].text}";',
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {number(LOADS[-1])};"]
+        kind = spec.kinds.get(output, "function")
+        lines += [f"    pin ({output}) {{", "      direction : output;"]
+        if kind == "function":
+            lines.append(f'      function : "{spec.functions[output].text}";')
+        elif kind == "next":
+            node = state_node(spec, output)
+            lines += [f'      function : "{node}";', f'      internal_node : "{node}";']
+        else:
+            lines.append("      pulse_clock : rise_triggered_high_pulse;")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {number(spec.loads(output)[-1])};"]
         for arc, tables in result["arcs"]:
-            if arc.output != output:
-                continue
-            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-            lines += table_lines("cell_rise", "TIMING_DELAY_7x7ds1", tables["rise", "delay"], 8)
-            lines += table_lines("rise_transition", "TIMING_DELAY_7x7ds1", tables["rise", "slew"], 8)
-            lines += table_lines("cell_fall", "TIMING_DELAY_7x7ds1", tables["fall", "delay"], 8)
-            lines += table_lines("fall_transition", "TIMING_DELAY_7x7ds1", tables["fall", "slew"], 8)
-            lines.append("      }")
+            if arc.output == output:
+                lines += timing_lines(spec, arc, tables)
+        _, power_template = template_names(spec.loads(output))
         for arc, tables in result["arcs"]:
             if arc.output != output:
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            lines += table_lines("rise_power", "POWER_7x7ds1", tables["rise", "energy"], 8)
-            lines += table_lines("fall_power", "POWER_7x7ds1", tables["fall", "energy"], 8)
+            lines += table_lines("rise_power", power_template, tables["rise", "energy"], 8, spec.loads(output))
+            lines += table_lines("fall_power", power_template, tables["fall", "energy"], 8, spec.loads(output))
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -701,7 +947,7 @@ def characterise(specs, corners, work, workers, report=print):
             for arc in arcs(spec):
                 if len(slices.get(arc, {})) != len(SLEWS):
                     raise CharError(f"{spec.name} at {corner.name}: {arc.pin} to {arc.output} is incomplete")
-                result["arcs"].append((arc, arc_tables(arc, slices[arc])))
+                result["arcs"].append((arc, arc_tables(arc, slices[arc], spec.loads(arc.output))))
             for pin in spec.inputs:
                 copies = [copy for arc in arcs(spec) if arc.pin == pin
                           for copy in slices[arc][CAP_SLEW]]

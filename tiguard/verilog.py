@@ -13,9 +13,10 @@ from pathlib import Path
 from tiguard.liberty import Function, LibertyError, read
 
 GENERATOR   = "python3 -m tiguard.verilog"
-TABLE_SHAPE = (7, 7)
-CENTRE      = (3, 3)
-SEQUENTIAL  = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+SLEW_POINTS = 7
+LOAD_POINTS = (4, 7)
+SEQUENTIAL  = ("ff", "latch", "ff_bank", "latch_bank")
+PULSE       = "rise_triggered_high_pulse"
 RULE        = "// " + "-" * 66
 
 
@@ -66,31 +67,119 @@ def centre_delay(pin, timing, kind):
         table = timing.table(kind)
     except LibertyError as error:
         raise LibertyError(f"{where}: {error}") from None
-    if table.shape != TABLE_SHAPE:
+    if table.shape[0] != SLEW_POINTS or table.shape[1] not in LOAD_POINTS:
+        shapes = " or ".join(f"{SLEW_POINTS}x{loads}" for loads in LOAD_POINTS)
         raise LibertyError(f"{where}: shape {table.shape[0]}x"
-                           f"{table.shape[1]}, expected "
-                           f"{TABLE_SHAPE[0]}x{TABLE_SHAPE[1]}")
-    return table[CENTRE]
+                           f"{table.shape[1]}, expected {shapes}")
+    return table[SLEW_POINTS // 2, table.shape[1] // 2]
+
+
+def related_pins(pin, timing, inputs):
+    related = str(timing.attrs.get("related_pin", "")).split()
+    if not related:
+        raise LibertyError(f"pin {pin.name}: timing group on line "
+                           f"{timing.line} has no related_pin")
+    for name in related:
+        if name not in inputs:
+            raise LibertyError(f"pin {pin.name}: related pin {name} "
+                               "is not an input")
+    return related
 
 
 def paths(pin, inputs):
-    lines = []
+    # A state-holding output may split an arc by its when: the rise delay
+    # then comes from the group with the rise table, the fall from the other.
+    delays = {}
     for timing in pin.all("timing"):
-        related = str(timing.attrs.get("related_pin", "")).split()
-        if not related:
-            raise LibertyError(f"pin {pin.name}: timing group on line "
-                               f"{timing.line} has no related_pin")
-        for name in related:
-            if name not in inputs:
-                raise LibertyError(f"pin {pin.name}: related pin {name} "
-                                   "is not an input")
-
-        rise = centre_delay(pin, timing, "cell_rise")
-        fall = centre_delay(pin, timing, "cell_fall")
-        for name in related:
-            lines.append(f"    ({name} => {pin.name}) = "
-                         f"({rise:.4f}, {fall:.4f});")
+        related = related_pins(pin, timing, inputs)
+        for kind in ("cell_rise", "cell_fall"):
+            if timing.find(kind) is None:
+                continue
+            value = centre_delay(pin, timing, kind)
+            for name in related:
+                found = delays.setdefault(name, {})
+                if kind in found:
+                    raise LibertyError(f"pin {pin.name}: two {kind} tables "
+                                       f"from {name}")
+                found[kind] = value
+    lines = []
+    for name, found in delays.items():
+        for kind in ("cell_rise", "cell_fall"):
+            if kind not in found:
+                raise LibertyError(f"pin {pin.name}: table {kind}: missing "
+                                   f"from every timing group of {name}")
+        lines.append(f"    ({name} => {pin.name}) = "
+                     f"({found['cell_rise']:.4f}, {found['cell_fall']:.4f});")
     return lines
+
+
+# ---- state and pulse models --------------------------------------
+
+def statetable_model(table, pin, inputs):
+    names = str(table.args[0]).split() if table.args else []
+    node = str(table.args[1]).strip() if len(table.args) > 1 else ""
+    if names != inputs or not node:
+        raise LibertyError(f"statetable ({', '.join(map(str, table.args))}) "
+                           f"must list the inputs {' '.join(inputs)} and one node")
+    if pin.attrs.get("internal_node") != node:
+        raise LibertyError(f"output {pin.name} is not driven by node {node}")
+
+    width = len(inputs)
+    seen = set()
+    lines = [f"  reg {node};", "",
+             f"  always @({' or '.join(inputs)})",
+             f"    case ({{{', '.join(inputs)}}})"]
+    for row in str(table.attrs.get("table", "")).split(","):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != width or fields[1] != ["-"] \
+                or len(fields[2]) != 1 or fields[2][0] not in ("L", "H", "N"):
+            raise LibertyError(f"statetable row {row.strip()!r} is not "
+                               "'inputs : - : L, H or N'")
+        if any(level not in ("L", "H") for level in fields[0]):
+            raise LibertyError(f"statetable row {row.strip()!r} has an "
+                               "input that is not L or H")
+        bits = "".join("1" if level == "H" else "0" for level in fields[0])
+        if bits in seen:
+            raise LibertyError(f"statetable has two rows for inputs "
+                               f"{' '.join(fields[0])}")
+        seen.add(bits)
+        if fields[2][0] == "N":
+            continue
+        value = "1'b1" if fields[2][0] == "H" else "1'b0"
+        lines.append(f"      {width}'b{bits}: {node} = {value};")
+    missing = [" ".join("H" if bit == "1" else "L" for bit in f"{state:0{width}b}")
+               for state in range(2 ** width) if f"{state:0{width}b}" not in seen]
+    if missing:
+        raise LibertyError(f"statetable has no row for inputs {', '.join(missing)}")
+    lines += ["    endcase", "", f"  assign {pin.name} = {node};"]
+    return lines
+
+
+def pulse_model(pin, inputs):
+    # The pulse rises after the rise delay and falls after the fall delay,
+    # both from the rising trigger, at the centre of the tables.
+    timings = pin.all("timing")
+    if len(timings) != 1 or timings[0].attrs.get("timing_type") != "rising_edge":
+        raise LibertyError(f"pulse output {pin.name} needs one rising_edge "
+                           "timing group")
+    trigger = related_pins(pin, timings[0], inputs)
+    if len(trigger) != 1:
+        raise LibertyError(f"pulse output {pin.name} needs one trigger pin")
+    rise = centre_delay(pin, timings[0], "cell_rise")
+    fall = centre_delay(pin, timings[0], "cell_fall")
+    if not 0 < rise < fall:
+        raise LibertyError(f"pulse output {pin.name} falls at {fall:.4f} ns, "
+                           f"not after it rises at {rise:.4f} ns")
+    state = f"{pin.name}_pulse"
+    lines = [f"  reg {state};", "", f"  initial {state} = 1'b0;", "",
+             f"  always @(posedge {trigger[0]}) begin",
+             f"    {state} <= #({rise:.4f}) 1'b1;",
+             f"    {state} <= #({fall:.4f}) 1'b0;",
+             "  end", "", f"  assign {pin.name} = {state};"]
+    # The path repeats both delays from the trigger, so a simulator that
+    # applies specify paths waits no longer than the model already does.
+    return lines, [f"    (posedge {trigger[0]} => ({pin.name} : {trigger[0]})) = "
+                   f"({rise:.4f}, {fall:.4f});"]
 
 
 # ---- module text -------------------------------------------------
@@ -104,10 +193,25 @@ def body(cell):
     outputs, inputs = ports(cell)
     input_names = [pin.name for pin in inputs]
 
+    tables = cell.all("statetable")
+    if len(tables) > 1 or (tables and len(outputs) != 1):
+        raise LibertyError("only one statetable driving one output is modelled")
     assigns, specify = [], []
     for pin in outputs:
-        function = logic(pin, input_names)
-        assigns.append(f"  assign {pin.name} = {function.verilog()};")
+        if pin.attrs.get("pulse_clock") == PULSE:
+            model, path = pulse_model(pin, input_names)
+            assigns += model
+            specify += path
+            continue
+        if "pulse_clock" in pin.attrs:
+            raise LibertyError(f"output {pin.name} is a "
+                               f"{pin.attrs['pulse_clock']}, which the model "
+                               "does not cover")
+        if tables:
+            assigns += statetable_model(tables[0], pin, input_names)
+        else:
+            function = logic(pin, input_names)
+            assigns.append(f"  assign {pin.name} = {function.verilog()};")
         specify += paths(pin, input_names)
     return [pin.name for pin in outputs], input_names, assigns, specify
 
