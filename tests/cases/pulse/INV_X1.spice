@@ -1,0 +1,5 @@
+* INV_X1, a netlist without PULSEGEN_X1
+.subckt INV_X1 A Y VDD VSS
+XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends INV_X1

@@ -1,0 +1,3 @@
+* header without the kit models
+.temp 25
+.param vdd=1.2
