@@ -13,7 +13,7 @@ SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 # python3 is the environment's, for signoff's benches and faults too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cells extract char views rules template doc test unit signoff clean FORCE
+.PHONY: all venv cells extract char views rules template doc capture test unit signoff clean FORCE
 
 all: venv cells extract char
 
@@ -75,6 +75,12 @@ template:
 doc:
 	$(PYTHON) -m tiguard.template --rst > doc/template.rst
 	$(PYTHON) -m tiguard.compare > doc/kit_comparison.rst
+
+# ---- schematic study of the latch capture path -----------------------
+# chooses the pulse width; it is run by hand and its figures go to the datasheet
+
+capture: venv
+	$(PYTHON) benches/capture.py $(CONFIG) build/capture
 
 # ---- tests and sign-off --------------------------------------------
 

@@ -78,7 +78,190 @@ the output. The NMOS stack node carries no contact. The width is set by the
 four contacted diffusion columns, the uncontacted one and the 0.335 um that
 device Activ must keep from each side of the cell.
 
-2.3 Area
+2.3 C2_X1
+---------
+
+C2_X1 is a static C-element. Y follows A and B when they agree and holds its
+value while they differ. The inputs drive a stack of two PMOS devices
+(1.12 um) and a stack of two NMOS devices (0.74 um) onto the inner node CN,
+and an output inverter of X1 size drives Y from CN. The keeper is a second
+pair of stacks whose inner devices are gated by Y: a PMOS held by Y low in
+series with A and B in parallel, and an NMOS held by Y high in series with A
+and B in parallel. The keeper therefore never fights the input stacks, and
+the cell needs no ratioed device. The keeper devices are 0.42 um wide. The
+cell has twelve devices and takes 11 sites (26.6112 um\ :sup:`2`).
+
+The CDL describes the output by its next state, ``*.NEXT Y =
+(A&B)|(Y&(A|B))``, from which the characteriser writes the Liberty. The
+Liberty gives a statetable (both inputs low give low, both high give high,
+and otherwise the node IQ holds), Y follows IQ, and each input has two
+positive-unate arcs to Y. The rising arc holds with the other input high and
+the falling arc with the other input low, each with its ``when``. No setup
+or hold is given, because a C-element has no data window. The pins are
+listed below.
+
+===== ========= =============================================================
+pin   direction function
+===== ========= =============================================================
+A, B  input     data; Y changes only when A and B are equal
+Y     output    the value on which A and B last agreed
+===== ========= =============================================================
+
+The table below gives the centre entries of the C2_X1 tables (input
+transition 0.3294 ns, load 0.0648 pF), the pin capacitance and the mean
+leakage, read from lib/ as ``make char`` wrote it on the landing of C2_X1
+and PULSEGEN_X1. The energy is the sum of the rise and fall power of the
+arc. In the same ``signoff run signoff/central.toml`` C2_X1 passes the
+liberty, logic (on its own ``vectors``) and arcs checks at both corners.
+
+========================== ============= ===============
+figure                     typ_1p20V_25C slow_1p08V_125C
+========================== ============= ===============
+A to Y, rise / fall (ps)   353 / 341     527 / 519
+B to Y, rise / fall (ps)   363 / 356     536 / 532
+Y rise / fall, 20-80% (ps) 279 / 213     432 / 352
+energy from A / B (fJ)     20.4 / 21.9   15.9 / 18.1
+capacitance A / B (fF)     4.19 / 5.06   4.04 / 4.89
+leakage, mean (pW)         157           681
+========================== ============= ===============
+
+2.4 PULSEGEN_X1
+---------------
+
+PULSEGEN_X1 makes the pulse that opens the hardened latches. A delay chain
+of three inverters delays and inverts CLK into D3, a NAND2 combines CLK and
+D3, and an X2 inverter drives P, so P = CLK & D3 and P pulses high once
+after each rising edge of CLK. The first chain stage has two series devices
+per side and the other two have three, each 0.42 um wide with 0.14 um gates,
+which sets the pulse width (section 2.5). On the falling edge of CLK the NAND
+is held by CLK low, so no pulse is made. The cell has 22 devices and takes
+19 sites (45.9648 um\ :sup:`2`).
+
+===== ========= =============================================================
+pin   direction function
+===== ========= =============================================================
+CLK   input     clock; the Liberty marks it ``clock : true``
+P     output    a high pulse after each rising edge of CLK, low otherwise
+===== ========= =============================================================
+
+P carries ``pulse_clock : rise_triggered_high_pulse`` and one timing group
+from CLK of type ``rising_edge``, which gives both the rise and the fall of
+P from the rising edge of CLK, so that timing analysis sees the latches
+close at the fall of P. A pulse is not a level, and a large load would
+swallow it, so the output tables stop at the kit's fourth load index
+(0.0648 pF) and ``max_capacitance`` is set there. At that load the
+characterised pulse still passes 80% of VDD at every input transition. Four
+latch enables load P with about 9 fF.
+
+verilog/PULSEGEN_X1.v is a behavioural model. It raises P after the centre
+entry of the typical cell_rise table and lowers it after the centre entry of
+cell_fall, both counted from the rising edge of CLK, so a gate-level run of a
+block shows the pulse.
+
+The pulse bench (``python3 -m tiguard.pulse``, a signoff bench) drives CLK
+with a straight ramp of 0.174 ns (20% to 80%) and loads P with four times the
+GATE capacitance of the kit's sg13g2_dlhq_1 at the same corner, which stands
+in for four HLATN_X1 enables until that cell has a Liberty view. It measures
+the pulse of the extracted cell, and because signoff's logic and arcs checks
+cannot see a pulse (section 3), it also compares its run with the Liberty at
+that point, with the tolerances of signoff's arcs check (5% or 2 ps for
+delays and transitions, a factor of 1.35 for energy, capacitance and
+leakage), and fails on any disagreement. The table below gives the figures
+of ``signoff run signoff/central.toml`` on the landing of C2_X1 and
+PULSEGEN_X1.
+
+========================= ============= ===============
+figure                    typ_1p20V_25C slow_1p08V_125C
+========================= ============= ===============
+load (fF)                 9.13          8.52
+CLK to P rise (ps)        150           207
+CLK to P fall (ps)        684           1063
+pulse.width_ps            533           856
+pulse.height_pct          102.1         102.2
+P rise, 20-80% (ps)       38.7          56.1
+P fall, 80-20% (ps)       34.7          54.2
+CLK rise energy (fJ)      32.6          26.3
+CLK fall energy (fJ)      18.9          15.1
+CLK capacitance (fF)      6.1           6.0
+leakage, CLK low (pW)     295           1209
+leakage, CLK high (pW)    289           1262
+========================= ============= ===============
+
+Every comparison with the Liberty lies within 2% (delays and transitions)
+and within 0.3% (energy, capacitance and leakage). The spec row pulse_height
+(at least 90% of VDD) holds at both corners. pulse.width_ps is also compared
+by a unit test with ngspice's own measurement of the same waveform in a
+separately written deck, which agrees within 0.1%.
+
+2.5 Pulse width
+---------------
+
+The pulse must be wide enough for HLATN_X1 to capture D through its filtered
+path and the C-element at the slow corner, and in a chain of stages it must
+close before the new QN of one stage has passed the next stage's filtered
+path. HLATN_X1 is not sized yet, so the width was chosen from schematic runs
+of its capture path (benches/capture.sp, run by ``python3
+benches/capture.py``). The deck holds the topology of the hardened latch:
+D reaches B1 through TG1 and B2 through TG2, the hysteresis pair MP3 and MN3
+is a weak inverter (0.3 um, L 0.5 um) from CE onto B2, the C-element drives
+CE, X3 and X4 drive C1 and C2 from CE, TG3 and TG4 close the loops in hold,
+and QN is buffered from CE by two inverters and loaded with 4 fF. G is an
+ideal pulse with 0.1 ns edges. Two sizings are run on one stimulus: x1 with
+kit-like devices (C-element 0.74 um and 1.12 um, loop inverters 0.42 um), and
+the candidate of the design with slow loop inverters (0.3 um, L 1.0 um) and a
+C-element four times as wide.
+
+The figures are defined below. Each takes the worse of the two senses of D.
+
+================= ===========================================================
+figure            definition
+================= ===========================================================
+g_to_ce_ps        G at 50% to CE at 50%, with D settled 1 ns before G rises
+g_to_settled_ps   G at 50% to the later of C1 and C2 within 10% of VDD of its
+                  new level: the least pulse width that captures D
+d_to_ce_ps        D at 50% to CE at 50%, with D moving 0.5 ns after G rises
+d_to_settled_ps   D at 50% to C1 and C2 settled, in the same run
+g_to_qn_ps        G at 50% to QN at 50%, with D settled before G rises
+race_ps           the least sum of g_to_qn_ps of one sense and d_to_ce_ps of
+                  the other: the latest that the pulse may close in a chain
+================= ===========================================================
+
+The table below gives the figures of ``python3 benches/capture.py`` on the
+landing of C2_X1 and PULSEGEN_X1.
+
+================= ========== ========== ========== ==========
+figure (ps)       x1, typ    x1, slow   hard, typ  hard, slow
+================= ========== ========== ========== ==========
+g_to_ce_ps        339        449        383        530
+g_to_settled_ps   407        558        773        1162
+d_to_ce_ps        300        402        342        477
+d_to_settled_ps   368        511        732        1109
+g_to_qn_ps        452        628        492        705
+race_ps           535        758        590        862
+================= ========== ========== ========== ==========
+
+With the x1 sizing a pulse must lie between g_to_settled_ps and race_ps, from
+407 ps to 535 ps at the typical corner and from 558 ps to 758 ps at the slow
+corner. The pulse of a gate chain slows by about 1.56 times from the
+typical to the slow corner and the capture path by about 1.4 times, so the
+window is narrow at the typical corner, and the width was set near the
+middle of both windows. The schematic of PULSEGEN_X1 gives 460 ps at the typical corner and 716 ps
+at the slow corner (``signoff sim signoff/central.toml pulse --schematic``),
+which leaves 53 ps to capture and 75 ps to the race bound at the typical
+corner, and 158 ps and 42 ps at the slow corner. The extracted cell is 16%
+and 20% wider (533 ps and 856 ps, section 2.4), because the diffusion and
+wiring of the stacked chain nodes add load. At the slow corner that lies
+98 ps past the race bound of the schematic latch. The extracted HLATN_X1
+moves its window the same way, and the chain bench on the extracted cells
+must show both margins.
+
+The candidate with slow loop inverters needs 1162 ps at the slow corner to settle C1
+and C2, longer than its race bound of 862 ps (773 ps against 590 ps
+at the typical corner), so no pulse width serves
+it. The strike sizing of HLATN_X1 must keep C1 and C2 settling inside the
+window, and this stands in signoff/pending as tiguard:study:pulse_window.
+
+2.6 Area
 --------
 
 The table below compares the areas with the kit's cells.
@@ -88,13 +271,17 @@ cell        sites size (um)       area (um2)   kit cell       area ratio
 =========== ===== =============== ============ ============== ===========
 INV_X1      4     1.92 x 5.04     9.6768       sg13g2_inv_1   1.7778
 AOI21_X1    7     3.36 x 5.04     16.9344      sg13g2_a21oi_1 1.8667
+C2_X1       11    5.28 x 5.04     26.6112      (none)
+PULSEGEN_X1 19    9.12 x 5.04     45.9648      (none)
 FILL_X1     1     0.48 x 5.04     2.4192       (none)
 =========== ===== =============== ============ ============== ===========
 
 The areas and the ratios are the figures ``INV_X1.area_um2``,
 ``AOI21_X1.area_um2``, ``FILL_X1.area_um2``, ``inv_area_ratio`` and
 ``aoi21_area_ratio`` of ``signoff run signoff/central.toml`` on the landing of
-AOI21_X1 (2026-12-19). Of the ratio of 1.78 for INV_X1, the height gives a
+AOI21_X1 (2026-12-19), and those of C2_X1 and PULSEGEN_X1 are the figures
+``C2_X1.area_um2`` and ``PULSEGEN_X1.area_um2`` of the run on their landing.
+The kit has no C-element and no pulse generator. Of the ratio of 1.78 for INV_X1, the height gives a
 factor of 1.33 (5.04 um against the kit's 3.78 um) and the ring edges the
 rest. The contacted inverter is 0.81 um of Activ, so with 0.335 um at each
 side it needs four sites where the kit's cell needs three. AOI21_X1 needs two
@@ -107,7 +294,7 @@ INV_X1 and AOI21_X1 also pass signoff's logic, liberty and arcs checks at both
 corners, and the committed Liberty and Verilog equal the ones that the run's
 build had just written.
 
-2.4 Timing, capacitance and leakage
+2.7 Timing, capacitance and leakage
 -----------------------------------
 
 The table below compares INV_X1 and AOI21_X1 with the kit's cells at both
@@ -165,6 +352,22 @@ leakage        VDD times the current of the supply and of the sources that
                point; the cell figure is the mean of the states
 ============== ==============================================================
 
+A held output, given in the CDL by its next state (``*.NEXT``), has arcs
+only where an input edge moves the output from a level that the state
+keeps. Its side states are found separately for the input rise and the input
+fall, and each copy starts from inputs that set the output whatever it held,
+moves its side inputs to the state of the rise 0.5 ns before the edge and to
+the state of the fall 0.5 ns before that edge. For the leakage such a cell is
+run in every input state at each output level that the state keeps, and the
+output is steered to that level by a nodeset and read back.
+
+A pulse output (``*.PULSE P = CLK``) has one arc. On the rising edge of CLK
+the rise and the fall of P are both timed from CLK at 50%, P must have
+returned to its low rail by the end of the window, and after the falling edge
+of CLK P must stay below 10% of VDD. The rise power is the energy of the
+whole CLK rise, less the load's C VDD\ :sup:`2` once, and the fall power is the
+energy of the CLK fall, so that their sum is the energy of one clock cycle.
+
 Each ngspice process runs one thread in its own folder under build/char,
 and the decks are spread over a process pool with one process per core
 that the job may use. The characteriser prints the runs and the ngspice
@@ -193,11 +396,3 @@ is drawn. These rules apply to it:
   stored state, and its D to QN delay is reduced by the same amount, so that
   data cannot pass two stages in one pulse at gate level. The block's chain
   is simulated once at gate level.
-
-4.2 PULSEGEN_X1
----------------
-
-P is given rise and fall arcs, both from the rising edge of CLK, and the
-attribute ``pulse_clock : rise_triggered_high_pulse``, so that timing analysis
-sees the latches close at the fall of P. OpenSTA must show setup and hold
-checks at the fall of P on the block's latches.

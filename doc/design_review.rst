@@ -51,7 +51,13 @@ stands in signoff/pending.
      - A statetable with positive-unate A to Y and B to Y arcs and a
        ``vectors`` sequence, tried with ``signoff run --only
        liberty,arcs,logic`` before the cell is drawn.
-     - Not built yet. The C2_X1 and PULSEGEN_X1 step.
+     - The Liberty form was first tried on the schematic netlists of C2_X1
+       and PULSEGEN_X1 (``signoff run --only liberty,arcs,logic`` on a
+       trial configuration): the liberty check passed, and the logic and
+       arcs checks refused a netlist that is not an extraction. On the drawn
+       and extracted C2_X1, ``signoff run signoff/central.toml`` passes
+       liberty, logic (on its ``vectors``) and arcs (every delay, slew,
+       capacitance, leakage and energy item) at both corners.
    * - 5
      - one_loop removing X4 and TG4 deletes C2, so the fault is caught only
        by a crash.
@@ -114,7 +120,12 @@ stands in signoff/pending.
      - PULSEGEN_X1's Verilog from a Liberty with no function never pulses.
      - moderate
      - A behavioural pulse model and a ``vectors`` sequence.
-     - Not built yet. The C2_X1 and PULSEGEN_X1 step.
+     - verilog/PULSEGEN_X1.v raises P after the typical cell_rise and lowers
+       it after cell_fall, and a unit test simulates the model of a case
+       Liberty with iverilog. signoff's logic check samples P only at the
+       ends of its vectors and never sees it high, so that item stands in
+       signoff/pending as a 'tool:' row, and the pulse bench checks the
+       pulse of the extracted cell.
    * - 12c
      - The plan put the area cost of the template on the duplicated gate
        contacts.
@@ -130,7 +141,7 @@ stands in signoff/pending.
 The cases below came from a second reading of the plan and the
 specification. Each held for the plan. The parts that they concern are not
 built yet, so the rule is written into the description of the part in the
-datasheet (section 3) and the case stands in signoff/pending.
+datasheet (section 4) and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +166,8 @@ datasheet (section 3) and the case stands in signoff/pending.
      - Rise and fall arcs from rising CLK, and ``pulse_clock :
        rise_triggered_high_pulse``; OpenSTA must show setup and hold at the
        fall of P.
-     - Not built yet. The PULSEGEN_X1 Liberty and the block's timing (row
+     - The Liberty of PULSEGEN_X1 has both arcs and passes signoff's
+       liberty check. The OpenSTA run on the block is not built yet (row
        tiguard:case:pulse_fall).
    * - 3
      - The two inverted enables and QN are not listed pairs, so diffusion

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# capture.py : runs capture.sp at every corner of a configuration
+# ------------------------------------------------------------------
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tiguard import char  # noqa: E402
+
+DECK    = Path(__file__).with_suffix(".sp")
+SIZINGS = ("x1", "hard")
+NAMES   = ("g_to_ce_ps", "g_to_settled_ps", "d_to_ce_ps", "d_to_settled_ps", "g_to_qn_ps", "race_ps")
+FIGURE  = re.compile(r"^capture\.(\w+)\s*=\s*(\S+)\s*$")
+
+
+def figures(text):
+    # Every figure of both sizings, each a finite number, or the run fails.
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise char.CharError(f"capture figure {line.strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise char.CharError(f"capture figure {line.strip()!r} is not finite")
+        found[match.group(1)] = value
+    wanted = [f"{sizing}_{name}" for sizing in SIZINGS for name in NAMES]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise char.CharError(f"capture.sp printed no {', '.join(missing[:3])}")
+    return {name: found[name] for name in wanted}
+
+
+def run(corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    (folder / "header.sp").write_text("\n".join(char.header(corner, "capture header")[4:]) + "\n")
+    text = char.run_ngspice(folder, DECK.read_text())
+    try:
+        return figures(text)
+    except char.CharError as error:
+        raise char.CharError(f"{corner.name}: {error}; see {folder}/run.log") from None
+
+
+def main(argv):
+    config = argv[1] if len(argv) > 1 else "signoff/central.toml"
+    work = Path(argv[2] if len(argv) > 2 else "build/capture")
+    try:
+        corners, _ = char.read_config(config)
+        for corner, _ in corners:
+            for name, value in run(corner, work / corner.name).items():
+                print(f"{corner.name}: capture.{name} = {value:g}")
+    except char.CharError as error:
+        print(f"capture: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
