@@ -92,10 +92,11 @@ stands in signoff/pending.
      - serious
      - One ngspice process serves many points, constraint tables are 4 by
        4, and the characteriser prints runs and time per cell.
-     - The CI log of the AOI21_X1 landing gives the characterisation of
-       INV_X1 and AOI21_X1 at both corners as 60 ngspice runs in 52 s on 2
-       cores, with the runs and time of each cell. Constraint tables and
-       their bisection are not built yet; they come with HLATN_X1.
+     - The CI log of the C2_X1 and PULSEGEN_X1 landing gives the
+       characterisation of INV_X1, AOI21_X1, C2_X1 and PULSEGEN_X1 at both
+       corners as 106 ngspice runs in 82 s on 2 cores, with the runs and
+       time of each cell. Constraint tables and their bisection are not
+       built yet; they come with HLATN_X1.
    * - 10
      - The strike study ran three times.
      - serious

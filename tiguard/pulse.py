@@ -317,10 +317,8 @@ def held_leakage(text, vdd):
 
 
 def window_energy_fj(time_points, drawn, vdd, start, end):
-    # Less the leakage, taken as the mean of the currents at the two ends
-    leakage = (np.interp(start, time_points, drawn) + np.interp(end, time_points, drawn)) / 2
-    charge = integral(time_points, drawn, start, end) - leakage * (end - start)
-    return vdd * charge * 1e6
+    # as the characteriser takes it, in fJ
+    return char.window_energy(time_points, drawn, vdd, start, end) * 1e15
 
 
 def power_figures(time_points, clock, supply_current, clock_current, vdd, load_ff, timing):
