@@ -190,8 +190,9 @@ leakage, CLK high (pW)    289           1262
 Every comparison with the Liberty lies within 2% (delays and transitions)
 and within 0.3% (energy, capacitance and leakage). The spec row pulse_height
 (at least 90% of VDD) holds at both corners. pulse.width_ps is also compared
-by a unit test with ngspice's own measurement of the same waveform in a
-separately written deck, which agrees within 0.1%.
+by a unit test with a second, separately written deck on the schematic
+netlist at the typical corner, in which ngspice measures the width itself.
+The two agree within 0.1%.
 
 2.5 Pulse width
 ---------------
