@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -15,34 +14,23 @@ from tiguard import char  # noqa: E402
 DECK    = Path(__file__).with_suffix(".sp")
 SIZINGS = ("x1", "hard")
 NAMES   = ("g_to_ce_ps", "g_to_settled_ps", "d_to_ce_ps", "d_to_settled_ps", "g_to_qn_ps", "race_ps")
-FIGURE  = re.compile(r"^capture\.(\w+)\s*=\s*(\S+)\s*$")
 
 
 def figures(text):
     # Every figure of both sizings, each a finite number, or the run fails.
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise char.CharError(f"capture figure {line.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise char.CharError(f"capture figure {line.strip()!r} is not finite")
-        found[match.group(1)] = value
     wanted = [f"{sizing}_{name}" for sizing in SIZINGS for name in NAMES]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise char.CharError(f"capture.sp printed no {', '.join(missing[:3])}")
-    return {name: found[name] for name in wanted}
+    values = char.read_printed(text, [f"capture.{name}" for name in wanted])
+    for name, value in zip(wanted, values):
+        if not math.isfinite(value):
+            raise char.CharError(f"capture.{name} = {value} is not finite")
+    return dict(zip(wanted, values))
 
 
 def run(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "waves.txt").unlink(missing_ok=True)
-    (folder / "header.sp").write_text("\n".join(char.header(corner, "capture header")[4:]) + "\n")
+    models = [line for line in char.header(corner, "capture") if not line.startswith("*")]
+    (folder / "header.sp").write_text("\n".join(models) + "\n")
     text = char.run_ngspice(folder, DECK.read_text())
     try:
         return figures(text)

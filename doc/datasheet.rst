@@ -189,7 +189,11 @@ leakage, CLK high (pW)    289           1262
 
 Every comparison with the Liberty lies within 2% (delays and transitions)
 and within 0.3% (energy, capacitance and leakage). The spec row pulse_height
-(at least 90% of VDD) holds at both corners. pulse.width_ps is also compared
+(at least 90% of VDD) holds at both corners. In the same run signoff's liberty
+check passes PULSEGEN_X1 but notes that it did not check the senses and the
+completeness of its arcs, because P has no function. Its logic check and
+the delays, transitions and energy of its arcs check cannot judge a pulse
+and stand open in signoff/pending. pulse.width_ps is also compared
 by a unit test with a second, separately written deck on the schematic
 netlist at the typical corner, in which ngspice measures the width itself.
 The two agree within 0.1%.

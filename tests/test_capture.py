@@ -55,21 +55,21 @@ def test_largest_finite_figure_passes():
 
 def test_missing_figure_fails():
     text = GOOD.replace("capture.hard_race_ps = 589.75\n", "")
-    with pytest.raises(char.CharError, match=r"printed no hard_race_ps$"):
+    with pytest.raises(char.CharError, match=r"printed no value for capture\.hard_race_ps$"):
         capture.figures(text)
 
 
 def test_empty_value_is_missing():
     # ngspice echoes nothing after the = when the vector was never made
     text = GOOD.replace("capture.x1_g_to_qn_ps = 451.942", "capture.x1_g_to_qn_ps = ")
-    with pytest.raises(char.CharError, match=r"printed no x1_g_to_qn_ps$"):
+    with pytest.raises(char.CharError, match=r"printed no value for capture\.x1_g_to_qn_ps$"):
         capture.figures(text)
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf"])
 def test_figure_not_finite_fails(value):
     text = GOOD.replace("capture.hard_d_to_settled_ps = 732.4", f"capture.hard_d_to_settled_ps = {value}")
-    with pytest.raises(char.CharError, match=rf"'capture.hard_d_to_settled_ps = {value}' is not finite"):
+    with pytest.raises(char.CharError, match=r"capture\.hard_d_to_settled_ps = -?(nan|inf) is not finite"):
         capture.figures(text)
 
 
@@ -81,7 +81,7 @@ def test_figure_not_a_number_fails(value):
 
 
 def test_empty_log_fails():
-    with pytest.raises(char.CharError, match=r"printed no x1_g_to_ce_ps, x1_g_to_settled_ps, x1_d_to_ce_ps"):
+    with pytest.raises(char.CharError, match=r"printed no value for capture\.x1_g_to_ce_ps, capture\.x1_g_to_settled_ps, capture\.x1_d_to_ce_ps$"):
         capture.figures("")
 
 

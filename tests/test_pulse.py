@@ -291,7 +291,7 @@ def test_transitions_of_known_edges():
 
 
 def test_transition_of_low_pulse_fails():
-    with pytest.raises(pulse.PulseError, match="P does not rise through 80% of VDD"):
+    with pytest.raises(pulse.PulseError, match="P does not rise through 20% to 80% of VDD"):
         pulse.transition_figures(*waves(peak=0.7 * VDD), VDD)
 
 

@@ -170,7 +170,7 @@ def read_printed(text, names):
             try:
                 found[match.group(1).lower()] = float(match.group(2))
             except ValueError as error:
-                raise CharError(f"ngspice printed {line.strip()!r}") from error
+                raise CharError(f"ngspice printed {line.strip()!r}, which is not a number") from error
     missing = [name for name in names if name.lower() not in found]
     if missing:
         raise CharError(f"ngspice printed no value for {', '.join(missing[:3])}")
@@ -549,7 +549,7 @@ def measure_arc(data, spec, corner, arc, timing):
         sink = data[f"v(out{k})"]
         supply = -data[f"i(vsupply{k})"]
         feed = -data[f"i(vin{k})"]
-        copy = {"state": states[0] if arc.kind == "function" else states, "load": load, "input": {}}
+        copy = {"load": load, "input": {}}
         if arc.kind == "pulse":
             copy.update(pulse_copy(time_points, source, sink, supply, vdd, load, windows, arc, k))
         for input_edge, start, end, output_edge in windows:

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from tiguard import char, liberty
+from tiguard.compare import KIT_LIB
 from tiguard.char import CharError, crossing, integral, read_printed, read_wrdata, run_ngspice
 
 CELL         = "PULSEGEN_X1"
@@ -82,7 +83,7 @@ def kit_liberty(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise PulseError("PDK_ROOT is not set, so the kit Liberty for the latch load cannot be found")
-    return Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner}.lib"
+    return Path(root) / KIT_LIB.format(corner=corner)
 
 
 def load_unit_ff(library, path):
@@ -289,22 +290,20 @@ def pulse_figures(time_points, clock, pulse, vdd):
 def transition_figures(time_points, clock, pulse, vdd):
     # 20-80% edges of the pulse that follows the first CLK rise
     time_points = np.asarray(time_points, dtype=float)
-    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     clock_rise = first_crossing(time_points, clock, THRESHOLD * vdd, "rise", -np.inf, np.inf)
     if clock_rise is None:
         raise PulseError("CLK never rises through 50% of VDD")
-
-    edges = []
-    after = clock_rise
-    for level, edge in ((low, "rise"), (high, "rise"), (high, "fall"), (low, "fall")):
-        found = first_crossing(time_points, pulse, level, edge, after, np.inf)
-        if found is None:
-            raise PulseError(f"P does not {edge} through {level / vdd * 100:g}% of VDD "
-                             f"after {after:.4g} ns, so its transitions cannot be measured")
-        edges.append(found)
-        after = found
-    return {"rise_transition_ps": (edges[1] - edges[0]) * 1e3,
-            "fall_transition_ps": (edges[3] - edges[2]) * 1e3}
+    figures, after = {}, clock_rise
+    for edge in ("rise", "fall"):
+        try:
+            slew = char.transition(time_points, pulse, vdd, edge, after)
+        except CharError as error:
+            raise PulseError(f"P does not {edge} through {SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of VDD "
+                             f"after {after:.4g} ns, so its transitions cannot be measured ({error})") from None
+        figures[f"{edge}_transition_ps"] = slew * 1e3
+        # the fall is searched from the rise's upper crossing
+        after = char.crossing(time_points, pulse, SLEW_HIGH * vdd, "rise", clock_rise)
+    return figures
 
 
 def held_leakage(text, vdd):
