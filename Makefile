@@ -6,7 +6,8 @@ VENV     := .venv
 PACKAGES := klayout==0.30.12 networkx==3.6.1 numpy==2.4.6 pytest==9.2.0
 PYTHON   := python3
 CONFIG   := signoff/central.toml
-CDL      := $(sort $(wildcard cells/*.cdl))
+SCHEMATIC := $(shell sed 's/\#.*//' cells/undrawn.txt)
+CDL      := $(filter-out $(SCHEMATIC:%=cells/%.cdl),$(sort $(wildcard cells/*.cdl)))
 CELLS    := $(notdir $(basename $(CDL)))
 SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 
@@ -35,7 +36,7 @@ build/cells.list: FORCE
 	@mkdir -p build
 	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
 
-build/gds/.drawn: build/cells.list $(CDL) $(wildcard cells/*.pairs) $(SOURCES)
+build/gds/.drawn: build/cells.list $(CDL) $(filter-out $(SCHEMATIC:%=cells/%.pairs),$(wildcard cells/*.pairs)) $(SOURCES)
 	$(PYTHON) -m tiguard --gds build/gds --lef lef $(CDL)
 	touch $@
 
@@ -56,7 +57,7 @@ TYPICAL := build/lib/tiguard_typ_1p20V_25C.lib
 char: build/lib/.done
 
 build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/verilog.py
-	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char
+	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CELLS)
 	$(PYTHON) -m tiguard.verilog $(TYPICAL) build/verilog
 	touch $@
 

@@ -965,16 +965,21 @@ def characterise(specs, corners, work, workers, report=print):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tiguard.char", description="Liberty from the extracted cells")
     parser.add_argument("config")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="drawn cells (default: every cell)")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--cell-folder", default="cells")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
     try:
         corners, cells = read_config(options.config)
-        specs = specs_for(cells, options.cells, options.lef, options.extracted)
+        strays = sorted(set(options.cells) - set(cells))
+        if strays:
+            raise CharError(f"{options.config} does not list {', '.join(strays)}")
+        chosen = [cell for cell in cells if cell in options.cells] if options.cells else cells
+        specs = specs_for(chosen, options.cell_folder, options.lef, options.extracted)
         results = characterise(specs, corners, options.work, options.workers)
         texts = {}
         for corner, filename in corners:

@@ -16,6 +16,7 @@ from pathlib import Path
 TIMEOUT   = 300
 STREAMS   = (b"\x00\x06\x00\x02", b"%SEMI-OASIS\r\n", b"\x1f\x8b")
 CELL_NAME = re.compile(r"\w+", re.ASCII)
+UNDRAWN   = Path("cells", "undrawn.txt")
 
 
 class DeckError(Exception):
@@ -88,8 +89,18 @@ def read_config(path):
     return cells
 
 
-def is_drawn(cell):
-    return Path("cells", f"{cell.name}.cdl").is_file()
+def undrawn_names():
+    # schematics sized but not drawn yet; the Makefile reads the same list
+    if not UNDRAWN.is_file():
+        return set()
+    try:
+        return {line.split("#", 1)[0].strip() for line in UNDRAWN.read_text().splitlines()} - {""}
+    except (OSError, UnicodeDecodeError) as error:
+        raise DeckError(f"cannot read {UNDRAWN}: {error}") from error
+
+
+def is_drawn(cell, undrawn=frozenset()):
+    return Path("cells", f"{cell.name}.cdl").is_file() and cell.name not in undrawn
 
 
 def check_layout(cell):
@@ -267,7 +278,8 @@ def main(argv, deck):
 
     try:
         cells   = read_config(argv[1])
-        drawn   = [cell for cell in cells if is_drawn(cell)]
+        skipped = undrawn_names()
+        drawn   = [cell for cell in cells if is_drawn(cell, skipped)]
         undrawn = [cell for cell in cells if cell not in drawn]
         if undrawn:
             print("not drawn yet:", " ".join(cell.name for cell in undrawn))

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# sizing.py : HLATN_X1 sizings by strike, capture margin and area
+# ------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tiguard import char, strike, template as cell_template  # noqa: E402
+from tiguard.char import CharError  # noqa: E402
+from tiguard.files import write_text  # noqa: E402
+
+SCHEMATIC   = Path("cells/HLATN_X1.cdl")
+REFERENCE   = Path("cells/LATN_X1.cdl")
+SLOW        = "slow_1p08V_125C"
+MARGIN      = 1.5
+# PULSEGEN_X1 schematic pulse at the slow corner (signoff sim ... pulse --schematic)
+PULSE_PS    = 716.0
+EDGE_PS     = 20.0
+PRESET_NS   = 1.0
+SETTLE_NS   = 4.0
+MAX_LOAD_PF = char.LOADS[-1]
+SETTLED     = 0.1
+STEP_NS     = 0.002
+DATA_AT_NS  = 1.0
+DATA_GAP_NS = 3.0
+
+# ---- sizings ---------------------------------------------------------
+# Each sizing changes W and L (um) of named devices of the x1 sizing,
+# which has the kit's widths; ce multiplies the C-element widths.
+
+CE_DEVICES    = {"MP4": 1.12, "MP5": 1.12, "MN4": 0.74, "MN5": 0.74}
+LOOP_DEVICES  = ("MNX3", "MPX3", "MNX4", "MPX4")
+GATE_DEVICES  = ("MNT3", "MPT3", "MNT4", "MPT4")
+HYST_DEVICES  = ("MN3", "MP3")
+PATH_DEVICES  = ("MNT1", "MPT1", "MNT2", "MPT2", "MNE1", "MPE1", "MNE2", "MPE2")
+
+BASE = {"MNE1": (0.42, 0.13), "MPE1": (0.42, 0.13), "MNE2": (0.42, 0.13), "MPE2": (0.42, 0.13),
+        "MNT1": (0.74, 0.13), "MPT1": (0.74, 0.13), "MNT2": (0.42, 0.13), "MPT2": (0.42, 0.13),
+        "MN3":  (0.3, 0.5),   "MP3":  (0.3, 0.5),
+        "MP4":  (1.12, 0.13), "MP5":  (1.12, 0.13), "MN4":  (0.74, 0.13), "MN5":  (0.74, 0.13),
+        "MNX3": (0.42, 0.13), "MPX3": (0.42, 0.13), "MNX4": (0.42, 0.13), "MPX4": (0.42, 0.13),
+        "MNT3": (0.42, 0.13), "MPT3": (0.42, 0.13), "MNT4": (0.42, 0.13), "MPT4": (0.42, 0.13),
+        "MNX5": (0.42, 0.13), "MPX5": (0.42, 0.13), "MNX6": (0.74, 0.13), "MPX6": (1.12, 0.13)}
+
+
+def scaled(width, factor):
+    return round(width * factor / 0.005) * 0.005
+
+
+def sizing(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None):
+    # path multiplies TG1, TG2 and the enable inverters that drive them;
+    # filter_length lengthens TG2, the filtered path
+    devices = dict(BASE)
+    for name, width in CE_DEVICES.items():
+        devices[name] = (scaled(width, ce), 0.13)
+    for name in PATH_DEVICES:
+        devices[name] = (scaled(BASE[name][0], path), BASE[name][1])
+    for name in ("MNT2", "MPT2") if filter_length else ():
+        devices[name] = (devices[name][0], filter_length)
+    for names, size in ((LOOP_DEVICES, loop), (GATE_DEVICES, gate), (HYST_DEVICES, hysteresis)):
+        for name in names if size else ():
+            devices[name] = size
+    return devices
+
+
+def sizing_name(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None):
+    parts = [f"ce{ce:g}", f"path{path:g}"]
+    parts += [f"loop{loop[1]:g}"] if loop else []
+    parts += [f"gate{gate[1]:g}"] if gate else []
+    parts += [f"hyst{hysteresis[1]:g}"] if hysteresis else []
+    parts += [f"tg2l{filter_length:g}"] if filter_length else []
+    return "_".join(parts)
+
+
+# Slow loops (loop), slow feedback gates (gate), a weaker hysteresis pair
+# (hyst), wider input paths (path) and a longer TG2 (tg2l) were tried
+# around wider C-elements (ce); the long devices are 0.3 um wide.
+TRIED = [dict(),
+         dict(ce=4, loop=(0.3, 1.0)),
+         dict(ce=2, loop=(0.3, 1.0)),
+         dict(ce=2, loop=(0.3, 0.5)),
+         dict(ce=3, loop=(0.3, 0.7)),
+         dict(ce=4, loop=(0.3, 0.7)),
+         dict(ce=4, gate=(0.3, 1.0)),
+         dict(ce=4, gate=(0.3, 1.0), hysteresis=(0.3, 1.0)),
+         dict(ce=4, loop=(0.3, 0.5), gate=(0.3, 0.5)),
+         dict(ce=4, path=2),
+         dict(path=2),
+         dict(ce=4, path=2, loop=(0.3, 0.7)),
+         dict(ce=4, path=3, loop=(0.3, 0.7)),
+         dict(ce=6, path=3, loop=(0.3, 0.3))]
+TRIED += [dict(ce=ce, path=path, loop=(0.3, loop), filter_length=filter_length)
+          for ce in (4, 5, 6) for path in (1, 2) for loop in (0.3, 0.5) for filter_length in (None, 0.3)]
+SIZINGS = {sizing_name(**tried): sizing(**tried) for tried in TRIED}
+CHOSEN  = "ce6_path2_loop0.3_tg2l0.3"
+
+
+# ---- schematic -------------------------------------------------------
+
+def band_capacity():
+    drawn = cell_template.derive(None, "HLATN_X1")
+    return {"sg13_lv_nmos": drawn.nmos_top - drawn.nmos_bottom,
+            "sg13_lv_pmos": drawn.pmos_top - drawn.pmos_bottom}
+
+
+def fingers(width, capacity):
+    # the fewest equal fingers on the 5 nm grid that fit the band, as the generator draws them
+    width_nm = round(width * 1000)
+    count = max(1, math.ceil(width_nm / capacity - 1e-9))
+    while width_nm % count or (width_nm // count) % 5:
+        count += 1
+    return count
+
+
+def schematic_text(devices, template):
+    # W, L and fingers of every device line replaced from the sizing
+    lines, seen = [], set()
+    capacity = band_capacity()
+    for line in template.splitlines():
+        words = line.split()
+        if words and words[0] in devices:
+            width, length = devices[words[0]]
+            count = fingers(width, capacity[words[5].lower()])
+            line = re.sub(r"\bw=\S+", f"w={width:.3f}u", line, flags=re.IGNORECASE)
+            line = re.sub(r"\bl=\S+", f"l={length:.3f}u", line, flags=re.IGNORECASE)
+            line = re.sub(r"\bng=\S+", f"ng={count}", line, flags=re.IGNORECASE)
+            seen.add(words[0])
+        elif words and words[0][:1].upper() == "M":
+            raise CharError(f"device {words[0]} of {SCHEMATIC} has no size in the sizing")
+        lines.append(line)
+    missing = sorted(set(devices) - seen)
+    if missing:
+        raise CharError(f"{SCHEMATIC} lacks the device {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def device_area(devices):
+    return sum(width * length for width, length in devices.values())
+
+
+def committed_sizing(template):
+    # the sizing that cells/HLATN_X1.cdl holds
+    found = {}
+    for line in template.splitlines():
+        words = line.split()
+        if words and words[0][:1].upper() == "M":
+            keys = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            found[words[0]] = (float(keys["w"].rstrip("u")), float(keys["l"].rstrip("u")))
+    return found
+
+
+# ---- capture ---------------------------------------------------------
+
+def capture_deck(header, netlist, ports):
+    # Four copies capture a new bit through an ideal pulse, with one D pin
+    # or the largest Liberty load on QN; a fifth is transparent for D to CE.
+    rise = PRESET_NS
+    fall = rise + PULSE_PS / 1000
+    edge = EDGE_PS / 1000
+    stop = fall + SETTLE_NS
+    pulse = (f"pwl(0 0 {rise - edge / 2:.6g}n 0 {rise + edge / 2:.6g}n {{vdd}} "
+             f"{fall - edge / 2:.6g}n {{vdd}} {fall + edge / 2:.6g}n 0)")
+    data_rise = DATA_AT_NS
+    data_fall = DATA_AT_NS + DATA_GAP_NS
+    toggle = (f"pwl(0 0 {data_rise:.6g}n 0 {data_rise + edge:.6g}n {{vdd}} "
+              f"{data_fall:.6g}n {{vdd}} {data_fall + edge:.6g}n 0)")
+
+    def copy(name, data, gate, output):
+        nodes = {"D": data, "G": gate, "QN": output, "VDD": "supply", "VSS": "0"}
+        return f"{name} {' '.join(nodes[port.upper()] for port in ports)} HLATN_X1"
+
+    lines = ["* HLATN_X1 capture through an ideal pulse, schematic sizing",
+             "* ------------------------------------------------------------------",
+             "* capture.sp : C1 and C2 settled before the pulse closes",
+             "* ------------------------------------------------------------------",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             "vsupply supply 0 {vdd}",
+             f"vg g 0 {pulse}",
+             "vhigh high 0 {vdd}",
+             "vlow  low  0 0",
+             f"vtoggle toggle 0 {toggle}"]
+    saved = ["v(g)", "v(toggle)"]
+    for data, stored in (("high", 0), ("low", 1)):
+        for load in ("pin", "max"):
+            name = f"x{data}_{load}"
+            lines.append(copy(name, data, "g", f"q{data}_{load}"))
+            levels = {"B1": stored, "B2": stored, "C1": stored, "C2": stored, "CE": 1 - stored}
+            lines.append(".ic " + " ".join(f"v({name}.{node.lower()})={'{vdd}' if level else 0}"
+                                           for node, level in levels.items()))
+            if load == "pin":
+                lines.append(copy(f"xload_{data}", f"q{data}_{load}", "low", f"open_{data}"))
+            else:
+                lines.append(f"cload_{data} q{data}_{load} 0 {MAX_LOAD_PF:g}p")
+            saved += [f"v({name}.c1)", f"v({name}.c2)", f"v(q{data}_{load})"]
+    lines.append(copy("xopen", "toggle", "high", "qopen"))
+    lines.append(copy("xload_open", "qopen", "low", "open_open"))
+    saved += ["v(xopen.ce)", "v(xopen.b2)"]
+    lines += [".option noinit klu method=gear reltol=1e-4",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(saved)}",
+              f"tran {STEP_NS:g}n {max(stop, data_fall + SETTLE_NS):.6g}n",
+              f"wrdata out.txt {' '.join(saved)}",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_at(time_points, values, level, vdd, closes):
+    # Last entry into the band of SETTLED * VDD around the new rail before
+    # the pulse closes; the charge that TG3 and TG4 inject as they open
+    # afterwards is not counted. A node still outside at the close is
+    # settled when it first enters the band after it.
+    time_points = np.asarray(time_points, dtype=float)
+    offset = np.asarray(values, dtype=float) - level * vdd
+    inside = np.abs(offset) <= SETTLED * vdd
+    entries = np.nonzero(~inside[:-1] & inside[1:])[0]
+    if inside[0]:
+        raise CharError("a capture node starts at its new level, so the deck did not preset it")
+    before = [k for k in entries if time_points[k + 1] <= closes]
+    held = np.interp(closes, time_points, np.abs(offset)) <= SETTLED * vdd
+    if held and before:
+        k = before[-1]
+    else:
+        after = [k for k in entries if time_points[k + 1] > closes]
+        if not after:
+            return math.inf
+        k = after[0]
+    edge = SETTLED * vdd * np.sign(offset[k])
+    return float(time_points[k] + (edge - offset[k]) * (time_points[k + 1] - time_points[k])
+                 / (offset[k + 1] - offset[k]))
+
+
+def capture_figures(data, vdd):
+    time_points = data["time"] * 1e9
+    closes = char.crossing(time_points, data["v(g)"], vdd / 2, "fall")
+    figures = {}
+    for name, level in (("high", 1), ("low", 0)):
+        for load in ("pin", "max"):
+            copy = f"x{name}_{load}"
+            settled = max(settled_at(time_points, data[f"v({copy}.{node})"], level, vdd, closes)
+                          for node in ("c1", "c2"))
+            figures[f"settled_{name}_{load}_ps"] = (settled - PRESET_NS) * 1000
+            figures[f"margin_{name}_{load}_ps"] = (closes - settled) * 1000
+    figures["margin_ps"] = min(value for key, value in figures.items() if key.startswith("margin_"))
+
+    # D to CE through the filtered path, with G high
+    opens = char.crossing(time_points, data["v(g)"], vdd / 2, "rise")
+    delays = {}
+    for edge, ce_edge, at in (("rise", "fall", DATA_AT_NS), ("fall", "rise", DATA_AT_NS + DATA_GAP_NS)):
+        data_at = char.crossing(time_points, data["v(toggle)"], vdd / 2, edge, at - 0.1)
+        try:
+            ce_at = char.crossing(time_points, data["v(xopen.ce)"], vdd / 2, ce_edge, data_at)
+        except CharError:
+            ce_at = math.inf
+        delays[edge] = (ce_at - data_at) * 1000
+    figures["d_to_ce_ps"] = max(delays.values())
+
+    # A captured 1 makes QN fall, so the next stage sees D fall, and the
+    # pulse must close before that fall has passed its filtered path.
+    races = []
+    for name, qn_edge, next_edge in (("high", "fall", "fall"), ("low", "rise", "rise")):
+        try:
+            qn_at = char.crossing(time_points, data[f"v(q{name}_pin)"], vdd / 2, qn_edge, opens)
+        except CharError:
+            qn_at = math.inf
+        figures[f"g_to_qn_{name}_ps"] = (qn_at - opens) * 1000
+        races.append(figures[f"g_to_qn_{name}_ps"] + delays[next_edge])
+    figures["race_ps"] = min(races)
+    figures["race_margin_ps"] = figures["race_ps"] - PULSE_PS
+    settled = max(value for key, value in figures.items() if key.startswith("settled_"))
+    figures["window_ps"] = -math.inf if math.isinf(settled) else figures["race_ps"] - settled
+    return figures
+
+
+def capture(devices, template, corner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "HLATN_X1.spice"
+    cdl = folder / "HLATN_X1.cdl"
+    write_text(cdl, schematic_text(devices, template))
+    subckt = strike.read_subckt(cdl, "HLATN_X1")
+    write_text(netlist, subckt.text)
+    header = folder / "header.sp"
+    write_text(header, "\n".join(char.header(corner, "sizing capture")[4:]) + "\n")
+    char.run_ngspice(folder, capture_deck(header, netlist, subckt.ports))
+    data = strike.read_waves(folder / "out.txt")
+    return capture_figures(data, corner.vdd)
+
+
+# ---- study -----------------------------------------------------------
+
+def reference_ceilings(headers, work, workers):
+    reference = strike.prepare("LATN_X1", REFERENCE, work / "LATN_X1")
+    found, ceilings, _ = strike.strike_all([reference], headers, work / "LATN_X1", workers,
+                                           report=lambda line: None)
+    for corner, value in ceilings.items():
+        least = strike.least(strike.at_bound(reference.latch, found["LATN_X1", corner]))[0]
+        print(f"{corner}: latn_min_fc = {least:.4g}, ceiling_fc = {value:g}, "
+              f"target {MARGIN * value:g} fC", flush=True)
+    return ceilings
+
+
+def strike_figures(devices, template, headers, ceilings, folder, workers, nets):
+    write_text(folder / "HLATN_X1.cdl", schematic_text(devices, template))
+    target = strike.prepare("HLATN_X1", folder / "HLATN_X1.cdl", folder, nets)
+    found, _, failed = strike.strike_all([target], headers, folder, workers,
+                                         ceilings=ceilings, report=lambda line: None)
+    write_text(folder / "strike.csv", strike.report_rows([target], headers, found, failed))
+    figures = {}
+    for corner in headers:
+        charges = strike.at_bound(target.latch, found["HLATN_X1", corner])
+        value, case = strike.least(charges)
+        short = corner.split("_")[0]
+        figures[f"{short}_weakest_fc"] = value
+        figures[f"{short}_weakest"] = f"{case.net.upper()} {case.sense} {case.state()}"
+        figures[f"{short}_upsets"] = len(failed["HLATN_X1", corner])
+        figures[f"{short}_below_target"] = sum(1 for charge in charges.values()
+                                               if charge <= MARGIN * ceilings[corner])
+    return figures
+
+
+def row_text(row):
+    return " ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                    for key, value in row.items())
+
+
+# columns of the datasheet table: heading, key, format
+COLUMNS = (("sizing",             "sizing",         "{}"),
+           ("area (um2)",         "area_um2",       "{:.2f}"),
+           ("weakest typ (fC)",   "typ_weakest_fc", "{:.0f}"),
+           ("weakest slow (fC)",  "slow_weakest_fc", "{:.0f}"),
+           ("weakest case",       "slow_weakest",   "{}"),
+           ("capture (ps)",       "margin_ps",      "{:.0f}"),
+           ("race (ps)",          "race_margin_ps", "{:.0f}"),
+           ("D to CE (ps)",       "d_to_ce_ps",     "{:.0f}"))
+
+
+def rst_table(rows, command):
+    cells = [[heading for heading, _, _ in COLUMNS]]
+    for row in rows:
+        cells.append([form.format(row[key]) if key in row else "-" for _, key, form in COLUMNS])
+    widths = [max(len(line[k]) for line in cells) for k in range(len(COLUMNS))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. HLATN_X1 sizings, generated by", f".. {command}", "", rule,
+             "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+              for line in cells[1:]]
+    return "\n".join(lines + [rule, ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="HLATN_X1 sizings by strike, capture margin and area")
+    parser.add_argument("sizings", nargs="*", help="names of SIZINGS (default: all)")
+    parser.add_argument("--config", default=strike.CONFIG)
+    parser.add_argument("--work", default="build/sizing")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--capture-only", action="store_true")
+    parser.add_argument("--nets", help="HLATN_X1 nets to strike, comma-separated (default: all)")
+    parser.add_argument("--rst", help="write the table of sizings for the datasheet")
+    options = parser.parse_intermixed_args(argv)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    work = Path(options.work)
+    names = options.sizings or list(SIZINGS)
+    nets = options.nets.split(",") if options.nets else None
+    try:
+        unknown = [name for name in names if name not in SIZINGS]
+        if unknown:
+            raise CharError(f"no sizing {', '.join(unknown)}")
+        template = SCHEMATIC.read_text()
+        corners = dict(char.read_config(options.config)[0])
+        slow = next((corner for corner in corners if corner.name == SLOW), None)
+        if slow is None:
+            raise CharError(f"{options.config} has no corner {SLOW}")
+        headers = strike.study_corners(options.config, [], work)
+        ceilings = {} if options.capture_only else reference_ceilings(headers, work, options.workers)
+
+        rows = []
+        for name in names:
+            devices = SIZINGS[name]
+            folder = work / name
+            row = {"sizing": name, "area_um2": device_area(devices)}
+            row |= capture(devices, template, slow, folder / "capture")
+            if not options.capture_only:
+                row["nets"] = options.nets or "all"
+                row |= strike_figures(devices, template, headers, ceilings, folder,
+                                      options.workers, nets)
+            rows.append(row)
+            print(row_text(row), flush=True)
+        write_text(work / "sizing.txt", "\n".join(row_text(row) for row in rows) + "\n")
+        if options.rst:
+            write_text(options.rst, rst_table(rows, "python3 benches/sizing.py " + " ".join(argv)))
+    except (CharError, strike.StrikeError, OSError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
