@@ -32,7 +32,7 @@ STEP_NS     = 0.002
 DATA_AT_NS  = 1.0
 DATA_GAP_NS = 3.0
 
-# ---- sizings ---------------------------------------------------------
+# ---- sizings -----------------------------------------------------
 # Each sizing changes W and L (um) of named devices of the x1 sizing,
 # which has the kit's widths; ce multiplies the C-element widths.
 
@@ -103,7 +103,7 @@ SIZINGS = {sizing_name(**tried): sizing(**tried) for tried in TRIED}
 CHOSEN  = "ce6_path2_loop0.3_tg2l0.3"
 
 
-# ---- schematic -------------------------------------------------------
+# ---- schematic ---------------------------------------------------
 
 def band_capacity():
     drawn = cell_template.derive(None, "HLATN_X1")
@@ -114,6 +114,8 @@ def band_capacity():
 def fingers(width, capacity):
     # the fewest equal fingers on the 5 nm grid that fit the band, as the generator draws them
     width_nm = round(width * 1000)
+    if width_nm % 5 or width_nm <= 0:
+        raise CharError(f"W {width:g} um is not a positive width on the 5 nm grid")
     count = max(1, math.ceil(width_nm / capacity - 1e-9))
     while width_nm % count or (width_nm // count) % 5:
         count += 1
@@ -128,6 +130,9 @@ def schematic_text(devices, template):
         words = line.split()
         if words and words[0] in devices:
             width, length = devices[words[0]]
+            keys = {word.split("=", 1)[0].lower() for word in words[6:] if "=" in word}
+            if not {"w", "l", "ng"} <= keys:
+                raise CharError(f"device {words[0]} of {SCHEMATIC} lacks w=, l= or ng=")
             count = fingers(width, capacity[words[5].lower()])
             line = re.sub(r"\bw=\S+", f"w={width:.3f}u", line, flags=re.IGNORECASE)
             line = re.sub(r"\bl=\S+", f"l={length:.3f}u", line, flags=re.IGNORECASE)
@@ -153,17 +158,20 @@ def committed_sizing(template):
         words = line.split()
         if words and words[0][:1].upper() == "M":
             keys = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            found[words[0]] = (float(keys["w"].rstrip("u")), float(keys["l"].rstrip("u")))
+            try:
+                found[words[0]] = (float(keys["w"].rstrip("u")), float(keys["l"].rstrip("u")))
+            except (KeyError, ValueError):
+                raise CharError(f"device {words[0]} of {SCHEMATIC} has no W and L in um") from None
     return found
 
 
-# ---- capture ---------------------------------------------------------
+# ---- capture -----------------------------------------------------
 
-def capture_deck(header, netlist, ports):
+def capture_deck(header, netlist, ports, pulse_ps=PULSE_PS):
     # Four copies capture a new bit through an ideal pulse, with one D pin
     # or the largest Liberty load on QN; a fifth is transparent for D to CE.
     rise = PRESET_NS
-    fall = rise + PULSE_PS / 1000
+    fall = rise + pulse_ps / 1000
     edge = EDGE_PS / 1000
     stop = fall + SETTLE_NS
     pulse = (f"pwl(0 0 {rise - edge / 2:.6g}n 0 {rise + edge / 2:.6g}n {{vdd}} "
@@ -242,7 +250,7 @@ def settled_at(time_points, values, level, vdd, closes):
                  / (offset[k + 1] - offset[k]))
 
 
-def capture_figures(data, vdd):
+def capture_figures(data, vdd, pulse_ps=PULSE_PS):
     time_points = data["time"] * 1e9
     closes = char.crossing(time_points, data["v(g)"], vdd / 2, "fall")
     figures = {}
@@ -277,14 +285,15 @@ def capture_figures(data, vdd):
             qn_at = math.inf
         figures[f"g_to_qn_{name}_ps"] = (qn_at - opens) * 1000
         races.append(figures[f"g_to_qn_{name}_ps"] + delays[next_edge])
-    figures["race_ps"] = min(races)
-    figures["race_margin_ps"] = figures["race_ps"] - PULSE_PS
+    # a latch that never switches QN has no window at all
+    figures["race_ps"] = -math.inf if math.isinf(max(races)) else min(races)
+    figures["race_margin_ps"] = figures["race_ps"] - pulse_ps
     settled = max(value for key, value in figures.items() if key.startswith("settled_"))
     figures["window_ps"] = -math.inf if math.isinf(settled) else figures["race_ps"] - settled
     return figures
 
 
-def capture(devices, template, corner, folder):
+def capture(devices, template, corner, folder, pulse_ps=PULSE_PS):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "HLATN_X1.spice"
     cdl = folder / "HLATN_X1.cdl"
@@ -293,12 +302,24 @@ def capture(devices, template, corner, folder):
     write_text(netlist, subckt.text)
     header = folder / "header.sp"
     write_text(header, "\n".join(char.header(corner, "sizing capture")[4:]) + "\n")
-    char.run_ngspice(folder, capture_deck(header, netlist, subckt.ports))
+    char.run_ngspice(folder, capture_deck(header, netlist, subckt.ports, pulse_ps))
     data = strike.read_waves(folder / "out.txt")
-    return capture_figures(data, corner.vdd)
+    missing = [vector for vector in capture_vectors() if vector not in data]
+    if missing:
+        raise CharError(f"{folder / 'out.txt'}: no column {', '.join(missing)}")
+    return capture_figures(data, corner.vdd, pulse_ps)
 
 
-# ---- study -----------------------------------------------------------
+def capture_vectors():
+    vectors = ["v(g)", "v(toggle)", "v(xopen.ce)"]
+    for name in ("high", "low"):
+        vectors += [f"v(q{name}_pin)"]
+        for load in ("pin", "max"):
+            vectors += [f"v(x{name}_{load}.c1)", f"v(x{name}_{load}.c2)"]
+    return vectors
+
+
+# ---- study -------------------------------------------------------
 
 def reference_ceilings(headers, work, workers):
     reference = strike.prepare("LATN_X1", REFERENCE, work / "LATN_X1")
@@ -368,6 +389,9 @@ def main(argv=None):
     parser.add_argument("--capture-only", action="store_true")
     parser.add_argument("--nets", help="HLATN_X1 nets to strike, comma-separated (default: all)")
     parser.add_argument("--rst", help="write the table of sizings for the datasheet")
+    parser.add_argument("--capture-corner", default=SLOW, help="corner of the capture run")
+    parser.add_argument("--pulse-ps", type=float, default=PULSE_PS,
+                        help="width of the ideal pulse at 50%% of VDD")
     options = parser.parse_intermixed_args(argv)
     argv = sys.argv[1:] if argv is None else list(argv)
     work = Path(options.work)
@@ -379,9 +403,9 @@ def main(argv=None):
             raise CharError(f"no sizing {', '.join(unknown)}")
         template = SCHEMATIC.read_text()
         corners = dict(char.read_config(options.config)[0])
-        slow = next((corner for corner in corners if corner.name == SLOW), None)
-        if slow is None:
-            raise CharError(f"{options.config} has no corner {SLOW}")
+        chosen = next((corner for corner in corners if corner.name == options.capture_corner), None)
+        if chosen is None:
+            raise CharError(f"{options.config} has no corner {options.capture_corner}")
         headers = strike.study_corners(options.config, [], work)
         ceilings = {} if options.capture_only else reference_ceilings(headers, work, options.workers)
 
@@ -390,7 +414,7 @@ def main(argv=None):
             devices = SIZINGS[name]
             folder = work / name
             row = {"sizing": name, "area_um2": device_area(devices)}
-            row |= capture(devices, template, slow, folder / "capture")
+            row |= capture(devices, template, chosen, folder / "capture", options.pulse_ps)
             if not options.capture_only:
                 row["nets"] = options.nets or "all"
                 row |= strike_figures(devices, template, headers, ceilings, folder,

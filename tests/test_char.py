@@ -266,6 +266,19 @@ def test_config_missing_fails(tmp_path):
         char.read_config(broken)
 
 
+def test_cell_not_in_config_fails(tmp_path, capsys):
+    assert char.main(["signoff/central.toml", "--work", str(tmp_path), "INV_X1", "NOPE_X1"]) == 1
+    assert "does not list NOPE_X1" in capsys.readouterr().err
+
+
+def test_undrawn_schematic_is_not_characterised(tmp_path):
+    # HLATN_X1 has a schematic but no LEF or extraction; naming the drawn cells leaves it out
+    corners, cells = char.read_config("signoff/central.toml")
+    assert "HLATN_X1" in cells
+    specs = char.specs_for(["INV_X1"], "cells", "lef", tmp_path)
+    assert [spec.name for spec in specs] == ["INV_X1"]
+
+
 # ---- settling retries --------------------------------------------
 
 def settle_text(settle):

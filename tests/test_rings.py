@@ -125,6 +125,28 @@ def test_undrawn_and_entry(tmp_path):
     assert layouts.figures(result.stdout) == {"open": 2, "RING_NBULAY_open": 2, "undrawn": 2}
 
 
+def test_schematic_listed_as_undrawn(tmp_path):
+    # LATCH_X1 has a schematic, but cells/undrawn.txt keeps it out of the check
+    gds = layouts.project(tmp_path, ["RING_CLOSED", "LATCH_X1"])
+    layouts.write_ring_case(gds, "RING_CLOSED")
+    (tmp_path / "cells" / "undrawn.txt").write_text("# sized, not drawn\nLATCH_X1  # latch\n")
+
+    result = layouts.run_driver(DRIVER, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "not drawn yet: LATCH_X1" in result.stdout.splitlines()
+    assert layouts.figures(result.stdout) == {"open": 0, "RING_CLOSED_open": 0, "undrawn": 1}
+
+
+def test_schematic_not_listed_is_checked(tmp_path):
+    # without the list, a schematic with no layout is a drawn cell whose layout is missing
+    gds = layouts.project(tmp_path, ["RING_CLOSED", "LATCH_X1"])
+    layouts.write_ring_case(gds, "RING_CLOSED")
+
+    result = layouts.run_driver(DRIVER, tmp_path)
+    assert result.returncode == 1
+    assert "LATCH_X1: cannot read layout" in result.stderr
+
+
 # ---- failures ----------------------------------------------------
 
 def test_garbled_layout(tmp_path):

@@ -98,8 +98,8 @@ def test_source_charge_and_sign_in_ngspice(typical, tmp_path):
 # ---- struck nets -------------------------------------------------
 
 def test_senses_of_a_case_cell():
-    assert nets_of(SENSE, CASES / "SENSE_X1.cdl") == {"na": ("fall",), "ns": ("fall",),
-                                                      "ps": ("rise",), "qn": ("fall", "rise")}
+    assert nets_of(SENSE, CASES / "SENSE_X1.cdl") == {"NA": ("fall",), "NS": ("fall",),
+                                                      "PS": ("rise",), "QN": ("fall", "rise")}
 
 
 def test_continued_lines_become_calls():
@@ -111,11 +111,11 @@ def test_continued_lines_become_calls():
 
 def test_senses_of_hlatn():
     nets = nets_of(strike.LATCHES["HLATN_X1"], ROOT / "cells/HLATN_X1.cdl")
-    assert nets["ns"] == ("fall",)
-    assert nets["ps"] == ("rise",)
-    assert nets["ce"] == ("fall", "rise")
-    assert "qn" in nets
-    assert not {"d", "g", "vdd", "vss"} & set(nets)
+    assert nets["NS"] == ("fall",)
+    assert nets["PS"] == ("rise",)
+    assert nets["CE"] == ("fall", "rise")
+    assert "QN" in nets
+    assert not {"d", "g", "vdd", "vss"} & {net.lower() for net in nets}
 
 
 def test_senses_of_kit_latch():

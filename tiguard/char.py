@@ -972,7 +972,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
-    options = parser.parse_args(argv)
+    options = parser.parse_intermixed_args(argv)
     try:
         corners, cells = read_config(options.config)
         strays = sorted(set(options.cells) - set(cells))

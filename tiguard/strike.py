@@ -40,9 +40,7 @@ CONFIG         = "signoff/central.limits.toml"
 
 
 class StrikeError(Exception):
-    def __init__(self, message, figures=None):
-        super().__init__(message)
-        self.figures = figures or {}
+    pass
 
 
 # ---- latches -----------------------------------------------------
@@ -175,24 +173,27 @@ def struck_nets(latch, subckt):
         if node.lower() not in nets:
             raise StrikeError(f"{subckt.name} lacks the storage net {node}")
 
-    kinds = {}
+    # nets keep the netlist's spelling; ngspice and the lookups ignore case
+    kinds, spelling = {}, {}
     for _, (drain, _, source, _), kind in subckt.devices:
         for net in (drain, source):
             kinds.setdefault(net.lower(), set()).add(kind)
+            spelling.setdefault(net.lower(), net)
     skipped = {latch.data.lower(), latch.enable.lower(), *SUPPLIES}
     if latch.output.lower() not in kinds:
         raise StrikeError(f"{subckt.name}: the output {latch.output} touches no diffusion")
-    return {net: tuple(SENSES[kind] for kind in sorted(kinds[net]))
+    return {spelling[net]: tuple(SENSES[kind] for kind in sorted(kinds[net]))
             for net in sorted(kinds) if net not in skipped}
 
 
 def cases_for(latch, nets, only=None):
     if only:
-        missing = [net for net in only if net.lower() not in nets]
+        spelling = {net.lower(): net for net in nets}
+        missing = [net for net in only if net.lower() not in spelling]
         if missing:
             raise StrikeError(f"{latch.name} lacks the net {', '.join(missing)}, "
                               f"or it has no diffusion")
-        nets = {net.lower(): nets[net.lower()] for net in only}
+        nets = {spelling[net.lower()]: nets[spelling[net.lower()]] for net in only}
     return [Case(net, sense, stored, data)
             for net, senses in nets.items() for sense in senses
             for stored in (0, 1) for data in (stored, 1 - stored)]
@@ -248,11 +249,11 @@ def deck_text(latch, subckt, header, netlist, corner, runs):
         levels = [(f"out{k}", latch.output_level(case.stored))]
         levels += [(f"x{k}.{node.lower()}", latch.level(node, case.stored)) for node, _ in latch.storage]
         levels = " ".join(f"v({node})={'{vdd}' if level else 0}" for node, level in levels)
+        struck = outer.get(case.net.lower(), f"x{k}.{case.net.lower()}")
         lines += [f"* {case.net} {case.sense} {case.state()} {charge:.6g} fC",
                   f"x{k} {' '.join(nodes)} {subckt.name}",
                   f".ic {levels}",
-                  strike_source(f"istrike{k}", outer.get(case.net, f"x{k}.{case.net}"),
-                                case.sense, charge, STRIKE_AT)]
+                  strike_source(f"istrike{k}", struck, case.sense, charge, STRIKE_AT)]
         saved += node_vectors(latch, k)
     lines += ["",
               f".option {OPTIONS}",
@@ -511,7 +512,7 @@ def report_rows(targets, corners, found, failed):
     return "\n".join(rows) + "\n"
 
 
-# ---- tables -------------------------------------------------------
+# ---- tables ------------------------------------------------------
 
 def rst_table(target, corners, found):
     # one row a net and sense, one column a corner, stored bit and D
@@ -519,7 +520,7 @@ def rst_table(target, corners, found):
     head = ["net", "sense"] + [f"{short} {state}" for short in corners.values() for state in states]
     rows = []
     for net, sense in dict.fromkeys((case.net, case.sense) for case in target.cases):
-        row = [net.upper() if net.islower() else net, sense]
+        row = [net, sense]
         for corner in corners:
             for state in states:
                 case = Case(net, sense, int(state[1]), int(state[3]))
