@@ -6,8 +6,8 @@ VENV     := .venv
 PACKAGES := klayout==0.30.12 networkx==3.6.1 numpy==2.4.6 pytest==9.2.0
 PYTHON   := python3
 CONFIG   := signoff/central.toml
-SCHEMATIC := $(shell sed 's/\#.*//' cells/undrawn.txt)
-CDL      := $(filter-out $(SCHEMATIC:%=cells/%.cdl),$(sort $(wildcard cells/*.cdl)))
+UNDRAWN  := $(shell sed 's/\#.*//' cells/undrawn.txt)
+CDL      := $(filter-out $(UNDRAWN:%=cells/%.cdl),$(sort $(wildcard cells/*.cdl)))
 CELLS    := $(notdir $(basename $(CDL)))
 SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 
@@ -36,7 +36,7 @@ build/cells.list: FORCE
 	@mkdir -p build
 	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
 
-build/gds/.drawn: build/cells.list $(CDL) $(filter-out $(SCHEMATIC:%=cells/%.pairs),$(wildcard cells/*.pairs)) $(SOURCES)
+build/gds/.drawn: build/cells.list $(CDL) $(filter-out $(UNDRAWN:%=cells/%.pairs),$(wildcard cells/*.pairs)) $(SOURCES)
 	$(PYTHON) -m tiguard --gds build/gds --lef lef $(CDL)
 	touch $@
 

@@ -99,6 +99,11 @@ TRIED = [dict(),
          dict(ce=6, path=3, loop=(0.3, 0.3))]
 TRIED += [dict(ce=ce, path=path, loop=(0.3, loop), filter_length=filter_length)
           for ce in (4, 5, 6) for path in (1, 2) for loop in (0.3, 0.5) for filter_length in (None, 0.3)]
+TRIED += [dict(ce=6, path=1.5, loop=(0.3, 0.3)),
+          dict(ce=6, path=1.5, loop=(0.3, 0.3), filter_length=0.2),
+          dict(ce=6, path=2, loop=(0.3, 0.4), filter_length=0.3),
+          dict(ce=6, path=2, loop=(0.3, 0.3), filter_length=0.25),
+          dict(ce=7, path=2, loop=(0.3, 0.3), filter_length=0.3)]
 SIZINGS = {sizing_name(**tried): sizing(**tried) for tried in TRIED}
 CHOSEN  = "ce6_path2_loop0.3_tg2l0.3"
 

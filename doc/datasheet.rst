@@ -263,8 +263,12 @@ must show both margins.
 The candidate with slow loop inverters needs 1162 ps at the slow corner to settle C1
 and C2, longer than its race bound of 862 ps (773 ps against 590 ps
 at the typical corner), so no pulse width serves
-it. The strike sizing of HLATN_X1 must keep C1 and C2 settling inside the
-window, and this stands in signoff/pending as tiguard:study:pulse_window.
+it. The strike sizing of HLATN_X1 (doc/strike.rst, section 3) chose shorter
+slow loops and recomputed the window on its schematic: from 666 ps to 780 ps
+at the slow corner and from 433 ps to 478 ps at the typical corner. The
+schematic PULSEGEN_X1 lies inside both windows, and the extracted one lies
+76 ps and 55 ps past the race bound. This stands in signoff/pending as
+tiguard:study:pulse_window.
 
 2.6 Area
 --------
@@ -387,17 +391,37 @@ are given here, and each open item stands in signoff/pending.
 4.1 HLATN_X1
 ------------
 
-HLATN_X1 is sized by schematic strikes on QN and every internal net before it
-is drawn. These rules apply to it:
+HLATN_X1 (cells/HLATN_X1.cdl) is sized on its schematic by strikes on every
+net, and it is drawn in the next step. The sizing and its strike figures are
+given in doc/strike.rst. These rules apply to it:
 
-- QN is driven from the C-element node through two inverters, and both
-  feedback loops read the inner node, not the QN pin. A capture run is made
-  with QN at its Liberty maximum load as well as at the chain bench's load,
-  so that a heavily loaded QN cannot lose new data when the pulse closes.
-- The pair list keeps every node of {B1, C1, first inverted enable} from
-  every node of {B2, C2, second inverted enable}, and QN from all six, at
-  2.0 um each.
+- QN is driven from the C-element node CE through two inverters, and both
+  feedback loops read CE, not the QN pin. The capture runs of the sizing
+  study are made with QN at its Liberty maximum load (0.3 pF) as well as at
+  one D pin, so that a heavily loaded QN cannot lose new data when the pulse
+  closes.
+- The pair list (cells/HLATN_X1.pairs) keeps every node of {B1, C1, EN1}
+  from every node of {B2, C2, EN2}, and CE from all six, at 2.0 um each. QN
+  is buffered from CE and is not listed.
 - verilog/HLATN_X1.v delays D by the characterised filter delay before the
   stored state, and its D to QN delay is reduced by the same amount, so that
   data cannot pass two stages in one pulse at gate level. The block's chain
   is simulated once at gate level.
+
+The chosen sizing has a C-element six times as wide as the kit-like one
+(6.72 um PMOS and 4.44 um NMOS, in six fingers), TG1 and TG2 and the
+inverted enables twice as wide, TG2 lengthened to 0.3 um, and the loop
+inverters X3 and X4 at 0.3 um by 0.3 um. On its schematic it holds 303 fC at
+the typical corner and 211 fC at the slow corner on its weakest net, CE.
+
+4.2 LATN_X1
+-----------
+
+LATN_X1 (cells/LATN_X1.cdl) is the plain transmission-gate latch with the
+kit's widths, from which the ceiling of HLATN_X1 is taken. It is drawn after
+the first-release block. Its schematic upsets at 18.7 fC at the typical
+corner and 13.2 fC at the slow corner (doc/strike.rst, section 2.1).
+
+Both schematics are listed in cells/undrawn.txt, which keeps them out of the
+generator, the characteriser and the ring and gate decks until they are
+drawn.

@@ -6,10 +6,11 @@ tiguard design review
 ==========
 
 The table below holds one row for every finding of the design review of the
-architecture (sections 1 to 12 of that review), with its failing case, its
-severity, the fix taken, and the test or run that covers it. Where the part is
-not built yet, the last column names the step that will cover it, and the item
-stands in signoff/pending.
+architecture (sections 1 to 12 of that review), and for findings 13, 15, 17
+and 19 of its second review and of the review of the revised plan, with its
+failing case, its severity, the fix taken, and the test or run that covers
+it. Where the part is not built yet, the last column names the step that will
+cover it, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,11 @@ stands in signoff/pending.
      - serious
      - HLATN_X1 is sized by schematic strikes on QN and every internal net
        against a schematic LATN_X1 ceiling before it is drawn.
-     - Not built yet. The pre-layout strike run of the HLATN_X1 step and the
-       strike bench (spec row hlatn_holds).
+     - The strike bench on the schematics (doc/strike.rst, section 2): QN
+       holds 1,000 fC in every case, and the chosen sizing holds 303 fC
+       (typical) and 211 fC (slow) against 1.5 times the LATN_X1 ceiling,
+       285 fC and 210 fC. The extracted cell is judged once HLATN_X1 is
+       drawn (spec row hlatn_holds).
    * - 2
      - A strike on the single inverted enable opens TG1 and TG2 together and
        writes D into both paths.
@@ -35,7 +39,10 @@ stands in signoff/pending.
      - Two inverted enables, one for TG1 and TG3 and one for TG2 and TG4;
        every internal net and the output are struck, with D equal and
        opposite.
-     - Not built yet. The strike bench (strike.hlatn_upsets).
+     - cells/HLATN_X1.cdl has EN1 and EN2. The strike bench strikes both in
+       both senses, states and D, and both hold 1,000 fC at both corners
+       (doc/strike.rst, section 2.3); strike.hlatn_upsets is 0 on the
+       schematic.
    * - 3
      - Rings drawn as the kit's ntap1 PCell bring nBuLay and need a cell
        about 5.85 um tall.
@@ -77,8 +84,10 @@ stands in signoff/pending.
      - serious
      - The rule is locked (ceiling ratio at least 10, no upsets), not the
        number.
-     - The locked spec rows ceiling_rule and hlatn_holds. Their bench is not
-       built yet.
+     - The locked spec rows ceiling_rule and hlatn_holds. The strike bench
+       bisects LATN_X1 to a fixed 500 fC and prints the ceiling and its
+       ratio (10.17 and 10.62 on the schematics); it runs under signoff once
+       the cells are extracted.
    * - 8
      - A label-based spacing deck passed a node that it could not find.
      - serious
@@ -102,7 +111,9 @@ stands in signoff/pending.
      - serious
      - Studies run only as signoff benches, with copies of a cell in one
        ngspice process.
-     - The Makefile has no study target. The strike bench is not built yet.
+     - The Makefile has no strike target, and CI runs no strike. The strike
+       bench puts the cases of one net and stored bit into one ngspice
+       process; on the schematics it is run by hand for the sizing study.
    * - 11
      - The order of work forced HLATN_X1 to be redrawn, and the first step
        was too large.
@@ -136,13 +147,62 @@ stands in signoff/pending.
      - ``inv_area_ratio`` = 1.7778 in ``signoff run signoff/central.toml`` on
        the landing of the template.
 
+   * - 13
+     - Both loops read the QN pin, so with 200 fF on QN the new bit is lost
+       when the pulse closes.
+     - serious
+     - The C-element drives an inner node CE, both loops read CE, and QN is
+       driven from CE by two inverters. The capture margin is taken at QN's
+       Liberty maximum load as well as with one D pin.
+     - cells/HLATN_X1.cdl buffers QN from CE through QB. The sizing study
+       (``python3 benches/sizing.py``, doc/strike.rst section 3) captures
+       at the slow corner with QN at 0.3 pF and at one D pin: the chosen
+       sizing settles C1 and C2 666 ps after G rises with either load, 50 ps
+       before a 716 ps pulse closes. The chain bench repeats this on the
+       extracted cells (spec row capture_margin).
+   * - 15
+     - The inverted enables and the output were not listed pairs, so one
+       particle could discharge both enables.
+     - serious
+     - Every pair between {B1, C1, EN1} and {B2, C2, EN2}, and CE against all
+       six, at 2.0 um. QN is buffered from CE and not listed.
+     - cells/HLATN_X1.pairs holds the 15 pairs. The spacing deck and the
+       close_pair fault come with the drawn HLATN_X1 (rows
+       tiguard:deck:spacing and tiguard:fault:close_pair, spec rows
+       pairs_apart and pairs_found).
+   * - 17
+     - A C-element wide enough for CE on its own does not fit the area goal.
+     - serious
+     - Slow loop inverters are tried first, and each sizing is judged by its
+       weakest strike, its capture margin at the slow corner and its device
+       area together.
+     - The sizing study of doc/strike.rst, section 3, on SIZINGS_COUNT
+       sizings. Slow loops alone (L 0.5 um to 1.0 um) settle C1 and C2 after
+       a 716 ps pulse has closed. The sizing chosen pairs short slow loops
+       (L 0.3 um) with a six times C-element, wider input gates and a longer
+       TG2: 303 fC and 211 fC, capture margin 50 ps, race margin 64 ps,
+       5.46 um\ :sup:`2` of gate against 2.09 for the x1 sizing. Its cell
+       area is measured when it is drawn (goal hlatn_area_ratio).
+   * - 19
+     - A rule that charges a node at 0 never strikes the C-element's NMOS
+       mid-stack node the way a particle does.
+     - serious
+     - The sense follows the diffusion: n+ only is discharged, p+ only is
+       charged, mixed nets are struck both ways, in every stored state.
+     - tiguard.strike and its unit tests, which check the senses of a case
+       cell, of NS, PS and CE of HLATN_X1 and of the kit latch's stack
+       nodes. In the strike run NS, discharged, upsets at 988 fC (typical)
+       in HLATN_X1, and the kit latch's n+ stack node net9 at 16.2 fC.
+
 2 Cases of the second review
 ============================
 
 The cases below came from a second reading of the plan and the
-specification. Each held for the plan. The parts that they concern are not
-built yet, so the rule is written into the description of the part in the
-datasheet (section 4) and the case stands in signoff/pending.
+specification. Each held for the plan. Cases 1 and 3 are findings 13 and 15
+of section 1 and are held by the schematic of HLATN_X1 and its pair list.
+The parts of cases 2 and 4 are not built yet, so their rule is written into
+the description of the part in the datasheet (section 4) and the case
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +219,8 @@ datasheet (section 4) and the case stands in signoff/pending.
      - QN is driven from the C-element node through two inverters, and the
        loops read the inner node; the capture run is repeated at QN's
        Liberty maximum load.
-     - Not built yet. The chain bench of the HLATN_X1 step (row
-       tiguard:case:qn_load).
+     - Finding 13 of section 1: the schematic and the sizing study's capture
+       run at 0.3 pF hold it.
    * - 2
      - PULSEGEN_X1 has only a CLK to P rising arc, so timing analysis sees no
        closing edge at G.
@@ -173,10 +233,10 @@ datasheet (section 4) and the case stands in signoff/pending.
    * - 3
      - The two inverted enables and QN are not listed pairs, so diffusion
        sharing may put them side by side.
-     - Every pair between {B1, C1, first inverted enable} and {B2, C2, second
-       inverted enable}, and QN against all six, at 2.0 um.
-     - Not built yet. cells/HLATN_X1.pairs and the spacing deck (row
-       tiguard:case:enable_pairs).
+     - Every pair between {B1, C1, EN1} and {B2, C2, EN2}, and CE against
+       all six, at 2.0 um; QN is buffered from CE and not listed.
+     - Finding 15 of section 1: cells/HLATN_X1.pairs holds the pairs. The
+       spacing deck comes with the drawn cell.
    * - 4
      - The Verilog latch model lets data pass two stages in one pulse.
      - The model delays D by the filter delay before the stored state, and

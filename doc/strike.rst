@@ -1,0 +1,258 @@
+=====================================
+tiguard single-event strike study
+=====================================
+
+1 Strike bench
+==============
+
+The strike bench (``python3 -m tiguard.strike``) finds the critical charge of
+every net of a latch. It reads any netlist of a latch: a CDL schematic now,
+and the netlist that ``signoff extract`` writes once the cells are drawn.
+The kit's sg13g2_dlhq_1 is read in place from the kit's CDL under
+``$PDK_ROOT``. M devices are turned into calls of the kit's MOS subcircuits,
+and every other element of the extraction is kept.
+
+1.1 Strike model
+----------------
+
+A strike is a double-exponential current, I(t) = I0 (exp(-t/tf) -
+exp(-t/tr)), with tr = 20 ps and tf = 200 ps, after equation 4.1 of the
+voltage monitoring thesis. It is ngspice's EXP source with equal delays,
+whose charge is I0 (tf - tr), so I0 is the charge over 180 ps. The strike
+starts 0.2 ns into the run, while the latch holds.
+
+1.2 Cases
+---------
+
+The sense of a strike follows the junction that collects the charge, not
+the logic level of the net:
+
+=============================== ==================================
+diffusion on the net            strike
+=============================== ==================================
+n+ only (NMOS drains, sources)  discharged (fall)
+p+ only (PMOS drains, sources)  charged (rise)
+both                            both, in two cases
+=============================== ==================================
+
+Every net with diffusion is struck except the supplies and the D and G
+inputs, which are driven from outside the cell, and the output is struck as
+well. So the NMOS mid-stack node NS of the C-element is only discharged and
+the PMOS mid-stack node PS only charged, whatever their logic level. Each
+net and sense is run with the latch holding 0 and 1, each with D equal to
+the stored bit and opposite to it. The state is named sSdD, for stored bit S
+and D.
+
+A copy of the cell holds its state by ``.ic`` on its storage nodes and its
+output, with G low. Before the strike, every copy is checked to hold the
+intended levels within 10% of VDD. The storage nodes are listed in the
+bench for each latch:
+
+============== ==================== =========================
+cell           storage nodes        output
+============== ==================== =========================
+LATN_X1        B, BN, C             QN, the complement of B
+HLATN_X1       B1, B2, C1, C2, CE   QN, the complement of B1
+sg13g2_dlhq_1  qint, qint_b         Q, equal to qint
+============== ==================== =========================
+
+1.3 Fail rule
+-------------
+
+A run fails when, 5 ns after the strike, the output lies more than VDD/2
+from its value before the strike, or any storage node lies more than 10% of
+VDD from its value before the strike. The second condition catches a node
+that is left floating at a wrong value while the output still holds.
+
+1.4 Bisection and figures
+-------------------------
+
+Each case is first run at the bound, 500 fC for LATN_X1 and the kit latch
+and 1,000 fC for HLATN_X1. A case that holds the bound is printed at the
+bound and noted. Otherwise 12 bisection steps between 0 and the bound give
+the least charge found to upset it, within 0.12 fC (LATN_X1) or 0.24 fC
+(HLATN_X1). The cases of one net and stored bit (up to four copies) share
+one ngspice process, and one process runs at a time in each worker of a
+process pool. ngspice runs with one thread, a step of at most 10 ps, and a
+folder of its own.
+
+The bench prints its figures in signoff's format, so that it can become a
+signoff bench named strike once the cells are extracted:
+
+==================== ========================================================
+figure               meaning
+==================== ========================================================
+CELL_NET_sSdD_fc     critical charge of a net, the lesser of its two senses
+latn_min_fc          the least LATN_X1 critical charge at the corner
+kit_min_fc           the least sg13g2_dlhq_1 critical charge, for comparison
+hlatn_min_fc         the least HLATN_X1 critical charge
+ceiling_fc           ten times latn_min_fc, rounded up to the next 10 fC
+ceiling_ratio        ceiling_fc over latn_min_fc
+hlatn_upsets         HLATN_X1 cases that fail at the ceiling, half of it or a
+                     quarter of it
+==================== ========================================================
+
+LATN_X1 fails the bench if none of its cases upsets below the bound. The
+locked limits hold ceiling_ratio at 10 or more and hlatn_upsets at 0 (spec
+rows ceiling_rule and hlatn_holds). The bench also writes strike.csv in its
+work folder, one line a case.
+
+1.5 Runs
+--------
+
+The figures of section 2 come from one run of the bench on the schematics,
+at both corners of signoff/central.limits.toml, on commit 28c8a8f:
+
+.. code-block:: sh
+
+   taskset -c 0,1 python3 -m tiguard.strike --cell LATN_X1=cells/LATN_X1.cdl \
+       --cell HLATN_X1=cells/HLATN_X1.cdl --cell sg13g2_dlhq_1 \
+       --work build/strike --workers 2 --rst doc
+
+It ran 104 groups of cases, 368 cases in all, in 5 min 44 s on 2 cores
+(wall time, with the sizing study running on the other cores). The
+tables of section 2 are the files doc/strike_CELL.rst that this run wrote.
+
+2 Critical charges
+==================
+
+2.1 LATN_X1
+-----------
+
+LATN_X1 is the plain transmission-gate latch with the kit's widths. TG1
+(0.74 um and 1.0 um) writes D into B while G is high. The forward inverter
+(0.74 um and 1.12 um) drives BN, the weak feedback inverter (0.42 um) drives
+C, and TG2 (0.42 um) closes the loop from C to B while G is low. QN is
+driven from B by an inverter of 0.74 um and 1.12 um. The table below gives
+its critical charges in fC, with ">" for a case that holds the bound.
+
+.. include:: strike_LATN_X1.rst
+
+The weakest case is B discharged while it holds 1, at 18.7 fC at the typical
+corner and 13.2 fC at the slow corner. A strike that pushes a node towards
+the rail that it already holds, and every strike on QN, holds 500 fC.
+
+2.2 sg13g2_dlhq_1
+-----------------
+
+The kit latch is struck as a reference. Its weakest cases are qint and the
+feedback stack node net9 discharged while the latch holds 1, at 16.2 fC
+(typical) and 11.2 fC (slow), 13% and 15% below LATN_X1. B of LATN_X1
+carries the output inverter as well as the loop, which the kit latch drives
+from qint_b.
+
+.. include:: strike_sg13g2_dlhq_1.rst
+
+2.3 HLATN_X1
+------------
+
+HLATN_X1 is run at the sizing chosen in section 3. No case upsets below
+300 fC at the typical corner or 210 fC at the slow corner. Only CE, the
+C-element's node, upsets below the bound, and NS upsets near it (988 fC at
+the typical corner). B1, B2, C1, C2, PS, both inverted enables, QB and QN
+hold 1,000 fC in every state and with D either way.
+
+.. include:: strike_HLATN_X1.rst
+
+2.4 Ceiling
+-----------
+
+The ceiling is taken from the schematic LATN_X1, and HLATN_X1 is sized to
+1.5 times it, so that the extracted cell keeps a margin.
+
+============================ ============== ===============
+figure                       typ_1p20V_25C  slow_1p08V_125C
+============================ ============== ===============
+latn_min_fc                  18.68          13.18
+ceiling_fc                   190            140
+ceiling_ratio                10.17          10.62
+1.5 times the ceiling (fC)   285            210
+kit_min_fc                   16.24          11.23
+hlatn_min_fc                 303.5          211.2
+hlatn_upsets                 0              0
+============================ ============== ===============
+
+3 Sizing of HLATN_X1
+====================
+
+3.1 Figures of a sizing
+-----------------------
+
+A strike on CE that lasts longer than the loop inverters and TG3 and TG4 take
+to respond flips B1 or B2, and one of them is enough: the C-element's stacks
+are in series, so it stops restoring CE. The critical charge of CE grows
+with the C-element's restoring current and, almost exponentially, with the
+time that the loops take to pass a wrong CE on, because the strike current
+decays with tf. A slow loop must still settle C1 and C2 before the pulse
+closes, and the pulse must close before the new QN has passed the next
+stage's filtered path. Every sizing is judged by these figures together
+(``python3 benches/sizing.py``):
+
+==================== ========================================================
+figure               meaning
+==================== ========================================================
+weakest typ, slow    the least critical charge of CE, NS and PS at each
+                     corner, with its case
+capture (ps)         the least margin between the later of C1 and C2 entering
+                     10% of VDD of its new level and the 50% fall of an ideal
+                     pulse of 716 ps (20 ps edges), at the slow corner, with D
+                     high and low and with QN loaded by one D pin and by
+                     0.3 pF, the largest Liberty load
+race (ps)            the least time from G rising to QN at 50%, plus the D to
+                     CE delay of the next stage for the edge that QN makes,
+                     less the pulse width
+D to CE (ps)         the greater D to CE delay through the filtered path, G
+                     held high, slow corner
+area (um2)           the sum of W times L over the devices
+==================== ========================================================
+
+The pulse of 716 ps is the schematic PULSEGEN_X1 at the slow corner
+(``signoff sim signoff/central.toml pulse --schematic``, datasheet section
+2.5). The strikes of the screen are limited to CE, NS and PS, the only nets
+of any sizing that upset below the bound in the full runs of section 2.3.
+Each sizing writes its variant of cells/HLATN_X1.cdl, with the fingers that
+the generator would draw, and its ceiling comes from a run of the schematic
+LATN_X1 in the same command.
+
+3.2 Sizings tried
+-----------------
+
+A sizing is named by its changes from the x1 sizing (ce1_path1, the topology
+of HLATN_X1 with kit-like widths): ceN multiplies the
+C-element's widths, pathN multiplies TG1, TG2 and the inverted enables,
+loopL gives X3 and X4 a length of L um at 0.3 um, gateL does the same for
+TG3 and TG4, hystL for the hysteresis pair, and tg2lL lengthens TG2. The
+table below is written by the run named at its head, on commit 28c8a8f.
+
+.. include:: strike_sizings.rst
+
+3.3 Choice
+----------
+
+SIZING_TEXT
+
+3.4 Filter delay and pulse window
+---------------------------------
+
+WINDOW_TEXT
+
+4 Published figures
+===================
+
+The latch paper gives these figures for its 90 nm circuit at 1.2 V (Table 1
+and section 5). They are printed for comparison and are never used as
+limits.
+
+============================================= ===========
+figure                                        90 nm paper
+============================================= ===========
+plain latch upset, node B                     12.6 fC
+plain latch upset, node C                     19.8 fC
+hardened latch setup time, pulsed             -35 ps
+hardened latch delay                          120 ps
+hardened latch power                          21.2 uW
+widest filtered SET                           130 ps
+============================================= ===========
+
+The schematic LATN_X1 upsets at 18.7 fC on B and 33.3 fC on C at the typical
+corner of SG13G2, 1.5 and 1.7 times the paper's plain latch.
