@@ -264,10 +264,10 @@ The candidate with slow loop inverters needs 1162 ps at the slow corner to settl
 and C2, longer than its race bound of 862 ps (773 ps against 590 ps
 at the typical corner), so no pulse width serves
 it. The strike sizing of HLATN_X1 (doc/strike.rst, section 3) chose shorter
-slow loops and recomputed the window on its schematic: from 666 ps to 780 ps
+slow loops and recomputed the window on its schematic: from 658 ps to 744 ps
 at the slow corner and from 433 ps to 478 ps at the typical corner. The
 schematic PULSEGEN_X1 lies inside both windows, and the extracted one lies
-76 ps and 55 ps past the race bound. This stands in signoff/pending as
+112 ps and 55 ps past the race bound. This stands in signoff/pending as
 tiguard:study:pulse_window.
 
 2.6 Area

@@ -157,7 +157,7 @@ cover it, and the item stands in signoff/pending.
      - cells/HLATN_X1.cdl buffers QN from CE through QB. The sizing study
        (``python3 benches/sizing.py``, doc/strike.rst section 3) captures
        at the slow corner with QN at 0.3 pF and at one D pin: the chosen
-       sizing settles C1 and C2 666 ps after G rises with either load, 50 ps
+       sizing settles C1 and C2 658 ps after G rises with either load, 58 ps
        before a 716 ps pulse closes. The chain bench repeats this on the
        extracted cells (spec row capture_margin).
    * - 15
@@ -176,13 +176,14 @@ cover it, and the item stands in signoff/pending.
      - Slow loop inverters are tried first, and each sizing is judged by its
        weakest strike, its capture margin at the slow corner and its device
        area together.
-     - The sizing study of doc/strike.rst, section 3, on SIZINGS_COUNT
-       sizings. Slow loops alone (L 0.5 um to 1.0 um) settle C1 and C2 after
-       a 716 ps pulse has closed. The sizing chosen pairs short slow loops
-       (L 0.3 um) with a six times C-element, wider input gates and a longer
-       TG2: 303 fC and 211 fC, capture margin 50 ps, race margin 64 ps,
-       5.46 um\ :sup:`2` of gate against 2.09 for the x1 sizing. Its cell
-       area is measured when it is drawn (goal hlatn_area_ratio).
+     - The sizing study of doc/strike.rst, section 3, on 43 sizings. Slow
+       loops alone (L 0.5 um to 1.0 um) settle C1 and C2 after a 716 ps
+       pulse has closed. The sizing chosen pairs short slow loops (L 0.3 um)
+       with a six times C-element, wider input gates and a longer TG2:
+       303 fC and 211 fC, capture margin 58 ps, race margin 28 ps,
+       5.46 um\ :sup:`2` of gate against 2.09 for the x1 sizing. The
+       C-element is still six times as wide, so the area goal is at risk;
+       the cell area is measured when it is drawn (goal hlatn_area_ratio).
    * - 19
      - A rule that charges a node at 0 never strikes the C-element's NMOS
        mid-stack node the way a particle does.

@@ -229,12 +229,77 @@ table below is written by the run named at its head, on commit 28c8a8f.
 3.3 Choice
 ----------
 
-SIZING_TEXT
+The sizing chosen is ce6_path2_loop0.3_tg2l0.3, and cells/HLATN_X1.cdl
+holds it. It is the only sizing of the table that meets 1.5 times the
+ceiling at both corners with both margins positive. The steps that led to
+it are these:
+
+- Slow loops alone do not fit the pulse. With X3 and X4 at L 0.5 um to
+  1.0 um, C1 and C2 settle 18 ps to 96 ps after a 716 ps pulse has closed,
+  and the design's candidate (ce4_path1_loop1) reaches 267 fC and 183 fC,
+  below 285 fC and 210 fC.
+- Slow feedback gates (gate), with or without a weaker hysteresis pair,
+  filter less than slow loops of the same size (168 fC against 267 fC at
+  the typical corner), most likely because B2 is then held weakly against
+  the hysteresis pair, which CE drives directly.
+- A wider C-element loads B1 and B2, so TG1, TG2 and the inverted enables
+  are widened with it (path2). That brings the capture back inside the
+  pulse, but it shortens the filtered path by some 260 ps and the race
+  bound by 320 ps to 380 ps. A TG2 of 0.3 um length (tg2l0.3) restores the
+  D to CE delay.
+- With the input paths balanced, the window between capture and race is
+  75 ps to 85 ps wide at the slow corner for loops of L 0.3 um, 12 ps at
+  L 0.4 um, and none at L 0.5 um. A four or five times C-element does not
+  reach the target in that window, and a six times one does; seven times
+  settles after the pulse has closed.
+
+Its margins are thin: 18 fC over the target at the typical corner, 1 fC at
+the slow corner, 58 ps of capture and 28 ps of race at the slow corner. The
+neighbour ce6_path1.5_loop0.3_tg2l0.2 holds 305 fC and 214 fC on less gate
+area with similar margins at the slow corner, but it fails to capture
+through the 460 ps typical pulse (table of section 3.4), so it was not
+taken. The extracted cell adds diffusion and wiring capacitance to CE,
+which raises its critical charge and slows its capture; the strike and
+chain benches on the extracted cell decide both.
 
 3.4 Filter delay and pulse window
 ---------------------------------
 
-WINDOW_TEXT
+At the slow corner on the schematic, the chosen sizing has a D to CE delay
+through the filtered path of 467 ps, against 415 ps for the x1 sizing. C1
+and C2 settle 658 ps after G rises, and the race bound is 744 ps, so a pulse
+of 658 ps to 744 ps captures D and closes in time. The same capture deck at
+the typical corner, with the schematic pulse of 460 ps, was run by::
+
+    python3 benches/sizing.py ce1_path1 ce6_path2_loop0.3_tg2l0.3 \
+        ce6_path1.5_loop0.3_tg2l0.2 --capture-only \
+        --capture-corner typ_1p20V_25C --pulse-ps 460 --work build/sizing_typ
+
+on commit 32327c4. The table below gives both corners; the slow figures are
+from the run of section 3.2.
+
+============================== ========= ========= ========= =========
+figure (ps)                    x1, typ   x1, slow  chosen,   chosen,
+                                                   typ       slow
+============================== ========= ========= ========= =========
+C1 and C2 settled              385       535       433       658
+race bound                     518       742       478       744
+D to CE, filtered path         309       415       308       467
+schematic PULSEGEN_X1 width    460       716       460       716
+capture margin                 75        181       27        58
+race margin                    58        26        18        28
+============================== ========= ========= ========= =========
+
+ce6_path1.5_loop0.3_tg2l0.2 settles 475 ps after G rises at the typical
+corner, 15 ps after the 460 ps pulse closes.
+
+The schematic PULSEGEN_X1 lies inside both windows. The drawn PULSEGEN_X1
+is not too short: after extraction it gives 533 ps and 856 ps (datasheet
+section 2.4), which lies 55 ps and 112 ps past the race bound of the chosen
+schematic. Extraction slows HLATN_X1 as well and moves both ends of its
+window, so the chain bench on the extracted cells decides whether
+PULSEGEN_X1 must be shortened. The item stands in signoff/pending as
+tiguard:study:pulse_window.
 
 4 Published figures
 ===================
