@@ -113,7 +113,7 @@ cover it, and the item stands in signoff/pending.
        ngspice process.
      - The Makefile has no strike target, and CI runs no strike. The strike
        bench puts the cases of one net and stored bit into one ngspice
-       process; on the schematics it is run by hand for the sizing study.
+       process; on the schematics it runs outside CI, for the sizing study.
    * - 11
      - The order of work forced HLATN_X1 to be redrawn, and the first step
        was too large.

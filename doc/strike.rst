@@ -209,7 +209,8 @@ area (um2)           the sum of W times L over the devices
 The pulse of 716 ps is the schematic PULSEGEN_X1 at the slow corner
 (``signoff sim signoff/central.toml pulse --schematic``, datasheet section
 2.5). The strikes of the screen are limited to CE, NS and PS, the only nets
-of any sizing that upset below the bound in the full runs of section 2.3.
+that upset below the bound in the full run of the chosen sizing (section
+2.3). The other nets of the sizings of the screen were not struck.
 Each sizing writes its variant of cells/HLATN_X1.cdl, with the fingers that
 the generator would draw, and its ceiling comes from a run of the schematic
 LATN_X1 in the same command.
@@ -222,7 +223,8 @@ of HLATN_X1 with kit-like widths): ceN multiplies the
 C-element's widths, pathN multiplies TG1, TG2 and the inverted enables,
 loopL gives X3 and X4 a length of L um at 0.3 um, gateL does the same for
 TG3 and TG4, hystL for the hysteresis pair, and tg2lL lengthens TG2. The
-table below is written by the run named at its head, on commit 28c8a8f.
+table below is written by the run named at its head, on commit 32327c4,
+which took 28 min 43 s on 6 cores.
 
 .. include:: strike_sizings.rst
 
