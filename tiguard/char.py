@@ -162,6 +162,18 @@ def read_wrdata(text):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
+def read_wrdata_file(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharError(f"ngspice wrote no waveform file {path}") from None
+    try:
+        return read_wrdata(text)
+    except CharError as error:
+        raise CharError(f"{path}: {error}") from None
+
+
 def read_printed(text, names):
     found = {}
     for line in text.splitlines():

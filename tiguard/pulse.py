@@ -12,7 +12,7 @@ import numpy as np
 
 from tiguard import char, liberty
 from tiguard.compare import KIT_LIB
-from tiguard.char import CharError, crossing, integral, read_printed, read_wrdata, run_ngspice
+from tiguard.char import CharError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
 
 CELL         = "PULSEGEN_X1"
 PORTS        = ("CLK", "P", "VDD", "VSS")
@@ -184,15 +184,10 @@ def deck_text(corner, header, netlist, ports, load_ff, timing):
 # ---- waveforms ---------------------------------------------------
 
 def read_columns(path, vectors):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError:
-        raise PulseError(f"ngspice wrote no waveform file {path}") from None
-    try:
-        data = read_wrdata(text)
+        data = read_wrdata_file(path)
     except CharError as error:
-        raise PulseError(f"{path}: {error}") from None
+        raise PulseError(str(error)) from None
     missing = [vector for vector in vectors if vector not in data]
     if missing:
         raise PulseError(f"{path}: no column {', '.join(missing)}")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from tiguard import char
-from tiguard.char import CharError, read_wrdata, run_ngspice, value_at
+from tiguard.char import CharError, read_wrdata_file, run_ngspice, value_at
 from tiguard.files import write_text
 
 TR_PS          = 20.0
@@ -219,8 +219,7 @@ def node_vectors(latch, k):
 
 def deck_text(latch, subckt, header, netlist, corner, runs):
     stop = STRIKE_AT + JUDGE_AFTER + STOP_SLACK
-    pins = {latch.data.lower(): None, latch.enable.lower(): "hold",
-            latch.output.lower(): None, "vdd": "supply", "vss": "0"}
+    fixed = {latch.enable.lower(): "hold", "vdd": "supply", "vss": "0"}
     lines = [f"* {latch.name} strikes at {corner}, {len(runs)} copies",
              "* ------------------------------------------------------------------",
              "* deck.sp : one struck net a copy, judged 5 ns after the strike",
@@ -235,19 +234,12 @@ def deck_text(latch, subckt, header, netlist, corner, runs):
              ""]
     saved = []
     for k, (case, charge) in enumerate(runs):
-        nodes = []
-        for port in subckt.ports:
-            role = pins.get(port.lower(), "")
-            if port.lower() == latch.data.lower():
-                role = f"data{case.data}"
-            elif port.lower() == latch.output.lower():
-                role = f"out{k}"
-            elif role == "":
-                role = f"open{k}_{port.lower()}"
-            nodes.append(role)
+        roles = fixed | {latch.data.lower(): f"data{case.data}", latch.output.lower(): f"out{k}"}
+        nodes = [roles.get(port.lower(), f"open{k}_{port.lower()}") for port in subckt.ports]
         outer = {port.lower(): node for port, node in zip(subckt.ports, nodes)}
         levels = [(f"out{k}", latch.output_level(case.stored))]
-        levels += [(f"x{k}.{node.lower()}", latch.level(node, case.stored)) for node, _ in latch.storage]
+        levels += [(f"x{k}.{node.lower()}", latch.level(node, case.stored))
+                   for node, _ in latch.storage]
         levels = " ".join(f"v({node})={'{vdd}' if level else 0}" for node, level in levels)
         struck = outer.get(case.net.lower(), f"x{k}.{case.net.lower()}")
         lines += [f"* {case.net} {case.sense} {case.state()} {charge:.6g} fC",
@@ -255,18 +247,21 @@ def deck_text(latch, subckt, header, netlist, corner, runs):
                   f".ic {levels}",
                   strike_source(f"istrike{k}", struck, case.sense, charge, STRIKE_AT)]
         saved += node_vectors(latch, k)
-    lines += ["",
-              f".option {OPTIONS}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"save {' '.join(saved)}",
-              f"tran {MAX_STEP:g}n {stop:g}n",
-              f"wrdata out.txt {' '.join(saved)}",
-              "quit",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + [""] + control_lines(OPTIONS, saved, MAX_STEP, stop)) + "\n"
+
+
+def control_lines(options, saved, step_ns, stop_ns):
+    # one transient, its saved vectors written to out.txt
+    return [f".option {options}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"save {' '.join(saved)}",
+            f"tran {step_ns:g}n {stop_ns:.6g}n",
+            f"wrdata out.txt {' '.join(saved)}",
+            "quit",
+            ".endc",
+            ".end"]
 
 
 # ---- judgement ---------------------------------------------------
@@ -286,15 +281,10 @@ def upset(output_before, output_after, storage_before, storage_after, vdd):
 
 
 def read_waves(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError:
-        raise StrikeError(f"ngspice wrote no waveform file {path}") from None
-    try:
-        data = read_wrdata(text)
+        data = read_wrdata_file(path)
     except CharError as error:
-        raise StrikeError(f"{path}: {error}") from None
+        raise StrikeError(str(error)) from None
     for name, values in data.items():
         if not np.all(np.isfinite(values)):
             raise StrikeError(f"{path}: column {name} holds a value that is not finite")
@@ -527,6 +517,11 @@ def rst_table(target, corners, found):
                 value = found[target.latch.name, corner].get(case, math.nan)
                 row.append(f">{target.latch.bound_fc:g}" if value is None else f"{value:.1f}")
         rows.append(row)
+    return simple_table(head, rows)
+
+
+def simple_table(head, rows):
+    # a reStructuredText simple table, columns as wide as their widest cell
     widths = [max(len(line[k]) for line in [head] + rows) for k in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
