@@ -125,13 +125,17 @@ def test_undrawn_and_entry(tmp_path):
     assert layouts.figures(result.stdout) == {"open": 2, "RING_NBULAY_open": 2, "undrawn": 2}
 
 
-def test_schematic_listed_as_undrawn(tmp_path):
-    # LATCH_X1 has a schematic, but cells/undrawn.txt keeps it out of the check
-    gds = layouts.project(tmp_path, ["RING_CLOSED", "LATCH_X1"])
+def run_with_schematic(folder, undrawn_text=None):
+    # LATCH_X1 has a schematic and no layout
+    gds = layouts.project(folder, ["RING_CLOSED", "LATCH_X1"])
     layouts.write_ring_case(gds, "RING_CLOSED")
-    (tmp_path / "cells" / "undrawn.txt").write_text("# sized, not drawn\nLATCH_X1  # latch\n")
+    if undrawn_text is not None:
+        (folder / "cells" / "undrawn.txt").write_text(undrawn_text)
+    return layouts.run_driver(DRIVER, folder)
 
-    result = layouts.run_driver(DRIVER, tmp_path)
+
+def test_schematic_listed_as_undrawn(tmp_path):
+    result = run_with_schematic(tmp_path, "# sized, not drawn\nLATCH_X1  # latch\n")
     assert result.returncode == 0, result.stderr
     assert "not drawn yet: LATCH_X1" in result.stdout.splitlines()
     assert layouts.figures(result.stdout) == {"open": 0, "RING_CLOSED_open": 0, "undrawn": 1}
@@ -139,10 +143,7 @@ def test_schematic_listed_as_undrawn(tmp_path):
 
 def test_schematic_not_listed_is_checked(tmp_path):
     # without the list, a schematic with no layout is a drawn cell whose layout is missing
-    gds = layouts.project(tmp_path, ["RING_CLOSED", "LATCH_X1"])
-    layouts.write_ring_case(gds, "RING_CLOSED")
-
-    result = layouts.run_driver(DRIVER, tmp_path)
+    result = run_with_schematic(tmp_path)
     assert result.returncode == 1
     assert "LATCH_X1: cannot read layout" in result.stderr
 
