@@ -29,8 +29,7 @@ def figures(text):
 def run(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "waves.txt").unlink(missing_ok=True)
-    models = [line for line in char.header(corner, "capture") if not line.startswith("*")]
-    (folder / "header.sp").write_text("\n".join(models) + "\n")
+    (folder / "header.sp").write_text("\n".join(char.model_lines(corner)) + "\n")
     text = char.run_ngspice(folder, DECK.read_text())
     try:
         return figures(text)

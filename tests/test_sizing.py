@@ -197,6 +197,12 @@ def test_unsettled_node_gives_no_margin():
 
 # ---- bad inputs --------------------------------------------------
 
+def x1_schematic(folder):
+    cdl = folder / "HLATN_X1.cdl"
+    cdl.write_text(sizing.schematic_text(sizing.SIZINGS[X1], TEMPLATE))
+    return cdl
+
+
 def canned_capture(monkeypatch, tmp_path, name):
     # the deck is not run; the case file stands for its output
     def run_ngspice(folder, deck):
@@ -206,7 +212,7 @@ def canned_capture(monkeypatch, tmp_path, name):
 
     monkeypatch.setattr(char, "run_ngspice", run_ngspice)
     corner = char.Corner(sizing.SLOW, "ss", VDD, 125)
-    return sizing.capture(sizing.SIZINGS[X1], TEMPLATE, corner, tmp_path / "capture")
+    return sizing.capture(x1_schematic(tmp_path), corner, tmp_path)
 
 
 @pytest.mark.parametrize("name, error, message", [
@@ -330,7 +336,7 @@ SECOND_OPENS = 2.0
 def study(tmp_path_factory):
     need_simulator()
     folder = tmp_path_factory.mktemp("study")
-    return sizing.capture(sizing.SIZINGS[X1], TEMPLATE, slow_corner(), folder), folder
+    return sizing.capture(x1_schematic(folder), slow_corner(), folder), folder
 
 
 def measured(text, name):
@@ -345,7 +351,7 @@ def second(study, tmp_path_factory):
     corner = slow_corner()
     folder = tmp_path_factory.mktemp("second")
     header = folder / "header.sp"
-    header.write_text("\n".join(char.header(corner, "second capture")[4:]) + "\n")
+    header.write_text("\n".join(char.model_lines(corner)) + "\n")
     netlist = study_folder / "HLATN_X1.spice"
     ports = strike.read_subckt(netlist, "HLATN_X1").ports
 

@@ -296,6 +296,31 @@ def test_bare_cell_without_netlist_fails(monkeypatch):
         strike.cell_paths(["sg13g2_dlhq_1"])
 
 
+def test_signoff_corner(monkeypatch, tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd = 1.08\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_1p08V_125C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert strike.signoff_corner() == {"slow_1p08V_125C": (header, 1.08)}
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VDD",    "1.08V", "SIGNOFF_VDD '1.08V' is not a number"),
+    ("SIGNOFF_HEADER", "gone.sp", "the header gone.sp does not exist"),
+])
+def test_bad_signoff_setting_fails(monkeypatch, tmp_path, capsys, name, value, message):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd = 1.08\n")
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_CORNER": "slow_1p08V_125C",
+                "SIGNOFF_VDD": "1.08", name: value}
+    for key, text in settings.items():
+        monkeypatch.setenv(key, text)
+    assert strike.main(["--cell", f"LATN_X1={ROOT / 'cells/LATN_X1.cdl'}",
+                        "--work", str(tmp_path / "work")]) == 1
+    assert message in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("entry, message", [
     (f"NOPE_X1={CASES / 'SENSE_X1.cdl'}", "no strike table for NOPE_X1"),
     (f"LATN_X1={CASES / 'missing.cdl'}",  "cannot read the netlist"),

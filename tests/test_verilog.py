@@ -30,6 +30,12 @@ def compiles(path):
     assert result.returncode == 0, result.stderr
 
 
+def text_compiles(folder, name, text):
+    path = folder / f"{name}.v"
+    path.write_text(text)
+    compiles(path)
+
+
 # ---- module text -------------------------------------------------
 
 def test_aoi21_model(tmp_path):
@@ -52,9 +58,7 @@ def test_aoi21_model(tmp_path):
             "    (B => Y) = (0.3330, 0.7330);\n"
             "  endspecify\nendmodule\n") in text
 
-    path = tmp_path / "AOI21_X1.v"
-    path.write_text(text)
-    compiles(path)
+    text_compiles(tmp_path, "AOI21_X1", text)
 
 
 def test_swapped_tables_swap_edges():
@@ -71,9 +75,7 @@ def test_port_order():
 def test_filler(tmp_path):
     text = model("aoi21.lib", "FILL_X1")
     assert "module FILL_X1 ();\n  specify\n  endspecify\nendmodule\n" in text
-    path = tmp_path / "FILL_X1.v"
-    path.write_text(text)
-    compiles(path)
+    text_compiles(tmp_path, "FILL_X1", text)
 
 
 def test_output_is_repeatable():
@@ -188,9 +190,7 @@ def test_c_element_model(tmp_path):
             "    (A => Y) = (0.3530, 0.3410);\n"
             "    (B => Y) = (0.3630, 0.3560);\n"
             "  endspecify\n") in text
-    path = tmp_path / "C2_X1.v"
-    path.write_text(text)
-    compiles(path)
+    text_compiles(tmp_path, "C2_X1", text)
 
 
 def test_pulse_model(tmp_path):
@@ -208,17 +208,13 @@ def test_pulse_model(tmp_path):
             "  specify\n"
             "    (posedge CLK => (P : CLK)) = (0.2370, 0.7430);\n"
             "  endspecify\n") in text
-    path = tmp_path / "PULSEGEN_X1.v"
-    path.write_text(text)
-    compiles(path)
+    text_compiles(tmp_path, "PULSEGEN_X1", text)
 
 
 def test_pulse_just_after_rise(tmp_path):
     text = model("pulse_just_after.lib", "PULSEGEN_X1")
     assert "P_pulse <= #(0.2380) 1'b0;" in text
-    path = tmp_path / "PULSEGEN_X1.v"
-    path.write_text(text)
-    compiles(path)
+    text_compiles(tmp_path, "PULSEGEN_X1", text)
 
 
 C_ELEMENT_BENCH = """`timescale 1ns / 1ps

@@ -31,9 +31,8 @@ def spacing_ok(p, pairs):
 
 def build(cdl, table=None):
     t = template.derive(table, os.path.splitext(os.path.basename(cdl))[0])
-    capacity = {"n": t.nmos_top - t.nmos_bottom, "p": t.pmos_top - t.pmos_bottom}
     least = t.cont + 2 * t.cont_activ
-    cell = netlist.read(cdl, capacity, least, t.gate_length, t.grid)
+    cell = netlist.read(cdl, t.band_capacity(), least, t.gate_length, t.grid)
     netlist.read_pairs(os.path.splitext(cdl)[0] + ".pairs", cell)
 
     failure = None

@@ -369,15 +369,19 @@ def kit_folder(name):
 
 
 def header(corner, title):
-    models = kit_folder("models")
     lines = [f"* {title}",
              "* ------------------------------------------------------------------",
              f"* {title.split()[0]}.sp : characterisation run at {corner.name}",
-             "* ------------------------------------------------------------------",
-             f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-             f".temp {corner.temp:g}",
-             f".param vdd = {corner.vdd:g}"]
-    return lines
+             "* ------------------------------------------------------------------"]
+    return lines + model_lines(corner)
+
+
+def model_lines(corner):
+    # models, temperature and supply of a corner, for a header file of a study
+    models = kit_folder("models")
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+            f".temp {corner.temp:g}",
+            f".param vdd = {corner.vdd:g}"]
 
 
 def spiceinit():

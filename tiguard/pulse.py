@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from tiguard import char, liberty
+from tiguard.bench import BenchError, corner_settings, print_figures, setting
 from tiguard.compare import KIT_LIB
 from tiguard.char import CharError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
 
@@ -71,7 +72,7 @@ COMPARISONS  = (("liberty_rise_err_pct",             "rise_ps",             "del
                 ("liberty_leakage_high_ratio",       "leakage_high_pw",     "factor", "pW"))
 
 
-class PulseError(Exception):
+class PulseError(BenchError):
     def __init__(self, message, figures=None):
         super().__init__(message)
         self.figures = figures or {}
@@ -567,31 +568,11 @@ def judge(stated, measured):
 
 # ---- command -----------------------------------------------------
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise PulseError(f"{name} is not set; signoff sets it for each corner")
-    return value
-
-
-def print_figures(figures):
-    # signoff puts the bench name in front, so width_ps is judged as pulse.width_ps.
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-
-
 def run():
     # settings
     netlist = setting("SIGNOFF_NETLIST")
-    header = setting("SIGNOFF_HEADER")
+    header, corner, vdd = corner_settings()
     folder = Path(setting("SIGNOFF_DIR"))
-    corner = setting("SIGNOFF_CORNER")
-    try:
-        vdd = float(setting("SIGNOFF_VDD"))
-    except ValueError:
-        raise PulseError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    if not Path(header).is_file():
-        raise PulseError(f"the header {header} does not exist")
 
     # ports and load
     ports = subckt_ports(netlist)
@@ -622,8 +603,8 @@ def run():
 def main():
     try:
         run()
-    except PulseError as error:
-        print_figures(error.figures)
+    except BenchError as error:
+        print_figures(getattr(error, "figures", {}))
         print(f"pulse: {error}", file=sys.stderr)
         return 1
     return 0
