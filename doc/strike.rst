@@ -101,7 +101,7 @@ work folder, one line a case.
 --------
 
 The figures of section 2 come from one run of the bench on the schematics,
-at both corners of signoff/central.limits.toml, on commit 28c8a8f:
+at both corners of signoff/central.limits.toml, on commit 9f36adf:
 
 .. code-block:: sh
 
@@ -109,7 +109,7 @@ at both corners of signoff/central.limits.toml, on commit 28c8a8f:
        --cell HLATN_X1=cells/HLATN_X1.cdl --cell sg13g2_dlhq_1 \
        --work build/strike --workers 2 --rst doc
 
-It ran 104 groups of cases, 368 cases in all, in 5 min 44 s on 2 cores
+It ran 104 groups of cases, 368 cases in all, in 5 min 42 s on 2 cores
 (wall time, with the sizing study running on the other cores). The
 tables of section 2 are the files doc/strike_CELL.rst that this run wrote.
 
@@ -223,8 +223,8 @@ of HLATN_X1 with kit-like widths): ceN multiplies the
 C-element's widths, pathN multiplies TG1, TG2 and the inverted enables,
 loopL gives X3 and X4 a length of L um at 0.3 um, gateL does the same for
 TG3 and TG4, hystL for the hysteresis pair, and tg2lL lengthens TG2. The
-table below is written by the run named at its head, on commit 32327c4,
-which took 28 min 43 s on 6 cores.
+table below is written by the run named at its head, on commit 9f36adf,
+which took 37 min 4 s on 6 cores.
 
 .. include:: strike_sizings.rst
 
@@ -277,7 +277,7 @@ the typical corner, with the schematic pulse of 460 ps, was run by::
         ce6_path1.5_loop0.3_tg2l0.2 --capture-only \
         --capture-corner typ_1p20V_25C --pulse-ps 460 --work build/sizing_typ
 
-on commit 32327c4. The table below gives both corners; the slow figures are
+on commit 9f36adf. The table below gives both corners; the slow figures are
 from the run of section 3.2.
 
 ============================== ========= ========= ========= =========
