@@ -9,6 +9,9 @@ CONFIG   := signoff/central.toml
 UNDRAWN  := $(shell sed 's/\#.*//' cells/undrawn.txt)
 CDL      := $(filter-out $(UNDRAWN:%=cells/%.cdl),$(sort $(wildcard cells/*.cdl)))
 CELLS    := $(notdir $(basename $(CDL)))
+# drawn, but characterised only once their constraint tables are written
+VIEWLESS := HLATN_X1
+CHARTED  := $(filter-out $(VIEWLESS),$(CELLS))
 SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 
 # python3 is the environment's, for signoff's benches and faults too
@@ -37,7 +40,7 @@ build/cells.list: FORCE
 	@echo "$(CELLS)" | cmp -s - $@ || echo "$(CELLS)" > $@
 
 build/gds/.drawn: build/cells.list $(CDL) $(filter-out $(UNDRAWN:%=cells/%.pairs),$(wildcard cells/*.pairs)) $(SOURCES)
-	$(PYTHON) -m tiguard --gds build/gds --lef lef $(CDL)
+	$(PYTHON) -m tiguard --gds build/gds --lef lef --columns build/columns $(CDL)
 	touch $@
 
 # ---- extract -------------------------------------------------------
@@ -57,7 +60,7 @@ TYPICAL := build/lib/tiguard_typ_1p20V_25C.lib
 char: build/lib/.done
 
 build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/verilog.py
-	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CELLS)
+	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CHARTED)
 	$(PYTHON) -m tiguard.verilog $(TYPICAL) build/verilog
 	touch $@
 
@@ -73,9 +76,10 @@ rules:
 template:
 	$(PYTHON) -m tiguard.template
 
-doc:
+doc: cells
 	$(PYTHON) -m tiguard.template --rst > doc/template.rst
 	$(PYTHON) -m tiguard.compare > doc/kit_comparison.rst
+	cp build/columns/columns_*.rst doc/
 
 # ---- schematic study of the latch capture path -----------------------
 # chooses the pulse width; it is run by hand and its figures go to the datasheet

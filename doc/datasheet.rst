@@ -270,7 +270,70 @@ schematic PULSEGEN_X1 lies inside both windows, and the extracted one lies
 112 ps and 55 ps past the race bound. This stands in signoff/pending as
 tiguard:study:pulse_window.
 
-2.6 Area
+2.6 HLATN_X1
+------------
+
+HLATN_X1 is the hardened pulsed latch. D reaches B1 through TG1 and B2
+through TG2, whose longer gate and the hysteresis pair MP3 and MN3 make the
+filtered, delayed path. The C-element drives CE only where B1 and B2 agree.
+In hold, loop 1 runs from CE through X3 to C1 and through TG3 back to B1, and
+loop 2 from CE through X4 to C2 and through TG4 back to B2. QN is driven from
+CE by two inverters, so a load on QN never slows the loops. The inverted
+enable is made twice, EN1 for TG1 and TG3 and EN2 for TG2 and TG4. The sizing
+(cells/HLATN_X1.cdl) and its strike figures are given in doc/strike.rst.
+
+===== ========= =============================================================
+pin   direction function
+===== ========= =============================================================
+D     input     data
+G     input     enable, the pulse P of PULSEGEN_X1; QN = !D while G is high
+QN    output    the complement of the stored bit, held while G is low
+===== ========= =============================================================
+
+The pair list (cells/HLATN_X1.pairs) keeps every node of {B1, C1, EN1} from
+every node of {B2, C2, EN2}, and CE from all six, at 2.0 um between their
+source and drain diffusions. QN is buffered from CE and is not listed. The
+order step meets the pairs by placing the devices of loop 1, the C-element
+and the devices of loop 2 apart along the row. Four of the six C-element
+columns gated by B1, which carry no CE diffusion, lie between CE and loop 1,
+and the other two with the output buffer X6 and X5 lie between CE and loop 2.
+The place step opens a gap between two columns for any pair that the order
+leaves short, but this order needs none. The spacing deck measures 4.14 um
+between CE and C1, the closest pair (doc/strike.rst, section 2.5).
+
+The table below gives the cell column by column. It is written by ``make``
+(``python -m tiguard --columns``) with the layout. The pitch is the distance
+from the previous gate, and the left side of each device is the cell edge, a
+diffusion break, a strip shared with the previous column, or a shared strip
+that carries a contact. A router gap is room that the generator added next
+to a column where the maze router had left congestion.
+
+.. include:: columns_HLATN_X1.rst
+
+The cell is 50 sites wide (24.00 x 5.04 um, 120.96 um\ :sup:`2`), 3.92
+times the area of sg13g2_dlhq_1. The pairs cost no width. The width goes to
+the 25 columns as follows:
+
+- 16 columns follow the previous one at the contacted pitch of 0.72 um,
+  11.52 um in all. The contacted pitch is 0.51 um of gate, contact and
+  Cnt.f, rounded up to the 0.24 um column grid. The twelve columns of the
+  C-element span 7.92 um.
+- Four diffusion breaks (columns 4, 18, 20 and 24) take 5.04 um.
+- Three columns where the router needed room (2, 6 and 22) take 4.56 um, of
+  which 1.44 um is router gap.
+- Column 21, X4 beside the hysteresis pair, is 0.96 um from column 20
+  because both have long gates.
+- The cell edges take 0.96 um on each side.
+
+The height gives a further factor of 1.33 against the kit's 3.78 um rows.
+A narrower cell needs fewer columns, for example a C-element of wider
+fingers, which the band height does not allow, or a finer column grid.
+
+The Liberty and Verilog of HLATN_X1 come with its constraint tables, so the
+Makefile keeps it out of the characteriser (``VIEWLESS``). Its chain bench
+and the strike bench on the extracted cell come in the next step.
+
+2.7 Area
 --------
 
 The table below compares the areas with the kit's cells.
@@ -282,6 +345,7 @@ INV_X1      4     1.92 x 5.04     9.6768       sg13g2_inv_1   1.7778
 AOI21_X1    7     3.36 x 5.04     16.9344      sg13g2_a21oi_1 1.8667
 C2_X1       11    5.28 x 5.04     26.6112      (none)
 PULSEGEN_X1 19    9.12 x 5.04     45.9648      (none)
+HLATN_X1    50    24.00 x 5.04    120.96       sg13g2_dlhq_1  3.9216
 FILL_X1     1     0.48 x 5.04     2.4192       (none)
 =========== ===== =============== ============ ============== ===========
 
@@ -290,6 +354,10 @@ The areas and the ratios are the figures ``INV_X1.area_um2``,
 ``aoi21_area_ratio`` of ``signoff run signoff/central.toml`` on the landing of
 AOI21_X1 (2026-12-19), and those of C2_X1 and PULSEGEN_X1 are the figures
 ``C2_X1.area_um2`` and ``PULSEGEN_X1.area_um2`` of the run on their landing.
+The area of HLATN_X1 and its ratio are the figures ``HLATN_X1.area_um2`` and
+``hlatn_area_ratio`` of ``signoff run signoff/central.toml`` on the landing
+of HLATN_X1 (2026-12-20), in which HLATN_X1 passes the kit's DRC, abutment
+in every flip, LVS, extraction, the LEF check and the originality check.
 The kit has no C-element and no pulse generator. Of the ratio of 1.78 for INV_X1, the height gives a
 factor of 1.33 (5.04 um against the kit's 3.78 um) and the ring edges the
 rest. The contacted inverter is 0.81 um of Activ, so with 0.335 um at each
@@ -303,7 +371,7 @@ INV_X1 and AOI21_X1 also pass signoff's logic, liberty and arcs checks at both
 corners, and the committed Liberty and Verilog equal the ones that the run's
 build had just written.
 
-2.7 Timing, capacitance and leakage
+2.8 Timing, capacitance and leakage
 -----------------------------------
 
 The table below compares INV_X1 and AOI21_X1 with the kit's cells at both
@@ -385,24 +453,20 @@ time of each cell and corner.
 4 Cells in preparation
 ======================
 
-The cells below are not drawn yet. Their design rules that are already fixed
-are given here, and each open item stands in signoff/pending.
+The views and cells below are not built yet. Their design rules that are
+already fixed are given here, and each open item stands in signoff/pending.
 
-4.1 HLATN_X1
-------------
+4.1 HLATN_X1 views
+------------------
 
-HLATN_X1 (cells/HLATN_X1.cdl) is sized on its schematic by strikes on every
-net, and it is drawn in the next step. The sizing and its strike figures are
-given in doc/strike.rst. These rules apply to it:
+HLATN_X1 is drawn (section 2.6), but it has no Liberty or Verilog yet. These
+rules apply to them:
 
 - QN is driven from the C-element node CE through two inverters, and both
   feedback loops read CE, not the QN pin. The capture runs of the sizing
   study are made with QN at its Liberty maximum load (0.3 pF) as well as at
   one D pin, so that a heavily loaded QN cannot lose new data when the pulse
   closes.
-- The pair list (cells/HLATN_X1.pairs) keeps every node of {B1, C1, EN1}
-  from every node of {B2, C2, EN2}, and CE from all six, at 2.0 um each. QN
-  is buffered from CE and is not listed.
 - verilog/HLATN_X1.v delays D by the characterised filter delay before the
   stored state, and its D to QN delay is reduced by the same amount, so that
   data cannot pass two stages in one pulse at gate level. The block's chain
@@ -422,6 +486,5 @@ kit's widths, from which the ceiling of HLATN_X1 is taken. It is drawn after
 the first-release block. Its schematic upsets at 18.7 fC at the typical
 corner and 13.2 fC at the slow corner (doc/strike.rst, section 2.1).
 
-Both schematics are listed in cells/undrawn.txt, which keeps them out of the
-generator, the characteriser and the ring and gate decks until they are
-drawn.
+Its schematic is listed in cells/undrawn.txt, which keeps it out of the
+generator, the characteriser and the layout decks until it is drawn.

@@ -76,9 +76,9 @@ cover it, and the item stands in signoff/pending.
      - Planted layout faults ran their decks on the clean GDS.
      - serious
      - Each fault's build redraws what its patch touches.
-     - The open_ring fault builds with ``make cells`` and is caught by spec
-       row rings_closed in the faults check of ``signoff run
-       signoff/central.toml``.
+     - The open_ring and close_pair faults build with ``make cells`` and
+       are caught by the spec rows rings_closed and pairs_apart in the
+       faults check of ``signoff run signoff/central.toml``.
    * - 7
      - A measured ceiling could not be written into the locked limits.
      - serious
@@ -93,9 +93,13 @@ cover it, and the item stands in signoff/pending.
      - serious
      - Nets are found by extraction matched to the schematic, and
        spacing.missing is held at 0.
-     - Not built yet. The spacing deck with HLATN_X1 (spec rows pairs_apart
-       and pairs_found). The generator already stops on a pair that names a
-       net the cell lacks (test_generator, case PAIR_X1).
+     - The spacing deck (signoff bench spacing, spec rows pairs_apart and
+       pairs_found) matches the extracted nets to the schematic. Unit tests:
+       a pair naming a net that the schematic or the layout lacks counts
+       as missing, and the kit's sg13g2_dlhq_1, labelled on its ports
+       only, gives both storage nodes (test_spacing). The generator stops
+       on a pair that names a net the cell lacks (test_generator, case
+       PAIR_X1).
    * - 9
      - Characterisation was budgeted at a quarter of its cost.
      - serious
@@ -166,10 +170,10 @@ cover it, and the item stands in signoff/pending.
      - serious
      - Every pair between {B1, C1, EN1} and {B2, C2, EN2}, and CE against all
        six, at 2.0 um. QN is buffered from CE and not listed.
-     - cells/HLATN_X1.pairs holds the 15 pairs. The spacing deck and the
-       close_pair fault come with the drawn HLATN_X1 (rows
-       tiguard:deck:spacing and tiguard:fault:close_pair, spec rows
-       pairs_apart and pairs_found).
+     - cells/HLATN_X1.pairs holds the 15 pairs, and the drawn HLATN_X1
+       keeps each at 4.1 um or more (spacing deck, spec rows pairs_apart
+       and pairs_found; doc/strike.rst, section 2.5). The close_pair fault,
+       which loses pairs in the generator, is caught by pairs_apart.
    * - 17
      - A C-element wide enough for CE on its own does not fit the area goal.
      - serious
@@ -236,8 +240,8 @@ stands in signoff/pending.
        sharing may put them side by side.
      - Every pair between {B1, C1, EN1} and {B2, C2, EN2}, and CE against
        all six, at 2.0 um; QN is buffered from CE and not listed.
-     - Finding 15 of section 1: cells/HLATN_X1.pairs holds the pairs. The
-       spacing deck comes with the drawn cell.
+     - Finding 15 of section 1: cells/HLATN_X1.pairs holds the pairs, and
+       the spacing deck measures them on the drawn cell.
    * - 4
      - The Verilog latch model lets data pass two stages in one pulse.
      - The model delays D by the filter delay before the stored state, and

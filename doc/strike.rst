@@ -172,6 +172,70 @@ hlatn_min_fc                 303.5          211.2
 hlatn_upsets                 0              0
 ============================ ============== ===============
 
+2.5 Spacing of the listed pairs
+-------------------------------
+
+A particle track can deposit charge in two diffusions at once, so the two
+nodes of a listed pair must lie apart. The spacing deck (klayout/spacing.drc,
+the signoff bench spacing) finds each node's source and drain diffusion by
+extracting the layout's nets with KLayout and matching them to the
+schematic, and measures the least edge-to-edge distance of each pair. The
+tables below set these distances beside the least critical charge of each
+node from section 2 (the schematic runs), at the typical and the slow
+corner.
+
+The distances of HLATN_X1 are the figures ``spacing.HLATN_X1_NODEA_NODEB_um``
+of ``signoff run signoff/central.toml`` on the landing of HLATN_X1
+(2026-12-20). Every pair is requested at 2.0 um. B1, B2, C1, C2, EN1 and EN2
+hold 1,000 fC in every case, so only CE has a critical charge below the
+bound.
+
+===== ===== ========== ================ ================
+node  node  distance   charge, typ (fC) charge, slow (fC)
+            (um)       (first, second)  (first, second)
+===== ===== ========== ================ ================
+B1    B2    13.885     >1000, >1000     >1000, >1000
+B1    C2    15.585     >1000, >1000     >1000, >1000
+B1    EN2   19.100     >1000, >1000     >1000, >1000
+C1    B2    11.880     >1000, >1000     >1000, >1000
+C1    C2    13.580     >1000, >1000     >1000, >1000
+C1    EN2   17.095     >1000, >1000     >1000, >1000
+EN1   B2    13.155     >1000, >1000     >1000, >1000
+EN1   C2    14.855     >1000, >1000     >1000, >1000
+EN1   EN2   18.370     >1000, >1000     >1000, >1000
+CE    B1    6.140      303.5, >1000     211.2, >1000
+CE    C1    4.135      303.5, >1000     211.2, >1000
+CE    EN1   5.410      303.5, >1000     211.2, >1000
+CE    B2    4.275      303.5, >1000     211.2, >1000
+CE    C2    5.975      303.5, >1000     211.2, >1000
+CE    EN2   9.490      303.5, >1000     211.2, >1000
+===== ===== ========== ================ ================
+
+The kit's sg13g2_dlhq_1 was measured once from the kit's GDS under
+``$PDK_ROOT``, with the pair list tests/cases/spacing/sg13g2_dlhq_1.pairs of
+its two storage nodes, by
+
+.. code-block:: sh
+
+   python3 klayout/spacing.py --cell sg13g2_dlhq_1 \
+       --layout $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+       --schematic $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
+       --pairs tests/cases/spacing/sg13g2_dlhq_1.pairs
+
+The kit cell has labels on its ports only, so both nodes were found by the
+match alone. The unit test test_kit_latch_inner_nodes repeats this run.
+
+======= ======= ========== ================ ================
+node    node    distance   charge, typ (fC) charge, slow (fC)
+                (um)       (first, second)  (first, second)
+======= ======= ========== ================ ================
+qint    qint_b  0.795      16.2, 74.5       11.2, 52.9
+======= ======= ========== ================ ================
+
+The closest pieces are the two PMOS drains. The kit latch keeps its storage
+nodes 0.795 um apart, against 4.1 um and more between any listed pair of
+HLATN_X1. LATN_X1 gets a pair list of its storage nodes when it is drawn.
+
 3 Sizing of HLATN_X1
 ====================
 

@@ -58,11 +58,7 @@ MACRO AOI21_X1
         RECT 2.56 3.465 2.735 3.86 ;
         RECT 2.575 3.86 2.735 4.47 ;
       LAYER Metal2 ;
-        RECT 1.1 0.695 1.3 0.74 ;
-        RECT 2.54 0.695 2.74 0.74 ;
-        RECT 1.1 0.74 2.74 0.94 ;
-        RECT 1.1 0.94 1.3 0.985 ;
-        RECT 2.54 0.94 2.74 0.985 ;
+        RECT 1.055 0.74 2.785 0.94 ;
     END
   END Y
   PIN VDD
@@ -94,11 +90,7 @@ MACRO AOI21_X1
       RECT 0.625 3.885 0.785 4.47 ;
       RECT 1.96 3.885 2.12 4.47 ;
     LAYER Metal2 ;
-      RECT 0.62 3.635 0.82 3.68 ;
-      RECT 2.06 3.635 2.26 3.68 ;
-      RECT 0.62 3.68 2.26 3.88 ;
-      RECT 0.62 3.88 0.82 3.925 ;
-      RECT 2.06 3.88 2.26 3.925 ;
+      RECT 0.575 3.68 2.305 3.88 ;
   END
 END AOI21_X1
 END LIBRARY

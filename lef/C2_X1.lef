@@ -40,11 +40,7 @@ MACRO C2_X1
         RECT 2.08 3.045 2.24 3.07 ;
         RECT 3.52 3.045 3.68 3.07 ;
       LAYER Metal2 ;
-        RECT 2.06 2.795 2.26 2.84 ;
-        RECT 3.5 2.795 3.7 2.84 ;
-        RECT 2.06 2.84 3.7 3.04 ;
-        RECT 2.06 3.04 2.26 3.085 ;
-        RECT 3.5 3.04 3.7 3.085 ;
+        RECT 2.015 2.84 3.745 3.04 ;
     END
   END B
   PIN Y
@@ -66,13 +62,10 @@ MACRO C2_X1
         RECT 4.48 3.44 4.655 3.86 ;
         RECT 4.495 3.86 4.655 4.47 ;
       LAYER Metal2 ;
-        RECT 4.46 1.115 4.66 1.16 ;
-        RECT 3.98 1.16 4.66 1.36 ;
-        RECT 3.98 1.36 4.18 2 ;
-        RECT 4.46 1.36 4.66 1.405 ;
-        RECT 3.02 1.955 3.22 2 ;
-        RECT 3.02 2 4.18 2.2 ;
-        RECT 3.02 2.2 3.22 2.245 ;
+        RECT 3.98 1.16 4.705 1.36 ;
+        RECT 3.98 1.36 4.18 1.58 ;
+        RECT 3.02 1.58 4.18 1.78 ;
+        RECT 3.02 1.78 3.22 2.245 ;
     END
   END Y
   PIN VDD
@@ -134,13 +127,9 @@ MACRO C2_X1
       RECT 2.44 4.465 2.6 4.48 ;
     LAYER Metal2 ;
       RECT 2.54 0.695 2.74 1.16 ;
-      RECT 3.5 1.115 3.7 1.16 ;
-      RECT 2.54 1.16 3.7 1.36 ;
-      RECT 3.5 1.36 3.7 1.405 ;
+      RECT 2.54 1.16 3.745 1.36 ;
       RECT 3.5 3.635 3.7 4.1 ;
-      RECT 2.54 4.055 2.74 4.1 ;
-      RECT 2.54 4.1 3.7 4.3 ;
-      RECT 2.54 4.3 2.74 4.345 ;
+      RECT 2.495 4.1 3.7 4.3 ;
   END
 END C2_X1
 END LIBRARY

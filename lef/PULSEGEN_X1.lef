@@ -28,11 +28,7 @@ MACRO PULSEGEN_X1
         RECT 0.88 3.045 1.04 3.07 ;
         RECT 1.36 3.045 1.52 3.07 ;
       LAYER Metal2 ;
-        RECT 1.58 1.535 1.78 1.58 ;
-        RECT 5.42 1.535 5.62 1.58 ;
-        RECT 1.58 1.58 5.62 1.78 ;
-        RECT 1.58 1.78 1.78 1.825 ;
-        RECT 5.42 1.78 5.62 1.825 ;
+        RECT 1.535 1.58 5.665 1.78 ;
     END
   END CLK
   PIN P
@@ -44,22 +40,16 @@ MACRO PULSEGEN_X1
         RECT 2.08 0.76 2.6 0.92 ;
         RECT 2.08 0.92 2.24 1.18 ;
         RECT 2.44 0.92 2.6 1.15 ;
-        RECT 0.575 1.155 0.865 1.18 ;
-        RECT 0.575 1.18 2.24 1.34 ;
-        RECT 0.575 1.34 0.865 1.365 ;
-        RECT 1.055 3.255 1.345 3.28 ;
-        RECT 1.055 3.28 2.48 3.44 ;
-        RECT 1.055 3.44 1.345 3.465 ;
-        RECT 2.32 3.44 2.48 3.53 ;
-        RECT 2.32 3.53 2.6 3.86 ;
+        RECT 1.055 1.155 1.345 1.18 ;
+        RECT 1.055 1.18 2.24 1.34 ;
+        RECT 1.055 1.34 1.345 1.365 ;
+        RECT 2.44 3.53 2.6 3.7 ;
+        RECT 1.055 3.675 1.345 3.7 ;
+        RECT 1.055 3.7 2.6 3.86 ;
+        RECT 1.055 3.86 1.345 3.885 ;
         RECT 2.44 3.86 2.6 4.47 ;
       LAYER Metal2 ;
-        RECT 0.62 1.115 0.82 1.58 ;
-        RECT 0.14 1.58 0.82 1.78 ;
-        RECT 0.14 1.78 0.34 3.26 ;
-        RECT 1.1 3.215 1.3 3.26 ;
-        RECT 0.14 3.26 1.3 3.46 ;
-        RECT 1.1 3.46 1.3 3.505 ;
+        RECT 1.1 1.115 1.3 3.925 ;
     END
   END P
   PIN VDD
@@ -124,7 +114,7 @@ MACRO PULSEGEN_X1
       RECT 7.12 1.6 8.24 1.76 ;
       RECT 2.08 1.76 2.24 2.86 ;
       RECT 2.8 1.76 2.96 1.81 ;
-      RECT 3.52 1.76 3.68 2.44 ;
+      RECT 3.52 1.76 3.68 2.835 ;
       RECT 4 1.76 4.16 1.81 ;
       RECT 4.48 1.76 4.64 1.81 ;
       RECT 6.4 1.76 6.56 3.07 ;
@@ -132,37 +122,35 @@ MACRO PULSEGEN_X1
       RECT 7.6 1.76 7.76 1.81 ;
       RECT 8.08 1.76 8.24 1.81 ;
       RECT 0.16 2.02 0.56 2.18 ;
-      RECT 0.4 2.18 0.56 2.415 ;
-      RECT 0.4 2.415 0.865 2.625 ;
-      RECT 2.495 2.415 2.785 2.44 ;
-      RECT 2.495 2.44 3.68 2.6 ;
-      RECT 2.495 2.6 2.785 2.625 ;
-      RECT 3.52 2.6 3.68 2.86 ;
-      RECT 0.4 2.625 0.56 3.28 ;
+      RECT 0.4 2.18 0.56 3.28 ;
       RECT 2.8 2.81 2.96 2.86 ;
       RECT 4 2.81 4.16 2.86 ;
       RECT 4.48 2.81 4.64 2.86 ;
       RECT 7.6 2.81 7.76 2.86 ;
       RECT 8.08 2.81 8.24 2.86 ;
+      RECT 3.455 2.835 3.745 2.86 ;
       RECT 2.08 2.86 3.2 3.02 ;
-      RECT 3.52 2.86 4.64 3.02 ;
+      RECT 3.455 2.86 4.64 3.02 ;
       RECT 7.12 2.86 8.24 3.02 ;
       RECT 2.08 3.02 2.24 3.07 ;
       RECT 2.8 3.02 3.2 3.07 ;
-      RECT 3.52 3.02 3.68 3.07 ;
+      RECT 3.455 3.02 3.745 3.045 ;
       RECT 4 3.02 4.16 3.07 ;
       RECT 4.48 3.02 4.64 3.07 ;
       RECT 7.12 3.02 7.28 3.28 ;
       RECT 7.6 3.02 7.76 3.07 ;
       RECT 8.08 3.02 8.24 3.07 ;
+      RECT 3.52 3.045 3.68 3.07 ;
       RECT 3.04 3.07 3.2 3.28 ;
+      RECT 1.535 3.255 1.825 3.28 ;
       RECT 4.895 3.255 5.185 3.465 ;
       RECT 6.335 3.255 6.625 3.28 ;
-      RECT 0.4 3.28 0.8 3.44 ;
+      RECT 0.4 3.28 1.825 3.44 ;
       RECT 3.04 3.28 4.16 3.44 ;
       RECT 6.335 3.28 7.28 3.44 ;
       RECT 8.32 3.28 8.72 3.44 ;
       RECT 0.64 3.44 0.8 4.06 ;
+      RECT 1.535 3.44 1.825 3.465 ;
       RECT 4 3.44 4.16 4.095 ;
       RECT 6.335 3.44 6.625 3.465 ;
       RECT 8.32 3.44 8.48 4.06 ;
@@ -180,26 +168,11 @@ MACRO PULSEGEN_X1
       RECT 4.74 4.44 4.9 4.48 ;
       RECT 8.34 4.44 8.5 4.48 ;
     LAYER Metal2 ;
-      RECT 3.98 0.695 4.18 0.74 ;
-      RECT 5.42 0.695 5.62 0.74 ;
-      RECT 3.98 0.74 5.62 0.94 ;
-      RECT 3.98 0.94 4.18 0.985 ;
-      RECT 5.42 0.94 5.62 0.985 ;
-      RECT 0.62 2.375 0.82 2.42 ;
-      RECT 2.54 2.375 2.74 2.42 ;
-      RECT 0.62 2.42 2.74 2.62 ;
-      RECT 0.62 2.62 0.82 2.665 ;
-      RECT 2.54 2.62 2.74 2.665 ;
-      RECT 4.94 3.215 5.14 3.26 ;
-      RECT 6.38 3.215 6.58 3.26 ;
-      RECT 4.94 3.26 6.58 3.46 ;
-      RECT 4.94 3.46 5.14 3.505 ;
-      RECT 6.38 3.46 6.58 3.505 ;
-      RECT 3.98 4.055 4.18 4.1 ;
-      RECT 5.9 4.055 6.1 4.1 ;
-      RECT 3.98 4.1 6.1 4.3 ;
-      RECT 3.98 4.3 4.18 4.345 ;
-      RECT 5.9 4.3 6.1 4.345 ;
+      RECT 3.935 0.74 5.665 0.94 ;
+      RECT 1.58 2.84 3.745 3.04 ;
+      RECT 1.58 3.04 1.78 3.505 ;
+      RECT 4.895 3.26 6.625 3.46 ;
+      RECT 3.935 4.1 6.145 4.3 ;
   END
 END PULSEGEN_X1
 END LIBRARY

@@ -11,7 +11,8 @@ import pytest
 
 from tiguard import netlist, order, place, route, template
 from tiguard.draw import neck_fills
-from tiguard.__main__ import spacing_ok
+from tiguard.__main__ import placements
+from tiguard.place import spacing_ok
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -320,3 +321,107 @@ def test_spice_text_refuses(tmp_path, cell, words):
 def test_spice_text_missing_file(tmp_path):
     with pytest.raises(netlist.NetlistError, match="cannot read"):
         netlist.spice_text(str(tmp_path / "GONE_X1.cdl"))
+
+
+# ---- listed pairs --------------------------------------------------
+
+def placed(name, pairs=True):
+    t = template.derive()
+    path = os.path.join(CASES, name + ".cdl")
+    cell = netlist.read(path, t.band_capacity(), t.cont + 2 * t.cont_activ, t.gate_length, t.grid)
+    if pairs:
+        netlist.read_pairs(os.path.splitext(path)[0] + ".pairs", cell)
+    return cell, t, placements(cell, t)[0][0]
+
+
+def test_pair_opens_a_gap():
+    cell, t, p = placed("GAP_X1")
+    assert spacing_ok(p, cell.pairs)
+    assert p.gaps and all(steps > 0 for steps in p.gaps.values())
+    assert least_distance(p, "Y1", "Y2") >= 2500
+    closed = place.place(cell, t, p.sequence)
+    assert not spacing_ok(closed, cell.pairs)
+
+
+def test_competing_pairs_put_the_shared_node_at_an_end():
+    cell, t, p = placed("COMPETE_X1")
+    assert len(cell.pairs) == 2
+    assert spacing_ok(p, cell.pairs)
+    holding = [index for index, column in enumerate(p.sequence)
+               if any(finger and "Y2" in (finger.left, finger.right) for finger in column)]
+    assert holding in ([0], [len(p.sequence) - 1])
+
+
+def test_pair_in_one_column_fails_with_its_names(tmp_path):
+    result, out = draw(tmp_path, "CLOSE_X1")
+    assert result.returncode == 1
+    for word in ("CLOSE_X1", "pair Y1 VSS", "0.5 um"):
+        assert word in result.stderr
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_gap_only_where_a_pair_is_short():
+    cell, t, p = placed("GAP_X1")
+    steps = sum(p.gaps.values())
+    grid = t.pitch_m2 // 2
+    short = place.place(cell, t, p.sequence, {column: count - 1 for column, count in p.gaps.items()})
+    assert least_distance(short, "Y1", "Y2") < 2500 <= least_distance(p, "Y1", "Y2")
+    assert least_distance(p, "Y1", "Y2") - least_distance(short, "Y1", "Y2") == grid
+    assert steps >= 1
+
+
+def test_pair_columns_avoid_listed_partners():
+    cell = netlist.read(os.path.join(ROOT, "cells", "HLATN_X1.cdl"))
+    netlist.read_pairs(os.path.join(ROOT, "cells", "HLATN_X1.pairs"), cell)
+    listed = order.listed(cell)
+    for nmos, pmos in order.columns(cell):
+        if nmos and pmos:
+            assert not order.apart(nmos, pmos, listed)
+
+
+# ---- long gates ----------------------------------------------------
+
+def test_long_gate_columns_keep_contact_and_poly_space():
+    cell, t, p = placed("SLOW_X1", pairs=False)
+    assert {finger.length for finger in cell.fingers} == {130, 500}
+    poly = db.Region()
+    for shape in p.shapes:
+        if shape.layer == "GatPoly":
+            poly.insert(shape.box)
+    poly.merge()
+    activ = db.Region([shape.box for shape in p.shapes if shape.layer == "Activ"])
+    contacts = db.Region([shape.box for shape in p.shapes if shape.layer == "Cont"]) & activ
+    assert not contacts.is_empty()
+    assert contacts.separation_check(poly, t.cont_to_gate).count() == 0
+    assert contacts.separation_check(poly, t.cont_to_gate + 5).count() > 0
+    assert poly.space_check(t.gate_space).count() == 0
+
+
+def test_shared_contact_moves_off_a_long_gate():
+    t = template.derive()
+    long = netlist.Finger("M0", "n", "A", "Y", "VSS", 740, 500)
+    short = netlist.Finger("M1", "n", "B", "VSS", "Z", 740, 130)
+    least = 500 // 2 + 130 // 2 + 2 * t.cont_to_gate + t.cont
+    for before, after in ((long, short), (short, long)):
+        x = place.shared_contact_x(t, 0, before, least, after)
+        assert x - t.cont // 2 - before.length // 2 >= t.cont_to_gate
+        assert least - after.length // 2 - (x + t.cont // 2) >= t.cont_to_gate
+
+
+# ---- room for the router -------------------------------------------
+
+def test_widen_takes_the_most_crowded_place_in_either_order():
+    cell, t, p = placed("GAP_X1", pairs=False)
+    middle = (p.xs[0] + p.xs[1]) // 2
+    late = (p.xs[1] + p.xs[2]) // 2
+    for crowded in ([middle, late, late], [late, late, middle]):
+        assert place.widen(p, crowded) == {2: 2}
+
+
+def test_via_pad_follows_its_metal2():
+    along_x = route.Route(vias={(3, 4)}, edges={((route.M2, 3, 4), (route.M2, 5, 4))}, outer=(1, 9))
+    outer = route.Route(vias={(1, 4)}, edges={((route.M2, 1, 4), (route.M2, 3, 4))}, outer=(1, 9))
+    along_y = route.Route(vias={(1, 4)}, edges={((route.M2, 1, 4), (route.M2, 1, 5))})
+    assert along_x.upright() == set() and along_x.flat() == {(3, 4)}
+    assert outer.upright() == {(1, 4)}
+    assert along_y.upright() == {(1, 4)}

@@ -96,13 +96,16 @@ def wiring_shapes(p, routes):
             else:
                 p.add("Metal2", min(x1, x2) - wire2, min(y1, y2) - wire2,
                       max(x1, x2) + wire2, max(y1, y2) + wire2, net)
+        flat = route.flat()
         for m, k in sorted(route.vias):
             x, y = m * grid, k * t.pitch_m1
             p.add("Via1", x - t.via1 // 2, y - t.via1 // 2, x + t.via1 // 2, y + t.via1 // 2)
             p.add("Metal1", x - t.via_pad_long // 2, y - t.via_pad_short // 2,
                   x + t.via_pad_long // 2, y + t.via_pad_short // 2, net)
-            p.add("Metal2", x - t.m2_pad_short // 2, y - t.m2_pad_long // 2,
-                  x + t.m2_pad_short // 2, y + t.m2_pad_long // 2, net)
+            across, along = t.m2_pad_short // 2, t.m2_pad_long // 2
+            if (m, k) in flat:
+                across, along = along, across
+            p.add("Metal2", x - across, y - along, x + across, y + along, net)
         if route.access is not None:
             x, y = xy(route.access)
             p.add("Metal1", x - t.via_pad_long // 2, y - t.via_pad_short // 2,

@@ -154,26 +154,36 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
 
 # ---- node pairs ----------------------------------------------------
 
-def read_pairs(path, cell):
+def parse_pairs(path, cell=None):
+    cell = cell or os.path.splitext(os.path.basename(path))[0]
     pairs = []
-    if not os.path.exists(path):
-        return pairs
-    for number, line in enumerate(open(path), 1):
+    with open(path) as handle:
+        lines = list(handle)
+    for number, line in enumerate(lines, 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         words = line.split()
         try:
-            first, second, distance = words[0].upper(), words[1].upper(), float(words[2])
+            first, second, distance = words[0].upper(), words[1].upper(), nm(float(words[2]))
             if len(words) != 3:
                 raise ValueError
-        except (IndexError, ValueError):
-            raise NetlistError(f"{cell.name}: {path} line {number} is not 'NODE NODE DISTANCE'")
+        except (IndexError, ValueError, OverflowError):
+            raise NetlistError(f"{cell}: {path} line {number} is not 'NODE NODE DISTANCE'")
+        pairs.append((first, second, distance, number))
+    return pairs
+
+
+def read_pairs(path, cell):
+    pairs = []
+    if not os.path.exists(path):
+        return pairs
+    for first, second, distance, number in parse_pairs(path, cell.name):
         for node in (first, second):
             if node not in cell.nets:
                 raise NetlistError(f"{cell.name}: pair on line {number} names net {node}, "
                                    f"which the cell lacks")
-        pairs.append((first, second, nm(distance)))
+        pairs.append((first, second, distance))
     cell.pairs = pairs
     return pairs
 

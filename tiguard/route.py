@@ -7,12 +7,16 @@ from dataclasses import dataclass, field
 
 M1, M2 = 0, 1
 ITERATIONS = 40
+STALL      = 10
 VIA_COST = 2000
 M2_FACTOR = 3
+PRESSURE  = 1.6
 
 
 class RouteError(ValueError):
-    pass
+    def __init__(self, message, crowded=()):
+        super().__init__(message)
+        self.crowded = crowded
 
 
 @dataclass
@@ -22,6 +26,20 @@ class Route:
     vias:   set = field(default_factory=set)
     wires:  set = field(default_factory=set)
     access: tuple = None
+    outer:  tuple = ()
+
+    def flat(self):
+        # A via with Metal2 along x takes a pad long in x, as narrow as the wire
+        # in y, except in the outermost Metal2 columns, where a pad long in x
+        # would come within Mn.b of the neighbour's across the cell side.
+        along_x = set()
+        for first, second in self.edges:
+            if first[0] == M2 and first[2] == second[2]:
+                along_x |= {first[1:], second[1:]}
+        return {(m, k) for m, k in self.vias & along_x if m not in self.outer}
+
+    def upright(self):
+        return self.vias - self.flat()
 
 
 # ---- geometry -------------------------------------------------------
@@ -64,6 +82,12 @@ class Grid:
         self.fixed = [(shape.net, box_of(shape)) for shape in placement.shapes
                       if shape.layer == "Metal1"]
         self.space = t.m1_space
+        self.bucket = t.pitch_m2
+        self.buckets = {}
+        for net, shape in self.fixed:
+            for key in self.keys(shape):
+                self.buckets.setdefault(key, []).append((net, shape))
+        self.seen = {}
         half = t.m1_width // 2
         self.wire = (half, half)
         self.pad = (t.via_pad_long // 2, t.via_pad_short // 2)
@@ -75,8 +99,17 @@ class Grid:
         x, y = self.xy(m, k)
         return (x - half[0], y - half[1], x + half[0], y + half[1])
 
+    def keys(self, box):
+        # fixed Metal1 is filed by x, so that a query reads only its neighbours
+        return range((box[0] - self.space) // self.bucket, (box[2] + self.space) // self.bucket + 1)
+
     def near(self, box):
-        return {net for net, shape in self.fixed if closer_than(box, shape, self.space)}
+        found = set()
+        for key in self.keys(box):
+            for net, shape in self.buckets.get(key, ()):
+                if net not in found and closer_than(box, shape, self.space):
+                    found.add(net)
+        return found
 
     def exists(self, layer, m, k):
         if m not in self.columns or k not in self.tracks:
@@ -84,7 +117,10 @@ class Grid:
         return layer == M1 or m % 2 == 1
 
     def usable(self, net, box):
-        return self.near(box) <= {net}
+        key = (net, box)
+        if key not in self.seen:
+            self.seen[key] = self.near(box) <= {net}
+        return self.seen[key]
 
     def node_ok(self, net, layer, m, k):
         if layer == M2:
@@ -121,9 +157,21 @@ class Grid:
 
 
 def conflicts(node):
+    # Metal1 neighbours across x are closer than M1.b
     layer, m, k = node
     if layer == M1:
         return [(M1, m - 1, k), (M1, m + 1, k)]
+    return []
+
+
+def flat_conflicts(m, k):
+    # Two pads long in x in neighbouring Metal2 columns lie closer than Mn.b
+    return [(m - 2, k), (m + 2, k)]
+
+
+def via_conflicts(m, k):
+    # A Via1 pad long in y leaves Metal2 of another net on the next track of the
+    # same column closer than Mn.b; two plain wires there are clear.
     return [(M2, m, k - 1), (M2, m, k + 1)]
 
 
@@ -180,7 +228,7 @@ def search(grid, net, tree, targets, penalty):
                 path.append(back[path[-1]])
             return path
         for target, step in neighbours(grid, net, node):
-            total = distance + step + penalty(target)
+            total = distance + step + penalty(target, target[0] != node[0])
             if total < cost.get(target, float("inf")):
                 cost[target] = total
                 back[target] = node
@@ -190,7 +238,8 @@ def search(grid, net, tree, targets, penalty):
 
 def route_net(grid, net, groups, penalty):
     # groups: (nodes, whole); a whole group is one fixed shape and joins the tree entire.
-    route = Route()
+    odd = [m for m in grid.columns if m % 2 == 1]
+    route = Route(outer=(odd[0], odd[-1]) if odd else ())
     tree = set(groups[0][0])
     remaining = list(groups[1:])
     while True:
@@ -236,33 +285,61 @@ def route(placement):
     pressure = 1.0
     routes = {}
     usage = {}
+    via_usage = {}
+    flat_usage = {}
+    best, since = None, 0
     for _ in range(ITERATIONS):
         for net in nets:
             if net in routes:
-                for node in routes.pop(net).nodes:
+                old = routes.pop(net)
+                for node in old.nodes:
                     usage[node].discard(net)
+                for m, k in old.upright():
+                    via_usage[(m, k)].discard(net)
+                for m, k in old.flat():
+                    flat_usage[(m, k)].discard(net)
 
-            def penalty(node, net=net):
+            def penalty(node, via=False, net=net):
                 others = set(usage.get(node, ()))
                 for other in conflicts(node):
                     others |= usage.get(other, set())
+                layer, m, k = node
+                if layer == M2:
+                    for other in via_conflicts(m, k):
+                        others |= via_usage.get(other[1:], set())
+                if via:
+                    for other in via_conflicts(m, k):
+                        others |= usage.get(other, set())
+                    for other in flat_conflicts(m, k):
+                        others |= flat_usage.get(other, set())
                 others.discard(net)
                 return int((1 + history.get(node, 0)) * pressure * 1000 * len(others))
 
             routes[net] = route_net(grid, net, groups[net], penalty)
             for node in routes[net].nodes:
                 usage.setdefault(node, set()).add(net)
+            for m, k in routes[net].upright():
+                via_usage.setdefault((m, k), set()).add(net)
+            for m, k in routes[net].flat():
+                flat_usage.setdefault((m, k), set()).add(net)
         overused = overuse(routes)
+        if best is None or len(overused) < best:
+            best, since = len(overused), 0
+        since += 1
         if not overused:
             for net in ports:
                 routes[net].access = pick_access(grid, routes[net], groups[net][-1][0])
             return routes
+        if since > STALL:
+            break
         for node in overused:
             history[node] = history.get(node, 0) + 1
-        pressure *= 1.6
-    worst = sorted({net for node in overuse(routes) for net in node_users(routes, node)})
+        pressure *= PRESSURE
+    left = overuse(routes)
+    worst = sorted({net for node in left for net in node_users(routes, node)})
     raise RouteError(f"{grid.cell}: cannot route net {worst[0] if worst else '?'} "
-                     f"(congestion left after {ITERATIONS} passes)")
+                     f"(congestion left after {ITERATIONS} passes or {STALL} without progress)",
+                     sorted(m * grid.t.pitch_m2 // 2 for _layer, m, _k in left))
 
 
 def node_users(routes, node):
@@ -281,6 +358,18 @@ def overuse(routes):
         for other in conflicts(node):
             if owner.get(other, set()) - users:
                 bad.add(node)
+    flats = {}
+    for net in sorted(routes):
+        for m, k in routes[net].upright():
+            for other in via_conflicts(m, k):
+                if owner.get(other, set()) - {net}:
+                    bad.add((M2, m, k))
+        for spot in routes[net].flat():
+            flats.setdefault(spot, set()).add(net)
+    for (m, k), nets in flats.items():
+        for other in flat_conflicts(m, k):
+            if flats.get(other, set()) - nets:
+                bad.add((M2, m, k))
     return bad
 
 

@@ -20,7 +20,7 @@ module C2_X1 (Y, A, B);
   assign Y = IQ;
 
   specify
-    (A => Y) = (0.3534, 0.3406);
-    (B => Y) = (0.3627, 0.3558);
+    (A => Y) = (0.3553, 0.3429);
+    (B => Y) = (0.3647, 0.3581);
   endspecify
 endmodule
