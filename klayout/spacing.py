@@ -220,22 +220,10 @@ def single_job(options):
 
 def netlist_nets(path):
     # Cell name and net names of the flat netlist that signoff extracted
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise decks.DeckError(f"cannot read the extracted netlist {path} ({error})") from error
-    name, nets = None, set()
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith(("*", "+")):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            name = words[1]
-            nets.update(word.upper() for word in words[2:])
-        elif name and not words[0].startswith("."):
-            nets.update(word.upper() for word in words[1:] if "=" not in word)
-    if name is None:
-        raise decks.DeckError(f"the extracted netlist {path} holds no .subckt")
+    name, ports, elements = decks.extracted_netlist(path)
+    nets = {port.upper() for port in ports}
+    for line in elements:
+        nets.update(word.upper() for word in line.split()[1:] if "=" not in word)
     return name, nets
 
 

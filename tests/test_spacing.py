@@ -370,43 +370,39 @@ def box_distance(first, second):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def test_generated_cell(tmp_path):
-    cdl = CASES / "INVPAIR_X1.cdl"
+def generated(tmp_path, cdl):
+    # Draw a case cell with the generator and measure it with the deck
     cell, template, placement, layout, metal = build(str(cdl))
-    assert cell.pairs == [("Y1", "Y2", 300)]
-    gds = tmp_path / "INVPAIR_X1.gds"
+    gds = tmp_path / f"{cell.name}.gds"
     draw.write_gds(layout, str(gds))
-
-    result = run_driver(tmp_path, "--cell", "INVPAIR_X1", "--layout", str(gds),
+    result = run_driver(tmp_path, "--cell", cell.name, "--layout", str(gds),
                         "--schematic", str(cdl), "--pairs", str(cdl.with_suffix(".pairs")))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["short"] == found["missing"] == 0
+    return cell, template, placement, found
 
-    boxes = {net: [box for name, box in placement.diffusion if name == net] for net in ("Y1", "Y2")}
-    least = min(box_distance(one, two) for one in boxes["Y1"] for two in boxes["Y2"])
+
+def placed_distance(placement, first, second):
+    boxes = {net: [box for name, box in placement.diffusion if name == net] for net in (first, second)}
+    return min(box_distance(one, two) for one in boxes[first] for two in boxes[second])
+
+
+def test_generated_cell(tmp_path):
+    cell, template, placement, found = generated(tmp_path, CASES / "INVPAIR_X1.cdl")
+    assert cell.pairs == [("Y1", "Y2", 300)]
+    least = placed_distance(placement, "Y1", "Y2")
     assert abs(found["INVPAIR_X1_Y1_Y2_um"] * 1000 - least) <= 10
 
 
 def test_generated_gap(tmp_path):
     # a pair that the place step meets by opening a gap between columns
-    cdl = ROOT / "tests" / "cases" / "GAP_X1.cdl"
-    cell, template, placement, layout, metal = build(str(cdl))
+    cell, template, placement, found = generated(tmp_path, ROOT / "tests" / "cases" / "GAP_X1.cdl")
     assert placement.pair_gaps
-    gds = tmp_path / "GAP_X1.gds"
-    draw.write_gds(layout, str(gds))
-
-    result = run_driver(tmp_path, "--cell", "GAP_X1", "--layout", str(gds),
-                        "--schematic", str(cdl), "--pairs", str(cdl.with_suffix(".pairs")))
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["short"] == found["missing"] == 0
-
-    boxes = {net: [box for name, box in placement.diffusion if name == net] for net in ("Y1", "Y2", "Y3")}
-    least = min(box_distance(one, two) for one in boxes["Y1"] for two in boxes["Y2"])
+    least = placed_distance(placement, "Y1", "Y2")
     assert 2500 <= least < 2500 + template.pitch_m2 // 2
     assert abs(found["GAP_X1_Y1_Y2_um"] * 1000 - least) <= 10
-    assert min(box_distance(one, two) for one in boxes["Y1"] for two in boxes["Y3"]) < least - 500
+    assert placed_distance(placement, "Y1", "Y3") < least - 500
 
 
 # ---- extracted netlist under signoff -----------------------------

@@ -211,22 +211,29 @@ def read_report(path, categories):
 DEVICE = re.compile(r"^[XM]\S*\s.*\bsg13_lv_[np]mos\b", re.IGNORECASE)
 
 
-def netlist_devices(path):
-    # Cell name and MOS device count of the netlist that signoff extracted.
+def extracted_netlist(path):
+    # Cell name, ports and element lines of the flat netlist that signoff extracted
     try:
         lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DeckError(f"cannot read the extracted netlist {path} ({error.strerror})") from error
-    name, count = None, 0
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise DeckError(f"cannot read the extracted netlist {path} ({reason})") from error
+    name, ports, elements = None, [], []
     for line in lines:
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
-            name = words[1]
-        elif DEVICE.match(line):
-            count += 1
+            name, ports = words[1], words[2:]
+        elif name and words and not words[0].startswith(("*", "+", ".")):
+            elements.append(line)
     if name is None:
         raise DeckError(f"the extracted netlist {path} holds no .subckt")
-    return name, count
+    return name, ports, elements
+
+
+def netlist_devices(path):
+    # Cell name and MOS device count of the netlist that signoff extracted.
+    name, _ports, elements = extracted_netlist(path)
+    return name, sum(1 for line in elements if DEVICE.match(line))
 
 
 def cross_check(results):
