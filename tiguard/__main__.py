@@ -27,7 +27,8 @@ def placements(cell, t):
     # Without pairs the orders come as the order step ranks them; with pairs each
     # order is spread until its pairs are met, and the narrowest is tried first.
     if not cell.pairs:
-        return [(place.place(cell, t, sequence), None) for sequence in order.candidates(cell, CANDIDATES)]
+        sequences = order.candidates(cell, CANDIDATES)[:ORDERS_ROUTED]
+        return [(place.place(cell, t, sequence), None) for sequence in sequences]
     found = []
     for sequence in order.candidates(cell, PAIR_CANDIDATES, spans(cell, t)):
         try:

@@ -280,7 +280,8 @@ def gap_column(p, left, right):
     low, high = left[1][2] + 1, right[1][1]
     if low > high:
         return None
-    crossing = lambda j: sum(1 for _band, first, last in set(p.spans) if first == j - 1 and last == j)
+    strips = set(p.spans)
+    crossing = lambda j: sum(1 for _band, first, last in strips if first == j - 1 and last == j)
     middle = (low + high) / 2
     return min(range(low, high + 1), key=lambda j: (crossing(j), abs(j - middle), j))
 

@@ -5,12 +5,12 @@
 import heapq
 from dataclasses import dataclass, field
 
-M1, M2 = 0, 1
+M1, M2     = 0, 1
 ITERATIONS = 40
 STALL      = 10
-VIA_COST = 2000
-M2_FACTOR = 3
-PRESSURE  = 1.6
+VIA_COST   = 2000
+M2_FACTOR  = 3
+PRESSURE   = 1.6
 
 
 class RouteError(ValueError):
@@ -335,11 +335,10 @@ def route(placement):
         for node in overused:
             history[node] = history.get(node, 0) + 1
         pressure *= PRESSURE
-    left = overuse(routes)
-    worst = sorted({net for node in left for net in node_users(routes, node)})
+    worst = sorted({net for node in overused for net in node_users(routes, node)})
     raise RouteError(f"{grid.cell}: cannot route net {worst[0] if worst else '?'} "
                      f"(congestion left after {ITERATIONS} passes or {STALL} without progress)",
-                     sorted(m * grid.t.pitch_m2 // 2 for _layer, m, _k in left))
+                     sorted(m * grid.t.pitch_m2 // 2 for _layer, m, _k in overused))
 
 
 def node_users(routes, node):
