@@ -59,7 +59,7 @@ TYPICAL := build/lib/tiguard_typ_1p20V_25C.lib
 
 char: build/lib/.done
 
-build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/verilog.py
+build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/spice.py tiguard/verilog.py
 	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CHARTED)
 	$(PYTHON) -m tiguard.verilog $(TYPICAL) build/verilog
 	touch $@

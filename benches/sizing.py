@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tiguard import char, netlist, strike, template as cell_template  # noqa: E402
-from tiguard.char import CharError  # noqa: E402
+from tiguard import chain, liberty, netlist, strike, template as cell_template  # noqa: E402
+from tiguard.spice import SpiceError, crossing, model_lines, read_config, run_ngspice  # noqa: E402
 from tiguard.files import write_text  # noqa: E402
 from tiguard.rst import simple_table  # noqa: E402
 
@@ -27,11 +27,11 @@ PULSE_PS    = 716.0
 EDGE_PS     = 20.0
 PRESET_NS   = 1.0
 SETTLE_NS   = 4.0
-MAX_LOAD_PF = char.LOADS[-1]
-SETTLED     = 0.1
+MAX_LOAD_PF = liberty.LOADS[-1]
 STEP_NS     = 0.002
 DATA_AT_NS  = 1.0
 DATA_GAP_NS = 3.0
+SCALES      = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 # ---- sizings -----------------------------------------------------
 # Each sizing changes W and L (um) of named devices of the x1 sizing,
@@ -41,6 +41,8 @@ CE_DEVICES    = {"MP4": 1.12, "MP5": 1.12, "MN4": 0.74, "MN5": 0.74}
 LOOP_DEVICES  = ("MNX3", "MPX3", "MNX4", "MPX4")
 GATE_DEVICES  = ("MNT3", "MPT3", "MNT4", "MPT4")
 HYST_DEVICES  = ("MN3", "MP3")
+X5_DEVICES    = ("MNX5", "MPX5")
+X6_DEVICES    = ("MNX6", "MPX6")
 PATH_DEVICES  = ("MNT1", "MPT1", "MNT2", "MPT2", "MNE1", "MPE1", "MNE2", "MPE2")
 
 BASE = {"MNE1": (0.42, 0.13), "MPE1": (0.42, 0.13), "MNE2": (0.42, 0.13), "MPE2": (0.42, 0.13),
@@ -56,28 +58,39 @@ def scaled(width, factor):
     return round(width * factor / 0.005) * 0.005
 
 
-def sizing(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None):
+def sizing(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None, buffer=None,
+           buffer_pmos=None, drive=1):
     # path multiplies TG1, TG2 and the enable inverters that drive them;
-    # filter_length lengthens TG2, the filtered path
+    # filter_length lengthens TG2, the filtered path; buffer sizes X5 and
+    # buffer_pmos then resizes MPX5 alone; drive multiplies X6
     devices = dict(BASE)
     for name, width in CE_DEVICES.items():
         devices[name] = (scaled(width, ce), 0.13)
     for name in PATH_DEVICES:
         devices[name] = (scaled(BASE[name][0], path), BASE[name][1])
+    for name in X6_DEVICES:
+        devices[name] = (scaled(BASE[name][0], drive), BASE[name][1])
     for name in ("MNT2", "MPT2") if filter_length else ():
         devices[name] = (devices[name][0], filter_length)
-    for names, size in ((LOOP_DEVICES, loop), (GATE_DEVICES, gate), (HYST_DEVICES, hysteresis)):
+    for names, size in ((LOOP_DEVICES, loop), (GATE_DEVICES, gate), (HYST_DEVICES, hysteresis),
+                        (X5_DEVICES, buffer), (("MPX5",), buffer_pmos)):
         for name in names if size else ():
             devices[name] = size
     return devices
 
 
-def sizing_name(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None):
+def sizing_name(ce=1, path=1, loop=None, gate=None, hysteresis=None, filter_length=None, buffer=None,
+                buffer_pmos=None, drive=1):
+    # a loop of other than 0.3 um width is named by its width and length
     parts = [f"ce{ce:g}", f"path{path:g}"]
-    parts += [f"loop{loop[1]:g}"] if loop else []
+    if loop:
+        parts.append(f"loop{loop[1]:g}" if loop[0] == 0.3 else f"loopw{loop[0]:g}l{loop[1]:g}")
     parts += [f"gate{gate[1]:g}"] if gate else []
     parts += [f"hyst{hysteresis[1]:g}"] if hysteresis else []
     parts += [f"tg2l{filter_length:g}"] if filter_length else []
+    parts += [f"buf{buffer[1]:g}"] if buffer else []
+    parts += [f"bufp{buffer_pmos[1]:g}"] if buffer_pmos else []
+    parts += [f"drive{drive:g}"] if drive != 1 else []
     return "_".join(parts)
 
 
@@ -105,8 +118,32 @@ TRIED += [dict(ce=6, path=1.5, loop=(0.3, 0.3)),
           dict(ce=6, path=2, loop=(0.3, 0.4), filter_length=0.3),
           dict(ce=6, path=2, loop=(0.3, 0.3), filter_length=0.25),
           dict(ce=7, path=2, loop=(0.3, 0.3), filter_length=0.3)]
+
+# A slower X5, a longer TG2 and faster loops were tried from the chosen
+# sizing, with the drawn cell's capacitors, to widen the pulse window.
+BASIS = dict(ce=6, path=2, loop=(0.3, 0.3), filter_length=0.3)
+TRIED += [BASIS | dict(buffer=(0.3, length)) for length in (0.5, 1.0, 1.5, 2.0)]
+TRIED += [BASIS | dict(filter_length=length) for length in (0.4, 0.5)]
+TRIED += [BASIS | dict(loop=(0.3, length)) for length in (0.13, 0.2)]
+TRIED += [BASIS | dict(buffer=(0.3, 1.2)),
+          BASIS | dict(loop=(0.3, 0.2), buffer=(0.3, 1.0)),
+          BASIS | dict(loop=(0.3, 0.13), buffer=(0.3, 0.5))]
+
+# QN falls late through a long MPX5 while the race is set by QN rising,
+# so MPX5 is kept shorter than MNX5.
+TRIED += [BASIS | dict(buffer=(0.3, length), buffer_pmos=(0.3, 0.5)) for length in (1.0, 1.2)]
+TRIED += [BASIS | dict(buffer=(0.3, 1.5), buffer_pmos=(0.3, 0.7)),
+          BASIS | dict(loop=(0.3, 0.2), buffer=(0.3, 1.0), buffer_pmos=(0.3, 0.5)),
+          BASIS | dict(loop=(0.3, 0.2), buffer=(0.3, 1.0), buffer_pmos=(0.3, 0.3)),
+          BASIS | dict(loop=(0.3, 0.13), buffer=(0.3, 0.7), buffer_pmos=(0.3, 0.3))]
+# The chain bench on the drawn and extracted cells then needed a QN that
+# drives the next stage's D firmly (drive), wider loops and a weaker
+# hysteresis pair to capture through it, and a QN that rises late.
+CHAIN = BASIS | dict(loop=(0.6, 0.3), hysteresis=(0.3, 1.0), drive=3)
+TRIED += [CHAIN | dict(buffer=(0.3, 0.5)),
+          CHAIN | dict(buffer=(0.3, 1.0), buffer_pmos=(0.3, 0.3))]
 SIZINGS = {sizing_name(**tried): sizing(**tried) for tried in TRIED}
-CHOSEN  = "ce6_path2_loop0.3_tg2l0.3"
+CHOSEN  = "ce6_path2_loopw0.6l0.3_hyst1_tg2l0.3_buf1_bufp0.3_drive3"
 
 
 # ---- schematic ---------------------------------------------------
@@ -121,7 +158,7 @@ def fingers(width, capacity):
     # the fewest equal fingers on the 5 nm grid that fit the band, as the generator draws them
     width_nm = round(width * 1000)
     if width_nm % 5 or width_nm <= 0:
-        raise CharError(f"W {width:g} um is not a positive width on the 5 nm grid")
+        raise SpiceError(f"W {width:g} um is not a positive width on the 5 nm grid")
     count = max(1, math.ceil(width_nm / capacity - 1e-9))
     while width_nm % count or (width_nm // count) % 5:
         count += 1
@@ -138,18 +175,18 @@ def schematic_text(devices, template):
             width, length = devices[words[0]]
             keys = {word.split("=", 1)[0].lower() for word in words[6:] if "=" in word}
             if not {"w", "l", "ng"} <= keys:
-                raise CharError(f"device {words[0]} of {SCHEMATIC} lacks w=, l= or ng=")
+                raise SpiceError(f"device {words[0]} of {SCHEMATIC} lacks w=, l= or ng=")
             count = fingers(width, capacity[words[5].lower()])
             line = re.sub(r"\bw=\S+", f"w={width:.3f}u", line, flags=re.IGNORECASE)
             line = re.sub(r"\bl=\S+", f"l={length:.3f}u", line, flags=re.IGNORECASE)
             line = re.sub(r"\bng=\S+", f"ng={count}", line, flags=re.IGNORECASE)
             seen.add(words[0])
         elif words and words[0][:1].upper() == "M":
-            raise CharError(f"device {words[0]} of {SCHEMATIC} has no size in the sizing")
+            raise SpiceError(f"device {words[0]} of {SCHEMATIC} has no size in the sizing")
         lines.append(line)
     missing = sorted(set(devices) - seen)
     if missing:
-        raise CharError(f"{SCHEMATIC} lacks the device {', '.join(missing)}")
+        raise SpiceError(f"{SCHEMATIC} lacks the device {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 
@@ -164,9 +201,78 @@ def committed_sizing(template):
         return {name: (float(keys["W"].rstrip("uU")), float(keys["L"].rstrip("uU")))
                 for name, keys in devices.items()}
     except netlist.NetlistError as error:
-        raise CharError(str(error)) from None
+        raise SpiceError(str(error)) from None
     except ValueError as error:
-        raise CharError(f"{SCHEMATIC}: W or L is not a number in um: {error}") from None
+        raise SpiceError(f"{SCHEMATIC}: W or L is not a number in um: {error}") from None
+
+
+# ---- parasitics --------------------------------------------------
+
+def farads(text):
+    # a SPICE value with an optional scale letter and unit
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpn]?)f?", text.lower())
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALES[match.group(2)]
+    return value if math.isfinite(value) and value > 0 else None
+
+
+def read_parasitics(path):
+    # capacitors of the HLATN_X1 subcircuit of an extracted netlist
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"cannot read the parasitics netlist {path}: {error}") from None
+    capacitors, inside, ended = [], False, False
+    for number, line in netlist.logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].upper() == SCHEMATIC.stem:
+            inside = True
+        elif inside and keyword == ".ends":
+            ended = True
+            break
+        elif inside and keyword[0] == "c":
+            value = farads(words[3]) if len(words) == 4 else None
+            if value is None:
+                raise SpiceError(f"{path} line {number}: '{line.strip()[:60]}' is not "
+                                f"'Cname net net value' with a positive value")
+            capacitors.append((words[0], words[1], words[2], value, number))
+        elif inside and keyword[0] not in "mx":
+            raise SpiceError(f"{path} line {number}: {words[0]} is neither a device nor a "
+                            f"capacitor, so it cannot be carried over")
+    if not ended:
+        raise SpiceError(f"{path} holds no complete .subckt {SCHEMATIC.stem}")
+    if not capacitors:
+        raise SpiceError(f"{path}: .subckt {SCHEMATIC.stem} holds no capacitor")
+    return capacitors
+
+
+def with_parasitics(text, capacitors, source):
+    # Capacitors go in before .ENDS, on the sizing's own spelling of each net.
+    # Node 0 is global ground and needs no net of the cell.
+    nets = {"0": "0"}
+    for _, line in netlist.logical_lines(text):
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            nets |= {word.lower(): word for word in words[2:]}
+        elif words and words[0][:1].upper() == "M":
+            nets |= {word.lower(): word for word in words[1:5]}
+    added = [f"* parasitic capacitors of {source}"]
+    for name, first, second, value, number in capacitors:
+        for net in (first, second):
+            if net.lower() not in nets:
+                raise SpiceError(f"{source} line {number}: {name} connects net {net}, which the "
+                                f"sizing's {SCHEMATIC.stem} lacks")
+        added.append(f"{name} {nets[first.lower()]} {nets[second.lower()]} {value:.6g}")
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.split()[:1] and line.split()[0].upper() == ".ENDS"]
+    if not ends:
+        raise SpiceError(f"{SCHEMATIC} has no .ENDS for the parasitic capacitors")
+    lines[ends[-1]:ends[-1]] = added
+    return "\n".join(lines) + "\n"
 
 
 # ---- capture -----------------------------------------------------
@@ -221,33 +327,16 @@ def capture_deck(header, netlist, ports, pulse_ps=PULSE_PS):
 
 
 def settled_at(time_points, values, level, vdd, closes):
-    # Last entry into the band of SETTLED * VDD around the new rail before
-    # the pulse closes; the charge that TG3 and TG4 inject as they open
-    # afterwards is not counted. A node still outside at the close is
-    # settled when it first enters the band after it.
-    time_points = np.asarray(time_points, dtype=float)
-    offset = np.asarray(values, dtype=float) - level * vdd
-    inside = np.abs(offset) <= SETTLED * vdd
-    entries = np.nonzero(~inside[:-1] & inside[1:])[0]
-    if inside[0]:
-        raise CharError("a capture node starts at its new level, so the deck did not preset it")
-    before = [k for k in entries if time_points[k + 1] <= closes]
-    held = np.interp(closes, time_points, np.abs(offset)) <= SETTLED * vdd
-    if held and before:
-        k = before[-1]
-    else:
-        after = [k for k in entries if time_points[k + 1] > closes]
-        if not after:
-            return math.inf
-        k = after[0]
-    edge = SETTLED * vdd * np.sign(offset[k])
-    return float(time_points[k] + (edge - offset[k]) * (time_points[k + 1] - time_points[k])
-                 / (offset[k + 1] - offset[k]))
+    # as the chain bench takes it
+    try:
+        return chain.settled_at(time_points, values, level, vdd, closes)
+    except chain.ChainError as error:
+        raise SpiceError(f"{error}, so the deck did not preset it") from None
 
 
 def capture_figures(data, vdd, pulse_ps=PULSE_PS):
     time_points = data["time"] * 1e9
-    closes = char.crossing(time_points, data["v(g)"], vdd / 2, "fall")
+    closes = crossing(time_points, data["v(g)"], vdd / 2, "fall")
     figures = {}
     for name, level in (("high", 1), ("low", 0)):
         for load in ("pin", "max"):
@@ -259,13 +348,13 @@ def capture_figures(data, vdd, pulse_ps=PULSE_PS):
     figures["margin_ps"] = min(value for key, value in figures.items() if key.startswith("margin_"))
 
     # D to CE through the filtered path, with G high
-    opens = char.crossing(time_points, data["v(g)"], vdd / 2, "rise")
+    opens = crossing(time_points, data["v(g)"], vdd / 2, "rise")
     delays = {}
     for edge, ce_edge, at in (("rise", "fall", DATA_AT_NS), ("fall", "rise", DATA_AT_NS + DATA_GAP_NS)):
-        data_at = char.crossing(time_points, data["v(toggle)"], vdd / 2, edge, at - 0.1)
+        data_at = crossing(time_points, data["v(toggle)"], vdd / 2, edge, at - 0.1)
         try:
-            ce_at = char.crossing(time_points, data["v(xopen.ce)"], vdd / 2, ce_edge, data_at)
-        except CharError:
+            ce_at = crossing(time_points, data["v(xopen.ce)"], vdd / 2, ce_edge, data_at)
+        except SpiceError:
             ce_at = math.inf
         delays[edge] = (ce_at - data_at) * 1000
     figures["d_to_ce_ps"] = max(delays.values())
@@ -275,8 +364,8 @@ def capture_figures(data, vdd, pulse_ps=PULSE_PS):
     races = []
     for name, qn_edge, next_edge in (("high", "fall", "fall"), ("low", "rise", "rise")):
         try:
-            qn_at = char.crossing(time_points, data[f"v(q{name}_pin)"], vdd / 2, qn_edge, opens)
-        except CharError:
+            qn_at = crossing(time_points, data[f"v(q{name}_pin)"], vdd / 2, qn_edge, opens)
+        except SpiceError:
             qn_at = math.inf
         figures[f"g_to_qn_{name}_ps"] = (qn_at - opens) * 1000
         races.append(figures[f"g_to_qn_{name}_ps"] + delays[next_edge])
@@ -285,6 +374,10 @@ def capture_figures(data, vdd, pulse_ps=PULSE_PS):
     figures["race_margin_ps"] = figures["race_ps"] - pulse_ps
     settled = max(value for key, value in figures.items() if key.startswith("settled_"))
     figures["window_ps"] = -math.inf if math.isinf(settled) else figures["race_ps"] - settled
+    figures["settled_ps"] = settled
+    middle = (figures["race_ps"] + settled) / 2
+    finite = math.isfinite(figures["window_ps"]) and middle > 0
+    figures["window_share"] = figures["window_ps"] / middle if finite else -math.inf
     return figures
 
 
@@ -293,13 +386,35 @@ def capture(cdl, corner, folder, pulse_ps=PULSE_PS):
     spice = folder / "HLATN_X1.spice"
     write_text(spice, subckt.text)
     header = folder / "header.sp"
-    write_text(header, "\n".join(char.model_lines(corner)) + "\n")
-    char.run_ngspice(folder, capture_deck(header, spice, subckt.ports, pulse_ps))
+    write_text(header, "\n".join(model_lines(corner)) + "\n")
+    run_ngspice(folder, capture_deck(header, spice, subckt.ports, pulse_ps))
     data = strike.read_waves(folder / "out.txt")
     missing = [vector for vector in capture_vectors() if vector not in data]
     if missing:
-        raise CharError(f"{folder / 'out.txt'}: no column {', '.join(missing)}")
+        raise SpiceError(f"{folder / 'out.txt'}: no column {', '.join(missing)}")
     return capture_figures(data, corner.vdd, pulse_ps)
+
+
+def corner_prefixes(corners):
+    # typ_1p20V_25C gives typ
+    prefixes = {corner: corner.split("_")[0] for corner in corners}
+    if len(set(prefixes.values())) < len(prefixes):
+        raise SpiceError(f"the capture corners {', '.join(corners)} share a prefix")
+    return prefixes
+
+
+def capture_row(by_corner):
+    # One corner keeps its figures as they are. Several get a corner
+    # prefix, and the figures of the table are the worst corner's.
+    if len(by_corner) == 1:
+        return dict(next(iter(by_corner.values())))
+    row = {}
+    for corner, prefix in corner_prefixes(by_corner).items():
+        row |= {f"{prefix}_{key}": value for key, value in by_corner[corner].items()}
+    for key in ("margin_ps", "race_margin_ps", "window_ps", "window_share"):
+        row[key] = min(figures[key] for figures in by_corner.values())
+    row["d_to_ce_ps"] = max(figures["d_to_ce_ps"] for figures in by_corner.values())
+    return row
 
 
 def capture_vectors():
@@ -375,9 +490,16 @@ def main(argv=None):
     parser.add_argument("--capture-only", action="store_true")
     parser.add_argument("--nets", help="HLATN_X1 nets to strike, comma-separated (default: all)")
     parser.add_argument("--rst", help="write the table of sizings for the datasheet")
-    parser.add_argument("--capture-corner", default=SLOW, help="corner of the capture run")
+    parser.add_argument("--capture-corner", action="append", default=[],
+                        help=f"corner of the capture run, once a corner (default: {SLOW}); "
+                             "with several, the figures get a corner prefix")
     parser.add_argument("--pulse-ps", type=float, default=PULSE_PS,
-                        help="width of the ideal pulse at 50%% of VDD")
+                        help="width of the ideal pulse at 50%% of VDD, at every capture corner; "
+                             "the settled time is the capture bound only if the pulse outlasts it")
+    parser.add_argument("--parasitics", metavar="NETLIST",
+                        help="add the capacitors of an extracted HLATN_X1 to every sizing before "
+                             "its capture and strike runs; an approximation, because a resized "
+                             "cell's wiring differs from the drawn one")
     options = parser.parse_intermixed_args(argv)
     argv = sys.argv[1:] if argv is None else list(argv)
     work = Path(options.work)
@@ -386,12 +508,19 @@ def main(argv=None):
     try:
         unknown = [name for name in names if name not in SIZINGS]
         if unknown:
-            raise CharError(f"no sizing {', '.join(unknown)}")
+            raise SpiceError(f"no sizing {', '.join(unknown)}")
         template = SCHEMATIC.read_text()
-        corners = dict(char.read_config(options.config)[0])
-        chosen = next((corner for corner in corners if corner.name == options.capture_corner), None)
-        if chosen is None:
-            raise CharError(f"{options.config} has no corner {options.capture_corner}")
+        capacitors = read_parasitics(options.parasitics) if options.parasitics else []
+        corners = {corner.name: corner for corner, _ in read_config(options.config)[0]}
+        wanted = options.capture_corner or [SLOW]
+        twice = sorted({name for name in wanted if wanted.count(name) > 1})
+        if twice:
+            raise SpiceError(f"--capture-corner names {', '.join(twice)} twice")
+        unknown = [name for name in wanted if name not in corners]
+        if unknown:
+            raise SpiceError(f"{options.config} has no corner {', '.join(unknown)}")
+        chosen = [corners[name] for name in wanted]
+        prefixes = corner_prefixes(wanted)
         headers = strike.study_corners(options.config, [], work)
         ceilings = {} if options.capture_only else reference_ceilings(headers, work, options.workers)
 
@@ -400,9 +529,16 @@ def main(argv=None):
             devices = SIZINGS[name]
             folder = work / name
             cdl = folder / "HLATN_X1.cdl"
-            write_text(cdl, schematic_text(devices, template))
+            text = schematic_text(devices, template)
+            if capacitors:
+                text = with_parasitics(text, capacitors, options.parasitics)
+            write_text(cdl, text)
             row = {"sizing": name, "area_um2": device_area(devices)}
-            row |= capture(cdl, chosen, folder / "capture", options.pulse_ps)
+            by_corner = {}
+            for corner in chosen:
+                place = folder / ("capture" if len(chosen) == 1 else f"capture_{prefixes[corner.name]}")
+                by_corner[corner.name] = capture(cdl, corner, place, options.pulse_ps)
+            row |= capture_row(by_corner)
             if not options.capture_only:
                 row["nets"] = options.nets or "all"
                 row |= strike_figures(cdl, headers, ceilings, folder, options.workers, nets)
@@ -411,7 +547,7 @@ def main(argv=None):
         write_text(work / "sizing.txt", "\n".join(row_text(row) for row in rows) + "\n")
         if options.rst:
             write_text(options.rst, rst_table(rows, "python3 benches/sizing.py " + " ".join(argv)))
-    except (CharError, strike.StrikeError, OSError) as error:
+    except (SpiceError, strike.StrikeError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

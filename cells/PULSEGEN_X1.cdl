@@ -1,28 +1,34 @@
 * PULSEGEN_X1 : P pulses high after each rising edge of CLK
-* Three stacked inverters of 0.14 um gates delay and invert CLK into D3, and P = CLK & D3.
+* The delay chain copies HLATN_X1's capture path: A drives B through a TG
+* of TG2's size against a hysteresis pair of MN3/MP3's size, a C-element of
+* HLATN_X1's size drives CE from A and B, and a loop inverter drives C, so
+* the pulse tracks the latch's capture across corners and extraction.
+* P = CLK & !C. MNR discharges B while CLK is low. MPX3 (W 0.5 um) sets
+* the width.
 .SUBCKT PULSEGEN_X1 CLK P VDD VSS
 *.PININFO CLK:I P:O VDD:B VSS:B
 *.PULSE P = CLK
-MN0 D1 CLK N1A VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MN1 N1A CLK VSS VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MP0 D1 CLK P1A VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MP1 P1A CLK VDD VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MN2 D2 D1 N2A VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MN3 N2A D1 N2B VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MN4 N2B D1 VSS VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MP2 D2 D1 P2A VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MP3 P2A D1 P2B VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MP4 P2B D1 VDD VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MN5 D3 D2 N3A VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MN6 N3A D2 N3B VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MN7 N3B D2 VSS VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
-MP5 D3 D2 P3A VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MP6 P3A D2 P3B VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MP7 P3B D2 VDD VDD sg13_lv_pmos w=0.42u l=0.14u ng=1
-MN8 PN CLK NM VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-MN9 NM D3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-MP8 PN CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
-MP9 PN D3 VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
-MN10 P PN VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2
-MP10 P PN VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
+MNE EN CLK VSS VSS sg13_lv_nmos w=0.840u l=0.130u ng=1
+MPE EN CLK VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
+MNA A EN VSS VSS sg13_lv_nmos w=0.840u l=0.130u ng=1
+MPA A EN VDD VDD sg13_lv_pmos w=1.680u l=0.130u ng=2
+MNT B CLK A VSS sg13_lv_nmos w=0.840u l=0.300u ng=1
+MPT B EN A VDD sg13_lv_pmos w=0.840u l=0.300u ng=1
+MNR B EN VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
+MN3 B CE VSS VSS sg13_lv_nmos w=0.300u l=0.500u ng=1
+MP3 B CE VDD VDD sg13_lv_pmos w=0.300u l=0.500u ng=1
+MP4 PS A VDD VDD sg13_lv_pmos w=6.720u l=0.130u ng=6
+MP5 CE B PS VDD sg13_lv_pmos w=6.720u l=0.130u ng=6
+MN4 NS A VSS VSS sg13_lv_nmos w=4.440u l=0.130u ng=6
+MN5 CE B NS VSS sg13_lv_nmos w=4.440u l=0.130u ng=6
+MNX3 C CE VSS VSS sg13_lv_nmos w=0.300u l=0.300u ng=1
+MPX3 C CE VDD VDD sg13_lv_pmos w=0.500u l=0.300u ng=1
+MNN1 Q EN VSS VSS sg13_lv_nmos w=0.420u l=0.130u ng=1
+MNN2 Q C VSS VSS sg13_lv_nmos w=0.420u l=0.130u ng=1
+MPN1 Q C QM VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
+MPN2 QM EN VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
+MN9 PN Q VSS VSS sg13_lv_nmos w=0.740u l=0.130u ng=1
+MP9 PN Q VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
+MN10 P PN VSS VSS sg13_lv_nmos w=1.480u l=0.130u ng=2
+MP10 P PN VDD VDD sg13_lv_pmos w=2.240u l=0.130u ng=2
 .ENDS

@@ -10,12 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from tiguard import char
+from tiguard import spice
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "capture"
 VDD    = 1.2
-CORNER = char.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+CORNER = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 # 50% crossings of G opening twice, then of D rising and falling, ns
 EVENTS = (4.05, 9.05, 13.55, 18.55)
@@ -55,33 +55,33 @@ def test_largest_finite_figure_passes():
 
 def test_missing_figure_fails():
     text = GOOD.replace("capture.hard_race_ps = 589.75\n", "")
-    with pytest.raises(char.CharError, match=r"printed no value for capture\.hard_race_ps$"):
+    with pytest.raises(spice.SpiceError, match=r"printed no value for capture\.hard_race_ps$"):
         capture.figures(text)
 
 
 def test_empty_value_is_missing():
     # ngspice echoes nothing after the = when the vector was never made
     text = GOOD.replace("capture.x1_g_to_qn_ps = 451.942", "capture.x1_g_to_qn_ps = ")
-    with pytest.raises(char.CharError, match=r"printed no value for capture\.x1_g_to_qn_ps$"):
+    with pytest.raises(spice.SpiceError, match=r"printed no value for capture\.x1_g_to_qn_ps$"):
         capture.figures(text)
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf", "-inf"])
 def test_figure_not_finite_fails(value):
     text = GOOD.replace("capture.hard_d_to_settled_ps = 732.4", f"capture.hard_d_to_settled_ps = {value}")
-    with pytest.raises(char.CharError, match=r"capture\.hard_d_to_settled_ps = -?(nan|inf) is not finite"):
+    with pytest.raises(spice.SpiceError, match=r"capture\.hard_d_to_settled_ps = -?(nan|inf) is not finite"):
         capture.figures(text)
 
 
 @pytest.mark.parametrize("value", ["451.942ps", "$&gqn", "4.5.1"])
 def test_figure_not_a_number_fails(value):
     text = GOOD.replace("capture.x1_g_to_qn_ps = 451.942", f"capture.x1_g_to_qn_ps = {value}")
-    with pytest.raises(char.CharError, match=r"x1_g_to_qn_ps = .* is not a number"):
+    with pytest.raises(spice.SpiceError, match=r"x1_g_to_qn_ps = .* is not a number"):
         capture.figures(text)
 
 
 def test_empty_log_fails():
-    with pytest.raises(char.CharError, match=r"printed no value for capture\.x1_g_to_ce_ps, capture\.x1_g_to_settled_ps, capture\.x1_d_to_ce_ps$"):
+    with pytest.raises(spice.SpiceError, match=r"printed no value for capture\.x1_g_to_ce_ps, capture\.x1_g_to_settled_ps, capture\.x1_d_to_ce_ps$"):
         capture.figures("")
 
 
@@ -131,7 +131,7 @@ def stub_deck(x1_delays, hard_delays):
 def test_deck_picks_worst_and_least(tmp_path, x1_delays, hard_delays):
     need_simulator()
     (tmp_path / "header.sp").write_text(f".param vdd = {VDD:g}\n")
-    found = capture.figures(char.run_ngspice(tmp_path, stub_deck(x1_delays, hard_delays)))
+    found = capture.figures(spice.run_ngspice(tmp_path, stub_deck(x1_delays, hard_delays)))
     for sizing, delays in (("x1", x1_delays), ("hard", hard_delays)):
         for name, value in expected(delays).items():
             assert found[f"{sizing}_{name}"] == pytest.approx(value, abs=0.5), f"{sizing}_{name}"
@@ -144,13 +144,13 @@ def typical(tmp_path_factory):
     need_simulator()
     folder = tmp_path_factory.mktemp("capture") / CORNER.name
     found = capture.run(CORNER, folder)
-    waves = char.read_wrdata((folder / "waves.txt").read_text())
+    waves = spice.read_wrdata((folder / "waves.txt").read_text())
     return found, waves
 
 
 def edge(waves, node, fraction, direction, after, before):
     # time in ps of the first crossing of fraction * VDD in the window
-    return char.crossing(waves["time"] * 1e12, waves[f"v({node})"], fraction * VDD, direction, after, before)
+    return spice.crossing(waves["time"] * 1e12, waves[f"v({node})"], fraction * VDD, direction, after, before)
 
 
 def second_measurement(waves, sizing):

@@ -1,89 +1,16 @@
 # ------------------------------------------------------------------
-# test_char.py : characteriser measurements and inputs
+# test_char.py : characteriser cells, arcs, runs and tables
 # ------------------------------------------------------------------
 
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tiguard import char, liberty, verilog
+from tiguard import char, liberty, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 VDD   = 1.2
-
-
-# ---- synthetic waveforms -----------------------------------------
-
-def ramp(time_points, start, end, low, high):
-    return np.interp(time_points, [start, end], [low, high])
-
-
-@pytest.fixture
-def waves():
-    # Input ramps 1 to 2 ns (50% at 1.5); output ramps 2 to 4 ns (50% at 3.0, 20-80% 1.2 ns).
-    time_points = np.linspace(0, 10, 1001)
-    return {
-        "time":     time_points,
-        "in_rise":  ramp(time_points, 1, 2, 0, VDD),
-        "in_fall":  ramp(time_points, 1, 2, VDD, 0),
-        "out_rise": ramp(time_points, 2, 4, 0, VDD),
-        "out_fall": ramp(time_points, 2, 4, VDD, 0),
-    }
-
-
-@pytest.mark.parametrize("source, sink", [("rise", "fall"), ("fall", "rise"),
-                                          ("rise", "rise"), ("fall", "fall")])
-def test_delay_and_slew_known(waves, source, sink):
-    t = waves["time"]
-    measured = char.delay(t, waves[f"in_{source}"], waves[f"out_{sink}"], VDD, source, sink)
-    assert measured == pytest.approx(1.5, abs=1e-9)
-    assert char.transition(t, waves[f"out_{sink}"], VDD, sink) == pytest.approx(1.2, abs=1e-9)
-
-
-@pytest.mark.parametrize("sink, asked", [("fall", "rise"), ("rise", "fall")])
-def test_swapped_output_edge_fails(waves, sink, asked):
-    t = waves["time"]
-    with pytest.raises(char.CharError, match="crossing"):
-        char.delay(t, waves["in_rise"], waves[f"out_{sink}"], VDD, "rise", asked)
-    with pytest.raises(char.CharError, match="crossing"):
-        char.transition(t, waves[f"out_{sink}"], VDD, asked)
-
-
-def test_swapped_input_edge_fails(waves):
-    with pytest.raises(char.CharError, match="crossing"):
-        char.delay(waves["time"], waves["in_rise"], waves["out_fall"], VDD, "fall", "fall")
-
-
-def test_negative_delay_is_kept(waves):
-    t = waves["time"]
-    early = ramp(t, 0.5, 1.5, VDD, 0)
-    assert char.delay(t, waves["in_rise"], early, VDD, "rise", "fall") == pytest.approx(-0.5)
-
-
-def test_crossing_outside_window_fails(waves):
-    t = waves["time"]
-    with pytest.raises(char.CharError):
-        char.delay(t, waves["in_rise"], waves["out_fall"], VDD, "rise", "fall", 0.0, 2.5)
-
-
-def test_never_crosses_threshold(waves):
-    t = waves["time"]
-    short = ramp(t, 2, 4, VDD, 0.61)
-    with pytest.raises(char.CharError, match="no fall crossing"):
-        char.delay(t, waves["in_rise"], short, VDD, "rise", "fall")
-    stuck = ramp(t, 2, 4, VDD, 0.25)
-    char.delay(t, waves["in_rise"], stuck, VDD, "rise", "fall")
-    with pytest.raises(char.CharError, match="no fall crossing"):
-        char.transition(t, stuck, VDD, "fall")
-
-
-def test_integral_of_known_current():
-    t = np.linspace(0, 4, 401)
-    current = np.where((t > 1) & (t < 3), 2e-6, 0.0)
-    assert char.integral(t, current, 0, 4) == pytest.approx(4e-6, rel=1e-2)
-    assert char.integral(t, current, 2, 4) == pytest.approx(2e-6, rel=1e-2)
 
 
 # ---- worst and mean side state -----------------------------------
@@ -104,7 +31,7 @@ def copies(values):
     # One copy per side state at every load, each edge with the given delay.
     result = []
     for state, value in values:
-        for load in char.LOADS:
+        for load in liberty.LOADS:
             edge = {"delay": value, "slew": 2 * value, "energy": value / 10}
             result.append({"state": state, "load": load, "rise": dict(edge), "fall": dict(edge),
                            "input": {"rise": 3e-3, "fall": 3e-3}})
@@ -114,7 +41,7 @@ def copies(values):
 @pytest.mark.parametrize("order", [((("A", 0),), 0.2), ((("A", 1),), 0.5)])
 def test_table_takes_slowest_state_both_orders(order):
     other = ((("A", 1),), 0.5) if order[1] == 0.2 else ((("A", 0),), 0.2)
-    slices = {index: copies([order, other]) for index in range(len(char.SLEWS))}
+    slices = {index: copies([order, other]) for index in range(len(liberty.SLEWS))}
     arc = char.Arc("B", "Y", "negative_unate", (order[0], other[0]))
     tables = char.arc_tables(arc, slices)
     assert np.all(tables["rise", "delay"] == 0.5)
@@ -126,7 +53,7 @@ def test_table_takes_slowest_state_both_orders(order):
 
 def spec(function, inputs):
     return char.CellSpec("CELL", inputs + ["Y", "VDD", "VSS"], inputs, ["Y"],
-                         {"Y": char.Function(function)})
+                         {"Y": liberty.Function(function)})
 
 
 def test_aoi21_arcs():
@@ -140,46 +67,13 @@ def test_aoi21_arcs():
 def test_positive_sense():
     (arc,) = char.arcs(spec("A", ["A"]))
     assert arc.sense == "positive_unate"
-    assert char.output_edges(arc.sense) == ("rise", "fall")
-    assert char.output_edges("negative_unate") == ("fall", "rise")
+    assert liberty.output_edges(arc.sense) == ("rise", "fall")
+    assert liberty.output_edges("negative_unate") == ("fall", "rise")
 
 
 def test_non_unate_refused():
     with pytest.raises(char.CharError, match="not unate"):
         char.arcs(spec("A^B", ["A", "B"]))
-
-
-# ---- ngspice output ----------------------------------------------
-
-def test_wrdata_reads():
-    data = char.read_wrdata((CASES / "good.txt").read_text())
-    assert list(data) == ["time", "v(in0)", "v(out0)"]
-    assert data["v(out0)"][-1] == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "short_row.txt", "no_time.txt"])
-def test_wrdata_garbled_fails(name):
-    with pytest.raises(char.CharError):
-        char.read_wrdata((CASES / name).read_text())
-
-
-def test_printed_values():
-    text = "i(vsupply0) = -3.12e-11\ni(vhigh0) = 0.0\n"
-    assert char.read_printed(text, ["i(vsupply0)", "i(vhigh0)"]) == [-3.12e-11, 0.0]
-    with pytest.raises(char.CharError, match="no value"):
-        char.read_printed(text, ["i(vsupply1)"])
-    with pytest.raises(char.CharError):
-        char.read_printed("i(vsupply0) = nonsense\n", ["i(vsupply0)"])
-    with pytest.raises(char.CharError):
-        char.read_printed("", ["i(vsupply0)"])
-
-
-def test_ngspice_error_fails(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    deck = "* broken\nx1 a b NOSUCHCELL\n.control\nop\nquit\n.endc\n.end\n"
-    with pytest.raises(char.CharError, match="ngspice failed"):
-        char.run_ngspice(tmp_path / "run", deck)
 
 
 # ---- settling ----------------------------------------------------
@@ -198,7 +92,7 @@ def settle_data(last):
 def test_settle_limit(monkeypatch, last, settles):
     monkeypatch.setattr(char, "LOADS", (0.001,))
     arc = char.Arc("A", "Y", "negative_unate", ((),))
-    corner = char.Corner("typ", "tt", VDD, 25)
+    corner = spice.Corner("typ", "tt", VDD, 25)
     timing = {"rise_at": 0.1, "rise_end": 2.0, "fall_at": 2.0, "stop": 4.0}
     cell = spec("!A", ["A"])
     if settles:
@@ -228,16 +122,7 @@ def test_bad_cells_fail(name, message):
 def test_continued_port_lines():
     found = char.read_cell(CASES / "LONG_X1.cdl", CASES / "NAND_X1.lef", CASES / "LONG_X1.spice")
     assert found.ports == ["A", "B", "Y", "VDD", "VSS"]
-    assert char.subckt_ports(CASES / "LONG_X1.spice", "LONG_X1") == found.ports
-
-
-def test_missing_kit_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(char.CharError, match="PDK_ROOT"):
-        char.spiceinit()
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(char.CharError, match="PDK_ROOT"):
-        char.header(char.Corner("typ", "tt", VDD, 25), "CELL leakage")
+    assert spice.subckt_ports(CASES / "LONG_X1.spice", "LONG_X1") == found.ports
 
 
 def test_lef_without_size_fails():
@@ -245,35 +130,19 @@ def test_lef_without_size_fails():
         char.lef_area(CASES / "NOSIZE.lef", "NAND_X1")
 
 
-def test_missing_extracted_netlist_fails(tmp_path):
-    with pytest.raises(char.CharError, match="cannot read the extracted netlist"):
-        char.subckt_ports(tmp_path / "none.spice", "NAND_X1")
-
-
-def test_config_corners():
-    corners, cells = char.read_config("signoff/central.toml")
-    assert [corner.name for corner, _ in corners] == ["typ_1p20V_25C", "slow_1p08V_125C"]
-    assert corners[1][0].process == "ss" and corners[1][0].vdd == pytest.approx(1.08)
-    assert "INV_X1" in cells
-
-
-def test_config_missing_fails(tmp_path):
-    with pytest.raises(char.CharError, match="cannot read"):
-        char.read_config(tmp_path / "none.toml")
-    broken = tmp_path / "broken.toml"
-    broken.write_text('[[corner]]\nname = "typ"\nvdd = 1.2\n')
-    with pytest.raises(char.CharError, match="lacks"):
-        char.read_config(broken)
-
-
 def test_cell_not_in_config_fails(tmp_path, capsys):
     assert char.main(["signoff/central.toml", "--work", str(tmp_path), "INV_X1", "NOPE_X1"]) == 1
     assert "does not list NOPE_X1" in capsys.readouterr().err
 
 
+def test_unreadable_config_fails(tmp_path, capsys):
+    assert char.main([str(tmp_path / "none.toml"), "--work", str(tmp_path)]) == 1
+    assert "char: cannot read configuration" in capsys.readouterr().err
+
+
 def test_undrawn_schematic_is_not_characterised(tmp_path):
     # HLATN_X1 has a schematic but no LEF or extraction; naming the drawn cells leaves it out
-    corners, cells = char.read_config("signoff/central.toml")
+    corners, cells = spice.read_config("signoff/central.toml")
     assert "HLATN_X1" in cells
     specs = char.specs_for(["INV_X1"], "cells", "lef", tmp_path)
     assert [spec.name for spec in specs] == ["INV_X1"]
@@ -317,7 +186,7 @@ def test_settle_retries_by_count(monkeypatch, tmp_path, base, runs):
     monkeypatch.setattr(char, "run_ngspice", fake_run)
     monkeypatch.setattr(char, "arc_deck", fake_deck)
     arc = char.Arc("A", "Y", "negative_unate", ((),))
-    job = (spec("!A", ["A"]), char.Corner("typ", "tt", VDD, 25), arc, 0, tmp_path / "run")
+    job = (spec("!A", ["A"]), spice.Corner("typ", "tt", VDD, 25), arc, 0, tmp_path / "run")
     if runs:
         assert char.arc_job(job)[6] == runs
     else:
@@ -325,23 +194,37 @@ def test_settle_retries_by_count(monkeypatch, tmp_path, base, runs):
             char.arc_job(job)
 
 
+def test_bad_data_names_the_arc(monkeypatch, tmp_path):
+    def fake_run(folder, deck):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "out.txt").write_text(" time v(in0)\n 0 0\n")
+        return ""
+
+    monkeypatch.setattr(char, "run_ngspice", fake_run)
+    monkeypatch.setattr(char, "arc_deck", lambda spec, corner, arc, slew, settle: ("* deck\n", {}))
+    arc = char.Arc("A", "Y", "negative_unate", ((),))
+    job = (spec("!A", ["A"]), spice.Corner("typ", "tt", VDD, 25), arc, 0, tmp_path / "run")
+    with pytest.raises(char.CharError, match=r"^CELL A to Y at typ, slew 0.0186 ns: ngspice wrote no data$"):
+        char.arc_job(job)
+
+
 # ---- next-state and pulse cells ----------------------------------
 
 C_ELEMENT = "(A&B)|(Y&(A|B))"
 INVERTING = "(!A&!B)|(Y&!(A&B))"
-CORNER    = char.Corner("typ_1p20V_25C", "tt", VDD, 25)
+CORNER    = spice.Corner("typ_1p20V_25C", "tt", VDD, 25)
 
 
 def held(function, inputs=("A", "B")):
     inputs = list(inputs)
     return char.CellSpec("NEXT_X1", inputs + ["Y", "VDD", "VSS"], inputs, ["Y"],
-                         {"Y": char.Function(function)}, netlist=str(CASES / "NEXT_X1.spice"),
+                         {"Y": liberty.Function(function)}, netlist=str(CASES / "NEXT_X1.spice"),
                          kinds={"Y": "next"})
 
 
 def pulsed():
     return char.CellSpec("PULSE_X1", ["CLK", "P", "VDD", "VSS"], ["CLK"], ["P"],
-                         {"P": char.Function("CLK")}, netlist=str(CASES / "PULSE_X1.spice"),
+                         {"P": liberty.Function("CLK")}, netlist=str(CASES / "PULSE_X1.spice"),
                          kinds={"P": "pulse"})
 
 
@@ -350,12 +233,12 @@ def test_next_and_pulse_cells_read():
     assert found.inputs == ["A", "B"] and found.outputs == ["Y"]
     assert found.kinds == {"Y": "next"}
     assert found.functions["Y"].text == C_ELEMENT
-    assert found.loads("Y") == char.LOADS
+    assert found.loads("Y") == liberty.LOADS
 
     found = char.read_cell(CASES / "PULSE_X1.cdl", CASES / "NAND_X1.lef", CASES / "PULSE_X1.spice")
     assert found.inputs == ["CLK"] and found.outputs == ["P"]
     assert found.kinds == {"P": "pulse"}
-    assert found.loads("P") == char.PULSE_LOADS == char.LOADS[:4]
+    assert found.loads("P") == liberty.PULSE_LOADS == liberty.LOADS[:4]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -390,7 +273,7 @@ def test_inverting_c_element_arcs():
         arc = found[pin]
         assert arc.sense == "negative_unate"
         assert arc.states == (((other, 1),),) and arc.fall_states == (((other, 0),),)
-        assert char.output_edges(arc.sense) == ("fall", "rise")
+        assert liberty.output_edges(arc.sense) == ("fall", "rise")
 
 
 def test_next_state_refusals():
@@ -411,7 +294,7 @@ def test_start_state_sets_the_output():
 def test_next_deck_moves_side_inputs_outside_windows():
     cell = held(C_ELEMENT)
     arc = next(arc for arc in char.arcs(cell) if arc.pin == "A")
-    deck, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    deck, timing = char.arc_deck(cell, CORNER, arc, liberty.SLEWS[1], 2.0)
     assert timing["rise_at"] == pytest.approx(char.START + char.PRESET)
     assert timing["fall_at"] == pytest.approx(timing["rise_end"] + char.PRESET)
 
@@ -422,17 +305,34 @@ def test_next_deck_moves_side_inputs_outside_windows():
                     f"{timing['rise_end'] + char.SIDE_RAMP:.6g}n 0)"]
     assert char.START + char.SIDE_RAMP < timing["rise_at"]
     assert timing["rise_end"] + char.SIDE_RAMP < timing["fall_at"]
-    assert len([line for line in deck.splitlines() if line.startswith("cload")]) == len(char.LOADS)
+    assert len([line for line in deck.splitlines() if line.startswith("cload")]) == len(liberty.LOADS)
+
+
+# ---- leakage power -----------------------------------------------
+
+def test_leakage_power_adds_the_high_input_source(monkeypatch, tmp_path):
+    cell = char.read_cell(CASES / "LONG_X1.cdl", CASES / "NAND_X1.lef", CASES / "LONG_X1.spice")
+    _, states, _ = char.leakage_deck(cell, CORNER)
+    assert states == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    currents = [(-250e-12, -40e-12), (-180e-12, -15e-12), (-120e-12, -65e-12), (-90e-12, -30e-12)]
+    text = "".join(f"i(vsupply{k}) = {supply:.6e}\ni(vhigh{k}) = {high:.6e}\n"
+                   for k, (supply, high) in enumerate(currents))
+    monkeypatch.setattr(char, "run_ngspice", lambda folder, deck: text)
+    powers = char.leakage_job((cell, CORNER, tmp_path / "leakage"))[3]
+
+    # -(supply + high) * 1.2 V: (250 + 40) pA gives 348 pW, (180 + 15) pA 234 pW,
+    # (120 + 65) pA 222 pW and (90 + 30) pA 144 pW
+    assert powers == pytest.approx({(0, 0): 348.0, (0, 1): 234.0, (1, 0): 222.0, (1, 1): 144.0}, rel=1e-9)
 
 
 # ---- leakage of a held output ------------------------------------
 
 def test_c_element_leakage_states():
     cell = held(C_ELEMENT)
-    assert char.leakage_names(cell) == ["A", "B", "Y"]
+    assert cell.leakage_names() == ["A", "B", "Y"]
     assert char.leakage_states(cell) == [(0, 0, 0), (0, 1, 0), (0, 1, 1),
                                          (1, 0, 0), (1, 0, 1), (1, 1, 1)]
-    assert char.leakage_names(spec("!(A&B)", ["A", "B"])) == ["A", "B"]
+    assert spec("!(A&B)", ["A", "B"]).leakage_names() == ["A", "B"]
 
 
 def leakage_text(states, offsets):
@@ -463,7 +363,7 @@ def test_leakage_reads_back_held_level(monkeypatch, tmp_path, state, offset, pas
         assert sorted(powers) == states
         assert all(power == pytest.approx(120.0) for power in powers.values())
     else:
-        condition = char.condition(["A", "B", "Y"], state)
+        condition = liberty.condition(["A", "B", "Y"], state)
         with pytest.raises(char.CharError, match=f"Y settles at .* in leakage state {condition}$"):
             char.leakage_job(job)
 
@@ -484,7 +384,7 @@ def statetable_rows(lines):
 
 
 def test_c_element_statetable():
-    lines = char.statetable_lines(held(C_ELEMENT), "Y")
+    lines = liberty.statetable_lines(held(C_ELEMENT), "Y")
     assert lines == ['    statetable ("A B", "IQ") {',
                      '      table : "L L : - : L, \\',
                      "              L H : - : N, \\",
@@ -496,7 +396,7 @@ def test_c_element_statetable():
 
 
 def test_inverting_statetable():
-    _, rows = statetable_rows(char.statetable_lines(held(INVERTING), "Y"))
+    _, rows = statetable_rows(liberty.statetable_lines(held(INVERTING), "Y"))
     assert rows == ["L L : - : H", "L H : - : N", "H L : - : N", "H H : - : L"]
 
 
@@ -516,7 +416,7 @@ def pulse_data(timing, shape=None):
     data = {}
     grid = np.linspace(0, stop, 20001)
     points = []
-    for k in range(len(char.PULSE_LOADS)):
+    for k in range(len(liberty.PULSE_LOADS)):
         shift = k * PULSE_STEP
         if shape is None:
             times = [0, PULSE_RISE + shift - 0.05, PULSE_RISE + shift + 0.05,
@@ -539,7 +439,7 @@ def pulse_data(timing, shape=None):
 def pulse_timing():
     cell = pulsed()
     (arc,) = char.arcs(cell)
-    _, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    _, timing = char.arc_deck(cell, CORNER, arc, liberty.SLEWS[1], 2.0)
     return cell, arc, timing
 
 
@@ -551,9 +451,9 @@ def test_pulse_arc():
 
 def test_pulse_deck_uses_pulse_loads(pulse_timing):
     cell, arc, _ = pulse_timing
-    deck, timing = char.arc_deck(cell, CORNER, arc, char.SLEWS[1], 2.0)
+    deck, timing = char.arc_deck(cell, CORNER, arc, liberty.SLEWS[1], 2.0)
     loads = [line.split()[-1] for line in deck.splitlines() if line.startswith("cload")]
-    assert loads == [f"{load:g}p" for load in char.PULSE_LOADS]
+    assert loads == [f"{load:g}p" for load in liberty.PULSE_LOADS]
     assert timing["rise_at"] == char.START and timing["fall_at"] == timing["rise_end"]
 
 
@@ -561,7 +461,7 @@ def test_pulse_edges_known(pulse_timing):
     cell, arc, timing = pulse_timing
     copies = char.measure_arc(pulse_data(timing), cell, CORNER, arc, timing)
     trigger = timing["rise_at"] + timing["ramp"] / 2
-    assert [copy["load"] for copy in copies] == list(char.PULSE_LOADS)
+    assert [copy["load"] for copy in copies] == list(liberty.PULSE_LOADS)
     for k, copy in enumerate(copies):
         shift = k * PULSE_STEP
         assert copy["rise"]["delay"] == pytest.approx(PULSE_RISE + shift - trigger, abs=1e-6)
@@ -585,7 +485,7 @@ def test_inverted_pulse_fails(pulse_timing):
 def test_short_pulse_fails(pulse_timing):
     cell, arc, timing = pulse_timing
     runt = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [0, 0, 0.49 * VDD, 0.49 * VDD, 0, 0])
-    with pytest.raises(char.CharError, match="no rise crossing"):
+    with pytest.raises(spice.SpiceError, match="no rise crossing"):
         char.measure_arc(pulse_data(timing, runt), cell, CORNER, arc, timing)
 
 
@@ -628,10 +528,10 @@ def test_pulse_tables_have_pulse_loads():
     (arc,) = char.arcs(pulsed())
     edge = {"delay": 0.2, "slew": 0.05, "energy": 0.01}
     copies = [{"state": (), "load": load, "rise": dict(edge), "fall": dict(edge, delay=0.6)}
-              for load in char.PULSE_LOADS]
-    slices = {index: copies for index in range(len(char.SLEWS))}
-    tables = char.arc_tables(arc, slices, char.PULSE_LOADS)
-    assert tables["rise", "delay"].shape == (len(char.SLEWS), 4)
+              for load in liberty.PULSE_LOADS]
+    slices = {index: copies for index in range(len(liberty.SLEWS))}
+    tables = char.arc_tables(arc, slices, liberty.PULSE_LOADS)
+    assert tables["rise", "delay"].shape == (len(liberty.SLEWS), 4)
     assert np.all(tables["fall", "delay"] == 0.6)
 
 
@@ -640,9 +540,9 @@ def test_pulse_tables_have_pulse_loads():
 def constant_tables(loads, rise, fall):
     tables = {}
     for edge, delay in (("rise", rise), ("fall", fall)):
-        tables[edge, "delay"] = np.full((len(char.SLEWS), len(loads)), delay)
-        tables[edge, "slew"] = np.full((len(char.SLEWS), len(loads)), delay / 2)
-        tables[edge, "energy"] = np.full((len(char.SLEWS), len(loads)), 0.01)
+        tables[edge, "delay"] = np.full((len(liberty.SLEWS), len(loads)), delay)
+        tables[edge, "slew"] = np.full((len(liberty.SLEWS), len(loads)), delay / 2)
+        tables[edge, "energy"] = np.full((len(liberty.SLEWS), len(loads)), 0.01)
     return tables
 
 
@@ -658,18 +558,18 @@ def state_library():
     cells = [held(C_ELEMENT), pulsed()]
     results = {"NEXT_X1": constant_result(cells[0], 0.2, 0.3),
                "PULSE_X1": constant_result(cells[1], 0.25, 0.75)}
-    text = char.library_text(CORNER, "tiguard_typ_1p20V_25C", cells, results)
+    text = liberty.library_text(CORNER, "tiguard_typ_1p20V_25C", cells, results)
     return liberty.parse(text)
 
 
 def test_library_has_pulse_templates(state_library):
-    loads = [float(load) for load in char.index_line(char.PULSE_LOADS).split(",")]
+    loads = [float(load) for load in liberty.index_line(liberty.PULSE_LOADS).split(",")]
     for kind, name in (("lu_table_template", "TIMING_DELAY_7x4ds1"), ("power_lut_template", "POWER_7x4ds1"),
                        ("lu_table_template", "TIMING_DELAY_7x7ds1"), ("power_lut_template", "POWER_7x7ds1")):
         template = state_library.find(kind, name)
         assert template is not None, name
         found = [float(value) for value in dict(template.complex)["index_2"][0].split(",")]
-        assert found == (loads if "7x4" in name else list(char.LOADS))
+        assert found == (loads if "7x4" in name else list(liberty.LOADS))
 
 
 def test_next_cell_liberty(state_library):
@@ -705,7 +605,7 @@ def test_pulse_cell_liberty(state_library):
     output = cell.find("pin", "P")
     assert output.attrs["pulse_clock"] == "rise_triggered_high_pulse"
     assert "function" not in output.attrs and "internal_node" not in output.attrs
-    assert output.attrs["max_capacitance"] == pytest.approx(char.PULSE_LOADS[-1])
+    assert output.attrs["max_capacitance"] == pytest.approx(liberty.PULSE_LOADS[-1])
 
     (timing,) = output.all("timing")
     assert timing.attrs["related_pin"] == "CLK" and "when" not in timing.attrs

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from tiguard import netlist, order, place, route, template
-from tiguard.draw import neck_fills
+from tiguard.draw import clear_of, neck_fills
 from tiguard.__main__ import placements
 from tiguard.place import spacing_ok
 
@@ -425,3 +425,22 @@ def test_via_pad_follows_its_metal2():
     assert along_x.upright() == set() and along_x.flat() == {(3, 4)}
     assert outer.upright() == {(1, 4)}
     assert along_y.upright() == {(1, 4)}
+
+
+def test_neck_fill_kept_clear_of_another_net():
+    # The lower-right fill would come 0.1 um from another net's pad, so only
+    # the upper-left one is drawn, and it alone clears the width rule.
+    first, second = db.Box(0, 0, 200, 200), db.Box(160, 140, 360, 340)
+    pad = db.Region(db.Box(460, -200, 700, 40))
+    fills = neck_fills([first, second], RULE, clear_of(pad, 180))
+    assert [str(box) for box in fills] == ["(0,200;160,340)"]
+    assert width_errors([first, second, *fills]) == 0
+    # with the pad further off, both are drawn as before
+    far = db.Region(db.Box(560, -200, 800, -60))
+    assert len(neck_fills([first, second], RULE, clear_of(far, 180))) == 2
+
+
+def test_neck_fill_kept_where_both_would_be_close():
+    first, second = db.Box(0, 0, 200, 200), db.Box(160, 140, 360, 340)
+    crowd = db.Region(db.Box(-300, -300, 700, -100)) + db.Region(db.Box(-300, 400, 700, 700))
+    assert len(neck_fills([first, second], RULE, clear_of(crowd, 180))) == 2

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiguard import char, pulse
+from tiguard import pulse, spice
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "pulse"
@@ -269,7 +269,7 @@ def test_width_matches_ngspice_measure(tmp_path):
     folder = tmp_path / "second"
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(char.spiceinit())
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     second = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert second.returncode == 0, second.stdout[-2000:]

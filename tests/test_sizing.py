@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiguard import char, strike
+from tiguard import spice, strike
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "sizing"
@@ -38,7 +38,7 @@ def need_simulator():
 
 
 def slow_corner():
-    corners = [corner for corner, _ in char.read_config(ROOT / strike.CONFIG)[0]]
+    corners = [corner for corner, _ in spice.read_config(ROOT / strike.CONFIG)[0]]
     return next(corner for corner in corners if corner.name == sizing.SLOW)
 
 
@@ -102,7 +102,7 @@ def test_glitch_before_close_gives_last_entry():
 
 
 def test_node_starting_inside_fails():
-    with pytest.raises(char.CharError, match="starts at its new level, so the deck did not preset it"):
+    with pytest.raises(spice.SpiceError, match="starts at its new level, so the deck did not preset it"):
         settled([(0, VDD), (3, VDD)])
 
 
@@ -210,13 +210,13 @@ def canned_capture(monkeypatch, tmp_path, name):
             shutil.copy(CASES / name, folder / "out.txt")
         return ""
 
-    monkeypatch.setattr(char, "run_ngspice", run_ngspice)
-    corner = char.Corner(sizing.SLOW, "ss", VDD, 125)
+    monkeypatch.setattr(sizing, "run_ngspice", run_ngspice)
+    corner = spice.Corner(sizing.SLOW, "ss", VDD, 125)
     return sizing.capture(x1_schematic(tmp_path), corner, tmp_path)
 
 
 @pytest.mark.parametrize("name, error, message", [
-    ("no_ce.txt",   char.CharError,     r"out\.txt: no column v\(xopen\.ce\)$"),
+    ("no_ce.txt",   spice.SpiceError,   r"out\.txt: no column v\(xopen\.ce\)$"),
     ("empty.txt",   strike.StrikeError, "ngspice wrote no data"),
     ("garbled.txt", strike.StrikeError, "ngspice data line 3: could not convert"),
     (None,          strike.StrikeError, "ngspice wrote no waveform file")],
@@ -229,23 +229,23 @@ def test_capture_output_fails(monkeypatch, tmp_path, name, error, message):
 def test_sizing_without_device_fails():
     devices = dict(sizing.SIZINGS[X1])
     del devices["MN3"]
-    with pytest.raises(char.CharError, match="device MN3 of cells/HLATN_X1.cdl has no size in the sizing"):
+    with pytest.raises(spice.SpiceError, match="device MN3 of cells/HLATN_X1.cdl has no size in the sizing"):
         sizing.schematic_text(devices, TEMPLATE)
 
 
 def test_sizing_with_extra_device_fails():
     devices = sizing.SIZINGS[X1] | {"MNX9": (0.42, 0.13)}
-    with pytest.raises(char.CharError, match="cells/HLATN_X1.cdl lacks the device MNX9"):
+    with pytest.raises(spice.SpiceError, match="cells/HLATN_X1.cdl lacks the device MNX9"):
         sizing.schematic_text(devices, TEMPLATE)
 
 
 def test_template_without_width_fails():
-    with pytest.raises(char.CharError, match="MN3"):
+    with pytest.raises(spice.SpiceError, match="MN3"):
         sizing.schematic_text(sizing.SIZINGS[X1], (CASES / "nowidth.cdl").read_text())
 
 
 def test_committed_without_width_fails():
-    with pytest.raises(char.CharError, match="MN3"):
+    with pytest.raises(spice.SpiceError, match="MN3"):
         sizing.committed_sizing((CASES / "nowidth.cdl").read_text())
 
 
@@ -286,7 +286,7 @@ def test_fingers(width, capacity, count):
 
 
 def test_fingers_off_grid_fails():
-    with pytest.raises(char.CharError, match="0.443 um is not a positive width on the 5 nm grid"):
+    with pytest.raises(spice.SpiceError, match="0.443 um is not a positive width on the 5 nm grid"):
         sizing.fingers(0.443, 910)
 
 
@@ -351,7 +351,7 @@ def second(study, tmp_path_factory):
     corner = slow_corner()
     folder = tmp_path_factory.mktemp("second")
     header = folder / "header.sp"
-    header.write_text("\n".join(char.model_lines(corner)) + "\n")
+    header.write_text("\n".join(spice.model_lines(corner)) + "\n")
     netlist = study_folder / "HLATN_X1.spice"
     ports = strike.read_subckt(netlist, "HLATN_X1").ports
 
@@ -364,10 +364,10 @@ def second(study, tmp_path_factory):
         CAPTURE=nodes("d", "g", "qn"), LOAD=nodes("qn", "low", "open_load"),
         OPEN=nodes("d", "supply", "qopen"), OPEN_LOAD=nodes("qopen", "low", "open_open"),
         HALF=f"{corner.vdd / 2:g}", HIGH=f"{0.9 * corner.vdd:g}")
-    text = char.run_ngspice(folder, deck)
+    text = spice.run_ngspice(folder, deck)
     names = ("settled_c1", "settled_c2", "qn_fall", "qn_rise", "ce_fall", "ce_rise")
     found = {name: measured(text, name) for name in names}
-    waves = char.read_wrdata((folder / "waves.txt").read_text())
+    waves = spice.read_wrdata((folder / "waves.txt").read_text())
     print("second: " + " ".join(f"{name}={value:.1f}" for name, value in found.items()))
     return found, waves
 
@@ -390,8 +390,8 @@ def test_band_entry_is_the_90_percent_crossing(second, node):
     high = values >= 0.9 * VDD
     window = (time_points >= opens) & (time_points <= closes)
     assert np.count_nonzero(~high[window][:-1] & high[window][1:]) == 1
-    half = char.crossing(time_points, values, VDD / 2, "rise", opens)
-    entry = char.crossing(time_points, values, 0.9 * VDD, "rise", opens)
+    half = spice.crossing(time_points, values, VDD / 2, "rise", opens)
+    entry = spice.crossing(time_points, values, 0.9 * VDD, "rise", opens)
     assert np.all(np.diff(values[(time_points >= half) & (time_points <= entry + 0.02)]) > 0)
     assert np.all(high[(time_points > entry) & (time_points <= closes)])
 
@@ -455,3 +455,214 @@ def test_row_without_strike_shows_dash():
 def test_header_names_command():
     lines = sizing.rst_table([{"sizing": X1}], COMMAND).splitlines()
     assert lines[:2] == [".. HLATN_X1 sizings, generated by", f".. {COMMAND}"]
+
+
+# ---- window share ------------------------------------------------
+
+def test_window_share_by_hand():
+    # settled 420 ps, race 730 ps: 310 ps around a middle of 575 ps
+    found = figures(late={"xlow_max.c2": 420})
+    assert found["settled_ps"] == pytest.approx(420, abs=0.5)
+    assert found["window_share"] == pytest.approx(310 / 575, abs=0.002)
+
+
+def test_closed_window_has_negative_share():
+    # settled 800 ps, after the 730 ps race
+    found = figures(late={"xhigh_pin.c1": 800})
+    assert found["window_ps"] == pytest.approx(-70, abs=0.5)
+    assert found["window_share"] == pytest.approx(-70 / 765, abs=0.002)
+
+
+def test_unsettled_node_gives_no_share():
+    assert figures(late={"xlow_pin.c1": 9000})["window_share"] == -math.inf
+
+
+# ---- capture corners ---------------------------------------------
+
+TYP  = "typ_1p20V_25C"
+SLOW = sizing.SLOW
+
+
+def corner_figures(margin, race_margin, window, share, d_to_ce):
+    return {"margin_ps": margin, "race_margin_ps": race_margin, "window_ps": window,
+            "window_share": share, "d_to_ce_ps": d_to_ce}
+
+
+def test_one_corner_keeps_its_figures():
+    alone = corner_figures(58, 28, 86, 0.12, 467)
+    assert sizing.capture_row({SLOW: alone}) == alone
+
+
+@pytest.mark.parametrize("order", [(TYP, SLOW), (SLOW, TYP)], ids=["typ_first", "slow_first"])
+def test_several_corners_get_prefix_and_worst(order):
+    by_corner = {TYP: corner_figures(27, 18, 45, 0.10, 308), SLOW: corner_figures(58, 28, 86, 0.12, 467)}
+    row = sizing.capture_row({corner: by_corner[corner] for corner in order})
+    assert row["typ_margin_ps"] == 27 and row["slow_margin_ps"] == 58
+    assert row["typ_d_to_ce_ps"] == 308 and row["slow_d_to_ce_ps"] == 467
+    assert (row["margin_ps"], row["race_margin_ps"], row["window_ps"]) == (27, 18, 45)
+    assert row["window_share"] == 0.10
+    assert row["d_to_ce_ps"] == 467
+
+
+@pytest.mark.parametrize("order", [(TYP, SLOW), (SLOW, TYP)], ids=["typ_first", "slow_first"])
+def test_worst_is_taken_figure_by_figure(order):
+    # the typical corner has the lesser capture, the slow one the lesser race
+    by_corner = {TYP: corner_figures(20, 40, 60, 0.2, 300), SLOW: corner_figures(50, 10, 55, 0.3, 400)}
+    row = sizing.capture_row({corner: by_corner[corner] for corner in order})
+    assert (row["margin_ps"], row["race_margin_ps"], row["window_ps"]) == (20, 10, 55)
+    assert (row["window_share"], row["d_to_ce_ps"]) == (0.2, 400)
+
+
+def test_corners_sharing_prefix_fail():
+    with pytest.raises(spice.SpiceError, match="slow_1p08V_125C, slow_1p32V_m40C share a prefix"):
+        sizing.capture_row({SLOW: corner_figures(1, 1, 1, 1, 1),
+                            "slow_1p32V_m40C": corner_figures(2, 2, 2, 2, 2)})
+
+
+def test_corner_given_twice_returns_1(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, X1, "--capture-corner", SLOW, "--capture-corner", SLOW) == 1
+    assert f"--capture-corner names {SLOW} twice" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+def test_unknown_corner_returns_1(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, X1, "--capture-corner", TYP, "--capture-corner", "fast") == 1
+    assert "has no corner fast" in capsys.readouterr().err
+
+
+# ---- parasitics --------------------------------------------------
+
+EXTRACTED = """* HLATN_X1, extracted
+.subckt HLATN_X1 D G QN VDD VSS
+X0 VSS G en1 VSS sg13_lv_nmos ad=0.19p pd=1.3u as=0.28p ps=2.4u w=0.84u l=0.13u
+Cw5 D b2 1.28372e-15
+Cw49 VSS ce
++ 1.15f
+Cw80 ns ps 5.83e-18
+.ends HLATN_X1
+"""
+
+
+def parasitics(tmp_path, text):
+    path = tmp_path / "HLATN_X1.spice"
+    path.write_text(text)
+    return path
+
+
+def test_capacitors_read_with_line_numbers(tmp_path):
+    found = sizing.read_parasitics(parasitics(tmp_path, EXTRACTED))
+    assert [(name, first, second, number) for name, first, second, _, number in found] == [
+        ("Cw5", "D", "b2", 4), ("Cw49", "VSS", "ce", 5), ("Cw80", "ns", "ps", 7)]
+    assert [value for _, _, _, value, _ in found] == pytest.approx([1.28372e-15, 1.15e-15, 5.83e-18])
+
+
+def test_capacitors_go_before_ends_on_sizing_nets(tmp_path):
+    path = parasitics(tmp_path, EXTRACTED)
+    text = sizing.with_parasitics(sizing.schematic_text(sizing.SIZINGS[X1], TEMPLATE),
+                                  sizing.read_parasitics(path), path)
+    lines = text.splitlines()
+    ends = lines.index(".ENDS")
+    assert lines[ends - 4:ends] == [f"* parasitic capacitors of {path}", "Cw5 D B2 1.28372e-15",
+                                    "Cw49 VSS CE 1.15e-15", "Cw80 NS PS 5.83e-18"]
+
+    # the strike and capture decks keep the capacitors
+    cdl = tmp_path / "HLATN_X1.cdl"
+    cdl.write_text(text)
+    assert "Cw49 VSS CE 1.15e-15" in strike.read_subckt(cdl, "HLATN_X1").text.splitlines()
+
+
+def test_missing_net_fails(tmp_path):
+    path = parasitics(tmp_path, EXTRACTED.replace("Cw80 ns ps", "Cw80 ns ps_1"))
+    with pytest.raises(spice.SpiceError, match=r"line 7: Cw80 connects net ps_1, which the sizing's "
+                                               r"HLATN_X1 lacks"):
+        sizing.with_parasitics(TEMPLATE, sizing.read_parasitics(path), path)
+
+
+def test_schematic_without_ends_fails(tmp_path):
+    path = parasitics(tmp_path, EXTRACTED)
+    text = sizing.schematic_text(sizing.SIZINGS[X1], TEMPLATE).replace(".ENDS", "")
+    message = r"cells/HLATN_X1.cdl has no \.ENDS for the parasitic capacitors"
+    with pytest.raises(spice.SpiceError, match=message):
+        sizing.with_parasitics(text, sizing.read_parasitics(path), path)
+
+
+@pytest.mark.parametrize("line", ["Cw5 D b2", "Cw5 D b2 1.28x", "Cw5 D b2 1.2e-15 m=2", "Cw5 D b2 0",
+                                  "Cw5 D b2 -1e-15", "Cw5 D b2 1e-15e-3"],
+                         ids=["no_value", "bad_scale", "extra_word", "zero", "negative", "garbled"])
+def test_garbled_capacitor_fails(tmp_path, line):
+    path = parasitics(tmp_path, EXTRACTED.replace("Cw5 D b2 1.28372e-15", line))
+    with pytest.raises(spice.SpiceError, match=rf"line 4: '{line}' is not 'Cname net net value' "
+                                               rf"with a positive value"):
+        sizing.read_parasitics(path)
+
+
+@pytest.mark.parametrize("text, value", [("1e-21", 1e-21), ("0.5p", 5e-13), ("2fF", 2e-15),
+                                         ("3F", 3e-15), (".7e-15", 7e-16), ("120a", 1.2e-16)])
+def test_capacitor_values(text, value):
+    assert sizing.farads(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "holds no complete .subckt HLATN_X1"),
+    (".subckt HLATN_X1 D G QN VDD VSS\nCw5 D b2 1f\n", "holds no complete .subckt HLATN_X1"),
+    (".subckt HLATN_X1 D G QN VDD VSS\nX0 VSS G en1 VSS sg13_lv_nmos\n.ends\n",
+     ".subckt HLATN_X1 holds no capacitor"),
+    (".subckt HLATN_X1 D G QN VDD VSS\nRw1 ce ce_1 12.5\nCw5 D b2 1f\n.ends\n",
+     "line 2: Rw1 is neither a device nor a capacitor, so it cannot be carried over")],
+    ids=["no_subckt", "no_ends", "no_capacitor", "resistor"])
+def test_unusable_netlist_fails(tmp_path, text, message):
+    with pytest.raises(spice.SpiceError, match=re.escape(message)):
+        sizing.read_parasitics(parasitics(tmp_path, text))
+
+
+def test_missing_parasitics_file_returns_1(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, X1, "--parasitics", str(tmp_path / "none.spice")) == 1
+    assert "cannot read the parasitics netlist" in capsys.readouterr().err
+
+
+def test_missing_net_returns_1(monkeypatch, tmp_path, capsys):
+    path = parasitics(tmp_path, EXTRACTED.replace("Cw5 D b2", "Cw5 D b7"))
+    assert run_main(monkeypatch, tmp_path, X1, "--parasitics", str(path)) == 1
+    assert "Cw5 connects net b7, which the sizing's HLATN_X1 lacks" in capsys.readouterr().err
+
+
+# ---- output buffer -----------------------------------------------
+
+def test_basis_and_chain_sizing():
+    # the strike sizing, and the chosen one that the chain bench led to
+    assert sizing.sizing_name(**sizing.BASIS) == "ce6_path2_loop0.3_tg2l0.3"
+    chosen = sizing.CHAIN | {"buffer": (0.3, 1.0), "buffer_pmos": (0.3, 0.3)}
+    assert sizing.sizing_name(**chosen) == sizing.CHOSEN
+
+
+def test_drive_multiplies_x6_only():
+    basis = sizing.sizing(**sizing.BASIS)
+    strong = sizing.sizing(**(sizing.BASIS | {"drive": 3}))
+    assert (strong["MNX6"], strong["MPX6"]) == ((2.22, 0.13), (3.36, 0.13))
+    assert {name: size for name, size in strong.items() if name not in sizing.X6_DEVICES} == \
+        {name: size for name, size in basis.items() if name not in sizing.X6_DEVICES}
+    assert sizing.sizing_name(**(sizing.BASIS | {"drive": 3})).endswith("_drive3")
+
+
+def test_loop_width_is_named():
+    # loops of equal length and other widths must not share a name
+    narrow = sizing.sizing_name(**(sizing.BASIS | {"loop": (0.3, 0.3)}))
+    wide = sizing.sizing_name(**(sizing.BASIS | {"loop": (0.6, 0.3)}))
+    assert narrow != wide
+    assert "loopw0.6l0.3" in wide
+    assert len(sizing.SIZINGS) == len(sizing.TRIED)
+
+
+def test_buffer_sizes_x5_only():
+    basis = sizing.sizing(**sizing.BASIS)
+    slow = sizing.sizing(**(sizing.BASIS | {"buffer": (0.3, 1.0)}))
+    assert {name for name in basis if basis[name] != slow[name]} == {"MNX5", "MPX5"}
+    assert slow["MNX5"] == slow["MPX5"] == (0.3, 1.0)
+    assert sizing.sizing_name(**(sizing.BASIS | {"buffer": (0.3, 1.0)})) == "ce6_path2_loop0.3_tg2l0.3_buf1"
+
+
+def test_buffer_pmos_resizes_mpx5_after_buffer():
+    tried = sizing.BASIS | {"buffer": (0.3, 1.2), "buffer_pmos": (0.3, 0.5)}
+    devices = sizing.sizing(**tried)
+    assert (devices["MNX5"], devices["MPX5"]) == ((0.3, 1.2), (0.3, 0.5))
+    assert sizing.sizing_name(**tried) == "ce6_path2_loop0.3_tg2l0.3_buf1.2_bufp0.5"

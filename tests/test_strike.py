@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tiguard import char, strike
+from tiguard import spice, strike
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "strike"
@@ -87,12 +87,12 @@ def test_source_charge_and_sign_in_ngspice(typical, tmp_path):
         HEADER=typical[0],
         FALL=strike.strike_source("ifall", "fall", "fall", 15.0, 0.2),
         RISE=strike.strike_source("irise", "rise", "rise", 40.0, 0.2))
-    char.run_ngspice(tmp_path, deck)
+    spice.run_ngspice(tmp_path, deck)
     data = strike.read_waves(tmp_path / "out.txt")
     assert len(data["time"]) < 1000
     end = data["time"][-1]
-    assert char.integral(data["time"], data["i(vfall)"] * 1e15, 0, end) == pytest.approx(-15.0, rel=0.01)
-    assert char.integral(data["time"], data["i(vrise)"] * 1e15, 0, end) == pytest.approx(40.0, rel=0.01)
+    assert spice.integral(data["time"], data["i(vfall)"] * 1e15, 0, end) == pytest.approx(-15.0, rel=0.01)
+    assert spice.integral(data["time"], data["i(vrise)"] * 1e15, 0, end) == pytest.approx(40.0, rel=0.01)
 
 
 # ---- struck nets -------------------------------------------------
@@ -122,6 +122,25 @@ def test_senses_of_kit_latch():
     nets = nets_of(strike.LATCHES["sg13g2_dlhq_1"], kit_cdl())
     assert nets["net7"] == nets["net9"] == ("fall",)
     assert nets["net4"] == nets["net8"] == ("rise",)
+
+
+EXTRACTED = """* SENSE_X1, extracted by Magic
+.subckt SENSE_X1 D G QN VDD VSS
+X0 na G D VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.42u l=0.13u pre_layout=0
+X1 QN na VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.42u l=0.13u pre_layout=0
+X2 QN na VDD VDD sg13_lv_pmos ad=83.99999f pd=1u as=0.1p ps=1u w=0.42u l=0.13u pre_layout=0
+Cw0 na QN 2.2e-16
+.ends SENSE_X1
+"""
+
+
+def test_extracted_netlist_kept_as_written(tmp_path):
+    path = tmp_path / "SENSE_X1.spice"
+    path.write_text(EXTRACTED)
+    subckt = strike.read_subckt(path, "SENSE_X1")
+    lines = subckt.text.splitlines()
+    assert lines[1:] == EXTRACTED.splitlines()[2:-1] + [".ends"]
+    assert strike.struck_nets(SENSE, subckt) == {"na": ("fall",), "QN": ("fall", "rise")}
 
 
 def test_cases_cover_both_bits_and_data():
@@ -333,6 +352,43 @@ def test_command_with_bad_cell_fails(monkeypatch, capsys, tmp_path, entry, messa
     assert printed.out == ""
 
 
+def test_table_files_default_and_named():
+    assert strike.table_files([], ["LATN_X1", "HLATN_X1"]) == {
+        "LATN_X1": "strike_LATN_X1.rst", "HLATN_X1": "strike_HLATN_X1.rst"}
+    assert strike.table_files(["HLATN_X1=strike_HLATN_X1_extracted"], ["LATN_X1", "HLATN_X1"]) == {
+        "LATN_X1": "strike_LATN_X1.rst", "HLATN_X1": "strike_HLATN_X1_extracted.rst"}
+
+
+@pytest.mark.parametrize("entries, message", [
+    (["HLATN_X1"],                        "'HLATN_X1' is not NAME=STEM"),
+    (["HLATN_X1="],                       "'HLATN_X1=' is not NAME=STEM"),
+    (["HLATN_X1=extracted.rst"],          "'HLATN_X1=extracted.rst' is not NAME=STEM"),
+    (["HLATN_X1=../doc/extracted"],       "'HLATN_X1=../doc/extracted' is not NAME=STEM"),
+    (["=extracted"],                      "'=extracted' names no cell of --cell"),
+    (["NOPE_X1=extracted"],               "'NOPE_X1=extracted' names no cell of --cell"),
+    (["HLATN_X1=first", "HLATN_X1=next"], "names HLATN_X1 twice"),
+    (["HLATN_X1=strike_LATN_X1"],         "two cells would write the same table"),
+])
+def test_bad_table_name_fails(entries, message):
+    with pytest.raises(strike.StrikeError, match=re.escape(message)):
+        strike.table_files(entries, ["LATN_X1", "HLATN_X1"])
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--rst-name", "LATN_X1=extracted"],                 "--rst-name needs --rst"),
+    (["--rst", "tables", "--rst-name", "LATN_X1=a/b"],   "'LATN_X1=a/b' is not NAME=STEM"),
+])
+def test_command_with_bad_table_name_fails(monkeypatch, capsys, tmp_path, extra, message):
+    # both fail before any strike is run
+    monkeypatch.chdir(ROOT)
+    assert strike.main(["--cell", f"LATN_X1={ROOT / 'cells/LATN_X1.cdl'}", "--corner", CORNER,
+                        "--work", str(tmp_path), "--workers", "1"] + extra) == 1
+    printed = capsys.readouterr()
+    assert message in printed.err
+    assert printed.out == ""
+    assert not (tmp_path / "strike.csv").exists()
+
+
 # ---- runs --------------------------------------------------------
 
 def test_critical_charge_of_a_floating_node(typical, tmp_path):
@@ -355,7 +411,7 @@ def test_floating_node_falls_by_charge_over_capacitance(typical, tmp_path):
     runs = [(strike.Case("qn", "fall", 0, 0), 15.0)]
     assert strike.simulate(FLOAT, subckt, header, netlist, CORNER, vdd, runs, tmp_path / "run") == [True]
     data = strike.read_waves(tmp_path / "run" / "out.txt")
-    after = char.value_at(data["time"] * 1e9, data["v(out0)"], 5.2)
+    after = spice.value_at(data["time"] * 1e9, data["v(out0)"], 5.2)
     assert after == pytest.approx(VDD - 15.0 / 20.0, abs=0.03)
 
 
@@ -376,8 +432,10 @@ def test_critical_charge_of_latn_b(typical, tmp_path):
 def test_command_on_a_case_cell(typical, monkeypatch, capsys, tmp_path):
     monkeypatch.chdir(ROOT)
     monkeypatch.setitem(strike.LATCHES, "FLOAT_X1", FLOAT)
-    assert strike.main(["--cell", f"FLOAT_X1={CASES / 'FLOAT_X1.spice'}", "--corner", CORNER,
-                        "--work", str(tmp_path), "--workers", "1"]) == 0
+    command = ["--cell", f"FLOAT_X1={CASES / 'FLOAT_X1.spice'}", "--corner", CORNER,
+               "--work", str(tmp_path), "--workers", "1",
+               "--rst", str(tmp_path / "tables"), "--rst-name", "FLOAT_X1=strike_FLOAT_X1_extracted"]
+    assert strike.main(command) == 0
     printed = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in printed)
     assert float(figures["float_min_fc"]) == pytest.approx(12.0, rel=0.05)
@@ -385,3 +443,8 @@ def test_command_on_a_case_cell(typical, monkeypatch, capsys, tmp_path):
     rows = (tmp_path / "strike.csv").read_text().splitlines()
     assert len(rows) == 5
     assert sum(row.split(",")[7] == "1" for row in rows[1:]) == 2
+
+    # the table goes under its given name, with the command in its head
+    assert [path.name for path in (tmp_path / "tables").iterdir()] == ["strike_FLOAT_X1_extracted.rst"]
+    table = (tmp_path / "tables" / "strike_FLOAT_X1_extracted.rst").read_text().splitlines()
+    assert table[1] == ".. python3 -m tiguard.strike " + " ".join(command)

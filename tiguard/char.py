@@ -7,10 +7,8 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from multiprocessing import Pool
 from pathlib import Path
@@ -18,40 +16,28 @@ from pathlib import Path
 import numpy as np
 
 from tiguard.files import write_text
-from tiguard.liberty import Function, LibertyError
+from tiguard.liberty import (LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition, library_text,
+                             output_edges)
 from tiguard.netlist import logical_lines
+from tiguard.spice import (DELAY_AT, SLEW_HIGH, SLEW_LOW, SpiceError, crossing, delay, header, integral,
+                           read_config, read_printed, read_wrdata, run_ngspice, subckt_ports, transition,
+                           value_at, window_energy)
 
-SLEWS       = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS       = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-DELAY_AT    = 0.5
-SLEW_LOW    = 0.2
-SLEW_HIGH   = 0.8
 SETTLED     = 0.02
 START       = 0.1
 SETTLE_BASE = 1.0
 SETTLE_LOAD = 40.0
 ATTEMPTS    = 3
 CAP_SLEW    = 2
-PULSE_LOADS = LOADS[:4]
 PRESET      = 0.5
 SIDE_RAMP   = 0.02
 PULSE_LOW   = 0.1
 HELD_SLACK  = 0.1
 OPTIONS     = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
-OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-GENERATOR   = "python3 -m tiguard.char"
 
 
-class CharError(Exception):
+class CharError(SpiceError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    vdd:     float
-    temp:    float
 
 
 @dataclass
@@ -68,125 +54,8 @@ class CellSpec:
     def loads(self, output):
         return PULSE_LOADS if self.kinds.get(output) == "pulse" else LOADS
 
-
-# ---- waveform measurement ----------------------------------------
-
-def crossing(time_points, values, level, edge, after=-math.inf, before=math.inf):
-    # First crossing of level in the direction of edge inside the window.
-    time_points = np.asarray(time_points, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time_points.size < 2 or time_points.size != values.size:
-        raise CharError("waveform has fewer than two points or unequal lengths")
-    below = values < level
-    if edge == "rise":
-        hits = np.nonzero(below[:-1] & ~below[1:])[0]
-    elif edge == "fall":
-        hits = np.nonzero(~below[:-1] & below[1:])[0]
-    else:
-        raise CharError(f"unknown edge {edge!r}")
-    for k in hits:
-        v0, v1 = values[k], values[k + 1]
-        t0, t1 = time_points[k], time_points[k + 1]
-        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        if after <= when <= before:
-            return float(when)
-    raise CharError(f"no {edge} crossing of {level:.4g} V between {after:.4g} and {before:.4g} ns")
-
-
-def delay(time_points, source, sink, vdd, source_edge, sink_edge, after=-math.inf, before=math.inf):
-    start = crossing(time_points, source, DELAY_AT * vdd, source_edge, after, before)
-    end = crossing(time_points, sink, DELAY_AT * vdd, sink_edge, after, before)
-    return end - start
-
-
-def transition(time_points, values, vdd, edge, after=-math.inf, before=math.inf):
-    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
-    if edge == "rise":
-        first = crossing(time_points, values, low, "rise", after, before)
-        second = crossing(time_points, values, high, "rise", first, before)
-    else:
-        first = crossing(time_points, values, high, "fall", after, before)
-        second = crossing(time_points, values, low, "fall", first, before)
-    return second - first
-
-
-def integral(time_points, values, start, end):
-    time_points = np.asarray(time_points, dtype=float)
-    values = np.asarray(values, dtype=float)
-    inside = (time_points > start) & (time_points < end)
-    t = np.concatenate(([start], time_points[inside], [end]))
-    v = np.interp(t, time_points, values)
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
-
-
-def value_at(time_points, values, when):
-    return float(np.interp(when, time_points, values))
-
-
-def worst(values):
-    values = list(values)
-    if not values:
-        raise CharError("no side state to choose from")
-    if any(math.isnan(value) for value in values):
-        raise CharError("a side state has no value")
-    return max(values)
-
-
-def mean(values):
-    values = list(values)
-    if not values:
-        raise CharError("no side state to average")
-    return float(np.mean(values))
-
-
-# ---- ngspice output ----------------------------------------------
-
-def read_wrdata(text):
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise CharError("ngspice wrote no data")
-    names = lines[0]
-    if names[0] != "time":
-        raise CharError(f"ngspice data has no time column: {' '.join(names[:3])}")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise CharError(f"ngspice data line {number} has {len(words)} fields, not {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise CharError(f"ngspice data line {number}: {error}") from error
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise CharError("ngspice data time is not increasing")
-    return {name: table[:, k] for k, name in enumerate(names)}
-
-
-def read_wrdata_file(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError:
-        raise CharError(f"ngspice wrote no waveform file {path}") from None
-    try:
-        return read_wrdata(text)
-    except CharError as error:
-        raise CharError(f"{path}: {error}") from None
-
-
-def read_printed(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([\w().\[\]@:]+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError as error:
-                raise CharError(f"ngspice printed {line.strip()!r}, which is not a number") from error
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise CharError(f"ngspice printed no value for {', '.join(missing[:3])}")
-    return [found[name.lower()] for name in names]
+    def leakage_names(self):
+        return self.inputs + [output for output in self.outputs if self.kinds.get(output) == "next"]
 
 
 # ---- cell description --------------------------------------------
@@ -250,16 +119,17 @@ def lef_area(path, name):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def subckt_ports(path, name):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharError(f"{name}: cannot read the extracted netlist {path}") from error
-    for _, line in logical_lines(text):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharError(f"{name}: {path} has no .subckt {name}")
+def specs_for(cells, cell_folder, lef_folder, extracted_folder):
+    specs = []
+    for name in cells:
+        cdl = Path(cell_folder) / f"{name}.cdl"
+        if not cdl.exists():
+            continue
+        specs.append(read_cell(cdl, Path(lef_folder) / f"{name}.lef",
+                               Path(extracted_folder) / f"{name}.spice"))
+    if not specs:
+        raise CharError("no drawn cell to characterise")
+    return specs
 
 
 # ---- arcs --------------------------------------------------------
@@ -354,42 +224,7 @@ def start_state(spec, arc, state):
     raise CharError(f"{spec.name}: no input state sets {arc.output} before {arc.pin} rises")
 
 
-def output_edges(sense):
-    # Output edge after the input rise and after the input fall.
-    return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-
-
 # ---- decks -------------------------------------------------------
-
-def kit_folder(name):
-    folder = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice" / name
-    if not folder.is_dir():
-        raise CharError(f"the kit's ngspice {name} are not at {folder}; is PDK_ROOT set?")
-    return folder
-
-
-def header(corner, title):
-    lines = [f"* {title}",
-             "* ------------------------------------------------------------------",
-             f"* {title.split()[0]}.sp : characterisation run at {corner.name}",
-             "* ------------------------------------------------------------------"]
-    return lines + model_lines(corner)
-
-
-def model_lines(corner):
-    # models, temperature and supply of a corner, for a header file of a study
-    models = kit_folder("models")
-    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-            f".temp {corner.temp:g}",
-            f".param vdd = {corner.vdd:g}"]
-
-
-def spiceinit():
-    osdi = kit_folder("osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
 
 def copy_lines(spec, ports, k, nodes):
     # One copy of the cell on its own supply; ports not named are left open.
@@ -446,13 +281,9 @@ def arc_deck(spec, corner, arc, slew, settle):
     return "\n".join(lines) + "\n", timing
 
 
-def leakage_names(spec):
-    return spec.inputs + [output for output in spec.outputs if spec.kinds.get(output) == "next"]
-
-
 def leakage_states(spec):
     # Every input state, and for a held output each level that the state keeps.
-    names = leakage_names(spec)
+    names = spec.leakage_names()
     held = names[len(spec.inputs):]
     states = []
     for levels in itertools.product((0, 1), repeat=len(names)):
@@ -469,7 +300,7 @@ def leakage_deck(spec, corner):
     ports = subckt_ports(spec.netlist, spec.name)
     lines = header(corner, f"{spec.name} leakage")
     lines.append(f".include {Path(spec.netlist).resolve()}")
-    names = leakage_names(spec)
+    names = spec.leakage_names()
     held = names[len(spec.inputs):]
     states = leakage_states(spec)
     printed = []
@@ -488,34 +319,6 @@ def leakage_deck(spec, corner):
 
 
 # ---- runs --------------------------------------------------------
-
-def run_ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("out.txt", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit())
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
-    if status or errors:
-        detail = errors[0] if errors else f"exit status {status}"
-        raise CharError(f"ngspice failed in {folder}: {detail}")
-    return text
-
-
-def window_energy(time_points, supply, vdd, start, end):
-    # Supply energy in a window, less the leakage drawn at its two ends.
-    leak_before = value_at(time_points, supply, start)
-    leak_after = value_at(time_points, supply, end)
-    charge = integral(time_points, supply, start, end)
-    charge -= (leak_before + leak_after) / 2 * (end - start)
-    return vdd * charge * 1e-9
-
 
 def settled_at(time_points, sink, rail, when, vdd, output, k):
     settled = value_at(time_points, sink, when)
@@ -608,7 +411,7 @@ def arc_job(job):
             failure = error
             settle *= 2
             continue
-        except CharError as error:
+        except SpiceError as error:
             raise CharError(f"{context}: {error}") from error
         return ("arc", spec.name, corner.name, arc, index, copies, runs, time.perf_counter() - began)
     raise CharError(f"{context}: {failure} after {ATTEMPTS} runs")
@@ -620,14 +423,14 @@ def leakage_job(job):
     deck, states, names = leakage_deck(spec, corner)
     text = run_ngspice(folder, deck)
     currents = read_printed(text, names)
-    held = leakage_names(spec)[len(spec.inputs):]
+    held = spec.leakage_names()[len(spec.inputs):]
     readback = iter(currents[2 * len(states):])
     for levels in states:
         for output, level in zip(held, levels[len(spec.inputs):]):
             value = next(readback)
             if abs(value - level * corner.vdd) > HELD_SLACK * corner.vdd:
                 raise CharError(f"{spec.name} at {corner.name}: {output} settles at {value:.3f} V "
-                                f"in leakage state {condition(leakage_names(spec), levels)}")
+                                f"in leakage state {condition(spec.leakage_names(), levels)}")
     powers = {}
     for k, state in enumerate(states):
         supply, high = currents[2 * k], currents[2 * k + 1]
@@ -644,6 +447,22 @@ def run_job(job):
 
 
 # ---- tables ------------------------------------------------------
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise CharError("no side state to choose from")
+    if any(math.isnan(value) for value in values):
+        raise CharError("a side state has no value")
+    return max(values)
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise CharError("no side state to average")
+    return float(np.mean(values))
+
 
 def arc_tables(arc, slices, loads=LOADS):
     # Delays and transitions take the worst side state at each point, energies their mean.
@@ -667,252 +486,6 @@ def pin_capacitance(copies):
     rise = float(np.mean([copy["input"]["rise"] for copy in least]))
     fall = float(np.mean([copy["input"]["fall"] for copy in least]))
     return rise, fall
-
-
-def condition(names, levels):
-    return "&".join(name if level else f"!{name}" for name, level in zip(names, levels))
-
-
-# ---- liberty -----------------------------------------------------
-
-def number(value):
-    text = f"{value:.6g}"
-    return "0" if text == "-0" else text
-
-
-def index_line(values):
-    return ", ".join(number(value) for value in values)
-
-
-def table_lines(kind, template, table, indent, loads=LOADS):
-    pad = " " * indent
-    rows = [f'{pad}    "{index_line(row)}"' for row in table]
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{index_line(SLEWS)}");',
-             f'{pad}  index_2 ("{index_line(loads)}");',
-             f"{pad}  values ( \\"]
-    lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
-    lines += [f"{pad}  );", f"{pad}}}"]
-    return lines
-
-
-def library_header(corner, library):
-    lines = [
-        f"library ({library}) {{",
-        "  /* ------------------------------------------------------------------",
-        f"     {library}.lib : tiguard cells at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
-        "     ------------------------------------------------------------------",
-        f"     Generated by {GENERATOR} from the extracted netlists; do not edit. */",
-        "  delay_model : table_lookup;",
-        "  capacitive_load_unit (1,pf);",
-        '  current_unit : "1uA";',
-        '  leakage_power_unit : "1pW";',
-        '  pulling_resistance_unit : "1kohm";',
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        f"  default_max_transition : {number(SLEWS[-1])};",
-        "  input_threshold_pct_fall : 50;",
-        "  input_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  slew_derate_from_library : 1;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_upper_threshold_pct_fall : 80;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  nom_process : 1;",
-        f"  nom_temperature : {corner.temp:g};",
-        f"  nom_voltage : {corner.vdd:g};",
-        f"  voltage_map (VDD, {corner.vdd:g});",
-        "  voltage_map (VSS, 0);",
-        f"  operating_conditions ({corner.name}) {{",
-        "    process : 1;",
-        f"    temperature : {corner.temp:g};",
-        f"    voltage : {corner.vdd:g};",
-        "  }",
-        f"  default_operating_conditions : {corner.name};",
-        "  lu_table_template (TIMING_DELAY_7x7ds1) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{index_line(SLEWS)}");',
-        f'    index_2 ("{index_line(LOADS)}");',
-        "  }",
-    ]
-    for loads in (LOADS, PULSE_LOADS):
-        delay_template, power_template = template_names(loads)
-        if loads is not LOADS:
-            lines += [f"  lu_table_template ({delay_template}) {{",
-                      "    variable_1 : input_net_transition;",
-                      "    variable_2 : total_output_net_capacitance;",
-                      f'    index_1 ("{index_line(SLEWS)}");',
-                      f'    index_2 ("{index_line(loads)}");',
-                      "  }"]
-        lines += [f"  power_lut_template ({power_template}) {{",
-                  "    variable_1 : input_transition_time;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f'    index_1 ("{index_line(SLEWS)}");',
-                  f'    index_2 ("{index_line(loads)}");',
-                  "  }"]
-    return lines
-
-
-def template_names(loads):
-    shape = f"7x{len(loads)}ds1"
-    return f"TIMING_DELAY_{shape}", f"POWER_{shape}"
-
-
-def state_node(spec, output):
-    held = [name for name in spec.outputs if spec.kinds.get(name) == "next"]
-    return "IQ" if len(held) == 1 else f"IQ_{output}"
-
-
-def statetable_lines(spec, output):
-    # One row per input state: a level where the inputs set it, N where the
-    # node holds, and a row per present level where the node toggles.
-    function = spec.functions[output]
-    node = state_node(spec, output)
-    rows = []
-    for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
-        values = dict(zip(spec.inputs, levels))
-        inputs = " ".join("H" if level else "L" for level in levels)
-        after = [function.evaluate({**values, output: level}) for level in (0, 1)]
-        if after[0] == after[1]:
-            rows.append(f"{inputs} : - : {'H' if after[0] else 'L'}")
-        elif after == [False, True]:
-            rows.append(f"{inputs} : - : N")
-        else:
-            rows += [f"{inputs} : L : H", f"{inputs} : H : L"]
-    lines = [f'    statetable ("{" ".join(spec.inputs)}", "{node}") {{', "      table : \"" + rows[0]]
-    lines += [f"              {row}" for row in rows[1:]]
-    for k in range(len(lines) - 1, 1, -1):
-        lines[k - 1] += ", \\"
-    lines[-1] += '";'
-    lines.append("    }")
-    return lines
-
-
-def timing_lines(spec, arc, tables):
-    delay_template, _ = template_names(spec.loads(arc.output))
-    loads = spec.loads(arc.output)
-    pieces = {edge: table_lines("cell_" + edge, delay_template, tables[edge, "delay"], 8, loads)
-              + table_lines(edge + "_transition", delay_template, tables[edge, "slew"], 8, loads)
-              for edge in ("rise", "fall")}
-    start = ["      timing () {", f'        related_pin : "{arc.pin}";']
-    if arc.kind == "pulse":
-        return (start + ["        timing_sense : non_unate;", "        timing_type : rising_edge;"]
-                + pieces["rise"] + pieces["fall"] + ["      }"])
-    if arc.kind == "function":
-        return (start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-                + pieces["rise"] + pieces["fall"] + ["      }"])
-    lines = []
-    for output_edge, states in zip(output_edges(arc.sense), (arc.states, arc.fall_states)):
-        when = " | ".join(condition([name for name, _ in state], [level for _, level in state])
-                          for state in states)
-        lines += start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;",
-                          f'        when : "{when}";'] + pieces[output_edge] + ["      }"]
-    return lines
-
-
-def cell_lines(spec, result):
-    lines = [f"  cell ({spec.name}) {{", f"    area : {number(spec.area)};"]
-    if not spec.inputs and not spec.outputs:
-        lines += ["    dont_touch : true;", "    dont_use : true;", "    is_filler_cell : true;"]
-    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
-              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
-    if spec.inputs:
-        leakage = result["leakage"]
-        lines.append(f"    cell_leakage_power : {number(np.mean(list(leakage.values())))};")
-        for levels in sorted(leakage):
-            lines += ["    leakage_power () {",
-                      f'      when : "{condition(leakage_names(spec), levels)}";',
-                      f"      value : {number(leakage[levels])};", "    }"]
-    for output in spec.outputs:
-        if spec.kinds.get(output) == "next":
-            lines += statetable_lines(spec, output)
-    triggers = {spec.functions[output].text.strip() for output in spec.outputs
-                if spec.kinds.get(output) == "pulse"}
-    for pin in spec.inputs:
-        rise, fall = result["capacitance"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin in triggers:
-            lines.append("      clock : true;")
-        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      capacitance : {number((rise + fall) / 2)};",
-                  f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};", "    }"]
-    for output in spec.outputs:
-        kind = spec.kinds.get(output, "function")
-        lines += [f"    pin ({output}) {{", "      direction : output;"]
-        if kind == "function":
-            lines.append(f'      function : "{spec.functions[output].text}";')
-        elif kind == "next":
-            node = state_node(spec, output)
-            lines += [f'      function : "{node}";', f'      internal_node : "{node}";']
-        else:
-            lines.append("      pulse_clock : rise_triggered_high_pulse;")
-        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {number(spec.loads(output)[-1])};"]
-        for arc, tables in result["arcs"]:
-            if arc.output == output:
-                lines += timing_lines(spec, arc, tables)
-        _, power_template = template_names(spec.loads(output))
-        for arc, tables in result["arcs"]:
-            if arc.output != output:
-                continue
-            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            lines += table_lines("rise_power", power_template, tables["rise", "energy"], 8, spec.loads(output))
-            lines += table_lines("fall_power", power_template, tables["fall", "energy"], 8, spec.loads(output))
-            lines.append("      }")
-        lines.append("    }")
-    lines.append("  }")
-    return lines
-
-
-def library_text(corner, library, specs, results):
-    lines = library_header(corner, library)
-    for spec in specs:
-        lines += cell_lines(spec, results[spec.name])
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
-
-# ---- configuration -----------------------------------------------
-
-def read_config(path):
-    path = Path(path)
-    try:
-        config = tomllib.loads(path.read_text())
-        for include in ([config["include"]] if "include" in config else []):
-            config = {**tomllib.loads(Path(include).read_text()), **config}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"cannot read configuration {path}: {error}") from error
-    corners = []
-    for entry in config.get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            libs = entry["lib"]
-        except (KeyError, TypeError, ValueError) as error:
-            raise CharError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from error
-        if len(libs) != 1:
-            raise CharError(f"{path}: corner {corner.name} names {len(libs)} Liberty files, not one")
-        corners.append((corner, Path(libs[0]).name))
-    if not corners:
-        raise CharError(f"{path}: no corner")
-    cells = config.get("library", {}).get("cells", [])
-    return corners, cells
-
-
-def specs_for(cells, cell_folder, lef_folder, extracted_folder):
-    specs = []
-    for name in cells:
-        cdl = Path(cell_folder) / f"{name}.cdl"
-        if not cdl.exists():
-            continue
-        specs.append(read_cell(cdl, Path(lef_folder) / f"{name}.lef",
-                               Path(extracted_folder) / f"{name}.spice"))
-    if not specs:
-        raise CharError("no drawn cell to characterise")
-    return specs
 
 
 # ---- characterisation --------------------------------------------
@@ -1001,7 +574,7 @@ def main(argv=None):
         for corner, filename in corners:
             by_cell = {spec.name: results[spec.name, corner.name] for spec in specs}
             texts[filename] = library_text(corner, Path(filename).stem, specs, by_cell)
-    except CharError as error:
+    except SpiceError as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     for filename, text in texts.items():

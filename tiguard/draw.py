@@ -119,10 +119,12 @@ def closed(region, space):
     return region.sized(space // 2).sized(-(space // 2)).merged()
 
 
-def neck_fills(boxes, width):
+def neck_fills(boxes, width, clear=None):
     # Where two shapes of a net overlap by less than the width rule in both
     # directions, the notches at the overlap's outer corners leave a diagonal
     # neck; each notch is filled up to the rule's width, within both shapes' spans.
+    # Either fill alone widens the neck, so where clear() refuses one because
+    # it would come too close to another net, only the other is kept.
     fills = []
     for first, second in itertools.combinations(boxes, 2):
         overlap = first & second
@@ -130,6 +132,7 @@ def neck_fills(boxes, width):
             continue
         if overlap == first or overlap == second:
             continue
+        found = []
         covered = lambda x, y: first.contains(db.Point(x, y)) or second.contains(db.Point(x, y))
         for x, y, sx, sy in ((overlap.left, overlap.bottom, -1, -1), (overlap.right, overlap.bottom, 1, -1),
                              (overlap.left, overlap.top, -1, 1), (overlap.right, overlap.top, 1, 1)):
@@ -141,8 +144,19 @@ def neck_fills(boxes, width):
                 continue
             fill = db.Box(x, y, x + sx * width, y + sy * width)
             span = db.Box(along_x[0].left, along_y[0].bottom, along_x[0].right, along_y[0].top)
-            fills.append(fill & span)
+            found.append(fill & span)
+        if clear is not None:
+            found = [fill for fill in found if clear(fill)] or found
+        fills += found
     return fills
+
+
+def clear_of(others, space):
+    # a fill may neither touch nor come within the space rule of other nets' metal
+    def clear(box):
+        region = db.Region(box)
+        return region.interacting(others).is_empty() and region.separation_check(others, space).is_empty()
+    return clear
 
 
 def grow_to_area(region, area, grid):
@@ -175,7 +189,11 @@ def net_regions(p, layer, space, area, width):
     result = {}
     for net, region in regions.items():
         if net is not None:
-            for fill in neck_fills(boxes[net], width):
+            others = db.Region()
+            for other, shapes in regions.items():
+                if other != net:
+                    others += shapes
+            for fill in neck_fills(boxes[net], width, clear_of(others, space)):
                 region.insert(fill)
         region = closed(region.merged(), space) if net is not None else region.merged()
         result[net] = grow_to_area(region, area, grid) if net is not None else region

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tiguard import char, liberty
+from tiguard import liberty, spice
 from tiguard.bench import BenchError, corner_settings, print_figures, setting
 from tiguard.compare import KIT_LIB
-from tiguard.char import CharError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
+from tiguard.spice import SpiceError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
 
 CELL         = "PULSEGEN_X1"
 PORTS        = ("CLK", "P", "VDD", "VSS")
@@ -129,8 +129,8 @@ def latch_load(path):
 
 def subckt_ports(path):
     try:
-        words = char.subckt_ports(path, CELL)
-    except CharError as error:
+        words = spice.subckt_ports(path, CELL)
+    except SpiceError as error:
         raise PulseError(str(error)) from None
     ports = [word.upper() for word in words if "=" not in word]
     if sorted(ports) != sorted(PORTS):
@@ -187,7 +187,7 @@ def deck_text(corner, header, netlist, ports, load_ff, timing):
 def read_columns(path, vectors):
     try:
         data = read_wrdata_file(path)
-    except CharError as error:
+    except SpiceError as error:
         raise PulseError(str(error)) from None
     missing = [vector for vector in vectors if vector not in data]
     if missing:
@@ -220,7 +220,7 @@ def read_currents(path):
 def first_crossing(time_points, values, level, edge, after, before):
     try:
         return crossing(time_points, values, level, edge, after, before)
-    except CharError:
+    except SpiceError:
         return None
 
 
@@ -292,13 +292,13 @@ def transition_figures(time_points, clock, pulse, vdd):
     figures, after = {}, clock_rise
     for edge in ("rise", "fall"):
         try:
-            slew = char.transition(time_points, pulse, vdd, edge, after)
-        except CharError as error:
+            slew = spice.transition(time_points, pulse, vdd, edge, after)
+        except SpiceError as error:
             raise PulseError(f"P does not {edge} through {SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of VDD "
                              f"after {after:.4g} ns, so its transitions cannot be measured ({error})") from None
         figures[f"{edge}_transition_ps"] = slew * 1e3
         # the fall is searched from the rise's upper crossing
-        after = char.crossing(time_points, pulse, SLEW_HIGH * vdd, "rise", clock_rise)
+        after = spice.crossing(time_points, pulse, SLEW_HIGH * vdd, "rise", clock_rise)
     return figures
 
 
@@ -306,14 +306,14 @@ def held_leakage(text, vdd):
     # The held copy's source feeds its supply and its CLK pin.
     try:
         current = read_printed(text, ["i(vheld)"])[0]
-    except CharError as error:
+    except SpiceError as error:
         raise PulseError(f"leakage with CLK high: {error}") from None
     return {"leakage_high_pw": -current * vdd * 1e12}
 
 
 def window_energy_fj(time_points, drawn, vdd, start, end):
     # as the characteriser takes it, in fJ
-    return char.window_energy(time_points, drawn, vdd, start, end) * 1e15
+    return spice.window_energy(time_points, drawn, vdd, start, end) * 1e15
 
 
 def power_figures(time_points, clock, supply_current, clock_current, vdd, load_ff, timing):
@@ -583,7 +583,7 @@ def run():
     timing = clock_timing()
     try:
         log = run_ngspice(folder, deck_text(corner, header, netlist, ports, load, timing))
-    except CharError as error:
+    except SpiceError as error:
         raise PulseError(str(error)) from None
     waves = read_waves(folder / "out.txt", timing["stop"], vdd)
     figures = pulse_figures(*waves, vdd)

@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tiguard import char
+from tiguard import spice
 from tiguard.bench import BenchError, corner_settings, print_figures
-from tiguard.char import CharError, read_wrdata_file, run_ngspice, value_at
+from tiguard.spice import SpiceError, read_wrdata_file, run_ngspice, value_at
 from tiguard.files import write_text
 from tiguard.netlist import MODELS, logical_lines
 from tiguard.rst import simple_table
@@ -275,7 +275,7 @@ def upset(output_before, output_after, storage_before, storage_after, vdd):
 def read_waves(path):
     try:
         data = read_wrdata_file(path)
-    except CharError as error:
+    except SpiceError as error:
         raise StrikeError(str(error)) from None
     for name, values in data.items():
         if not np.all(np.isfinite(values)):
@@ -312,7 +312,7 @@ def judge_runs(latch, runs, data, vdd, path):
 def simulate(latch, subckt, header, netlist, corner, vdd, runs, folder):
     try:
         run_ngspice(folder, deck_text(latch, subckt, header, netlist, corner, runs))
-    except CharError as error:
+    except SpiceError as error:
         raise StrikeError(str(error)) from None
     return judge_runs(latch, runs, read_waves(folder / "out.txt"), vdd, folder / "out.txt")
 
@@ -530,8 +530,8 @@ def kit_netlist():
 
 def study_corners(config, names, work):
     try:
-        corners = char.read_config(config)[0]
-    except CharError as error:
+        corners = spice.read_config(config)[0]
+    except SpiceError as error:
         raise StrikeError(str(error)) from None
     chosen = {}
     for corner, _ in corners:
@@ -539,8 +539,8 @@ def study_corners(config, names, work):
             continue
         header = Path(work) / corner.name / "header.sp"
         try:
-            write_text(header, "\n".join(char.model_lines(corner)) + "\n")
-        except CharError as error:
+            write_text(header, "\n".join(spice.model_lines(corner)) + "\n")
+        except SpiceError as error:
             raise StrikeError(str(error)) from None
         chosen[corner.name] = (header, corner.vdd)
     unknown = [name for name in names if name not in chosen]
@@ -570,6 +570,26 @@ def cell_paths(entries):
     return paths
 
 
+def table_files(entries, names):
+    # NAME=STEM; a cell without an entry writes strike_NAME.rst
+    files = {name: f"strike_{name}.rst" for name in names}
+    named = set()
+    for entry in entries:
+        name, _, stem = entry.partition("=")
+        if not re.fullmatch(r"[A-Za-z0-9_-]+", stem):
+            raise StrikeError(f"--rst-name '{entry}' is not NAME=STEM, with a stem of letters, "
+                              f"digits, '_' and '-' and no .rst")
+        if name not in files:
+            raise StrikeError(f"--rst-name '{entry}' names no cell of --cell")
+        if name in named:
+            raise StrikeError(f"--rst-name names {name} twice")
+        named.add(name)
+        files[name] = f"{stem}.rst"
+    if len(set(files.values())) < len(files):
+        raise StrikeError(f"two cells would write the same table: {', '.join(sorted(files.values()))}")
+    return files
+
+
 def run(options):
     work = Path(options.work or os.environ.get("SIGNOFF_DIR") or "build/strike")
     if options.corner or not os.environ.get("SIGNOFF_CORNER"):
@@ -577,8 +597,12 @@ def run(options):
     else:
         corners = signoff_corner()
     only = [net for net in options.nets.split(",") if net] if options.nets else None
+    paths = cell_paths(options.cell)
+    if options.rst_name and not options.rst:
+        raise StrikeError("--rst-name needs --rst, the folder of the tables")
+    tables = table_files(options.rst_name, paths)
     targets = [prepare(name, path, work, only if name == HARDENED else None)
-               for name, path in cell_paths(options.cell).items()]
+               for name, path in paths.items()]
 
     found, ceilings, failed = strike_all(targets, corners, work, options.workers,
                                          report=lambda line: print(line, file=sys.stderr))
@@ -586,7 +610,7 @@ def run(options):
     if options.rst:
         command = "python3 -m tiguard.strike " + " ".join(options.argv)
         for target in targets:
-            write_text(Path(options.rst) / f"strike_{target.latch.name}.rst",
+            write_text(Path(options.rst) / tables[target.latch.name],
                        rst_text(target, corners, found, command))
     for corner in corners:
         figures, notes = corner_figures(targets, corner, found, ceilings, failed)
@@ -610,6 +634,8 @@ def main(argv=None):
     parser.add_argument("--work", help="run folders (default: SIGNOFF_DIR or build/strike)")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--rst", help="folder for the tables of critical charge, one file a cell")
+    parser.add_argument("--rst-name", action="append", default=[], metavar="NAME=STEM",
+                        help="file name of a cell's table, without .rst (default: strike_NAME)")
     options = parser.parse_args(argv)
     options.argv = sys.argv[1:] if argv is None else list(argv)
     try:

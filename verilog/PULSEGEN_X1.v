@@ -14,13 +14,13 @@ module PULSEGEN_X1 (P, CLK);
   initial P_pulse = 1'b0;
 
   always @(posedge CLK) begin
-    P_pulse <= #(0.2375) 1'b1;
-    P_pulse <= #(0.7848) 1'b0;
+    P_pulse <= #(0.3600) 1'b1;
+    P_pulse <= #(1.0930) 1'b0;
   end
 
   assign P = P_pulse;
 
   specify
-    (posedge CLK => (P : CLK)) = (0.2375, 0.7848);
+    (posedge CLK => (P : CLK)) = (0.3600, 1.0930);
   endspecify
 endmodule
