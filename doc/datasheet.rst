@@ -128,14 +128,18 @@ leakage, mean (pW)         157           681
 2.4 PULSEGEN_X1
 ---------------
 
-PULSEGEN_X1 makes the pulse that opens the hardened latches. A delay chain
-of three inverters delays and inverts CLK into D3, a NAND2 combines CLK and
-D3, and an X2 inverter drives P, so P = CLK & D3 and P pulses high once
-after each rising edge of CLK. The first chain stage has two series devices
-per side and the other two have three, each 0.42 um wide with 0.14 um gates,
-which sets the pulse width (section 2.5). On the falling edge of CLK the NAND
-is held by CLK low, so no pulse is made. The cell has 22 devices and takes
-19 sites (45.9648 um\ :sup:`2`).
+PULSEGEN_X1 makes the pulse that opens the hardened latches. Its delay chain
+is a copy of HLATN_X1's capture path, so that the pulse follows the latch
+across corners and extraction. CLK is inverted into EN and again into A. A
+drives B through a TG of the size of HLATN_X1's TG2 (0.84 um, L 0.3 um),
+which is on while CLK is high, against a hysteresis pair (0.3 um, L 0.5 um)
+driven from CE. A C-element of HLATN_X1's size (six fingers a side)
+drives CE from A and B, and a loop inverter drives C from CE. A NOR of EN and
+C and two inverters give P = CLK & !C, so P rises after CLK and falls once
+the copy has captured, as the latch does. While CLK is low, EN discharges B
+through MNR and holds P low, so no pulse is made on the falling edge. The
+width is set by MPX3 (0.5 um, L 0.3 um). The cell has 23 devices and takes
+44 sites (106.4448 um\ :sup:`2`). Section 2.5 gives how it was chosen.
 
 ===== ========= =============================================================
 pin   direction function
@@ -167,45 +171,179 @@ cannot see a pulse (section 3), it also compares its run with the Liberty at
 that point, with the tolerances of signoff's arcs check (5% or 2 ps for
 delays and transitions, a factor of 1.35 for energy, capacitance and
 leakage), and fails on any disagreement. The table below gives the figures
-of ``signoff run signoff/central.toml`` on the landing of C2_X1 and
-PULSEGEN_X1.
+of ``signoff run signoff/central.toml`` on the landing of the delay chain of
+section 2.5.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
 load (fF)                 9.13          8.52
-CLK to P rise (ps)        150           207
-CLK to P fall (ps)        684           1063
-pulse.width_ps            533           856
-pulse.height_pct          102.1         102.2
-P rise, 20-80% (ps)       38.7          56.1
-P fall, 80-20% (ps)       34.7          54.2
-CLK rise energy (fJ)      32.6          26.3
-CLK fall energy (fJ)      18.9          15.1
-CLK capacitance (fF)      6.1           6.0
-leakage, CLK low (pW)     295           1209
-leakage, CLK high (pW)    289           1262
+CLK to P rise (ps)        275           409
+CLK to P fall (ps)        995           1534
+pulse.width_ps            720           1125
+pulse.height_pct          102.9         103.0
+P rise, 20-80% (ps)       33.9          51.3
+P fall, 80-20% (ps)       34.4          54.0
+CLK rise energy (fJ)      143.0         112.4
+CLK fall energy (fJ)      83.6          67.1
+CLK capacitance (fF)      5.0           4.9
+leakage, CLK low (pW)     819           3101
+leakage, CLK high (pW)    918           4617
 ========================= ============= ===============
 
-Every comparison with the Liberty lies within 2% (delays and transitions)
-and within 0.3% (energy, capacitance and leakage). The spec row pulse_height
-(at least 90% of VDD) holds at both corners. In the same run signoff's liberty
+Every comparison with the Liberty lies within 2.3% (delays and transitions)
+and within 0.2% (energy, capacitance and leakage). The spec row pulse_height
+(at least 90% of VDD) holds at both corners. The copy of the capture path
+draws about 4.4 times the energy of the three-inverter chain that it
+replaced (32.6 fJ and 18.9 fJ a CLK rise and fall at the typical corner)
+and about three times its leakage. In the same run signoff's liberty
 check passes PULSEGEN_X1 but notes that it did not check the senses and the
 completeness of its arcs, because P has no function. Its logic check and
 the delays, transitions and energy of its arcs check cannot judge a pulse
 and stand open in signoff/pending. pulse.width_ps is also compared
 by a unit test with a second, separately written deck on the schematic
 netlist at the typical corner, in which ngspice measures the width itself.
-The two agree within 0.1%.
 
-2.5 Pulse width
+2.5 Pulse window
 ---------------
 
-The pulse must be wide enough for HLATN_X1 to capture D through its filtered
-path and the C-element at the slow corner, and in a chain of stages it must
-close before the new QN of one stage has passed the next stage's filtered
-path. HLATN_X1 is not sized yet, so the width was chosen from schematic runs
-of its capture path (benches/capture.sp, run by ``python3
+The pulse must be wide enough for every HLATN_X1 of a chain to capture D
+through its filtered path and the C-element, and it must close before the
+new QN of one stage has passed the next stage's filtered path, at both
+corners. Both are judged on the extracted cells by the chain bench
+(``python3 -m tiguard.chain``), which runs as the signoff bench chain and
+gives the spec rows capture_margin and race_margin.
+
+2.5.1 Chain bench
+~~~~~~~~~~~~~~~~~
+
+The extracted PULSEGEN_X1 drives G of four extracted HLATN_X1, QN of one
+stage to D of the next, in two chains. The last QN of one chain drives the D
+pin of a fifth latch that holds, and that of the other carries 0.3 pF, the
+largest load of the characteriser's tables. Every stage holds QN high
+before the first CLK rise, and D of the first stage follows the stored bit,
+so that every stage changes on each of two pulses, QN falling on the first
+and rising on the second. Beside every stage sits a transparent copy of the
+next one (G held high), whose D follows the stage's QN through a unity
+voltage source and so loads nothing. Its CE gives the time at which the new
+QN has passed the next stage's filtered path. CLK has 0.174 ns edges, a
+2 ns high and a 2 ns low phase, and ngspice runs with one thread and a step
+of at most 20 ps. The bench prints these figures:
+
+=================== ========================================================
+figure              definition
+=================== ========================================================
+capture_margin_ps   the least, over stages, pulses and both chains, of the
+                    time from the later of C1 and C2 entering 10% of VDD of
+                    its new level to the 50% fall of P
+race_margin_ps      the least time from the 50% fall of P to the 50% crossing
+                    of CE in the copy of the next stage
+pulse_ps            the least width of P at 50% of VDD
+earliest_ps         the least width of an ideal pulse at which every stage
+                    captures with a capture margin of zero or more
+latest_ps           the greatest width of an ideal pulse at which every stage
+                    switches and the race margin is zero or more
+window_ps           latest_ps less earliest_ps
+pulse_offset_ps     pulse_ps less the middle of the window
+=================== ========================================================
+
+The ideal pulse has the 20% to 80% edges of P and drives the same extracted
+latches. A stage that does not end a pulse holding its new bit fails the
+bench, with the stage and the pulse named. The window is found by
+stretching. Above the capture bound the capture margin grows one for one with
+the width, and the copies' CE does not depend on the width, so one run at a
+width that works places both bounds. Each bound is then checked by pulses
+2 ps either side of it, and the latest width is bisected where a stage loses
+its bit before the race margin reaches zero. That happens: near the race
+bound the new QN reaches the next stage's B1 through TG1 while G is still
+high, and C1 must then pull B1 back through TG3.
+
+A unit test compares one capture margin (stage 2, QN falling) and one race
+margin (stage 4 at the maximum load) of a 700 ps ideal pulse at the typical
+corner with a separately written deck on the same extracted netlist, in
+which ngspice's ``.meas`` takes the crossings. They must agree within 1 ps,
+and the rising-QN capture of stage 2 and the race of stage 1 must both lie
+further than that from the deck's values, so a swapped edge or stage is
+caught.
+
+2.5.2 Margins
+~~~~~~~~~~~~~
+
+The table below gives the figures of the chain bench in ``signoff run
+signoff/central.toml`` on the landing of this pulse generator.
+
+========================= ============= ===============
+figure                    typ_1p20V_25C slow_1p08V_125C
+========================= ============= ===============
+chain.pulse_ps            710.9         1120.3
+chain.capture_margin_ps   91.8          169.9
+chain.race_margin_ps      117.1         247.2
+chain.earliest_ps         606.9         935.2
+chain.latest_ps           810.8         1342.4
+chain.window_ps           203.9         407.2
+chain.pulse_offset_ps     2.0           -18.5
+========================= ============= ===============
+
+The least capture margin is that of stage 3 with QN falling, and the least
+race margin that of stage 4 of the chain with one D pin, with QN rising, at
+both corners. The bench ran five ngspice runs at each corner, whose times
+add up to 123 s at the typical corner and 117 s at the slow corner, on one
+core each, in the same run.
+
+P lies 2 ps above the middle of the window at the typical corner and 19 ps
+below it at the slow corner, and the window is 29% (typical) and 36% (slow)
+of the pulse width. The pulse and the window both slow by about 1.6 times
+from the typical to the slow corner.
+
+2.5.3 Delay chains tried
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn PULSEGEN_X1 of three inverters gave 530 ps and 857 ps on the
+chosen HLATN_X1, short of its capture bound at both corners (doc/strike.rst,
+section 3.5), and its width grows by 1.62 times from the typical to the slow
+corner where the window's middle grows by 1.61 times. The chains below were
+drawn and extracted, and their pulse was measured into four extracted
+HLATN_X1 G pins of the earlier sizing. The margins are the width's distance
+from the chosen sizing's window (section 2.5.2), except for the chosen chain,
+which the chain bench ran.
+
+============= ================================ ========= ========= ========= =========
+chain         delay path                       typ (ps)  typ capt/ slow (ps) slow capt/
+                                                         race                race
+============= ================================ ========= ========= ========= =========
+original      three inverters, NAND of CLK     530       -77/+281  857       -78/+485
+              and D3
+A2            copy of the capture path, NAND   777       +170/+34  1230      +295/+112
+A2p           A2 with a pair list              841       +234/-30  1340      +405/+2
+B2            A2, C-element as one inverter    719       +112/+92  1091      +156/+251
+D             A2, NMOS stack as one device     855       +248/-44  1371      +436/-29
+E             A2, NOR of EN and C              787       +180/+24  1243      +308/+99
+E, MPX3 0.4   as E, MPX3 0.4 um                746       +139/+65  1174      +239/+168
+E, MPX3 0.6   as E, MPX3 0.6 um                703       +96/+108  1102      +167/+240
+E, MPX3 0.7   as E, MPX3 0.7 um                646       +39/+165  1003      +68/+339
+E, MPX3 0.8   as E, MPX3 0.8 um                609       +2/+202   948       +13/+394
+E, MPX3 1.0   as E, MPX3 1.0 um                646       +39/+165  1004      +69/+338
+E, MPX3 0.5   the chosen chain, chain bench    711       +92/+117  1120      +170/+247
+============= ================================ ========= ========= ========= =========
+
+The copies of the capture path grow by 1.57 to 1.60 times from the typical
+to the slow corner, about as the three-inverter chain does, so these two
+corners do not tell them apart. The copy was taken because its width
+follows the latch's capture path, through the same devices and similar
+wiring, wherever the process or the layout moves that path. Chain A2 copies
+the path and ends the pulse with a NAND of CLK and the delayed clock. The
+chosen chain (E with MPX3 0.5 um) uses a NOR of EN and C instead, which ends
+the pulse one gate sooner and lets CLK low hold P low. Its width falls as
+MPX3 widens up to 0.8 um; the layouts at 1.0 um were not examined further.
+The copy costs area and energy: the cell grows from 19 to 44 sites, and a
+clock cycle draws about 4.4 times the energy of the three-inverter chain
+(section 2.4).
+
+2.5.4 Schematic capture study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before HLATN_X1 was sized, the width of the first PULSEGEN_X1 was chosen
+from schematic runs of the latch's capture path (benches/capture.sp, run by ``python3
 benches/capture.py``). The deck holds the topology of the hardened latch:
 D reaches B1 through TG1 and B2 through TG2, the hysteresis pair MP3 and MN3
 is a weak inverter (0.3 um, L 0.5 um) from CE onto B2, the C-element drives
@@ -245,30 +383,10 @@ g_to_qn_ps        452        628        492        705
 race_ps           535        758        590        862
 ================= ========== ========== ========== ==========
 
-With the x1 sizing a pulse must lie between g_to_settled_ps and race_ps, from
-407 ps to 535 ps at the typical corner and from 558 ps to 758 ps at the slow
-corner. The pulse of a gate chain slows by about 1.56 times from the
-typical to the slow corner and the capture path by about 1.4 times, so the
-window is narrow at the typical corner, and the width was set near the
-middle of both windows. The schematic of PULSEGEN_X1 gives 460 ps at the typical corner and 716 ps
-at the slow corner (``signoff sim signoff/central.toml pulse --schematic``),
-which leaves 53 ps to capture and 75 ps to the race bound at the typical
-corner, and 158 ps and 42 ps at the slow corner. The extracted cell is 16%
-and 20% wider (533 ps and 856 ps, section 2.4), because the diffusion and
-wiring of the stacked chain nodes add load. At the slow corner that lies
-98 ps past the race bound of the schematic latch. The extracted HLATN_X1
-moves its window the same way, and the chain bench on the extracted cells
-must show both margins.
-
-The candidate with slow loop inverters needs 1162 ps at the slow corner to settle C1
-and C2, longer than its race bound of 862 ps (773 ps against 590 ps
-at the typical corner), so no pulse width serves
-it. The strike sizing of HLATN_X1 (doc/strike.rst, section 3) chose shorter
-slow loops and recomputed the window on its schematic: from 658 ps to 744 ps
-at the slow corner and from 433 ps to 478 ps at the typical corner. The
-schematic PULSEGEN_X1 lies inside both windows, and the extracted one lies
-112 ps and 55 ps past the race bound. This stands in signoff/pending as
-tiguard:study:pulse_window.
+The study set the width of the first PULSEGEN_X1 near the middle of the x1
+windows, from 407 ps to 535 ps at the typical corner and 558 ps to 758 ps at
+the slow corner. Its ideal D and its schematic latch put both bounds well
+before those of the extracted chain.
 
 2.6 HLATN_X1
 ------------
@@ -280,7 +398,11 @@ In hold, loop 1 runs from CE through X3 to C1 and through TG3 back to B1, and
 loop 2 from CE through X4 to C2 and through TG4 back to B2. QN is driven from
 CE by two inverters, so a load on QN never slows the loops. The inverted
 enable is made twice, EN1 for TG1 and TG3 and EN2 for TG2 and TG4. The sizing
-(cells/HLATN_X1.cdl) and its strike figures are given in doc/strike.rst.
+(cells/HLATN_X1.cdl) was chosen by strikes on the schematic and then changed
+by the chain bench on the extracted cells (doc/strike.rst, sections 3.3 and
+3.5). X6 has three fingers, so that QN holds the next stage's D near its rail
+when that stage opens, and X5 has a 1.0 um NMOS, so that QN rises only after
+the next stage has captured.
 
 ===== ========= =============================================================
 pin   direction function
@@ -293,13 +415,13 @@ QN    output    the complement of the stored bit, held while G is low
 The pair list (cells/HLATN_X1.pairs) keeps every node of {B1, C1, EN1} from
 every node of {B2, C2, EN2}, and CE from all six, at 2.0 um between their
 source and drain diffusions. QN is buffered from CE and is not listed. The
-order step meets the pairs by placing the devices of loop 1, the C-element
-and the devices of loop 2 apart along the row. Four of the six C-element
-columns gated by B1, which carry no CE diffusion, lie between CE and loop 1,
-and the other two with the output buffer X6 and X5 lie between CE and loop 2.
-The place step opens a gap between two columns for any pair that the order
-leaves short, but this order needs none. The spacing deck measures 4.14 um
-between CE and C1, the closest pair (doc/strike.rst, section 2.5).
+order step meets the pairs by placing the C-element, the devices of loop 2
+and the devices of loop 1 apart along the row. The six C-element columns
+gated by B1, which carry no CE diffusion, lie between CE and loop 2, and the
+output buffer X6 and X5 lies between loop 2 and loop 1. The place step opens
+a gap between two columns for any pair that the order leaves short, but this
+order needs none. The spacing deck measures 4.865 um between C1 and EN2, the closest pair
+(doc/strike.rst, section 2.6).
 
 The table below gives the cell column by column. It is written by ``make``
 (``python -m tiguard --columns``) with the layout. The pitch is the distance
@@ -310,28 +432,32 @@ to a column where the maze router had left congestion.
 
 .. include:: columns_HLATN_X1.rst
 
-The cell is 50 sites wide (24.00 x 5.04 um, 120.96 um\ :sup:`2`), 3.92
+The cell is 56 sites wide (26.88 x 5.04 um, 135.4752 um\ :sup:`2`), 4.39
 times the area of sg13g2_dlhq_1. The pairs cost no width. The width goes to
-the 25 columns as follows:
+the 27 columns as follows:
 
 - 16 columns follow the previous one at the contacted pitch of 0.72 um,
   11.52 um in all. The contacted pitch is 0.51 um of gate, contact and
   Cnt.f, rounded up to the 0.24 um column grid. The twelve columns of the
   C-element span 7.92 um.
-- Four diffusion breaks (columns 4, 18, 20 and 24) take 5.04 um.
-- Three columns where the router needed room (2, 6 and 22) take 4.56 um, of
-  which 1.44 um is router gap.
-- Column 21, X4 beside the hysteresis pair, is 0.96 um from column 20
-  because both have long gates.
-- The cell edges take 0.96 um on each side.
+- Diffusion breaks on both bands (columns 12, 16, 17 and 21) and on the NMOS
+  band (column 23) take 7.44 um, of which 0.96 um is router gap at columns
+  12 and 17. Column 13 (X4, with a break on the PMOS band and 0.48 um of
+  router gap) takes 1.68 um, and column 24, with a break on the PMOS band
+  only, 0.72 um.
+- Long gates take 3.36 um: columns 14 and 15, the hysteresis pair at
+  L 1.0 um beside TG2 at L 0.3 um, 1.20 um each, and column 20, X5 with its
+  1.0 um NMOS, 0.96 um.
+- The cell edges take 0.96 um and 1.20 um.
 
 The height gives a further factor of 1.33 against the kit's 3.78 um rows.
 A narrower cell needs fewer columns, for example a C-element of wider
 fingers, which the band height does not allow, or a finer column grid.
 
 The Liberty and Verilog of HLATN_X1 come with its constraint tables, so the
-Makefile keeps it out of the characteriser (``VIEWLESS``). Its chain bench
-and the strike bench on the extracted cell come in the next step.
+Makefile keeps it out of the characteriser (``VIEWLESS``). The chain bench
+(section 2.5) and the strike bench (doc/strike.rst, section 2.4) judge the
+extracted cell.
 
 2.7 Area
 --------
@@ -344,19 +470,19 @@ cell        sites size (um)       area (um2)   kit cell       area ratio
 INV_X1      4     1.92 x 5.04     9.6768       sg13g2_inv_1   1.7778
 AOI21_X1    7     3.36 x 5.04     16.9344      sg13g2_a21oi_1 1.8667
 C2_X1       11    5.28 x 5.04     26.6112      (none)
-PULSEGEN_X1 19    9.12 x 5.04     45.9648      (none)
-HLATN_X1    50    24.00 x 5.04    120.96       sg13g2_dlhq_1  3.9216
+PULSEGEN_X1 44    21.12 x 5.04    106.4448     (none)
+HLATN_X1    56    26.88 x 5.04    135.4752     sg13g2_dlhq_1  4.3922
 FILL_X1     1     0.48 x 5.04     2.4192       (none)
 =========== ===== =============== ============ ============== ===========
 
 The areas and the ratios are the figures ``INV_X1.area_um2``,
 ``AOI21_X1.area_um2``, ``FILL_X1.area_um2``, ``inv_area_ratio`` and
 ``aoi21_area_ratio`` of ``signoff run signoff/central.toml`` on the landing of
-AOI21_X1 (2026-12-19), and those of C2_X1 and PULSEGEN_X1 are the figures
-``C2_X1.area_um2`` and ``PULSEGEN_X1.area_um2`` of the run on their landing.
-The area of HLATN_X1 and its ratio are the figures ``HLATN_X1.area_um2`` and
-``hlatn_area_ratio`` of ``signoff run signoff/central.toml`` on the landing
-of HLATN_X1 (2026-12-20), in which HLATN_X1 passes the kit's DRC, abutment
+AOI21_X1 (2026-12-19), and that of C2_X1 is the figure ``C2_X1.area_um2`` of
+the run on its landing. The areas of PULSEGEN_X1 and HLATN_X1 and the ratio
+of HLATN_X1 are the figures ``PULSEGEN_X1.area_um2``, ``HLATN_X1.area_um2``
+and ``hlatn_area_ratio`` of ``signoff run signoff/central.toml`` on the
+landing of the chain bench, in which both cells pass the kit's DRC, abutment
 in every flip, LVS, extraction, the LEF check and the originality check.
 The kit has no C-element and no pulse generator. Of the ratio of 1.78 for INV_X1, the height gives a
 factor of 1.33 (5.04 um against the kit's 3.78 um) and the ring edges the
@@ -474,9 +600,12 @@ rules apply to them:
 
 The chosen sizing has a C-element six times as wide as the kit-like one
 (6.72 um PMOS and 4.44 um NMOS, in six fingers), TG1 and TG2 and the
-inverted enables twice as wide, TG2 lengthened to 0.3 um, and the loop
-inverters X3 and X4 at 0.3 um by 0.3 um. On its schematic it holds 303 fC at
-the typical corner and 211 fC at the slow corner on its weakest net, CE.
+inverted enables twice as wide, TG2 lengthened to 0.3 um, the loop
+inverters X3 and X4 at 0.6 um by 0.3 um, the hysteresis pair at 0.3 um by
+1.0 um, X5 with a 1.0 um NMOS and X6 in three fingers. Its extracted cell
+holds 328 fC at the typical corner and 240 fC at the slow corner on its
+weakest net, CE. The long NMOS of X5 delays the rise of QN, which the
+constraint and delay tables of its Liberty will carry.
 
 4.2 LATN_X1
 -----------

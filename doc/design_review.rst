@@ -6,8 +6,9 @@ tiguard design review
 ==========
 
 The table below holds one row for every finding of the design review of the
-architecture (sections 1 to 12 of that review), and for findings 13, 15, 17
-and 19 of its second review and of the review of the revised plan, with its
+architecture (sections 1 to 12 of that review), for findings 13, 15, 17
+and 19 of its second review and of the review of the revised plan, and for
+finding 25 of the review of the latch after extraction, with its
 failing case, its severity, the fix taken, and the test or run that covers
 it. Where the part is not built yet, the last column names the step that will
 cover it, and the item stands in signoff/pending.
@@ -28,10 +29,13 @@ cover it, and the item stands in signoff/pending.
      - HLATN_X1 is sized by schematic strikes on QN and every internal net
        against a schematic LATN_X1 ceiling before it is drawn.
      - The strike bench on the schematics (doc/strike.rst, section 2): QN
-       holds 1,000 fC in every case, and the chosen sizing holds 303 fC
+       holds 1,000 fC in every case, and the strike sizing holds 303 fC
        (typical) and 211 fC (slow) against 1.5 times the LATN_X1 ceiling,
-       285 fC and 210 fC. The extracted cell is judged once HLATN_X1 is
-       drawn (spec row hlatn_holds).
+       285 fC and 210 fC. On the extracted cell of the sizing that the
+       chain bench chose (section 2.4), QN holds 1,000 fC and the weakest
+       case, CE, 328 fC and 240 fC. The ceiling still comes from the
+       schematic LATN_X1, so spec row hlatn_holds stays open until
+       LATN_X1 is drawn.
    * - 2
      - A strike on the single inverted enable opens TG1 and TG2 together and
        writes D into both paths.
@@ -158,12 +162,13 @@ cover it, and the item stands in signoff/pending.
      - The C-element drives an inner node CE, both loops read CE, and QN is
        driven from CE by two inverters. The capture margin is taken at QN's
        Liberty maximum load as well as with one D pin.
-     - cells/HLATN_X1.cdl buffers QN from CE through QB. The sizing study
-       (``python3 benches/sizing.py``, doc/strike.rst section 3) captures
-       at the slow corner with QN at 0.3 pF and at one D pin: the chosen
-       sizing settles C1 and C2 658 ps after G rises with either load, 58 ps
-       before a 716 ps pulse closes. The chain bench repeats this on the
-       extracted cells (spec row capture_margin).
+     - cells/HLATN_X1.cdl buffers QN from CE through QB. The chain bench
+       (``python3 -m tiguard.chain``, the signoff bench chain) runs the
+       extracted cells with the last QN at one D pin and at 0.3 pF, and
+       takes the least capture margin of both chains: 91.8 ps (typical)
+       and 169.9 ps (slow) in the run of datasheet section 2.5.2 (spec row
+       capture_margin). The chain also showed that the QN of one stage
+       sags when the next stage opens, so X6 now has three fingers.
    * - 15
      - The inverted enables and the output were not listed pairs, so one
        particle could discharge both enables.
@@ -172,7 +177,7 @@ cover it, and the item stands in signoff/pending.
        six, at 2.0 um. QN is buffered from CE and not listed.
      - cells/HLATN_X1.pairs holds the 15 pairs, and the drawn HLATN_X1
        keeps each at 4.1 um or more (spacing deck, spec rows pairs_apart
-       and pairs_found; doc/strike.rst, section 2.5). The close_pair fault,
+       and pairs_found; doc/strike.rst, section 2.6). The close_pair fault,
        which loses pairs in the generator, is caught by pairs_apart.
    * - 17
      - A C-element wide enough for CE on its own does not fit the area goal.
@@ -182,12 +187,14 @@ cover it, and the item stands in signoff/pending.
        area together.
      - The sizing study of doc/strike.rst, section 3, on 43 sizings. Slow
        loops alone (L 0.5 um to 1.0 um) settle C1 and C2 after a 716 ps
-       pulse has closed. The sizing chosen pairs short slow loops (L 0.3 um)
+       pulse has closed. The strike sizing pairs short slow loops (L 0.3 um)
        with a six times C-element, wider input gates and a longer TG2:
-       303 fC and 211 fC, capture margin 58 ps, race margin 28 ps,
-       5.46 um\ :sup:`2` of gate against 2.09 for the x1 sizing. The
-       C-element is still six times as wide, so the area goal is at risk;
-       the cell area is measured when it is drawn (goal hlatn_area_ratio).
+       303 fC and 211 fC on the schematic. The chain bench on the extracted
+       cells then widened the loops to 0.6 um, lengthened the hysteresis
+       pair and X5's NMOS and tripled X6 (section 3.5); the extracted cell
+       holds 328 fC and 240 fC. The drawn cell is 56 sites, 4.39 times the
+       area of sg13g2_dlhq_1 (goal hlatn_area_ratio, datasheet section
+       2.6), so the area goal of twice the kit latch is not met.
    * - 19
      - A rule that charges a node at 0 never strikes the C-element's NMOS
        mid-stack node the way a particle does.
@@ -196,8 +203,24 @@ cover it, and the item stands in signoff/pending.
        charged, mixed nets are struck both ways, in every stored state.
      - tiguard.strike and its unit tests, which check the senses of a case
        cell, of NS, PS and CE of HLATN_X1 and of the kit latch's stack
-       nodes. In the strike run NS, discharged, upsets at 988 fC (typical)
-       in HLATN_X1, and the kit latch's n+ stack node net9 at 16.2 fC.
+       nodes. In the schematic run NS, discharged, upsets at 988 fC
+       (typical) in HLATN_X1, and the kit latch's n+ stack node net9 at
+       16.2 fC. On the extracted HLATN_X1 (doc/strike.rst, section 2.4) NS
+       and PS are struck in their diffusion's sense and hold 1,000 fC at
+       both corners.
+   * - 25
+     - Setup and hold of both D edges and the G width, 4 by 4 at two
+       corners, are some 1,900 transients of the hardened latch, 8 to 18
+       minutes on 2 cores against 12 minutes for the whole library.
+     - serious
+     - Each bisection starts from its neighbouring table entry with a
+       narrow bracket, and one transient of the extracted HLATN_X1 is timed
+       so that the latch views step can be budgeted.
+     - One transient of the extracted HLATN_X1, one copy for 6 ns, takes
+       1.09 s (typical) and 1.15 s (slow) of one core (doc/strike.rst,
+       section 1.5), so 1,900 transients need about 18 minutes on 2 cores.
+       The narrow brackets come with the constraint tables of the latch
+       views step (row tiguard:cell:HLATN_X1).
 
 2 Cases of the second review
 ============================

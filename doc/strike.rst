@@ -100,8 +100,8 @@ work folder, one line a case.
 1.5 Runs
 --------
 
-The figures of section 2 come from one run of the bench on the schematics,
-at both corners of signoff/central.limits.toml, on commit 9f36adf:
+The schematic figures of section 2 come from one run of the bench on the
+schematics, at both corners of signoff/central.limits.toml, on commit 9f36adf:
 
 .. code-block:: sh
 
@@ -111,7 +111,26 @@ at both corners of signoff/central.limits.toml, on commit 9f36adf:
 
 It ran 104 groups of cases, 368 cases in all, in 5 min 42 s on 2 cores
 (wall time, with the sizing study running on the other cores). The
-tables of section 2 are the files doc/strike_CELL.rst that this run wrote.
+tables of sections 2.1 to 2.3 are the files doc/strike_CELL.rst that this run
+wrote.
+
+The extracted HLATN_X1 of section 2.4 was struck together with the schematic
+LATN_X1, which sets the ceiling. That run took 64 groups of cases, 240 cases
+in all, in 6 min 25 s on 2 cores (wall time, with other runs on the remaining
+cores). One ngspice process of a strike group on the extracted cell, four
+copies at the 1,000 fC bound for 5.25 ns, takes 3.9 s at the typical corner
+and 4.5 s at the slow corner. These two times and the transient time below
+were measured on the extraction of the sizing of section 2.3, whose netlist
+is as large.
+
+One transient of the extracted HLATN_X1 takes 1.09 s at the typical corner
+and 1.15 s at the slow corner. This is the time of the ngspice process alone,
+on one thread, as the median of 3 runs while other runs used the remaining
+cores. The deck holds one copy of the cell for 6 ns, with the bench's
+options and a step of at most 10 ps. D rises at 1 ns, and a G pulse of 1 ns
+from 2 ns captures it. At this rate the constraint characterisation of the
+latch, about 1,900 transients of at least 5 ns, needs about 36 min of one
+core, or 18 min on 2 cores.
 
 2 Critical charges
 ==================
@@ -154,7 +173,57 @@ hold 1,000 fC in every state and with D either way.
 
 .. include:: strike_HLATN_X1.rst
 
-2.4 Ceiling
+2.4 HLATN_X1, extracted
+-----------------------
+
+The drawn HLATN_X1 is struck on the netlist that ``signoff extract`` wrote
+for the sizing of section 3.5, the one that the chain bench chose. That
+netlist is flat. It calls the kit's MOS subcircuits with the drawn diffusion
+areas and perimeters and adds coupling capacitors between nets. The bench
+keeps every device line and capacitor as written. The internal nets are
+named in lowercase, and the table keeps that spelling.
+
+The ceiling is still taken from the schematic LATN_X1, because LATN_X1 is
+drawn only after the first-release block. The result is therefore a study,
+and the spec row hlatn_holds stays pending until LATN_X1 is drawn. The table
+below was written by this command, run on a copy of
+build/extracted/HLATN_X1.spice. The option ``--rst-name`` gives the table a
+file of its own beside the schematic table of section 2.3.
+
+.. code-block:: sh
+
+   mkdir -p build/strike_extracted
+   cp build/extracted/HLATN_X1.spice build/strike_extracted/
+   taskset -c 6,7 python3 -m tiguard.strike --cell LATN_X1=cells/LATN_X1.cdl \
+       --cell HLATN_X1=build/strike_extracted/HLATN_X1.spice \
+       --work /tmp/strike3/run --workers 2 --rst /tmp/strike3/rst \
+       --rst-name HLATN_X1=strike_HLATN_X1_extracted
+
+.. include:: strike_HLATN_X1_extracted.rst
+
+As on the schematic, only CE upsets below the bound. The weakest case is CE
+discharged while the latch holds 0 with D at 1, at 328.4 fC at the typical
+corner and 239.7 fC at the slow corner. The weakest schematic cases of the
+earlier sizing (section 2.3) are 303.5 fC and 211.2 fC. Both corners lie
+above 1.5 times the ceiling (285 fC and 210 fC, section 2.5), by 43 fC and
+30 fC. The extraction of the earlier sizing, struck in the same way, gave
+325.4 fC and 229.7 fC, so the wider loop inverters of section 3.5 cost
+nothing that the strikes can see.
+
+The run printed the figures below. Its ceiling figures equal those of
+section 2.5, and its LATN_X1 table is identical to the one of section 2.1.
+
+============================ ============== ===============
+figure                       typ_1p20V_25C  slow_1p08V_125C
+============================ ============== ===============
+latn_min_fc                  18.68          13.18
+ceiling_fc                   190            140
+ceiling_ratio                10.17          10.62
+hlatn_min_fc                 328.4          239.7
+hlatn_upsets                 0              0
+============================ ============== ===============
+
+2.5 Ceiling
 -----------
 
 The ceiling is taken from the schematic LATN_X1, and HLATN_X1 is sized to
@@ -172,7 +241,7 @@ hlatn_min_fc                 303.5          211.2
 hlatn_upsets                 0              0
 ============================ ============== ===============
 
-2.5 Spacing of the listed pairs
+2.6 Spacing of the listed pairs
 -------------------------------
 
 A particle track can deposit charge in two diffusions at once, so the two
@@ -181,12 +250,12 @@ the signoff bench spacing) finds each node's source and drain diffusion by
 extracting the layout's nets with KLayout and matching them to the
 schematic, and measures the least edge-to-edge distance of each pair. The
 tables below set these distances beside the least critical charge of each
-node from section 2 (the schematic runs), at the typical and the slow
-corner.
+node, at the typical and the slow corner: for HLATN_X1 from the extracted
+run of section 2.4, and for the kit latch from its schematic run.
 
 The distances of HLATN_X1 are the figures ``spacing.HLATN_X1_NODEA_NODEB_um``
-of ``signoff run signoff/central.toml`` on the landing of HLATN_X1
-(2026-12-20). Every pair is requested at 2.0 um. B1, B2, C1, C2, EN1 and EN2
+of ``signoff run signoff/central.toml`` on the layout of the sizing of
+section 3.5. Every pair is requested at 2.0 um. B1, B2, C1, C2, EN1 and EN2
 hold 1,000 fC in every case, so only CE has a critical charge below the
 bound.
 
@@ -194,21 +263,21 @@ bound.
 node  node  distance   charge, typ (fC) charge, slow (fC)
             (um)       (first, second)  (first, second)
 ===== ===== ========== ================ ================
-B1    B2    13.885     >1000, >1000     >1000, >1000
-B1    C2    15.585     >1000, >1000     >1000, >1000
-B1    EN2   19.100     >1000, >1000     >1000, >1000
-C1    B2    11.880     >1000, >1000     >1000, >1000
-C1    C2    13.580     >1000, >1000     >1000, >1000
-C1    EN2   17.095     >1000, >1000     >1000, >1000
-EN1   B2    13.155     >1000, >1000     >1000, >1000
-EN1   C2    14.855     >1000, >1000     >1000, >1000
-EN1   EN2   18.370     >1000, >1000     >1000, >1000
-CE    B1    6.140      303.5, >1000     211.2, >1000
-CE    C1    4.135      303.5, >1000     211.2, >1000
-CE    EN1   5.410      303.5, >1000     211.2, >1000
-CE    B2    4.275      303.5, >1000     211.2, >1000
-CE    C2    5.975      303.5, >1000     211.2, >1000
-CE    EN2   9.490      303.5, >1000     211.2, >1000
+B1    B2    8.625      >1000, >1000     >1000, >1000
+B1    C2    8.582      >1000, >1000     >1000, >1000
+B1    EN2   6.870      >1000, >1000     >1000, >1000
+C1    B2    6.535      >1000, >1000     >1000, >1000
+C1    C2    6.065      >1000, >1000     >1000, >1000
+C1    EN2   4.865      >1000, >1000     >1000, >1000
+EN1   B2    7.810      >1000, >1000     >1000, >1000
+EN1   C2    7.340      >1000, >1000     >1000, >1000
+EN1   EN2   6.140      >1000, >1000     >1000, >1000
+CE    B1    18.620     328.4, >1000     239.7, >1000
+CE    C1    16.615     328.4, >1000     239.7, >1000
+CE    EN1   17.890     328.4, >1000     239.7, >1000
+CE    B2    5.660      328.4, >1000     239.7, >1000
+CE    C2    6.130      328.4, >1000     239.7, >1000
+CE    EN2   11.410     328.4, >1000     239.7, >1000
 ===== ===== ========== ================ ================
 
 The kit's sg13g2_dlhq_1 was measured once from the kit's GDS under
@@ -233,7 +302,7 @@ qint    qint_b  0.795      16.2, 74.5       11.2, 52.9
 ======= ======= ========== ================ ================
 
 The closest pieces are the two PMOS drains. The kit latch keeps its storage
-nodes 0.795 um apart, against 4.1 um and more between any listed pair of
+nodes 0.795 um apart, against 4.8 um and more between any listed pair of
 HLATN_X1. LATN_X1 gets a pair list of its storage nodes when it is drawn.
 
 3 Sizing of HLATN_X1
@@ -359,13 +428,75 @@ race margin                    58        26        18        28
 ce6_path1.5_loop0.3_tg2l0.2 settles 475 ps after G rises at the typical
 corner, 15 ps after the 460 ps pulse closes.
 
-The schematic PULSEGEN_X1 lies inside both windows. The drawn PULSEGEN_X1
-is not too short: after extraction it gives 533 ps and 856 ps (datasheet
-section 2.4), which lies 55 ps and 112 ps past the race bound of the chosen
-schematic. Extraction slows HLATN_X1 as well and moves both ends of its
-window, so the chain bench on the extracted cells decides whether
-PULSEGEN_X1 must be shortened. The item stands in signoff/pending as
-tiguard:study:pulse_window.
+The schematic PULSEGEN_X1 of that time lay inside both windows, and its
+extraction (533 ps and 856 ps) lay past the race bound of the chosen
+schematic. Section 3.5 gives what the chain bench found on the extracted
+cells.
+
+3.5 Sizing after extraction
+---------------------------
+
+The chain bench (``python3 -m tiguard.chain``, datasheet section 2.5) runs
+the extracted PULSEGEN_X1 into four extracted HLATN_X1, QN of one stage to D
+of the next. On the drawn sizing of section 3.3 no stage after the first
+captured at either corner, and no ideal pulse captured every stage. When G
+opens, the next stage's TG1 and TG2 connect the C-element's gates on B1 and
+B2 to the QN of the stage before, whose X6 of 0.74 um and 1.12 um sags to
+0.68 V at the typical corner. TG2 must then raise B2 against the hysteresis
+pair, and the first stage, whose D is ideal, changes its QN before the
+second has captured. The capture study of section 3.4 drives D from an
+ideal source and so did not see it.
+
+The sizings below were tried on the chain, with the drawn PULSEGEN_X1 of
+three inverters (about 530 ps and 850 ps). Those marked "edited" are the
+extracted netlist of the row above them with the devices' W and L changed
+in place, so that their diffusion and wiring are those of the earlier
+drawing. The figures are the capture margin, the race margin and the window
+of the chain bench, in ps, with "-" where a stage never switched or no
+ideal pulse worked. Every run took one to four minutes a corner on one
+core.
+
+======================================== ====== ============== ==============
+sizing (changes from section 3.3)        layout typical        slow
+                                                capt/race/win  capt/race/win
+======================================== ====== ============== ==============
+ce6_path2_loop0.3_tg2l0.3                drawn  - / - / -      - / - / -
+X5 0.3/0.5, X6 two times                 edited -744/+269/-    -857/+437/-
+X5 0.3/0.5, X6 three times, hyst1        edited -380/+202/-    -132/+340/12
+as above, loops W 0.6 um                 edited -67/+216/92    -77/+360/186
+as above                                 drawn  -106/+235/113  -118/+394/210
+as above, X5 NMOS L 1.0, PMOS L 0.3      edited -111/+336/237  -122/+582/459
+as above (the chosen sizing)             drawn  -86/+300/203   -89/+518/407
+======================================== ====== ============== ==============
+
+The chosen sizing, ce6_path2_loopw0.6l0.3_hyst1_tg2l0.3_buf1_bufp0.3_drive3
+of benches/sizing.py, keeps the C-element, the input paths and TG2 of
+section 3.3, and changes these devices:
+
+- X6 has three fingers (2.22 um and 3.36 um), so that QN holds the next
+  stage's D near its rail when that stage's gates open.
+- X3 and X4 are 0.6 um wide at 0.3 um, and the hysteresis pair is 1.0 um
+  long, so that B2 is pulled through TG2 and C1 and C2 settle sooner.
+- MNX5 is 1.0 um long and MPX5 0.3 um, so that QN rises late. The next
+  stage's B falls through TG1 when QN rises, and the shadow of the chain
+  bench shows that rising QN sets the race; a long MPX5 would slow the
+  falling QN, which has room to spare.
+
+The window grew from none to 203 ps at the typical corner and 407 ps at the
+slow corner. The capture margins of these rows are negative because the
+three-inverter PULSEGEN_X1 was shorter than the capture bound of every
+sizing; datasheet section 2.5 gives the pulse generator that was built for
+the chosen sizing. The extracted cell holds 328 fC and 240 fC (section 2.4).
+G to QN is slower than before, which the latch's Liberty will carry.
+
+The sizing study with the drawn cell's capacitors added to each schematic
+(``python3 benches/sizing.py --parasitics``, with ``--capture-corner`` given
+for both corners) found the same direction: a slow X5, with MPX5 kept
+shorter than MNX5, widens the window most, and a longer TG2 moves both
+bounds together. It drives D from an ideal source, so it does not see the
+sagging QN, and it gave windows 11 ps to 56 ps wider than the extracted
+cell's. Its rows are in TRIED of benches/sizing.py, and their table was not
+regenerated.
 
 4 Published figures
 ===================
