@@ -6,8 +6,8 @@ tiguard single-event strike study
 ==============
 
 The strike bench (``python3 -m tiguard.strike``) finds the critical charge of
-every net of a latch. It reads any netlist of a latch: a CDL schematic now,
-and the netlist that ``signoff extract`` writes once the cells are drawn.
+every net of a latch. It reads any netlist of a latch: a CDL schematic, or
+the netlist that ``signoff extract`` writes for a drawn cell.
 The kit's sg13g2_dlhq_1 is read in place from the kit's CDL under
 ``$PDK_ROOT``. M devices are turned into calls of the kit's MOS subcircuits,
 and every other element of the extraction is kept.
@@ -395,7 +395,7 @@ area with similar margins at the slow corner, but it fails to capture
 through the 460 ps typical pulse (table of section 3.4), so it was not
 taken. The extracted cell adds diffusion and wiring capacitance to CE,
 which raises its critical charge and slows its capture; the strike and
-chain benches on the extracted cell decide both.
+chain benches on the extracted cell decided both (sections 2.4 and 3.5).
 
 3.4 Filter delay and pulse window
 ---------------------------------

@@ -102,7 +102,7 @@ def new_levels(pulse):
     # Every stage holds B = 0 (QN high) before the first pulse, so QN falls
     # on the first pulse and rises on the second.
     bit = 1 if pulse % 2 == 0 else 0
-    return {"c1": bit, "c2": bit, "qn": 1 - bit, "ce": 1 - bit}
+    return {"c1": bit, "c2": bit, "qn": 1 - bit}
 
 
 def edge_name(pulse):
@@ -288,7 +288,7 @@ def span(time_points, start, end):
     return inside
 
 
-def closing(time_points, gate, vdd, start, end, name, pulse):
+def closing(time_points, gate, vdd, start, end, name):
     try:
         rise = spice.crossing(time_points, gate, vdd / 2, "rise", start, end)
         fall = spice.crossing(time_points, gate, vdd / 2, "fall", rise, end)
@@ -356,7 +356,7 @@ def gate_figures(data, instance, plan, vdd):
     found = []
     for pulse in range(PULSES):
         start, end = plan["starts"][pulse], plan["ends"][pulse]
-        rise, fall = closing(time_points, gate, vdd, start, end, instance.name, pulse)
+        rise, fall = closing(time_points, gate, vdd, start, end, instance.name)
         try:
             edges = (spice.transition(time_points, gate, vdd, "rise", start, fall),
                      spice.transition(time_points, gate, vdd, "fall", rise, end))
