@@ -119,8 +119,8 @@ TRIED += [dict(ce=6, path=1.5, loop=(0.3, 0.3)),
           dict(ce=6, path=2, loop=(0.3, 0.3), filter_length=0.25),
           dict(ce=7, path=2, loop=(0.3, 0.3), filter_length=0.3)]
 
-# A slower X5, a longer TG2 and faster loops were tried from the chosen
-# sizing, with the drawn cell's capacitors, to widen the pulse window.
+# A slower X5, a longer TG2 and faster loops were tried from the strike
+# sizing (BASIS), with the drawn cell's capacitors, to widen the pulse window.
 BASIS = dict(ce=6, path=2, loop=(0.3, 0.3), filter_length=0.3)
 TRIED += [BASIS | dict(buffer=(0.3, length)) for length in (0.5, 1.0, 1.5, 2.0)]
 TRIED += [BASIS | dict(filter_length=length) for length in (0.4, 0.5)]
