@@ -132,8 +132,10 @@ PULSEGEN_X1 makes the pulse that opens the hardened latches. Its delay chain
 is a copy of HLATN_X1's capture path, so that the pulse follows the latch
 across corners and extraction. CLK is inverted into EN and again into A. A
 drives B through a TG of the size of HLATN_X1's TG2 (0.84 um, L 0.3 um),
-which is on while CLK is high, against a hysteresis pair (0.3 um, L 0.5 um)
-driven from CE. A C-element of HLATN_X1's size (six fingers a side)
+gated by CLK and EN as TG2 is by G and EN2, so that it is on while CLK is
+high, against a hysteresis pair (0.3 um, L 0.5 um) driven from CE. A TG held
+on by gates on the supplies would be simpler, but the generator does not
+route a gate to a rail and refuses such a device. A C-element of HLATN_X1's size (six fingers a side)
 drives CE from A and B, and a loop inverter drives C from CE. A NOR of EN and
 C and two inverters give P = CLK & !C, so P rises after CLK and falls once
 the copy has captured, as the latch does. While CLK is low, EN discharges B
@@ -328,9 +330,13 @@ E, MPX3 0.5   the chosen chain, chain bench    711       +92/+117  1120      +17
 
 The copies of the capture path grow by 1.57 to 1.60 times from the typical
 to the slow corner, about as the three-inverter chain does, so these two
-corners do not tell them apart. The copy was taken because its width
-follows the latch's capture path, through the same devices and similar
-wiring, wherever the process or the layout moves that path. Chain A2 copies
+corners do not tell them apart. Nor does the copy follow extraction as
+closely as hoped: in the same study, extraction widened the copies A2 and
+E by 1.18 to 1.22 times, and moved the capture bound of the earlier latch
+sizing by 1.45 to 1.48 times, because the latch's pair list spreads the cell
+and lengthens the wires on CE, C1 and C2. The copy was kept because it
+follows changes of the latch's devices in the right direction and puts the
+pulse in the middle of the window at both corners. Chain A2 copies
 the path and ends the pulse with a NAND of CLK and the delayed clock. The
 chosen chain (E with MPX3 0.5 um) uses a NOR of EN and C instead, which ends
 the pulse one gate sooner and lets CLK low hold P low. Its width falls as

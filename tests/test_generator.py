@@ -37,6 +37,7 @@ def draw(tmp_path, *cells, extra=()):
     ("DANGLE_X1",  ["DANGLE_X1", "port B"]),
     ("NARROW_X1",  ["NARROW_X1", "MN0", "0.295"]),
     ("SPLIT_X1",   ["SPLIT_X1", "MN0", "3 equal copies"]),
+    ("TIED_X1",    ["TIED_X1", "MN0", "gate on VDD"]),
 ])
 def test_bad_input_fails_cleanly(tmp_path, cell, words):
     result, out = draw(tmp_path, cell)

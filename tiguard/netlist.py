@@ -120,6 +120,11 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
         if bulk != SUPPLIES[kind]:
             raise NetlistError(f"{cell}: device {name} has bulk {bulk}; the rings tie "
                                f"{'NMOS' if kind == 'n' else 'PMOS'} bulk to {SUPPLIES[kind]}")
+        # The router leaves supply shapes to the rails and never reaches a
+        # gate on them, so such a gate would be drawn floating.
+        if gate in SUPPLIES.values():
+            raise NetlistError(f"{cell}: device {name} has its gate on {gate}; a gate on a "
+                               f"supply is not drawn, so drive it from a tie cell or a signal")
         length = nm(device.parameter("L"))
         fingers = int(float(keys.get("NG", "1")))
         copies = int(float(keys.get("M", "1")))
