@@ -9,8 +9,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tiguard import chain, liberty, netlist, strike, template as cell_template  # noqa: E402

@@ -161,6 +161,16 @@ def test_missing_extracted_netlist_fails(tmp_path):
         spice.subckt_ports(tmp_path / "none.spice", "NAND_X1")
 
 
+def test_cell_ports_keep_their_order_and_must_be_the_expected_ones(tmp_path):
+    netlist = tmp_path / "CELL_X1.spice"
+    netlist.write_text(".subckt CELL_X1 Y a VDD VSS w=1\n.ends\n")
+    assert spice.cell_ports(netlist, "CELL_X1", ("A", "Y", "VDD", "VSS")) == ["Y", "A", "VDD", "VSS"]
+    with pytest.raises(spice.SpiceError, match="CELL_X1 in .* has ports Y A VDD VSS, not B Y VDD VSS"):
+        spice.cell_ports(netlist, "CELL_X1", ("B", "Y", "VDD", "VSS"))
+    with pytest.raises(spice.SpiceError, match="has no .subckt OTHER_X1"):
+        spice.cell_ports(netlist, "OTHER_X1", ("A", "Y", "VDD", "VSS"))
+
+
 def test_config_corners():
     corners, cells = spice.read_config("signoff/central.toml")
     assert [corner.name for corner, _ in corners] == ["typ_1p20V_25C", "slow_1p08V_125C"]

@@ -14,7 +14,6 @@ import numpy as np
 
 from tiguard import liberty, spice, strike
 from tiguard.bench import BenchError, corner_settings, print_figures, setting
-from tiguard.files import write_text
 
 LATCH        = "HLATN_X1"
 PULSE        = "PULSEGEN_X1"
@@ -230,13 +229,9 @@ def ordered_ports(path, cell, expected):
     if not Path(path).is_file():
         raise ChainError(f"the extracted netlist of {cell}, {path}, does not exist")
     try:
-        words = spice.subckt_ports(path, cell)
+        return spice.cell_ports(path, cell, expected)
     except spice.SpiceError as error:
         raise ChainError(str(error)) from None
-    ports = [word.upper() for word in words if "=" not in word]
-    if sorted(ports) != sorted(expected):
-        raise ChainError(f"{cell} in {path} has ports {' '.join(ports)}, not {' '.join(expected)}")
-    return ports
 
 
 def check_nets(path):
@@ -594,16 +589,6 @@ def ideal_figures(setup, width_ps, report):
 
 # ---- command -----------------------------------------------------
 
-def study_setup(options, work):
-    corners = {corner.name: corner for corner, _ in spice.read_config(options.config)[0]}
-    if options.corner not in corners:
-        raise ChainError(f"{options.config} has no corner {options.corner}")
-    corner = corners[options.corner]
-    header = work / "header.sp"
-    write_text(header, "\n".join(spice.model_lines(corner)) + "\n")
-    return header, corner.name, corner.vdd
-
-
 def pulse_netlist(options, latch):
     # signoff extracts the bench's own cell; PULSEGEN_X1 is taken beside it,
     # or from the project's extraction when signoff wrote only the latch
@@ -616,7 +601,8 @@ def pulse_netlist(options, latch):
 def run(options, report):
     work = Path(options.work or os.environ.get("SIGNOFF_DIR") or "build/chain")
     if options.corner:
-        header, corner, vdd = study_setup(options, work)
+        corner = options.corner
+        header, vdd = strike.study_corners(options.config, [corner], work)[corner]
         latch = Path(options.latch or EXTRACTED.format(cell=LATCH))
     else:
         header, corner, vdd = corner_settings()

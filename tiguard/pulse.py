@@ -129,13 +129,9 @@ def latch_load(path):
 
 def subckt_ports(path):
     try:
-        words = spice.subckt_ports(path, CELL)
+        return spice.cell_ports(path, CELL, PORTS)
     except SpiceError as error:
         raise PulseError(str(error)) from None
-    ports = [word.upper() for word in words if "=" not in word]
-    if sorted(ports) != sorted(PORTS):
-        raise PulseError(f"{CELL} in {path} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return ports
 
 
 def clock_timing():

@@ -102,6 +102,14 @@ def subckt_ports(path, name):
     raise SpiceError(f"{name}: {path} has no .subckt {name}")
 
 
+def cell_ports(path, name, expected):
+    # the subcircuit's ports in its own order, which must be the expected ones
+    ports = [word.upper() for word in subckt_ports(path, name) if "=" not in word]
+    if sorted(ports) != sorted(expected):
+        raise SpiceError(f"{name} in {path} has ports {' '.join(ports)}, not {' '.join(expected)}")
+    return ports
+
+
 # ---- runs --------------------------------------------------------
 
 def run_ngspice(folder, deck):
