@@ -9,7 +9,7 @@ MACRO HLATN_X1
   SYMMETRY X Y ;
   SITE TgSite ;
   PIN D
-    DIRECTION OUTPUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;

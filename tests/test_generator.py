@@ -445,3 +445,24 @@ def test_neck_fill_kept_where_both_would_be_close():
     first, second = db.Box(0, 0, 200, 200), db.Box(160, 140, 360, 340)
     crowd = db.Region(db.Box(-300, -300, 700, -100)) + db.Region(db.Box(-300, 400, 700, 700))
     assert len(neck_fills([first, second], RULE, clear_of(crowd, 180))) == 2
+
+
+# ---- pin directions in the LEF ---------------------------------------
+
+def test_lef_direction_follows_pininfo_for_a_gate_input():
+    from tiguard.lef import directions
+    from tiguard.netlist import Cell, Finger
+    fingers = [Finger("MNT", "n", "G", "D", "B1", 300, 130)]
+    stated = Cell("TG_X1", ["D", "G", "B1", "VDD", "VSS"], fingers,
+                  directions={"D": "I", "G": "I", "B1": "O", "VDD": "B", "VSS": "B"})
+    assert directions(stated)["D"] == ("INPUT", "SIGNAL")
+    assert directions(stated)["B1"] == ("OUTPUT", "SIGNAL")
+    unstated = Cell("TG_X1", ["D", "G", "B1", "VDD", "VSS"], fingers)
+    assert directions(unstated)["D"] == ("OUTPUT", "SIGNAL")
+    assert directions(unstated)["G"] == ("INPUT", "SIGNAL")
+
+
+def test_pininfo_is_read_from_the_cdl():
+    from tiguard.netlist import read
+    cell = read(os.path.join(os.path.dirname(__file__), "..", "cells", "HLATN_X1.cdl"))
+    assert cell.directions["D"] == "I" and cell.directions["QN"] == "O"

@@ -27,7 +27,10 @@ def rect_lines(layer, region, indent):
     return lines
 
 
+# A port's PININFO direction wins: an input that reaches diffusion through a
+# transmission gate would otherwise be taken as driven.
 def directions(cell):
+    stated = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
     driven = set()
     for finger in cell.fingers:
         driven.update((finger.left, finger.right))
@@ -38,7 +41,8 @@ def directions(cell):
         elif port == "VSS":
             result[port] = ("INOUT", "GROUND")
         else:
-            result[port] = ("OUTPUT" if port in driven else "INPUT", "SIGNAL")
+            inferred = "OUTPUT" if port in driven else "INPUT"
+            result[port] = (stated.get(cell.directions.get(port), inferred), "SIGNAL")
     return result
 
 

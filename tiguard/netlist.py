@@ -40,6 +40,7 @@ class Cell:
     fingers: list = field(default_factory=list)
     nets:    set = field(default_factory=set)
     pairs:   list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
 
     def signal_ports(self):
         return [port for port in self.ports if port not in ("VDD", "VSS")]
@@ -79,6 +80,17 @@ def device_parameters(text, cell):
     return found
 
 
+def pin_directions(text):
+    found = {}
+    for _, line in logical_lines(text):
+        words = line.split()
+        if words[:1] == ["*.PININFO"]:
+            for word in words[1:]:
+                pin, _, kind = word.partition(":")
+                found[pin.upper()] = kind.upper()
+    return found
+
+
 # ---- reader --------------------------------------------------------
 
 def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
@@ -105,7 +117,7 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
     for supply in ("VDD", "VSS"):
         if supply not in ports:
             raise NetlistError(f"{cell}: port {supply} is missing")
-    result = Cell(cell, ports, nets=set(ports))
+    result = Cell(cell, ports, nets=set(ports), directions=pin_directions(text))
 
     for device in sorted(circuit.each_device(), key=lambda d: d.expanded_name()):
         name = "M" + device.name
