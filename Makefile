@@ -9,9 +9,6 @@ CONFIG   := signoff/central.toml
 UNDRAWN  := $(shell sed 's/\#.*//' cells/undrawn.txt)
 CDL      := $(filter-out $(UNDRAWN:%=cells/%.cdl),$(sort $(wildcard cells/*.cdl)))
 CELLS    := $(notdir $(basename $(CDL)))
-# drawn, but characterised only once their constraint tables are written
-VIEWLESS := HLATN_X1
-CHARTED  := $(filter-out $(VIEWLESS),$(CELLS))
 SOURCES  := $(wildcard tiguard/*.py) rules/sg13g2_rules.csv
 
 # python3 is the environment's, for signoff's benches and faults too
@@ -59,8 +56,8 @@ TYPICAL := build/lib/tiguard_typ_1p20V_25C.lib
 
 char: build/lib/.done
 
-build/lib/.done: build/extracted/.done tiguard/char.py tiguard/liberty.py tiguard/spice.py tiguard/verilog.py
-	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CHARTED)
+build/lib/.done: build/extracted/.done tiguard/char.py tiguard/constraint.py tiguard/liberty.py tiguard/spice.py tiguard/verilog.py
+	$(PYTHON) -m tiguard.char $(CONFIG) --out build/lib --work build/char $(CELLS)
 	$(PYTHON) -m tiguard.verilog $(TYPICAL) build/verilog
 	touch $@
 
@@ -79,6 +76,7 @@ template:
 doc: cells
 	$(PYTHON) -m tiguard.template --rst > doc/template.rst
 	$(PYTHON) -m tiguard.compare > doc/kit_comparison.rst
+	$(PYTHON) -m tiguard.compare --latch > doc/latch_comparison.rst
 	cp build/columns/columns_*.rst doc/
 
 # ---- schematic study of the latch capture path -----------------------

@@ -8,6 +8,7 @@
 .SUBCKT PULSEGEN_X1 CLK P VDD VSS
 *.PININFO CLK:I P:O VDD:B VSS:B
 *.PULSE P = CLK
+*.LOAD P = 4 HLATN_X1:G
 MNE EN CLK VSS VSS sg13_lv_nmos w=0.840u l=0.130u ng=1
 MPE EN CLK VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
 MNA A EN VSS VSS sg13_lv_nmos w=0.840u l=0.130u ng=1

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiguard import char, liberty, spice, verilog
+from tiguard import char, constraint, liberty, spice, verilog
 
 CASES = Path(__file__).parent / "cases" / "char"
 VDD   = 1.2
@@ -607,10 +607,14 @@ def test_pulse_cell_liberty(state_library):
     assert "function" not in output.attrs and "internal_node" not in output.attrs
     assert output.attrs["max_capacitance"] == pytest.approx(liberty.PULSE_LOADS[-1])
 
-    (timing,) = output.all("timing")
-    assert timing.attrs["related_pin"] == "CLK" and "when" not in timing.attrs
-    assert (timing.attrs["timing_type"], timing.attrs["timing_sense"]) == ("rising_edge", "non_unate")
-    for kind, value in (("cell_rise", 0.25), ("cell_fall", 0.75)):
+    rising, falling = output.all("timing")
+    for timing in (rising, falling):
+        assert timing.attrs["related_pin"] == "CLK" and "when" not in timing.attrs
+    assert (rising.attrs["timing_type"], rising.attrs["timing_sense"]) == ("combinational_rise", "positive_unate")
+    assert (falling.attrs["timing_type"], falling.attrs["timing_sense"]) == ("combinational_fall", "negative_unate")
+    assert [group.kind for group in rising.groups] == ["cell_rise", "rise_transition"]
+    assert [group.kind for group in falling.groups] == ["cell_fall", "fall_transition"]
+    for timing, kind, value in ((rising, "cell_rise", 0.25), (falling, "cell_fall", 0.75)):
         assert timing.find(kind).args == ["TIMING_DELAY_7x4ds1"]
         assert timing.table(kind).shape == (7, 4) and np.all(timing.table(kind) == value)
     (power,) = output.all("internal_power")
@@ -623,3 +627,155 @@ def test_state_liberty_gives_verilog(state_library):
     assert "      2'b11: IQ = 1'b1;\n" in text and "(A => Y) = (0.2000, 0.3000);" in text
     text = verilog.module(state_library.find("cell", "PULSE_X1"), "tiguard_typ_1p20V_25C", "test")
     assert "P_pulse <= #(0.2500) 1'b1;" in text and "P_pulse <= #(0.7500) 1'b0;" in text
+
+
+# ---- liberty of a latch and of constraints -------------------------
+
+LATCH_CASES = Path(__file__).parent / "cases" / "constraint"
+
+
+def latch_cell():
+    return char.read_cell(LATCH_CASES / "LATCH_X1.cdl", LATCH_CASES / "LATCH_X1.lef", LATCH_CASES / "LATCH_X1.spice")
+
+
+def test_latch_arcs():
+    data, enable = char.arcs(latch_cell())
+    assert (data.pin, data.sense, data.kind) == ("D", "negative_unate", "next")
+    assert data.states == ((("G", 1),),) and data.fall_states == ((("G", 1),),)
+    assert (enable.pin, enable.sense, enable.kind) == ("G", "non_unate", "enable")
+    assert enable.copies() == [((("D", 0),), (("D", 0),)), ((("D", 1),), (("D", 1),))]
+
+
+def test_enable_deck_stores_the_opposite_level_first():
+    cell = latch_cell()
+    _, enable = char.arcs(cell)
+    deck, timing = char.arc_deck(cell, CORNER, enable, liberty.SLEWS[0], 1.0)
+    ramp = liberty.SLEWS[0] / 0.6
+    # the enable starts high, closes, and opens again at rise_at
+    line = next(line for line in deck.splitlines() if line.startswith("vin0 "))
+    assert line.startswith(f"vin0 in0 0 pwl(0 {{vdd}} {char.START:.6g}n {{vdd}} {char.START + ramp:.6g}n 0 "
+                           f"{timing['rise_at']:.6g}n 0")
+    # copy 0 opens on D low, so D starts high and falls once the enable is closed
+    side = next(line for line in deck.splitlines() if line.startswith("vside0_D "))
+    assert side.startswith(f"vside0_D side0_D 0 pwl(0 {{vdd}} {char.START + ramp:.6g}n {{vdd}} ")
+    assert timing["rise_at"] == pytest.approx(char.START + ramp + char.PRESET)
+
+
+def latch_result(cell):
+    result = constant_result(cell, 0.4, 0.5)
+    setup = np.arange(16, dtype=float).reshape(4, 4) / 100
+    result["constraints"] = {
+        constraint.Check("setup", "D", "G", "rise"): setup,
+        constraint.Check("setup", "D", "G", "fall"): setup + 0.5,
+        constraint.Check("hold", "D", "G", "rise"): -setup,
+        constraint.Check("hold", "D", "G", "fall"): -setup - 0.5,
+        constraint.Check("width", "G", "G", "rise"): np.array([[0.3, 0.4, 0.6, 0.9]]),
+    }
+    return result
+
+
+@pytest.fixture
+def latch_library():
+    cell = latch_cell()
+    text = liberty.library_text(CORNER, "tiguard_typ_1p20V_25C", [cell], {"LATCH_X1": latch_result(cell)})
+    return liberty.parse(text)
+
+
+def test_latch_liberty(latch_library):
+    cell = latch_library.find("cell", "LATCH_X1")
+    assert cell.find("statetable") is None
+    latch = cell.find("latch")
+    assert latch.args == ["IQ", "IQN"] and latch.attrs == {"enable": "G", "data_in": "D"}
+    output = cell.find("pin", "QN")
+    assert output.attrs["function"] == "IQN"
+    data, enable = output.all("timing")
+    assert (data.attrs["related_pin"], data.attrs["timing_type"], data.attrs["timing_sense"]) == \
+        ("D", "combinational", "negative_unate")
+    assert "when" not in data.attrs
+    assert (enable.attrs["related_pin"], enable.attrs["timing_type"], enable.attrs["timing_sense"]) == \
+        ("G", "rising_edge", "non_unate")
+    assert [group.kind for group in enable.groups] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    assert cell.find("pin", "G").attrs["capacitance"] == pytest.approx(0.0045)
+
+
+def test_constraint_groups(latch_library):
+    cell = latch_library.find("cell", "LATCH_X1")
+    setup, hold = cell.find("pin", "D").all("timing")
+    assert (setup.attrs["timing_type"], setup.attrs["related_pin"]) == ("setup_falling", "G")
+    assert hold.attrs["timing_type"] == "hold_falling"
+    table = setup.table("rise_constraint")
+    # rows by D transition, columns by G transition
+    assert table[1, 2] == pytest.approx(0.06) and table[2, 1] == pytest.approx(0.09)
+    assert setup.table("fall_constraint")[0, 0] == pytest.approx(0.5)
+    assert hold.table("fall_constraint")[3, 3] == pytest.approx(-0.65)
+    assert setup.find("rise_constraint").args == [liberty.CONSTRAINT_TEMPLATE]
+    (width,) = cell.find("pin", "G").all("timing")
+    assert (width.attrs["timing_type"], width.attrs["related_pin"]) == ("min_pulse_width", "G")
+    assert width.find("rise_constraint").args == [liberty.WIDTH_TEMPLATE]
+    assert list(width.table("rise_constraint")[0]) == pytest.approx([0.3, 0.4, 0.6, 0.9])
+    assert width.find("fall_constraint") is None
+    template = latch_library.find("lu_table_template", liberty.WIDTH_TEMPLATE)
+    assert template.attrs == {"variable_1": "constrained_pin_transition"}
+
+
+def test_clock_widths_of_a_pulse_cell():
+    cell = pulsed()
+    result = constant_result(cell, 0.25, 0.75)
+    result["constraints"] = {constraint.Check("clock_low", "CLK", "CLK", "fall"): np.array([[0.5, 0.6, 0.7, 0.8]]),
+                             constraint.Check("clock_high", "CLK", "CLK", "rise"): np.array([[0.9, 1.0, 1.1, 1.2]])}
+    library = liberty.parse(liberty.library_text(CORNER, "tiguard_typ_1p20V_25C", [cell], {"PULSE_X1": result}))
+    (width,) = library.find("cell", "PULSE_X1").find("pin", "CLK").all("timing")
+    assert width.attrs["timing_type"] == "min_pulse_width"
+    assert width.table("rise_constraint")[0, 0] == pytest.approx(0.9)
+    assert width.table("fall_constraint")[0, 0] == pytest.approx(0.5)
+
+
+# ---- leakage of a latch ------------------------------------------------
+
+def test_latch_leakage_opens_on_the_wanted_level_before_closing():
+    cell = latch_cell()
+    deck, states, names = char.latch_leakage_deck(cell, CORNER)
+    assert cell.leakage_names() == ["D", "G", "QN"]
+    k = states.index((0, 0, 0))
+    # QN low needs D high while G is high; G falls first, then D
+    assert f"b{k}_G drive{k}_G 0 v = {{vdd}} * (1 + -1 * max(0, min(1, v(step) - 0)))" in deck
+    assert f"b{k}_D drive{k}_D 0 v = {{vdd}} * (1 + -1 * max(0, min(1, v(step) - 1)))" in deck
+    k = states.index((1, 1, 0))
+    assert f"b{k}_G drive{k}_G 0 v = {{vdd}} * (1 + 0 * max(0, min(1, v(step) - 0)))" in deck
+    assert f"b{k}_D drive{k}_D 0 v = {{vdd}} * (1 + 0 * max(0, min(1, v(step) - 1)))" in deck
+    assert "dc vstep 0 2 0.05" in deck and f"meas dc m0 find i(vsupply0) at=2" in deck
+    assert len(names) == 4 * len(states)
+
+
+def test_latch_leakage_power_counts_high_inputs_into_the_cell(monkeypatch, tmp_path):
+    cell = latch_cell()
+    _, states, names = char.latch_leakage_deck(cell, CORNER)
+    values = []
+    for levels in states:
+        # supply delivers 500 pA; D's source drives 200 pA into the pin, G's 100 pA
+        values += [-500e-12, 200e-12, 100e-12]
+    values += [levels[2] * VDD for levels in states]
+    text = "".join(f"{name} = {value:.6e}\n" for name, value in zip(names, values))
+    monkeypatch.setattr(char, "run_ngspice", lambda folder, deck: text)
+    powers = char.leakage_job((cell, CORNER, tmp_path / "leakage"))[3]
+    # 1.2 V times (500 + 200 D high + 100 G high) pA
+    assert powers[(0, 0, 0)] == pytest.approx(600.0)
+    assert powers[(1, 0, 1)] == pytest.approx(840.0)
+    assert powers[(1, 1, 0)] == pytest.approx(960.0)
+    assert powers[(0, 1, 1)] == pytest.approx(720.0)
+
+
+def test_clock_jobs_follow_the_latch_and_pickle(tmp_path):
+    import pickle
+    latch = latch_cell()
+    pulse = char.read_cell(CASES / "PULSE_X1.cdl", CASES / "NAND_X1.lef", CASES / "PULSE_X1.spice")
+    width = constraint.Check("width", "G", "G", "rise")
+    results = {("LATCH_X1", CORNER.name): {"constraints": {width: np.array([[0.2, 0.3, 0.5, 0.8]])},
+                                            "capacitance": {"G": (0.004, 0.005)}}}
+    jobs = char.clock_jobs([latch, pulse], [(CORNER, "case.lib")], tmp_path, results)
+    assert [job[3].kind for job in jobs] == ["clock_high", "clock_low"]
+    # four enables of 4.5 fF each
+    assert jobs[0][5] == pytest.approx(0.018)
+    assert pickle.loads(pickle.dumps(jobs))[0][6](0.51636) == pytest.approx(0.3)
+    with pytest.raises(char.CharError, match="drives LATCH_X1:G, which is not a latch enable"):
+        char.clock_jobs([pulse], [(CORNER, "case.lib")], tmp_path, results)

@@ -15,9 +15,11 @@ from pathlib import Path
 
 import numpy as np
 
+from tiguard import constraint
+from tiguard.constraint import Latch, Load
 from tiguard.files import write_text
-from tiguard.liberty import (LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition, library_text,
-                             output_edges)
+from tiguard.liberty import (CONSTRAINT_SLEWS, LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition,
+                             library_text, output_edges)
 from tiguard.netlist import logical_lines
 from tiguard.spice import (DELAY_AT, SLEW_HIGH, SLEW_LOW, SpiceError, crossing, delay, header, integral,
                            read_config, read_printed, read_wrdata, run_ngspice, subckt_ports, transition,
@@ -50,6 +52,8 @@ class CellSpec:
     area:      float = 0.0
     netlist:   str = ""
     kinds:     dict = field(default_factory=dict)
+    latch:     Latch = None
+    load:      Load = None
 
     def loads(self, output):
         return PULSE_LOADS if self.kinds.get(output) == "pulse" else LOADS
@@ -66,7 +70,7 @@ def read_cell(cdl, lef, extracted):
         text = Path(cdl).read_text()
     except OSError as error:
         raise CharError(f"{name}: cannot read {cdl}") from error
-    ports, directions, functions, kinds = None, {}, {}, {}
+    ports, directions, functions, kinds, load = None, {}, {}, {}, None
     for _, line in logical_lines(text):
         words = line.split()
         if words[:1] and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == name:
@@ -85,6 +89,8 @@ def read_cell(cdl, lef, extracted):
             except LibertyError as error:
                 raise CharError(f"{name}: function of {pin}: {error}") from error
             kinds[pin] = {"*.FUNCTION": "function", "*.NEXT": "next", "*.PULSE": "pulse"}[words[0]]
+        elif words[:1] == ["*.LOAD"]:
+            load = pulse_load(name, line)
     if ports is None:
         raise CharError(f"{name}: {cdl} has no .SUBCKT {name}")
     signals = [port for port in ports if directions.get(port) in ("I", "O")]
@@ -105,7 +111,40 @@ def read_cell(cdl, lef, extracted):
     strays = sorted(set(functions) - set(outputs))
     if strays:
         raise CharError(f"{name}: {', '.join(strays)} described but not an output")
-    return CellSpec(name, ports, inputs, outputs, functions, lef_area(lef, name), extracted, kinds)
+    pulses = [output for output in outputs if kinds[output] == "pulse"]
+    if pulses and load is None:
+        raise CharError(f"{name}: pulse output {pulses[0]} has no *.LOAD naming the latch enables it drives")
+    if load is not None and load.output not in pulses:
+        raise CharError(f"{name}: *.LOAD names {load.output}, which is not a pulse output")
+    latches = [latch_of(functions[output], inputs, output) for output in outputs if kinds[output] == "next"]
+    latches = [latch for latch in latches if latch]
+    if len(latches) > 1:
+        raise CharError(f"{name}: more than one latch output")
+    return CellSpec(name, ports, inputs, outputs, functions, lef_area(lef, name), extracted, kinds,
+                    latches[0] if latches else None, load)
+
+
+def pulse_load(name, line):
+    # *.LOAD P = 4 HLATN_X1:G, the enables that a pulse drives in use
+    match = re.fullmatch(r"\*\.LOAD\s+(\w+)\s*=\s*(\d+)\s+(\w+):(\w+)\s*", line)
+    if not match or int(match.group(2)) < 1:
+        raise CharError(f"{name}: {line.strip()!r} is not '*.LOAD OUTPUT = COUNT CELL:PIN'")
+    return Load(int(match.group(2)), match.group(3), match.group(4), match.group(1))
+
+
+def latch_of(function, inputs, output):
+    # A next-state function is a latch where one input low holds the output
+    # and high lets the other input alone set it.
+    if len(inputs) != 2:
+        return None
+    for enable, data in (inputs, inputs[::-1]):
+        holds = all(function.evaluate({enable: 0, data: level, output: stored}) == stored
+                    for level in (0, 1) for stored in (0, 1))
+        follows = [function.evaluate({enable: 1, data: level, output: stored})
+                   for level in (0, 1) for stored in (0, 1)]
+        if holds and follows in ([0, 0, 1, 1], [1, 1, 0, 0]):
+            return Latch(enable, data, output)
+    return None
 
 
 def lef_area(path, name):
@@ -154,6 +193,9 @@ def arcs(spec):
     found = []
     for output in spec.outputs:
         function = spec.functions[output]
+        if spec.latch and spec.latch.output == output:
+            found += latch_arcs(spec)
+            continue
         if spec.kinds.get(output) == "next":
             found += next_state_arcs(spec, output)
             continue
@@ -179,12 +221,20 @@ def arcs(spec):
     return found
 
 
-def next_state_arcs(spec, output):
+def latch_arcs(spec):
+    # Data to output while enabled, and the enable's rise with each data level,
+    # which moves the output one way or the other.
+    latch = spec.latch
+    levels = tuple(((latch.data, level),) for level in (0, 1))
+    return next_state_arcs(spec, latch.output, [latch.data]) + [Arc(latch.enable, latch.output, "non_unate", levels, levels, "enable")]
+
+
+def next_state_arcs(spec, output, pins=None):
     # An input edge is an arc where, from a stable output, it moves the output;
     # its side states are kept apart for the input rise and the input fall.
     function = spec.functions[output]
     found = []
-    for pin in spec.inputs:
+    for pin in pins or spec.inputs:
         others = [other for other in spec.inputs if other != pin]
         edges = {"rise": [], "fall": []}
         senses = set()
@@ -245,8 +295,10 @@ def side_source(k, pin, levels, times):
 
 def arc_deck(spec, corner, arc, slew, settle):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    preset = PRESET if arc.kind == "next" else 0.0
-    rise_at = START + preset
+    preset = PRESET if arc.kind in ("next", "enable") else 0.0
+    # An enable first closes on the opposite data level, so that its rise moves the output.
+    opened = START + ramp if arc.kind == "enable" else START
+    rise_at = opened + preset
     rise_end = rise_at + ramp + settle
     fall_at = rise_end + preset
     stop = fall_at + ramp + settle
@@ -257,18 +309,23 @@ def arc_deck(spec, corner, arc, slew, settle):
     lines += [f".include {Path(spec.netlist).resolve()}", "vhigh high 0 {vdd}"]
     vectors = []
     for k, ((rise_state, fall_state), load) in enumerate(itertools.product(arc.copies(), spec.loads(arc.output))):
-        if arc.kind == "next":
-            start = dict(start_state(spec, arc, rise_state))
+        if arc.kind in ("next", "enable"):
             nodes = {port: f"side{k}_{port}" for port, _ in rise_state}
         else:
             nodes = {port: "high" if level else "0" for port, level in rise_state}
         nodes.update({arc.pin: f"in{k}", arc.output: f"out{k}"})
         lines += copy_lines(spec, ports, k, nodes)
         if arc.kind == "next":
+            start = dict(start_state(spec, arc, rise_state))
             for port, level in rise_state:
                 levels = (start[port], level, dict(fall_state)[port])
                 lines.append(side_source(k, port, levels, (START, rise_end)))
-        lines.append(f"vin{k} in{k} 0 pwl(0 0 {rise_at:.6g}n 0 {rise_at + ramp:.6g}n {{vdd}} "
+        elif arc.kind == "enable":
+            for port, level in rise_state:
+                levels = (1 - level, level, dict(fall_state)[port])
+                lines.append(side_source(k, port, levels, (opened, rise_end)))
+        closing = f"{{vdd}} {START:.6g}n {{vdd}} {opened:.6g}n 0" if arc.kind == "enable" else "0"
+        lines.append(f"vin{k} in{k} 0 pwl(0 {closing} {rise_at:.6g}n 0 {rise_at + ramp:.6g}n {{vdd}} "
                      f"{fall_at:.6g}n {{vdd}} {fall_at + ramp:.6g}n 0)")
         lines.append(f"cload{k} out{k} 0 {load:g}p")
         vectors += [f"v(in{k})", f"v(out{k})", f"i(vsupply{k})", f"i(vin{k})"]
@@ -316,6 +373,39 @@ def leakage_deck(spec, corner):
     lines += [f".option {OPTIONS}", ".control", "op", f"print {' '.join(printed + readback)}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", states, printed + readback
+
+
+def latch_leakage_deck(spec, corner):
+    # A nodeset on the output cannot flip a latch's inner loop, so each state is
+    # reached by a DC sweep that carries the solution from point to point: the
+    # latch opens on the data level that gives the wanted output, the enable
+    # falls, and only then does the data move to the state's level.
+    latch = spec.latch
+    ports = subckt_ports(spec.netlist, spec.name)
+    lines = header(corner, f"{spec.name} leakage")
+    lines += [f".include {Path(spec.netlist).resolve()}", "vstep step 0 0"]
+    states = leakage_states(spec)
+    names = spec.leakage_names()
+    printed = []
+    for k, levels in enumerate(states):
+        values = dict(zip(names, levels))
+        setting = next(level for level in (0, 1)
+                       if spec.functions[latch.output].evaluate({latch.enable: 1, latch.data: level,
+                                                                 latch.output: 0}) == values[latch.output])
+        starts = {latch.enable: 1, latch.data: setting if not values[latch.enable] else values[latch.data]}
+        nodes = {pin: f"pin{k}_{pin}" for pin in spec.inputs}
+        nodes[latch.output] = f"held{k}_{latch.output}"
+        lines += copy_lines(spec, ports, k, nodes)
+        for phase, pin in enumerate((latch.enable, latch.data)):
+            move = values[pin] - starts[pin]
+            lines += [f"b{k}_{pin} drive{k}_{pin} 0 v = {{vdd}} * ({starts[pin]} + {move} * "
+                      f"max(0, min(1, v(step) - {phase})))",
+                      f"vin{k}_{pin} drive{k}_{pin} pin{k}_{pin} 0"]
+        printed += [f"i(vsupply{k})"] + [f"i(vin{k}_{pin})" for pin in spec.inputs]
+    readback = [f"v(held{k}_{latch.output})" for k in range(len(states))]
+    measures = [f"meas dc m{index} find {vector} at=2" for index, vector in enumerate(printed + readback)]
+    lines += [f".option {OPTIONS}", ".control", "dc vstep 0 2 0.05", *measures, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", states, [f"m{index}" for index in range(len(measures))]
 
 
 # ---- runs --------------------------------------------------------
@@ -375,6 +465,13 @@ def measure_arc(data, spec, corner, arc, timing):
             copy["input"][input_edge] = abs(integral(time_points, feed, start, end)) * 1e-9 / vdd * 1e12
             if arc.kind == "pulse":
                 continue
+            if arc.kind == "enable":
+                # the enable's rise moves the output to the data's level; its fall leaves it there
+                opened = spec.functions[arc.output].evaluate({**dict(states[0]), arc.pin: 1, arc.output: 0})
+                if input_edge == "fall":
+                    settled_at(time_points, sink, vdd if opened else 0.0, end, vdd, arc.output, k)
+                    continue
+                output_edge = "rise" if opened else "fall"
             rail = vdd if output_edge == "rise" else 0.0
             settled_at(time_points, sink, rail, end, vdd, arc.output, k)
             energy = window_energy(time_points, supply, vdd, start, end)
@@ -420,9 +517,20 @@ def arc_job(job):
 def leakage_job(job):
     spec, corner, folder = job
     began = time.perf_counter()
-    deck, states, names = leakage_deck(spec, corner)
-    text = run_ngspice(folder, deck)
-    currents = read_printed(text, names)
+    if spec.latch:
+        deck, states, names = latch_leakage_deck(spec, corner)
+        currents = read_printed(run_ngspice(folder, deck), names)
+        width = 1 + len(spec.inputs)
+        # The supply, then every input's series source, of which the high ones count.
+        # A series source's current flows into the cell, the supply's out of it.
+        sums = []
+        for k, levels in enumerate(states):
+            row = currents[width * k:width * (k + 1)]
+            sums += [row[0], -sum(current for current, level in zip(row[1:], levels) if level)]
+        currents = sums + currents[width * len(states):]
+    else:
+        deck, states, names = leakage_deck(spec, corner)
+        currents = read_printed(run_ngspice(folder, deck), names)
     held = spec.leakage_names()[len(spec.inputs):]
     readback = iter(currents[2 * len(states):])
     for levels in states:
@@ -440,9 +548,20 @@ def leakage_job(job):
     return ("leakage", spec.name, corner.name, powers, 1, time.perf_counter() - began)
 
 
+def constraint_job(job):
+    spec, corner, check, folder, load, required = job
+    try:
+        table, decks, seconds = constraint.characterise_table(spec, corner, check, folder, load, required)
+    except SpiceError as error:
+        raise CharError(str(error)) from None
+    return ("constraint", spec.name, corner.name, check, table, decks, seconds)
+
+
 def run_job(job):
     if job[0] == "arc":
         return arc_job(job[1:])
+    if job[0] == "constraint":
+        return constraint_job(job[1:])
     return leakage_job(job[1:])
 
 
@@ -472,7 +591,7 @@ def arc_tables(arc, slices, loads=LOADS):
             table = np.zeros((len(SLEWS), len(loads)))
             for index, copies in slices.items():
                 for column, load in enumerate(loads):
-                    values = [copy[edge][quantity] for copy in copies if copy["load"] == load]
+                    values = [copy[edge][quantity] for copy in copies if copy["load"] == load and edge in copy]
                     pick = worst(values) if quantity != "energy" else mean(values)
                     table[index, column] = pick
             tables[edge, quantity] = table
@@ -491,45 +610,97 @@ def pin_capacitance(copies):
 # ---- characterisation --------------------------------------------
 
 def jobs_for(specs, corners, work):
+    # Constraint tables of a latch go first, as they take longest.
     jobs = []
     for corner, _ in corners:
         for spec in specs:
             if not spec.inputs:
                 continue
             folder = Path(work) / corner.name / spec.name
+            for check in constraint.checks(spec):
+                if check.kind in constraint.LATCH:
+                    name = f"{check.kind}_{check.pin}_{check.edge}"
+                    jobs.append(("constraint", spec, corner, check, folder / name, None, None))
             jobs.append(("leakage", spec, corner, folder / "leakage"))
             for arc in arcs(spec):
                 for index in range(len(SLEWS)):
                     name = f"{arc.pin}_{arc.output}_s{index}"
                     jobs.append(("arc", spec, corner, arc, index, folder / name))
-    jobs.sort(key=lambda job: -len(job[3].states) if job[0] == "arc" else 0)
+    order = {"constraint": 0, "arc": 1, "leakage": 2}
+    jobs.sort(key=lambda job: (order[job[0]], -len(job[3].states) if job[0] == "arc" else 0))
     return jobs
 
 
+def clock_jobs(specs, corners, work, results):
+    # A pulse's trigger widths are judged against the enable width of the latch
+    # it drives, so they follow the latch's tables of the same corner.
+    jobs = []
+    names = {spec.name: spec for spec in specs}
+    for corner, _ in corners:
+        for spec in specs:
+            clocks = [check for check in constraint.checks(spec) if check.kind in constraint.CLOCK]
+            if not clocks:
+                continue
+            load = spec.load
+            latch = names.get(load.cell)
+            if latch is None or not latch.latch or latch.latch.enable != load.pin:
+                raise CharError(f"{spec.name}: its pulse drives {load.cell}:{load.pin}, which is not "
+                                f"a latch enable characterised in this run")
+            result = results[load.cell, corner.name]
+            widths = [table for check, table in result["constraints"].items() if check.kind == "width"]
+            required = constraint.least_width(CONSTRAINT_SLEWS, widths[0][0])
+            capacitance = load.count * float(np.mean(result["capacitance"][load.pin]))
+            folder = Path(work) / corner.name / spec.name
+            for check in clocks:
+                jobs.append(("constraint", spec, corner, check, folder / f"{check.kind}_{check.pin}",
+                             capacitance, required))
+    return jobs
+
+
+def pool_run(pool, jobs, collected, runs, seconds, report, began):
+    step = max(1, len(jobs) // 10)
+    for done, outcome in enumerate(pool.imap_unordered(run_job, jobs), 1):
+        kind, cell, corner = outcome[:3]
+        key = (cell, corner)
+        runs[key] = runs.get(key, 0) + outcome[-2]
+        seconds[key] = seconds.get(key, 0.0) + outcome[-1]
+        collected.setdefault(key, []).append(outcome)
+        if done % step == 0 or done == len(jobs):
+            report(f"char: {done} of {len(jobs)} decks done, {time.perf_counter() - began:.0f} s")
+
+
 def characterise(specs, corners, work, workers, report=print):
-    jobs = jobs_for(specs, corners, work)
     collected, runs, seconds = {}, {}, {}
     began = time.perf_counter()
-    step = max(1, len(jobs) // 10)
     with Pool(workers) as pool:
-        for done, outcome in enumerate(pool.imap_unordered(run_job, jobs), 1):
-            kind, cell, corner = outcome[:3]
-            key = (cell, corner)
-            runs[key] = runs.get(key, 0) + outcome[-2]
-            seconds[key] = seconds.get(key, 0.0) + outcome[-1]
-            collected.setdefault(key, []).append(outcome)
-            if done % step == 0 or done == len(jobs):
-                report(f"char: {done} of {len(jobs)} decks done, {time.perf_counter() - began:.0f} s")
+        pool_run(pool, jobs_for(specs, corners, work), collected, runs, seconds, report, began)
+        results = collect(specs, corners, collected)
+        later = clock_jobs(specs, corners, work, results)
+        if later:
+            pool_run(pool, later, collected, runs, seconds, report, began)
+            results = collect(specs, corners, collected)
+    for corner, _ in corners:
+        for spec in specs:
+            key = (spec.name, corner.name)
+            if key in runs:
+                report(f"char: {spec.name} {corner.name}: {runs[key]} runs, {seconds[key]:.1f} s")
+    total = sum(runs.values())
+    report(f"char: {total} runs in {time.perf_counter() - began:.1f} s on {workers} workers")
+    return results
 
+
+def collect(specs, corners, collected):
     results = {}
     for corner, _ in corners:
         for spec in specs:
             key = (spec.name, corner.name)
-            result = {"arcs": [], "capacitance": {}, "leakage": {}}
+            result = {"arcs": [], "capacitance": {}, "leakage": {}, "constraints": {}}
             slices = {}
             for outcome in collected.get(key, []):
                 if outcome[0] == "leakage":
                     result["leakage"] = outcome[3]
+                elif outcome[0] == "constraint":
+                    result["constraints"][outcome[3]] = outcome[4]
                 else:
                     _, _, _, arc, index, copies = outcome[:6]
                     slices.setdefault(arc, {})[index] = copies
@@ -544,10 +715,6 @@ def characterise(specs, corners, work, workers, report=print):
                     raise CharError(f"{spec.name}: input {pin} reaches no output")
                 result["capacitance"][pin] = pin_capacitance(copies)
             results[key] = result
-            if key in runs:
-                report(f"char: {spec.name} {corner.name}: {runs[key]} runs, {seconds[key]:.1f} s")
-    total = sum(runs.values())
-    report(f"char: {total} runs in {time.perf_counter() - began:.1f} s on {workers} workers")
     return results
 
 

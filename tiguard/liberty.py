@@ -13,6 +13,9 @@ import numpy as np
 SLEWS       = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS       = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 PULSE_LOADS = LOADS[:4]
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+WIDTH_TEMPLATE      = "mpw_CONSTRAINT_4x4"
 GENERATOR   = "python3 -m tiguard.char"
 
 
@@ -497,6 +500,16 @@ def library_header(corner, library):
                   f'    index_1 ("{index_line(SLEWS)}");',
                   f'    index_2 ("{index_line(loads)}");',
                   "  }"]
+    lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f'    index_1 ("{index_line(CONSTRAINT_SLEWS)}");',
+              f'    index_2 ("{index_line(CONSTRAINT_SLEWS)}");',
+              "  }",
+              f"  lu_table_template ({WIDTH_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              f'    index_1 ("{index_line(CONSTRAINT_SLEWS)}");',
+              "  }"]
     return lines
 
 
@@ -542,10 +555,18 @@ def timing_lines(spec, arc, tables):
               + table_lines(edge + "_transition", delay_template, tables[edge, "slew"], 8, loads)
               for edge in ("rise", "fall")}
     start = ["      timing () {", f'        related_pin : "{arc.pin}";']
+    # Both edges of a pulse follow the trigger's rise alone, so a timing tool
+    # carries the clock through P without a second closing edge from its fall.
     if arc.kind == "pulse":
+        return (start + ["        timing_sense : positive_unate;", "        timing_type : combinational_rise;"]
+                + pieces["rise"] + ["      }"]
+                + start + ["        timing_sense : negative_unate;", "        timing_type : combinational_fall;"]
+                + pieces["fall"] + ["      }"])
+    if arc.kind == "enable":
         return (start + ["        timing_sense : non_unate;", "        timing_type : rising_edge;"]
                 + pieces["rise"] + pieces["fall"] + ["      }"])
-    if arc.kind == "function":
+    # A latch's data arc is one group, as its enable alone gates it.
+    if arc.kind == "function" or (spec.latch and arc.output == spec.latch.output):
         return (start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
                 + pieces["rise"] + pieces["fall"] + ["      }"])
     lines = []
@@ -554,6 +575,46 @@ def timing_lines(spec, arc, tables):
                           for state in states)
         lines += start + [f"        timing_sense : {arc.sense};", "        timing_type : combinational;",
                           f'        when : "{when}";'] + pieces[output_edge] + ["      }"]
+    return lines
+
+
+CONSTRAINT_TYPES = {"setup": "setup_falling", "hold": "hold_falling"}
+
+
+def constraint_table_lines(kind, table, indent):
+    # 4x4 by constrained and related transition, or one row by the pin's own
+    pad = " " * indent
+    rows = [f'{pad}    "{index_line(row)}"' for row in table]
+    template = CONSTRAINT_TEMPLATE if table.shape[0] > 1 else WIDTH_TEMPLATE
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{index_line(CONSTRAINT_SLEWS)}");']
+    if table.shape[0] > 1:
+        lines.append(f'{pad}  index_2 ("{index_line(CONSTRAINT_SLEWS)}");')
+    lines.append(f"{pad}  values ( \\")
+    lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+    return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def constraint_lines(pin, constraints):
+    # Setup and hold of a data pin at the enable's fall, and the least widths
+    # of a pin's own high and low phases.
+    lines = []
+    tables = {(check.kind, check.edge): (check, table) for check, table in constraints.items() if check.pin == pin}
+    for kind in ("setup", "hold"):
+        found = [tables[kind, edge] for edge in ("rise", "fall") if (kind, edge) in tables]
+        if not found:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{found[0][0].related}";',
+                  f"        timing_type : {CONSTRAINT_TYPES[kind]};"]
+        for check, table in found:
+            lines += constraint_table_lines(f"{check.edge}_constraint", table, 8)
+        lines.append("      }")
+    widths = [tables[key] for key in (("width", "rise"), ("clock_high", "rise"), ("clock_low", "fall"))
+              if key in tables]
+    if widths:
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        for check, table in widths:
+            lines += constraint_table_lines(f"{check.edge}_constraint", table, 8)
+        lines.append("      }")
     return lines
 
 
@@ -571,7 +632,7 @@ def cell_lines(spec, result):
                       f'      when : "{condition(spec.leakage_names(), levels)}";',
                       f"      value : {number(leakage[levels])};", "    }"]
     for output in spec.outputs:
-        if spec.kinds.get(output) == "next":
+        if spec.kinds.get(output) == "next" and not (spec.latch and spec.latch.output == output):
             lines += statetable_lines(spec, output)
     triggers = {spec.functions[output].text.strip() for output in spec.outputs
                 if spec.kinds.get(output) == "pulse"}
@@ -583,12 +644,16 @@ def cell_lines(spec, result):
         lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};", "    }"]
+                  f"      fall_capacitance : {number(fall)};"]
+        lines += constraint_lines(pin, result.get("constraints", {}))
+        lines.append("    }")
     for output in spec.outputs:
         kind = spec.kinds.get(output, "function")
         lines += [f"    pin ({output}) {{", "      direction : output;"]
         if kind == "function":
             lines.append(f'      function : "{spec.functions[output].text}";')
+        elif spec.latch and spec.latch.output == output:
+            lines.append(f'      function : "{latch_node(spec)}";')
         elif kind == "next":
             node = state_node(spec, output)
             lines += [f'      function : "{node}";', f'      internal_node : "{node}";']
@@ -608,8 +673,18 @@ def cell_lines(spec, result):
             lines += table_lines("fall_power", power_template, tables["fall", "energy"], 8, spec.loads(output))
             lines.append("      }")
         lines.append("    }")
+    if spec.latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{spec.latch.enable}";',
+                  f'      data_in : "{spec.latch.data}";', "    }"]
     lines.append("  }")
     return lines
+
+
+def latch_node(spec):
+    # IQ follows the data pin while enabled; an output that inverts it is IQN
+    latch = spec.latch
+    follows = spec.functions[latch.output].evaluate({latch.enable: 1, latch.data: 1, latch.output: 0})
+    return "IQ" if follows else "IQN"
 
 
 def library_text(corner, library, specs, results):

@@ -2,6 +2,7 @@
 .SUBCKT PULSE_X1 CLK P VDD VSS
 *.PININFO CLK:I P:O VDD:B VSS:B
 *.PULSE P = CLK
+*.LOAD P = 4 LATCH_X1:G
 MN0 D1 CLK N1A VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
 MN1 N1A CLK VSS VSS sg13_lv_nmos w=0.42u l=0.14u ng=1
 MP0 D1 CLK P1A VDD sg13_lv_pmos w=0.42u l=0.14u ng=1

@@ -1,0 +1,3 @@
+MACRO LATCH_X1
+  SIZE 2.4 BY 3.78 ;
+END LATCH_X1

@@ -1,0 +1,305 @@
+# ------------------------------------------------------------------
+# test_constraint.py : constraint bisection and trial judging
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tiguard import char, constraint, liberty, spice
+from tiguard.constraint import Check, ConstraintError
+
+CASES  = Path(__file__).parent / "cases" / "constraint"
+CORNER = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+VDD    = 1.2
+
+
+def threshold(boundary, log=None):
+    # a trial that passes at and above the boundary
+    def trial(offsets):
+        if log is not None:
+            log.append(list(offsets))
+        return [offset >= boundary for offset in offsets]
+    return trial
+
+
+# ---- bisection ---------------------------------------------------
+
+@pytest.mark.parametrize("boundary", [0.4137, -0.4093, 0.0, 0.0009])
+def test_search_closes_on_the_boundary_from_above(boundary):
+    value, runs = constraint.search(threshold(boundary), boundary + 0.005, 0.016)
+    assert boundary <= value <= boundary + max(constraint.TOLERANCE, constraint.SHARE * abs(value)) + 1e-12
+    assert runs <= 4
+
+
+def test_search_steps_out_of_a_bracket_on_either_side():
+    for boundary in (0.5, -0.5):
+        log = []
+        value, _ = constraint.search(threshold(boundary, log), 0.0, 0.016)
+        assert boundary <= value <= boundary + constraint.SHARE * abs(value) + 1e-12
+        assert len(log) >= 3
+
+
+def test_search_stops_at_the_tolerance_just_reached():
+    # 1.9 ps apart closes, 2.1 ps apart does not
+    closed, runs = constraint.search(threshold(0.0995), 0.0995, 0.00095, copies=2, share=0, tolerance=0.002)
+    assert (closed, runs) == (pytest.approx(0.10045), 1)
+    wider = constraint.search(threshold(0.0995), 0.0995, 0.00105, copies=2, share=0, tolerance=0.002)
+    assert wider[1] == 2
+
+
+def test_search_that_never_closes_fails():
+    with pytest.raises(ConstraintError, match="did not close in 4 runs"):
+        constraint.search(lambda offsets: [False] * len(offsets), 0.0, 0.016, runs=4)
+
+
+def test_search_refuses_a_pass_at_the_floor():
+    with pytest.raises(ConstraintError, match="passes at the least offset"):
+        constraint.search(lambda offsets: [True] * len(offsets), 0.01, 0.016, floor=0.0)
+
+
+def test_search_keeps_the_conservative_side_of_a_non_monotone_trial():
+    # a lone pass below a failure is not taken as the boundary
+    def trial(offsets):
+        return [offset >= 0.3 or 0.1 <= offset < 0.11 for offset in offsets]
+    value, _ = constraint.search(trial, 0.2, 0.1, copies=5)
+    assert value >= 0.3
+
+
+def test_search_judged_copies_must_match():
+    with pytest.raises(ConstraintError, match="judged 2 copies of 3"):
+        constraint.search(lambda offsets: [True, False], 0.0, 0.016, copies=3)
+
+
+# ---- table walk ------------------------------------------------------
+
+def test_guess_from_the_neighbours():
+    table = np.array([[1.0, 2.0, np.nan], [4.0, np.nan, np.nan]])
+    assert constraint.guess(table, 0, 0) is None
+    assert constraint.guess(table, 0, 2) == 3.0
+    assert constraint.guess(table, 1, 1) == 5.0
+
+
+def test_walk_follows_a_plane_in_few_runs():
+    plane = lambda row, column: 0.3 + 0.05 * row - 0.02 * column
+    table, runs = constraint.walk(lambda row, column, offsets: [offset >= plane(row, column) for offset in offsets],
+                                  (4, 4), (-0.2, 0.8))
+    expected = np.fromfunction(np.vectorize(plane), (4, 4))
+    assert np.all(table >= expected) and np.all(table - expected <= 0.0041)
+    assert runs <= 15 * 3 + 6
+
+
+def test_walk_names_the_entry_that_fails():
+    def entry(row, column, offsets):
+        return [False] * len(offsets) if (row, column) == (1, 2) else [offset >= 0.1 for offset in offsets]
+    with pytest.raises(ConstraintError, match="entry 1,2: the bracket did not close"):
+        constraint.walk(entry, (4, 4), (-0.2, 0.8), runs=9)
+
+
+# ---- judging ---------------------------------------------------------
+
+def waves(finals, stop=8.0):
+    time_points = np.array([0.0, stop / 2, stop])
+    data = {"time": time_points * 1e-9}
+    for k, final in enumerate(finals):
+        data[f"v(out{k})"] = np.array([VDD / 2, VDD / 2, final])
+    return data
+
+
+def test_latch_output_within_a_tenth_of_the_supply():
+    copies = [{"offset": 0.1, "expected": 1}, {"offset": 0.2, "expected": 1},
+              {"offset": 0.3, "expected": 0}, {"offset": 0.4, "expected": 0}]
+    finals = [VDD * 0.901, VDD * 0.899, VDD * 0.099, VDD * 0.101]
+    assert constraint.latch_outcomes(waves(finals), copies, VDD, 8.0) == [True, False, True, False]
+
+
+@pytest.mark.parametrize("levels", [(True, False), (False, True)])
+def test_width_trial_needs_both_data_levels(levels):
+    # the least width is the greater of the two data levels' own
+    copies = [{"offset": 0.2, "expected": 1}, {"offset": 0.2, "expected": 0},
+              {"offset": 0.3, "expected": 1}, {"offset": 0.3, "expected": 0}]
+    high, low = levels
+    finals = [VDD if high else 0.0, 0.0 if low else VDD, VDD, 0.0]
+    assert constraint.latch_outcomes(waves(finals), copies, VDD, 8.0) == [False, True]
+
+
+def test_least_width_interpolates_at_the_pulse_transition():
+    required = constraint.least_width(liberty.CONSTRAINT_SLEWS, [0.25, 0.35, 0.55, 0.9])
+    # hand value: a quarter of the way from 0.51636 to 1.263 ns
+    slew = 0.51636 + 0.25 * (1.263 - 0.51636)
+    assert required(slew) == pytest.approx(0.35 + 0.25 * 0.2)
+    assert required(0.0186) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("widths", [[0.25, np.nan, 0.5, 0.9], [0.25], []])
+def test_least_width_refuses_an_incomplete_table(widths):
+    with pytest.raises(ConstraintError, match="missing or incomplete"):
+        constraint.least_width(liberty.CONSTRAINT_SLEWS[:len(widths)] if widths else (), widths)
+
+
+def pulse_waves(width, clock_high=1.0):
+    # a trigger rising at 0.2 ns and a pulse from 0.5 ns of the given width, 20 ps edges
+    time_points = np.linspace(0, 5, 5001)
+    clock = np.interp(time_points, [0, 0.19, 0.21, 0.2 + clock_high - 0.01, 0.2 + clock_high + 0.01, 5],
+                      [0, 0, VDD, VDD, 0, 0])
+    pulse = np.interp(time_points, [0, 0.49, 0.51, 0.5 + width - 0.01, 0.5 + width + 0.01, 5],
+                      [0, 0, VDD, VDD, 0, 0])
+    return {"time": time_points * 1e-9, "v(clock0)": clock, "v(out0)": pulse}
+
+
+def test_pulse_width_just_either_side_of_the_least_enable_width():
+    check = Check("clock_high", "CLK", "CLK", "rise")
+    required = lambda slew: 0.300
+    assert constraint.clock_outcomes(pulse_waves(0.301), [{}], VDD, check, 0.1, required) == [True]
+    assert constraint.clock_outcomes(pulse_waves(0.299), [{}], VDD, check, 0.1, required) == [False]
+
+
+def test_pulse_width_measured_at_half_supply():
+    check = Check("clock_high", "CLK", "CLK", "rise")
+    data = pulse_waves(0.4)
+    width, slew = constraint.pulse_width(data["time"] * 1e9, data["v(clock0)"], data["v(out0)"], VDD, check, 0.1)
+    assert width == pytest.approx(0.4, abs=1e-4)
+    assert slew == pytest.approx(0.012, abs=1e-3)
+
+
+def test_missing_pulse_fails_the_trial():
+    check = Check("clock_high", "CLK", "CLK", "rise")
+    data = pulse_waves(0.4)
+    data["v(out0)"] = np.zeros_like(data["v(out0)"])
+    assert constraint.clock_outcomes(data, [{}], VDD, check, 0.1, lambda slew: 0.1) == [False]
+
+
+# ---- waveforms -----------------------------------------------------------
+
+def test_pulse_points_keep_the_half_supply_width():
+    wide = constraint.pulse_points(1.0, 0.5, 0.2, True)
+    assert [when for when, _ in wide] == pytest.approx([0.9, 1.1, 1.4, 1.6])
+    narrow = constraint.pulse_points(1.0, 0.1, 0.2, True)
+    # a triangle that crosses half the supply at 1.0 and 1.1 ns
+    assert [when for when, _ in narrow] == pytest.approx([0.9, 1.05, 1.2])
+    assert narrow[1][1] == "{vdd*0.75}"
+
+
+# ---- cells -----------------------------------------------------------------
+
+def test_latch_found_from_the_next_state_function():
+    function = liberty.Function("(G&!D)|(!G&QN)")
+    assert char.latch_of(function, ["D", "G"], "QN") == constraint.Latch("G", "D", "QN")
+    assert char.latch_of(liberty.Function("(A&B)|((A|B)&Y)"), ["A", "B"], "Y") is None
+    assert char.latch_of(liberty.Function("(E&D)|(!E&Q)"), ["E", "D"], "Q") == constraint.Latch("E", "D", "Q")
+
+
+def test_checks_of_a_latch_and_a_pulse():
+    latch = char.read_cell(CASES / "LATCH_X1.cdl", CASES / "LATCH_X1.lef", CASES / "LATCH_X1.spice")
+    kinds = [(check.kind, check.edge) for check in constraint.checks(latch)]
+    assert kinds == [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), ("width", "rise")]
+    assert [check.pin for check in constraint.checks(latch)] == ["D"] * 4 + ["G"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("NOLOAD_X1",  "pulse output P has no \\*.LOAD"),
+    ("BADLOAD_X1", "is not '\\*.LOAD OUTPUT = COUNT CELL:PIN'"),
+])
+def test_pulse_load_refusals(name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_cell(CASES / f"{name}.cdl", CASES / "LATCH_X1.lef", CASES / "LATCH_X1.spice")
+
+
+def test_table_that_never_closes_names_cell_and_pin(tmp_path, monkeypatch):
+    latch = char.read_cell(CASES / "LATCH_X1.cdl", CASES / "LATCH_X1.lef", CASES / "LATCH_X1.spice")
+
+    def stuck(folder, deck):
+        # every copy ends at half the supply, so no offset passes
+        copies = deck.count("\nx")
+        names = " ".join(f"v(out{k})" for k in range(copies))
+        rows = [f"{when:.6e} " + " ".join("0.6" for _ in range(copies)) for when in (0.0, 1e-6)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "out.txt").write_text(f"time {names}\n" + "\n".join(rows) + "\n")
+        return ""
+    monkeypatch.setattr(constraint, "run_ngspice", stuck)
+    monkeypatch.setattr(constraint, "RUNS", 3)
+    check = Check("setup", "D", "G", "rise")
+    with pytest.raises(ConstraintError, match="LATCH_X1 setup rise of D at G at typ_1p20V_25C: entry 0,0"):
+        constraint.characterise_table(latch, CORNER, check, tmp_path, runs=3)
+
+
+def test_garbled_ngspice_output_fails(tmp_path, monkeypatch):
+    latch = char.read_cell(CASES / "LATCH_X1.cdl", CASES / "LATCH_X1.lef", CASES / "LATCH_X1.spice")
+
+    def garbled(folder, deck):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "out.txt").write_text("time v(out0)\n0 x\n1 2\n")
+        return ""
+    monkeypatch.setattr(constraint, "run_ngspice", garbled)
+    with pytest.raises(ConstraintError, match="LATCH_X1 setup rise of D at G"):
+        constraint.characterise_table(latch, CORNER, Check("setup", "D", "G", "rise"), tmp_path)
+
+
+# ---- known answer ----------------------------------------------------------
+
+def boundary(tmp_path, cell, kind, edge, centre):
+    spec = char.read_cell(CASES / f"{cell}.cdl", CASES / "LATCH_X1.lef", CASES / f"{cell}.spice")
+    run = constraint.trial_runner(spec, CORNER, Check(kind, "D", "G", edge), tmp_path / f"{cell}_{kind}")
+    value, _ = constraint.search(lambda offsets: run((0.0186, 0.0186), offsets), centre, 0.1, runs=8)
+    return value
+
+
+@pytest.mark.parametrize("kind, edge, shift", [("setup", "rise", 0.2), ("hold", "fall", -0.2)])
+def test_ideal_delay_ahead_of_a_latch_moves_its_constraint(tmp_path, kind, edge, shift):
+    plain = boundary(tmp_path, "LATCH_X1", kind, edge, 0.0)
+    delayed = boundary(tmp_path, "DELAYED_X1", kind, edge, plain + shift)
+    assert delayed - plain == pytest.approx(shift, abs=0.005)
+
+
+# ---- second simulation of the committed tables -------------------------------
+
+ROOT      = Path(__file__).parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "HLATN_X1.spice"
+TYPICAL   = ROOT / "lib" / "tiguard_typ_1p20V_25C.lib"
+
+
+def committed_entry(kind, edge):
+    # HLATN_X1's table entry at D transition 0.51636 ns and G transition 0.0186 ns
+    cell = liberty.read(TYPICAL).find("cell", "HLATN_X1")
+    timing = next(group for group in cell.find("pin", "D").all("timing")
+                  if group.attrs["timing_type"] == f"{kind}_falling")
+    return float(timing.table(f"{edge}_constraint")[1, 0])
+
+
+def sweep(tmp_path, kind, edge, value):
+    # Nine D edges 4 ps apart, the middle one at the table's value; returns
+    # the arrivals (ns before G falls) and the final QN of each.
+    header = tmp_path / "header.sp"
+    header.write_text("\n".join(spice.model_lines(CORNER)) + "\n")
+    old = "0" if edge == "rise" else "{vdd}"
+    new = "{vdd}" if edge == "rise" else "0"
+    sign = 1 if kind == "setup" else -1
+    arrivals = [value + sign * 0.004 * (k - 4) for k in range(9)]
+    middles = [3.0 - sign * arrival for arrival in arrivals]
+    ramp = 0.51636 / 0.6
+    sources = [f"vd{k} d{k} 0 pwl(0 {old} {middle - ramp / 2:.6f}n {old} {middle + ramp / 2:.6f}n {new})"
+               for k, middle in enumerate(middles)]
+    stop = max(middles) + ramp / 2 + 5.0
+    deck = (CASES / "sweep.sp").read_text().format(header=header, latch=EXTRACTED.resolve(),
+                                                   sources="\n".join(sources), stop=f"{stop:.3f}", end=f"{stop + 0.05:.3f}")
+    text = spice.run_ngspice(tmp_path / f"sweep_{kind}", deck)
+    finals = spice.read_printed(text, [f"q{k}" for k in range(9)])
+    return arrivals, finals
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+def test_committed_entry_agrees_with_a_sweep(tmp_path, kind, edge):
+    # QN ends at the new level where D came early enough (setup) and keeps the
+    # old level where D changed late enough (hold). The table's value must sit
+    # within 8 ps of the sweep's boundary; the other edge of G lies a pulse away.
+    value = committed_entry(kind, edge)
+    arrivals, finals = sweep(tmp_path, kind, edge, value)
+    captured = 0.0 if edge == "rise" else VDD
+    kept = VDD - captured
+    wanted = captured if kind == "setup" else kept
+    passed = [abs(final - wanted) <= 0.1 * VDD for final in finals]
+    assert not all(passed), "the sweep never crossed the boundary"
+    boundary = min(arrival for arrival, ok in zip(arrivals, passed) if ok)
+    assert all(ok for arrival, ok in zip(arrivals, passed) if arrival > value + 0.008)
+    assert boundary == pytest.approx(value, abs=0.008)
