@@ -2,6 +2,7 @@
 # test_verilog.py : Verilog models from a small Liberty
 # ------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 import sys
@@ -16,9 +17,21 @@ ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases" / "verilog"
 GENERATOR = "python3 -m tiguard.verilog"
 
+VIEWS     = ROOT / "verilog"
+
 
 def model(case, name="AOI21_X1"):
     cell = liberty.read(CASES / case).find("cell", name)
+    return verilog.module(cell, "tiguard_typ_1p20V_25C", GENERATOR)
+
+
+def variant_model(case, name, *changes):
+    # A fixture with pieces of text replaced; each piece must occur once.
+    text = (CASES / case).read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in {case}"
+        text = text.replace(old, new)
+    cell = liberty.parse(text).find("cell", name)
     return verilog.module(cell, "tiguard_typ_1p20V_25C", GENERATOR)
 
 
@@ -207,8 +220,15 @@ def test_pulse_model(tmp_path):
             "  assign P = P_pulse;\n\n"
             "  specify\n"
             "    (posedge CLK => (P : CLK)) = (0.2370, 0.7430);\n"
+            "    $width(posedge CLK, 0.4120);\n"
+            "    $width(negedge CLK, 0.3150);\n"
             "  endspecify\n") in text
     text_compiles(tmp_path, "PULSEGEN_X1", text)
+
+
+def test_pulse_without_widths():
+    text = model("pulse_just_after.lib", "PULSEGEN_X1")
+    assert "$width" not in text
 
 
 def test_pulse_just_after_rise(tmp_path):
@@ -297,7 +317,7 @@ def test_pulse_follows_rising_clock(tmp_path, high, flags):
 @pytest.mark.parametrize("case, cell, words", [
     ("pulse_equal.lib",      "PULSEGEN_X1", ["PULSEGEN_X1", "falls at 0.2370 ns, not after it rises at 0.2370 ns"]),
     ("pulse_early.lib",      "PULSEGEN_X1", ["PULSEGEN_X1", "falls at 0.2370 ns, not after it rises at 0.7430 ns"]),
-    ("pulse_two_groups.lib", "PULSEGEN_X1", ["PULSEGEN_X1", "P needs one rising_edge timing group"]),
+    ("pulse_two_groups.lib", "PULSEGEN_X1", ["PULSEGEN_X1", "P has two combinational_rise timing groups"]),
     ("pulse_falling.lib",    "PULSEGEN_X1", ["PULSEGEN_X1", "fall_triggered_low_pulse", "does not cover"]),
     ("c2_garbled_row.lib",   "C2_X1",       ["C2_X1", "row 'L H : N' is not"]),
     ("c2_bad_level.lib",     "C2_X1",       ["C2_X1", "row 'L X : - : N' has an input that is not L or H"]),
@@ -324,3 +344,227 @@ def test_pulse_table_of_five_loads_refused():
 def test_statetable_missing_row_refused():
     with pytest.raises(LibertyError, match="H H"):
         model("c2_missing_row.lib", "C2_X1")
+
+
+# ---- pulse arcs and widths ---------------------------------------
+
+RISE_HEAD = 'timing () {\n        related_pin : "CLK";\n        timing_sense : positive_unate;'
+FALL_HEAD = 'timing () {\n        related_pin : "CLK";\n        timing_sense : negative_unate;'
+RISE_END  = '"0.2650, 0.2660, 0.2670, 0.2680");\n        }\n'
+HIGH      = 'index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.4010'
+LOW       = 'values ("0.3010, 0.3150, 0.3260, 0.3370");'
+EXTRA_PIN = ("pin (P) {", "pin (EN) { direction : input; }\n    pin (P) {")
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([(FALL_HEAD, FALL_HEAD.replace("timing", "internal_power", 1))],
+     "P has no combinational_fall timing group"),
+    ([(RISE_HEAD, RISE_HEAD.replace("timing", "internal_power", 1))],
+     "P has no combinational_rise timing group"),
+    ([("timing_type : combinational_rise;", "timing_type : rising_edge;")],
+     "is rising_edge, expected combinational_rise or combinational_fall"),
+    ([("timing_type : combinational_fall;", "timing_type : combinational;")],
+     "is combinational, expected combinational_rise or combinational_fall"),
+    ([("timing_type : combinational_fall;", "timing_type : combinational_rise;")],
+     "P has two combinational_rise timing groups"),
+    ([("timing_sense : negative_unate;", "timing_sense : non_unate;")],
+     "combinational_fall timing group on line 41 is non_unate, expected negative_unate"),
+    ([("timing_sense : positive_unate;", "")],
+     "combinational_rise timing group on line 27 is without sense, expected positive_unate"),
+    ([(RISE_END, RISE_END + '        cell_fall (delay_7x4) { values ("0.5"); }\n')],
+     "combinational_rise timing group on line 27 holds a cell_fall table"),
+    ([EXTRA_PIN, (FALL_HEAD, FALL_HEAD.replace('"CLK"', '"EN"'))],
+     "combinational_fall is related to EN, not CLK as combinational_rise"),
+    ([EXTRA_PIN, (FALL_HEAD, FALL_HEAD.replace('"CLK"', '"CLK EN"'))],
+     "P needs one trigger pin, combinational_fall has CLK EN"),
+    ([(FALL_HEAD, FALL_HEAD.replace('"CLK"', '"Q"'))],
+     "related pin Q is not an input"),
+    ([(HIGH, HIGH.replace(", 2.5074", ""))],
+     "rise_constraint on line 11: shape 1x4, expected one row of 3 by its index"),
+    ([(HIGH, HIGH.replace("0.51636", "fast"))],
+     "index_1 '0.0186, fast, 1.263, 2.5074' is not a list of numbers"),
+    ([(HIGH, HIGH.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', ""))],
+     "rise_constraint on line 11: needs one index_1 line"),
+    ([(LOW, LOW.replace("0.3150", "0.0000"))],
+     "pin CLK: least low width 0.0000 ns is not positive"),
+    ([('related_pin : "CLK";\n        timing_type : min_pulse_width;',
+       'related_pin : "P";\n        timing_type : min_pulse_width;')],
+     "min_pulse_width timing group on line 11 is related to P, not CLK"),
+])
+def test_pulse_refused(changes, words):
+    with pytest.raises(LibertyError) as error:
+        variant_model("pulse.lib", "PULSEGEN_X1", *changes)
+    assert "cell PULSEGEN_X1:" in str(error.value) and words in str(error.value), str(error.value)
+
+
+def test_pulse_width_just_above_zero():
+    text = variant_model("pulse.lib", "PULSEGEN_X1", (LOW, LOW.replace("0.3150", "0.0001")))
+    assert "    $width(negedge CLK, 0.0001);\n" in text
+
+
+@pytest.mark.parametrize("index, slew, position", [
+    ((0.0186, 0.51636, 1.263, 2.5074), 0.3294, 1),
+    ((0.0186, 0.2, 0.5, 2.5074),       0.3294, 1),    # nearest lies below
+    ((0.0186, 0.15, 0.45, 2.5074),     0.3294, 2),    # nearest lies above
+    ((0.25, 0.75),                     0.5,    0),    # a tie takes the first
+])
+def test_nearest_entry(index, slew, position):
+    assert verilog.nearest(index, slew) == position
+
+
+# ---- latch model -------------------------------------------------
+
+SETUP_RISE = 'index_2 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.0670'
+SETUP_ROW  = '"0.0970, 0.1000, 0.1030, 0.1060"'
+SETUP_FALL = ('fall_constraint (CONSTRAINT_4x4) {\n          index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n'
+              '          index_2 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.0870')
+RISE_AXES  = ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n'
+              '          index_2 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.0670')
+G_ARC      = 'related_pin : "G";\n        timing_sense : non_unate;\n        timing_type : rising_edge;'
+G_HEAD     = 'timing () {\n        related_pin : "G";\n        timing_sense : non_unate;'
+
+
+def test_latch_model(tmp_path):
+    text = model("hlatn.lib", "HLATN_X1")
+    assert ("module HLATN_X1 (QN, D, G);\n"
+            "  output QN;\n"
+            "  input  D, G;\n\n"
+            "  reg IQ;\n"
+            "  wire D_setup;\n\n"
+            "  assign #(0.1000, 0.1200) D_setup = D;\n\n"
+            "  always @(D_setup or G)\n"
+            "    if (G) IQ = D_setup;\n\n"
+            "  assign QN = ~IQ;\n\n"
+            "  specify\n"
+            "    (D => QN) = (0.2500, 0.2300);\n"
+            "    (posedge G => (QN : D)) = (0.1500, 0.1450);\n"
+            "    $setuphold(negedge G, posedge D, 0.1000, -0.0500);\n"
+            "    $setuphold(negedge G, negedge D, 0.1200, -0.0400);\n"
+            "    $width(posedge G, 0.1800);\n"
+            "  endspecify\nendmodule\n") in text
+    text_compiles(tmp_path, "HLATN_X1", text)
+
+
+@pytest.mark.parametrize("axes, setup", [
+    (RISE_AXES.replace('index_1 ("0.0186, 0.51636, 1.263', 'index_1 ("0.0186, 0.1, 0.4'), "0.1300"),
+    (RISE_AXES.replace('index_2 ("0.0186, 0.51636, 1.263', 'index_2 ("0.0186, 0.1, 0.4'), "0.1030"),
+])
+def test_latch_setup_rows_and_columns(axes, setup):
+    # rows are D transitions, columns G transitions
+    text = variant_model("hlatn.lib", "HLATN_X1", (RISE_AXES, axes))
+    assert f"  assign #({setup}, 0.1200) D_setup = D;\n" in text
+    assert f"    $setuphold(negedge G, posedge D, {setup}, -0.0500);\n" in text
+
+
+@pytest.mark.parametrize("entry, delay", [("-0.0010", "0.0000"), ("0.0010", "0.0010")])
+def test_latch_setup_near_zero(entry, delay):
+    text = variant_model("hlatn.lib", "HLATN_X1", (SETUP_ROW, SETUP_ROW.replace("0.1000", entry)))
+    assert f"  assign #({delay}, 0.1200) D_setup = D;\n" in text
+    assert f"    $setuphold(negedge G, posedge D, {entry}, -0.0500);\n" in text
+
+
+def test_latch_true_output():
+    text = variant_model("hlatn.lib", "HLATN_X1", ('function : "IQN";', 'function : "IQ";'))
+    assert "  assign QN = IQ;\n" in text and "    (D => QN) = (0.2500, 0.2300);\n" in text
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([('enable : "G";', 'enable : "G & D";')],    "enable 'G & D' is not a single input pin"),
+    ([('enable : "G";', 'enable : "!G";')],       "enable '!G' is not a single input pin"),
+    ([('data_in : "D";', 'data_in : "QN";')],     "data_in 'QN' is not a single input pin"),
+    ([('data_in : "D";', "")],                    "data_in None is not a single input pin"),
+    ([('data_in : "D";', 'data_in : "G";')],      "latch (IQ, IQN) has G as both enable and data_in"),
+    ([('data_in : "D";', 'data_in : "D";\n      clear : "D";')],
+     "latch (IQ, IQN) has a clear, which the model does not cover"),
+    ([("latch (IQ, IQN)", "latch (IQ)")],         "latch (IQ) needs two state names"),
+    ([("latch (IQ, IQN)", "ff (IQ, IQN)")],       "other than a latch are not modelled (ff group found)"),
+    ([("    latch (IQ, IQN) {", "    latch (IQ, IQN) { }\n    latch (IQ, IQN) {")],
+     "2 latch groups found"),
+    ([("timing_type : setup_falling;", "timing_type : setup_rising;")],
+     "pin D has no setup_falling timing group related to G"),
+    ([("timing_type : hold_falling;", "timing_type : hold_rising;")],
+     "pin D has no hold_falling timing group related to G"),
+    ([(SETUP_FALL, SETUP_FALL.replace("fall_constraint", "fall_power"))],
+     "pin D: setup_falling table fall_constraint on line 10: missing"),
+    ([(SETUP_RISE, SETUP_RISE.replace(", 2.5074", ""))],
+     "setup_falling table rise_constraint on line 10: shape 4x4, expected 4x3 by its index"),
+    ([('function : "IQN";', 'function : "!D";')], "output QN has function '!D', not the latch's IQ or IQN"),
+    ([('function : "IQN";', "")],                 "output QN has function None, not the latch's IQ or IQN"),
+    ([('function : "IQN";', 'function : "IQN";\n      three_state : "G";')],
+     "latch output QN has three_state, which the model does not cover"),
+    ([(G_ARC, G_ARC.replace("rising_edge", "falling_edge"))],
+     "is falling_edge from G, expected combinational from D or rising_edge from G"),
+    ([(G_ARC, G_ARC.replace('"G"', '"D"').replace("rising_edge", "combinational"))],
+     "latch output QN has two timing groups from D"),
+    ([(G_HEAD, G_HEAD.replace("timing", "internal_power", 1))],
+     "latch output QN has no timing group from G"),
+])
+def test_latch_refused(changes, words):
+    with pytest.raises(LibertyError) as error:
+        variant_model("hlatn.lib", "HLATN_X1", *changes)
+    assert "cell HLATN_X1:" in str(error.value) and words in str(error.value), str(error.value)
+
+
+# ---- latch in simulation -----------------------------------------
+
+def bench(name):
+    return (CASES / name).read_text()
+
+
+@pytest.mark.parametrize("flags, edges", [
+    # the setup alone without specify paths, the Liberty delays with them
+    ((), [["1.0000", "1"], ["3.1000", "0"], ["6.1200", "1"], ["12.0000", "0"], ["17.0000", "1"]]),
+    (("-gspecify",),
+     [["1.1500", "1"], ["3.2300", "0"], ["6.2500", "1"], ["12.1450", "0"], ["17.1500", "1"]]),
+])
+def test_latch_delays(tmp_path, flags, edges):
+    printed = simulate(tmp_path, model("hlatn.lib", "HLATN_X1"), bench("delay_bench.v"), flags)
+    assert printed == edges
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+@pytest.mark.parametrize("start, edge, printed", [
+    ("1'b0", "1.89", ["1", "0"]),    # rising D 110 ps ahead of a 100 ps setup, captured
+    ("1'b0", "1.91", ["1", "1"]),    # rising D 90 ps ahead, not captured
+    ("1'b1", "1.87", ["0", "1"]),    # falling D 130 ps ahead of a 120 ps setup, captured
+    ("1'b1", "1.89", ["0", "0"]),    # falling D 110 ps ahead, not captured
+])
+def test_latch_setup_window(tmp_path, flags, start, edge, printed):
+    # G falls at 2 ns; the bench prints D and QN at 4 ns
+    assert simulate(tmp_path, model("hlatn.lib", "HLATN_X1"), bench("window_bench.v"),
+                    (*flags, f"-DSTART={start}", f"-DEDGE={edge}")) == [printed]
+
+
+def chain(tmp_path, text, width):
+    return simulate(tmp_path, text, bench("chain_bench.v"), ("-gspecify", f"-DWIDTH={width}"))
+
+
+# After pulse k the first stage holds D of pulse k and the second D of
+# pulse k - 1; a bit that runs through puts D of pulse k on both.
+CHAIN       = [["0", "1", "x"], ["1", "0", "0"], ["0", "1", "1"],
+               ["1", "0", "0"], ["1", "0", "1"], ["0", "1", "1"]]
+RUN_THROUGH = [[bit, "1" if bit == "0" else "0", bit] for bit, _, _ in CHAIN]
+
+
+def test_latch_chain_holds_old_bit(tmp_path):
+    # 150 ps G to QN, a 200 ps pulse and a 100 ps setup
+    assert chain(tmp_path, model("hlatn.lib", "HLATN_X1"), 0.2) == CHAIN
+
+
+def test_latch_chain_without_setup_delay_runs_through(tmp_path):
+    text = model("hlatn.lib", "HLATN_X1")
+    assert "  assign #(0.1000, 0.1200) D_setup = D;\n" in text
+    text = text.replace("assign #(0.1000, 0.1200) D_setup", "assign D_setup")
+    assert chain(tmp_path, text, 0.2) == RUN_THROUGH
+
+
+def pulse_width(text):
+    rise = re.search(r"P_pulse <= #\(([0-9.]+)\) 1'b1;", text)
+    fall = re.search(r"P_pulse <= #\(([0-9.]+)\) 1'b0;", text)
+    assert rise and fall, "PULSEGEN_X1.v has no pulse delays"
+    return float(fall[1]) - float(rise[1])
+
+
+def test_views_chain_holds_old_bit(tmp_path):
+    width = pulse_width((VIEWS / "PULSEGEN_X1.v").read_text())
+    assert chain(tmp_path, (VIEWS / "HLATN_X1.v").read_text(), f"{width:.4f}") == CHAIN

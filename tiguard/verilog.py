@@ -10,13 +10,16 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tiguard.liberty import Function, LibertyError, read
+from tiguard.liberty import SLEWS, Function, LibertyError, read
 
 GENERATOR   = "python3 -m tiguard.verilog"
 SLEW_POINTS = 7
 LOAD_POINTS = (4, 7)
 SEQUENTIAL  = ("ff", "latch", "ff_bank", "latch_bank")
 PULSE       = "rise_triggered_high_pulse"
+PULSE_ARCS  = (("combinational_rise", "positive_unate", "cell_rise"),
+               ("combinational_fall", "negative_unate", "cell_fall"))
+CENTRE_SLEW = SLEWS[SLEW_POINTS // 2]
 RULE        = "// " + "-" * 66
 
 
@@ -113,6 +116,95 @@ def paths(pin, inputs):
     return lines
 
 
+# ---- constraints -------------------------------------------------
+
+def nearest(index, slew):
+    return min(range(len(index)),
+               key=lambda position: (abs(index[position] - slew), position))
+
+
+def axis(group, name, where):
+    found = [args for key, args in group.complex if key == name]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise LibertyError(f"{where}: needs one {name} line")
+    try:
+        return [float(entry) for entry in str(found[0][0]).split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: {name} {found[0][0]!r} is not a list "
+                           "of numbers") from None
+
+
+def constraint_entry(pin, timing, kind):
+    # Constraints and widths are read at the transitions nearest the 0.3294 ns
+    # slew of the centre delay entry (0.51636 ns on the kit's constraint
+    # index), so every figure of a model belongs to one operating point.
+    where = (f"pin {pin.name}: {timing.attrs.get('timing_type')} table "
+             f"{kind} on line {timing.line}")
+    group = timing.find(kind)
+    if group is None:
+        raise LibertyError(f"{where}: missing")
+    try:
+        table = timing.table(kind)
+    except LibertyError as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+    rows = axis(group, "index_1", where)
+    if any(key == "index_2" for key, _ in group.complex):
+        columns = axis(group, "index_2", where)
+        if table.shape != (len(rows), len(columns)):
+            raise LibertyError(f"{where}: shape {table.shape[0]}x{table.shape[1]}, "
+                               f"expected {len(rows)}x{len(columns)} by its index")
+        return table[nearest(rows, CENTRE_SLEW), nearest(columns, CENTRE_SLEW)]
+    if table.shape != (1, len(rows)):
+        raise LibertyError(f"{where}: shape {table.shape[0]}x{table.shape[1]}, "
+                           f"expected one row of {len(rows)} by its index")
+    return table[0, nearest(rows, CENTRE_SLEW)]
+
+
+def constraint_group(pin, kind, related):
+    found = [timing for timing in pin.all("timing")
+             if timing.attrs.get("timing_type") == kind
+             and str(timing.attrs.get("related_pin", "")).split() == [related]]
+    if not found:
+        raise LibertyError(f"pin {pin.name} has no {kind} timing group "
+                           f"related to {related}")
+    if len(found) > 1:
+        raise LibertyError(f"pin {pin.name} has {len(found)} {kind} timing "
+                           f"groups related to {related}")
+    return found[0]
+
+
+def widths(pin):
+    found = [timing for timing in pin.all("timing")
+             if timing.attrs.get("timing_type") == "min_pulse_width"]
+    if not found:
+        return []
+    if len(found) > 1:
+        raise LibertyError(f"pin {pin.name} has {len(found)} min_pulse_width "
+                           "timing groups")
+    timing = found[0]
+    related = str(timing.attrs.get("related_pin", "")).split()
+    if related != [pin.name]:
+        raise LibertyError(f"pin {pin.name}: min_pulse_width timing group on "
+                           f"line {timing.line} is related to "
+                           f"{' '.join(related) or 'no pin'}, not {pin.name}")
+
+    lines = []
+    for kind, edge, phase in (("rise_constraint", "posedge", "high"),
+                              ("fall_constraint", "negedge", "low")):
+        if timing.find(kind) is None:
+            continue
+        value = constraint_entry(pin, timing, kind)
+        if not value > 0:
+            raise LibertyError(f"pin {pin.name}: least {phase} width "
+                               f"{value:.4f} ns is not positive")
+        lines.append(f"    $width({edge} {pin.name}, {value:.4f});")
+    if not lines:
+        raise LibertyError(f"pin {pin.name}: min_pulse_width timing group on "
+                           f"line {timing.line} has no constraint table")
+    return lines
+
+
 # ---- state and pulse models --------------------------------------
 
 def statetable_model(table, pin, inputs):
@@ -158,37 +250,173 @@ def statetable_model(table, pin, inputs):
 def pulse_model(pin, inputs):
     # The pulse rises after the rise delay and falls after the fall delay,
     # both from the rising trigger, at the centre of the tables.
-    timings = pin.all("timing")
-    if len(timings) != 1 or timings[0].attrs.get("timing_type") != "rising_edge":
-        raise LibertyError(f"pulse output {pin.name} needs one rising_edge "
-                           "timing group")
-    trigger = related_pins(pin, timings[0], inputs)
-    if len(trigger) != 1:
-        raise LibertyError(f"pulse output {pin.name} needs one trigger pin")
-    rise = centre_delay(pin, timings[0], "cell_rise")
-    fall = centre_delay(pin, timings[0], "cell_fall")
+    found = {}
+    for timing in pin.all("timing"):
+        kind = timing.attrs.get("timing_type")
+        if kind not in ("combinational_rise", "combinational_fall"):
+            raise LibertyError(f"pulse output {pin.name}: timing group on line "
+                               f"{timing.line} is {kind or 'untyped'}, expected "
+                               "combinational_rise or combinational_fall")
+        if kind in found:
+            raise LibertyError(f"pulse output {pin.name} has two {kind} "
+                               "timing groups")
+        found[kind] = timing
+
+    delays, triggers = [], []
+    for kind, sense, table in PULSE_ARCS:
+        timing = found.get(kind)
+        if timing is None:
+            raise LibertyError(f"pulse output {pin.name} has no {kind} "
+                               "timing group")
+        where = f"pulse output {pin.name}: {kind} timing group on line {timing.line}"
+        found_sense = timing.attrs.get("timing_sense")
+        if found_sense != sense:
+            raise LibertyError(f"{where} is {found_sense or 'without sense'}, "
+                               f"expected {sense}")
+        other = "cell_fall" if table == "cell_rise" else "cell_rise"
+        if timing.find(other) is not None:
+            raise LibertyError(f"{where} holds a {other} table")
+        related = related_pins(pin, timing, inputs)
+        if len(related) != 1:
+            raise LibertyError(f"pulse output {pin.name} needs one trigger pin, "
+                               f"{kind} has {' '.join(related)}")
+        triggers.append(related[0])
+        delays.append(centre_delay(pin, timing, table))
+
+    trigger = triggers[0]
+    if triggers[1] != trigger:
+        raise LibertyError(f"pulse output {pin.name}: combinational_fall is "
+                           f"related to {triggers[1]}, not {trigger} as "
+                           "combinational_rise")
+    rise, fall = delays
     if not 0 < rise < fall:
         raise LibertyError(f"pulse output {pin.name} falls at {fall:.4f} ns, "
                            f"not after it rises at {rise:.4f} ns")
+
     state = f"{pin.name}_pulse"
     lines = [f"  reg {state};", "", f"  initial {state} = 1'b0;", "",
-             f"  always @(posedge {trigger[0]}) begin",
+             f"  always @(posedge {trigger}) begin",
              f"    {state} <= #({rise:.4f}) 1'b1;",
              f"    {state} <= #({fall:.4f}) 1'b0;",
              "  end", "", f"  assign {pin.name} = {state};"]
     # The path repeats both delays from the trigger, so a simulator that
     # applies specify paths waits no longer than the model already does.
-    return lines, [f"    (posedge {trigger[0]} => ({pin.name} : {trigger[0]})) = "
+    return lines, [f"    (posedge {trigger} => ({pin.name} : {trigger})) = "
                    f"({rise:.4f}, {fall:.4f});"]
+
+
+# ---- latch model -------------------------------------------------
+
+def latch_pin(latch, attribute, inputs):
+    text = latch.attrs.get(attribute)
+    name = text.strip() if isinstance(text, str) else ""
+    if name not in inputs:
+        raise LibertyError(f"latch ({', '.join(map(str, latch.args))}) "
+                           f"{attribute} {text!r} is not a single input pin")
+    return name
+
+
+def latch_paths(pin, data, enable):
+    found = {}
+    for timing in pin.all("timing"):
+        related = str(timing.attrs.get("related_pin", "")).split()
+        kind = timing.attrs.get("timing_type", "combinational")
+        if (related, kind) not in (([data], "combinational"), ([enable], "rising_edge")):
+            raise LibertyError(f"latch output {pin.name}: timing group on line "
+                               f"{timing.line} is {kind} from "
+                               f"{' '.join(related) or 'no pin'}, expected "
+                               f"combinational from {data} or rising_edge "
+                               f"from {enable}")
+        if related[0] in found:
+            raise LibertyError(f"latch output {pin.name} has two timing "
+                               f"groups from {related[0]}")
+        found[related[0]] = timing
+
+    delays = {}
+    for name in (data, enable):
+        if name not in found:
+            raise LibertyError(f"latch output {pin.name} has no timing group "
+                               f"from {name}")
+        delays[name] = tuple(centre_delay(pin, found[name], kind)
+                             for kind in ("cell_rise", "cell_fall"))
+
+    # The path from D carries the whole Liberty delay, not the delay less the
+    # setup. Icarus times a path from the input's own change and takes the
+    # later of that and the internal delay, so a shortened path would come
+    # out short by the setup.
+    return [f"    ({data} => {pin.name}) = "
+            f"({delays[data][0]:.4f}, {delays[data][1]:.4f});",
+            f"    (posedge {enable} => ({pin.name} : {data})) = "
+            f"({delays[enable][0]:.4f}, {delays[enable][1]:.4f});"]
+
+
+def latch_model(latch, outputs, inputs):
+    names = [str(name).strip() for name in latch.args]
+    if len(names) != 2 or not all(names) or names[0] == names[1]:
+        raise LibertyError(f"latch ({', '.join(names)}) needs two state names")
+    state, inverse = names
+    for attribute in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if attribute in latch.attrs:
+            raise LibertyError(f"latch ({state}, {inverse}) has a {attribute}, "
+                               "which the model does not cover")
+    by_name = {pin.name: pin for pin in inputs}
+    enable = latch_pin(latch, "enable", by_name)
+    data = latch_pin(latch, "data_in", by_name)
+    if enable == data:
+        raise LibertyError(f"latch ({state}, {inverse}) has {data} as both "
+                           "enable and data_in")
+
+    # constraints at the fall of the enable
+    checks = {}
+    for kind in ("setup_falling", "hold_falling"):
+        timing = constraint_group(by_name[data], kind, enable)
+        checks[kind] = [constraint_entry(by_name[data], timing, table)
+                        for table in ("rise_constraint", "fall_constraint")]
+    setup_rise, setup_fall = checks["setup_falling"]
+    hold_rise, hold_fall = checks["hold_falling"]
+
+    # D reaches the state only after its setup, so the model captures exactly
+    # the D edges that timing analysis accepts. A negative setup adds no delay.
+    delayed = f"{data}_setup"
+    lines = [f"  reg {state};", f"  wire {delayed};", "",
+             f"  assign #({max(setup_rise, 0.0):.4f}, {max(setup_fall, 0.0):.4f}) "
+             f"{delayed} = {data};", "",
+             f"  always @({delayed} or {enable})",
+             f"    if ({enable}) {state} = {delayed};", ""]
+
+    specify = []
+    for pin in outputs:
+        function = pin.attrs.get("function")
+        function = function.strip() if isinstance(function, str) else function
+        if function not in (state, inverse):
+            raise LibertyError(f"output {pin.name} has function {function!r}, "
+                               f"not the latch's {state} or {inverse}")
+        for attribute in ("three_state", "pulse_clock"):
+            if attribute in pin.attrs:
+                raise LibertyError(f"latch output {pin.name} has {attribute}, "
+                                   "which the model does not cover")
+        value = state if function == state else f"~{state}"
+        lines.append(f"  assign {pin.name} = {value};")
+        specify += latch_paths(pin, data, enable)
+
+    specify += [f"    $setuphold(negedge {enable}, posedge {data}, "
+                f"{setup_rise:.4f}, {hold_rise:.4f});",
+                f"    $setuphold(negedge {enable}, negedge {data}, "
+                f"{setup_fall:.4f}, {hold_fall:.4f});"]
+    return lines, specify
 
 
 # ---- module text -------------------------------------------------
 
 def body(cell):
+    latches = cell.all("latch")
     for kind in SEQUENTIAL:
-        if cell.find(kind) is not None:
-            raise LibertyError(f"sequential cells are not modelled ({kind} "
-                               "group found)")
+        if kind != "latch" and cell.find(kind) is not None:
+            raise LibertyError(f"sequential cells other than a latch are not "
+                               f"modelled ({kind} group found)")
+    if len(latches) > 1:
+        raise LibertyError(f"{len(latches)} latch groups found, the model "
+                           "covers one")
 
     outputs, inputs = ports(cell)
     input_names = [pin.name for pin in inputs]
@@ -196,6 +424,15 @@ def body(cell):
     tables = cell.all("statetable")
     if len(tables) > 1 or (tables and len(outputs) != 1):
         raise LibertyError("only one statetable driving one output is modelled")
+    if latches and tables:
+        raise LibertyError("a latch and a statetable in one cell are not modelled")
+
+    width_checks = [line for pin in inputs for line in widths(pin)]
+    if latches:
+        assigns, specify = latch_model(latches[0], outputs, inputs)
+        return ([pin.name for pin in outputs], input_names, assigns,
+                specify + width_checks)
+
     assigns, specify = [], []
     for pin in outputs:
         if pin.attrs.get("pulse_clock") == PULSE:
@@ -213,7 +450,7 @@ def body(cell):
             function = logic(pin, input_names)
             assigns.append(f"  assign {pin.name} = {function.verilog()};")
         specify += paths(pin, input_names)
-    return [pin.name for pin in outputs], input_names, assigns, specify
+    return [pin.name for pin in outputs], input_names, assigns, specify + width_checks
 
 
 def module(cell, corner_name: str, generator: str) -> str:

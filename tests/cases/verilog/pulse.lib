@@ -1,17 +1,33 @@
-/* verilog case: PULSEGEN_X1, P a rise-triggered high pulse of CLK, 7x4 tables */
+/* verilog case: PULSEGEN_X1, P a rise-triggered high pulse of CLK, 7x4 tables,
+   least CLK widths */
 library (tiguard_typ_1p20V_25C) {
   cell (PULSEGEN_X1) {
     area : 45.9648;
     pg_pin (VDD) { pg_type : primary_power; }
     pg_pin (VSS) { pg_type : primary_ground; }
-    pin (CLK) { direction : input; clock : true; }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.4010, 0.4120, 0.4330, 0.4540");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.3010, 0.3150, 0.3260, 0.3370");
+        }
+      }
+    }
     pin (P) {
       direction : output;
       pulse_clock : rise_triggered_high_pulse;
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (delay_7x4) {
           values ("0.2050, 0.2060, 0.2070, 0.2080", \
 "0.2150, 0.2160, 0.2170, 0.2180", \
@@ -21,6 +37,11 @@ library (tiguard_typ_1p20V_25C) {
 "0.2550, 0.2560, 0.2570, 0.2580", \
 "0.2650, 0.2660, 0.2670, 0.2680");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
         cell_fall (delay_7x4) {
           values ("0.7110, 0.7120, 0.7130, 0.7140", \
 "0.7210, 0.7220, 0.7230, 0.7240", \

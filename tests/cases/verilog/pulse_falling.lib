@@ -10,8 +10,8 @@ library (tiguard_typ_1p20V_25C) {
       pulse_clock : fall_triggered_low_pulse;
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (delay_7x4) {
           values ("0.2050, 0.2060, 0.2070, 0.2080", \
 "0.2150, 0.2160, 0.2170, 0.2180", \
@@ -21,6 +21,11 @@ library (tiguard_typ_1p20V_25C) {
 "0.2550, 0.2560, 0.2570, 0.2580", \
 "0.2650, 0.2660, 0.2670, 0.2680");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
         cell_fall (delay_7x4) {
           values ("0.7110, 0.7120, 0.7130, 0.7140", \
 "0.7210, 0.7220, 0.7230, 0.7240", \

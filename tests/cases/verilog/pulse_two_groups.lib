@@ -1,4 +1,4 @@
-/* verilog case: P has two rising_edge timing groups */
+/* verilog case: P has two combinational_rise timing groups */
 library (tiguard_typ_1p20V_25C) {
   cell (PULSEGEN_X1) {
     area : 45.9648;
@@ -10,8 +10,8 @@ library (tiguard_typ_1p20V_25C) {
       pulse_clock : rise_triggered_high_pulse;
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (delay_7x4) {
           values ("0.2050, 0.2060, 0.2070, 0.2080", \
 "0.2150, 0.2160, 0.2170, 0.2180", \
@@ -20,21 +20,12 @@ library (tiguard_typ_1p20V_25C) {
 "0.2450, 0.2460, 0.2470, 0.2480", \
 "0.2550, 0.2560, 0.2570, 0.2580", \
 "0.2650, 0.2660, 0.2670, 0.2680");
-        }
-        cell_fall (delay_7x4) {
-          values ("0.7110, 0.7120, 0.7130, 0.7140", \
-"0.7210, 0.7220, 0.7230, 0.7240", \
-"0.7310, 0.7320, 0.7330, 0.7340", \
-"0.7410, 0.7420, 0.7430, 0.7440", \
-"0.7510, 0.7520, 0.7530, 0.7540", \
-"0.7610, 0.7620, 0.7630, 0.7640", \
-"0.7710, 0.7720, 0.7730, 0.7740");
         }
       }
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (delay_7x4) {
           values ("0.2050, 0.2060, 0.2070, 0.2080", \
 "0.2150, 0.2160, 0.2170, 0.2180", \
@@ -44,6 +35,11 @@ library (tiguard_typ_1p20V_25C) {
 "0.2550, 0.2560, 0.2570, 0.2580", \
 "0.2650, 0.2660, 0.2670, 0.2680");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
         cell_fall (delay_7x4) {
           values ("0.7110, 0.7120, 0.7130, 0.7140", \
 "0.7210, 0.7220, 0.7230, 0.7240", \
