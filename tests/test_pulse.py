@@ -20,6 +20,9 @@ CASES  = Path(__file__).parent / "cases" / "pulse"
 VDD    = 1.2
 CORNER = "typ_1p20V_25C"
 
+# TIGUARD_LIB_DIR points the project Liberty tests at another folder than lib/.
+LIBS   = Path(os.environ.get("TIGUARD_LIB_DIR") or ROOT / "lib")
+
 
 # ---- synthetic waveforms -----------------------------------------
 
@@ -111,28 +114,19 @@ def test_bad_waves_fail(name, stop, vdd, message):
 # ---- load and netlist --------------------------------------------
 
 def test_latch_load():
+    # four G pins of 2 fF
     assert pulse.latch_load(CASES / "latch.lib") == pytest.approx(8.0)
+    assert pulse.latch_load(CASES / "pulsegen_ps.lib") == pytest.approx(8.0)
 
 
-@pytest.mark.parametrize("name, message", [("nocell.lib", "no cell sg13g2_dlhq_1"),
-                                           ("nocap.lib", "GATE of sg13g2_dlhq_1 has no positive capacitance"),
-                                           ("missing.lib", "does not exist")])
+@pytest.mark.parametrize("name, message", [("nocell.lib", "nocell.lib: no cell HLATN_X1 for the latch load"),
+                                           ("nopin.lib", "nopin.lib: cell HLATN_X1 has no pin G"),
+                                           ("nocap.lib", "G of HLATN_X1 has no positive capacitance"),
+                                           ("missing.lib", "missing.lib for the latch load does not exist")])
 def test_bad_load_fails(name, message):
     with pytest.raises(pulse.PulseError, match=message):
         pulse.latch_load(CASES / name)
 
-
-def test_kit_load_is_near_nine_femtofarads():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: the kit library cannot be read"
-    assert pulse.latch_load(pulse.kit_liberty(CORNER)) == pytest.approx(4 * 2.28336)
-
-
-def test_kit_liberty_of_unknown_kit_fails(monkeypatch):
-    with pytest.raises(pulse.PulseError, match="sg13g2_stdcell_nokit.lib for the latch load does not exist"):
-        pulse.latch_load(pulse.kit_liberty("nokit"))
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(pulse.PulseError, match="PDK_ROOT is not set"):
-        pulse.kit_liberty(CORNER)
 
 def test_ports_follow_the_subckt_line():
     ports = pulse.subckt_ports(CASES / "continued.spice")
@@ -151,6 +145,13 @@ def test_bad_netlist_fails(name, message):
 
 
 # ---- command -----------------------------------------------------
+
+def bench_root(folder, name="pulsegen.lib"):
+    # a project root whose corner Liberty is a made-up one
+    (folder / "lib").mkdir(parents=True)
+    shutil.copy(CASES / name, folder / "lib" / f"tiguard_{CORNER}.lib")
+    return folder
+
 
 def bench(folder, root=ROOT, **settings):
     environment = {name: value for name, value in os.environ.items()
@@ -189,7 +190,8 @@ def test_command_ngspice_error_fails(tmp_path):
     # The header lacks the kit models, so the cell's devices are unknown.
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    result = bench(tmp_path, netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
+    result = bench(tmp_path / "bench", bench_root(tmp_path / "root"),
+                   netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
     assert result.returncode != 0
     assert "ngspice failed" in result.stderr
     assert "width_ps" not in result.stdout
@@ -205,6 +207,15 @@ def test_bad_setting_fails(monkeypatch, capsys, tmp_path, name, value, message):
     assert pulse.main() == 1
     printed = capsys.readouterr()
     assert message in printed.err and printed.out == ""
+
+
+def test_command_without_latch_fails(tmp_path):
+    result = bench(tmp_path / "bench", bench_root(tmp_path / "root", "nocell.lib"),
+                   netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
+    assert result.returncode != 0
+    assert "no cell HLATN_X1 for the latch load" in result.stderr
+    assert result.stdout == ""
+
 
 def test_command_prints_height_of_low_pulse(monkeypatch, capsys):
     monkeypatch.setattr(pulse, "run", lambda: pulse.print_figures(
@@ -249,23 +260,32 @@ def test_width_matches_ngspice_measure(tmp_path):
 
     # The bench starts in a root whose Liberty is made up, so it runs to the end and
     # then fails on the comparison; the schematic netlist has no Liberty of its own.
-    root = tmp_path / "root"
-    (root / "lib").mkdir(parents=True)
-    shutil.copy(CASES / "pulsegen.lib", root / "lib" / f"tiguard_{CORNER}.lib")
+    root = bench_root(tmp_path / "root")
     result = bench(tmp_path / "bench", root, netlist=netlist, header=header)
     assert result.returncode == 1, result.stderr
     assert "the Liberty disagrees with the bench: liberty_rise_err_pct" in result.stderr
     measured = figures(result.stdout)
-    assert measured["load_ff"] == pytest.approx(4 * 2.28336)
+    assert measured["load_ff"] == pytest.approx(4 * 2.0)
     assert {figure for figure, *_ in pulse.COMPARISONS} <= set(measured)
+    assert set(TRIALS) <= set(measured)
+    assert measured["clk_high_ps"] == pytest.approx(900)
 
-    # ngspice measure on its own deck
+    # the least G width at P's measured rise transition, on the table's first segment
+    transition = measured["rise_transition_ps"]
+    assert 18.6 < transition < 516.36
+    assert measured["g_least_ps"] == pytest.approx(400 + 100 * (transition - 18.6) / 497.76, abs=1e-3)
+
+    # ngspice measure on its own deck, with a copy on the high trial's CLK
     ports = next(line.split()[2:] for line in netlist.read_text().splitlines()
                  if line.upper().startswith(".SUBCKT PULSEGEN_X1"))
     nodes = {"CLK": "clk", "P": "p", "VDD": "vdd", "VSS": "0"}
+    high = {"CLK": "clk_high", "P": "p_high", "VDD": "vdd", "VSS": "0"}
+    ramp = 0.0186 / 0.6
     deck = string.Template((CASES / "second.sp").read_text()).substitute(
         HEADER=header, NETLIST=netlist, NODES=" ".join(nodes[port] for port in ports),
-        VDD=VDD, HALF=VDD / 2, RAMP=f"{0.174 / 0.6:.6g}", LOAD=f"{measured['load_ff']:.6g}")
+        HIGH_NODES=" ".join(high[port] for port in ports),
+        VDD=VDD, HALF=VDD / 2, RAMP=f"{0.174 / 0.6:.6g}", LOAD=f"{measured['load_ff']:.6g}",
+        TRIAL_RAMP=f"{ramp:.6g}", TRIAL_FLAT=f"{measured['clk_high_ps'] / 1e3 - ramp:.6g}")
     folder = tmp_path / "second"
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
@@ -273,11 +293,14 @@ def test_width_matches_ngspice_measure(tmp_path):
     second = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert second.returncode == 0, second.stdout[-2000:]
-    match = re.search(r"^width\s*=\s*(\S+)", second.stdout, re.MULTILINE)
-    assert match, f"ngspice measured no width:\n{second.stdout[-2000:]}"
-    width = float(match.group(1)) * 1e12
+    widths = {}
+    for name in ("width", "high"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", second.stdout, re.MULTILINE)
+        assert match, f"ngspice measured no {name}:\n{second.stdout[-2000:]}"
+        widths[name] = float(match.group(1)) * 1e12
 
-    assert measured["width_ps"] == pytest.approx(width, rel=0.02)
+    assert measured["width_ps"] == pytest.approx(widths["width"], rel=0.02)
+    assert measured["p_at_high_ps"] == pytest.approx(widths["high"], rel=0.02)
 
 
 
@@ -346,6 +369,196 @@ def test_currents_read():
         pulse.read_currents(CASES / "good.txt")
 
 
+# ---- CLK width trials --------------------------------------------
+
+WIDTHS = {"clk_high_ps": 900.0, "clk_low_ps": 600.0}
+
+# P's width at each trial, of a least G width of 500 ps
+TRIALS = {"clk_high_ps":        900.0,
+          "p_at_high_ps":       700.0,
+          "clk_high_short_ps":  630.0,
+          "p_at_high_short_ps": 300.0,
+          "clk_low_ps":         600.0,
+          "p_at_low_ps":        650.0,
+          "clk_low_short_ps":   420.0,
+          "p_at_low_short_ps":  0.0,
+          "g_least_ps":         500.0}
+
+
+def levels_wave(time_points, levels):
+    # a trial's CLK from its plan, in V
+    times = [0] + [when for when, _ in levels]
+    return np.interp(time_points, times, [0] + [VDD * level for _, level in levels])
+
+
+def trial_waves(plan, widths, peaks=None):
+    # CLK of each trial, and P as 0.1 ns ramps around a 50% width after its last CLK rise
+    peaks = peaks or {}
+    time_points = np.arange(0, 8.0005, 0.001)
+    columns = {}
+    for trial in plan:
+        name = trial["name"]
+        clock = levels_wave(time_points, trial["levels"])
+        rise_at = trial["levels"][0 if trial["rises"] == 1 else 4][0]
+        flat = widths[name] / 1e3 - 0.1
+        pulse_wave = trapezoid(time_points, rise_at + 0.3, 0.1, flat, peaks.get(name, VDD))
+        if trial["rises"] == 2:
+            pulse_wave += trapezoid(time_points, trial["levels"][0][0] + 0.3, 0.1, 0.6, VDD)
+        columns[f"v(clk_{name})"], columns[f"v(p_{name})"] = clock, pulse_wave
+    return time_points, columns
+
+
+def write_waves(path, time_points, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time_points * 1e-9] + list(columns.values()))
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trial_plan_widths_at_half_swing():
+    plan = pulse.trial_plan(WIDTHS)
+    assert [trial["name"] for trial in plan] == ["high", "high_short", "low", "low_short"]
+    time_points = np.arange(0, 8.0005, 0.0005)
+    for trial, width in zip(plan, (900, 630, 600, 420)):
+        clock = levels_wave(time_points, trial["levels"])
+        if trial["phase"] == "high":
+            start = spice.crossing(time_points, clock, VDD / 2, "rise")
+            end = spice.crossing(time_points, clock, VDD / 2, "fall", start)
+        else:
+            start = spice.crossing(time_points, clock, VDD / 2, "fall")
+            end = spice.crossing(time_points, clock, VDD / 2, "rise", start)
+        assert (end - start) * 1e3 == pytest.approx(width, abs=1e-6)
+        # 20-80% of the CLK edge takes the trial's transition
+        assert spice.transition(time_points, clock, VDD, "rise") == pytest.approx(0.0186, abs=1e-3)
+        assert trial["stop"] >= trial["levels"][-1][0] + pulse.SETTLE
+
+
+def test_trial_width_shorter_than_its_ramp_fails():
+    # 70% of 44 ps is 30.8 ps, just short of the 31 ps ramp
+    assert len(pulse.trial_plan({"clk_high_ps": 44.4, "clk_low_ps": 600.0})) == 4
+    message = "CLK high width 30.8 ps is shorter than the trial's 31 ps CLK ramp"
+    with pytest.raises(pulse.PulseError, match=message):
+        pulse.trial_plan({"clk_high_ps": 44.0, "clk_low_ps": 600.0})
+
+
+def test_trial_deck_has_a_copy_and_clock_per_trial():
+    plan = pulse.trial_plan(WIDTHS)
+    deck = pulse.trial_deck_text(CORNER, "header.spice", "cells.spice", ["VSS", "P", "VDD", "CLK"], 8.0, plan)
+    assert deck.startswith("* PULSEGEN_X1 CLK width trials")
+    for trial in plan:
+        name = trial["name"]
+        assert re.search(rf"^x{name}\s+0 p_{name} trial clk_{name} PULSEGEN_X1$", deck, re.MULTILINE)
+        assert re.search(rf"^vclk_{name}\s+clk_{name} 0 pwl\(0 0 0.2n 0 ", deck, re.MULTILINE)
+        assert re.search(rf"^cload_{name}\s+p_{name} 0 {{load}}$", deck, re.MULTILINE)
+    assert deck.count("PULSEGEN_X1\n") == 4
+    assert f"tran 0.0005n {max(trial['stop'] for trial in plan):.6g}n 0 0.005n" in deck
+
+
+def test_trial_figures_from_waves(tmp_path):
+    plan = pulse.trial_plan(WIDTHS)
+    widths = {"high": 700, "high_short": 450, "low": 650, "low_short": 0}
+    time_points, columns = trial_waves(plan, widths, {"low_short": 0.4 * VDD})
+    figures = pulse.trial_figures(write_waves(tmp_path / "out.txt", time_points, columns), plan, VDD)
+    assert figures == pytest.approx({"clk_high_ps": 900, "p_at_high_ps": 700,
+                                     "clk_high_short_ps": 630, "p_at_high_short_ps": 450,
+                                     "clk_low_ps": 600, "p_at_low_ps": 650,
+                                     "clk_low_short_ps": 420, "p_at_low_short_ps": 0}, abs=0.01)
+
+
+def test_low_trial_measures_the_second_pulse():
+    # the first pulse is 700 ps wide, the one after the second rise 320 ps
+    plan = pulse.trial_plan(WIDTHS)
+    low = plan[2]
+    time_points, columns = trial_waves([low], {"low": 320})
+    width = pulse.trial_width(time_points, columns["v(clk_low)"], columns["v(p_low)"], VDD, 2)
+    assert width == pytest.approx(320, abs=0.01)
+    first = pulse.trial_width(time_points, columns["v(clk_low)"], columns["v(p_low)"], VDD, 1)
+    assert first == pytest.approx(700, abs=0.01)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("stuck",   "CLK high trial: P is still above 50% of VDD at the end, 8 ns"),
+    ("column",  "no column v\\(p_low_short\\)"),
+    ("short",   "waveforms end at 5 ns, before"),
+    ("flat",    "CLK low trial: CLK rises through 50% of VDD only 1 of 2 times"),
+])
+def test_bad_trial_waves_fail(tmp_path, edit, message):
+    plan = pulse.trial_plan(WIDTHS)
+    time_points, columns = trial_waves(plan, {"high": 700, "high_short": 450, "low": 650, "low_short": 500})
+    if edit == "stuck":
+        columns["v(p_high)"] = np.where(time_points > 0.6, VDD, 0.0)
+    elif edit == "column":
+        del columns["v(p_low_short)"]
+    elif edit == "short":
+        cut = time_points <= 5
+        time_points, columns = time_points[cut], {name: wave[cut] for name, wave in columns.items()}
+    else:
+        columns["v(clk_low)"] = levels_wave(time_points, plan[2]["levels"][:4])
+    with pytest.raises(pulse.PulseError, match=message):
+        pulse.trial_figures(write_waves(tmp_path / "out.txt", time_points, columns), plan, VDD)
+
+
+def test_missing_trial_waves_fail(tmp_path):
+    with pytest.raises(pulse.PulseError, match="no waveform file"):
+        pulse.trial_figures(tmp_path / "out.txt", pulse.trial_plan(WIDTHS), VDD)
+
+
+def test_trials_that_go_the_right_way_pass():
+    assert pulse.width_failures(TRIALS, CORNER) == []
+
+
+@pytest.mark.parametrize("name, value, message", [
+    # P 1 ps either side of the least G width of 500 ps, and on it
+    ("p_at_high_ps",       501.0, None),
+    ("p_at_high_ps",       500.0, None),
+    ("p_at_high_ps",       499.0, "CLK high width 900 ps at typ_1p20V_25C: P is only 499 ps wide, "
+                                  "short of HLATN_X1's least G width 500 ps"),
+    ("p_at_high_short_ps", 499.0, None),
+    ("p_at_high_short_ps", 500.0, "CLK high width 900 ps at typ_1p20V_25C: 30% short of it, at 630 ps, "
+                                  "P is still 500 ps wide, not below HLATN_X1's least G width 500 ps"),
+    ("p_at_high_short_ps", 501.0, "30% short of it, at 630 ps, P is still 501 ps wide"),
+    ("p_at_low_ps",        501.0, None),
+    ("p_at_low_ps",        499.0, "CLK low width 600 ps at typ_1p20V_25C: P is only 499 ps wide"),
+    ("p_at_low_short_ps",  499.0, None),
+    ("p_at_low_short_ps",  501.0, "CLK low width 600 ps at typ_1p20V_25C: 30% short of it, at 420 ps, "
+                                  "P is still 501 ps wide"),
+    # the least G width 1 ps either side of P at the stated widths
+    ("g_least_ps",         649.0, None),
+    ("g_least_ps",         651.0, "CLK low width 600 ps at typ_1p20V_25C: P is only 650 ps wide, short of "
+                                  "HLATN_X1's least G width 651 ps"),
+    ("g_least_ps",         301.0, None),
+    ("g_least_ps",         299.0, "CLK high width 900 ps at typ_1p20V_25C: 30% short of it, at 630 ps, "
+                                  "P is still 300 ps wide, not below HLATN_X1's least G width 299 ps"),
+])
+def test_width_rule_edges(name, value, message):
+    failures = pulse.width_failures(TRIALS | {name: value}, CORNER)
+    if message is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and message in failures[0]
+
+
+def test_every_wrong_trial_is_named():
+    wrong = TRIALS | {"p_at_high_ps": 400.0, "p_at_low_short_ps": 600.0}
+    failures = pulse.width_failures(wrong, "slow_1p08V_125C")
+    assert [failure.split(":")[0] for failure in failures] == [
+        "CLK high width 900 ps at slow_1p08V_125C", "CLK low width 600 ps at slow_1p08V_125C"]
+
+
+def test_command_fails_on_a_wrong_width(monkeypatch, capsys):
+    wrong = TRIALS | {"p_at_low_short_ps": 640.0}
+    failures = pulse.width_failures(wrong, CORNER)
+    monkeypatch.setattr(pulse, "run", lambda: (pulse.print_figures(wrong), pulse.judge(STATED, STATED, failures)))
+    assert pulse.main() == 1
+    printed = capsys.readouterr()
+    assert "p_at_low_short_ps = 640\n" in printed.out and "g_least_ps = 500\n" in printed.out
+    assert "liberty_rise_err_pct = 0\n" in printed.out
+    assert "pulse: CLK low width 600 ps at typ_1p20V_25C: 30% short of it" in printed.err
+    assert "the Liberty disagrees" not in printed.err
+
+
 # ---- liberty -----------------------------------------------------
 
 # At 0.174 ns and 10 fF the point lies 0.74 of the way from 0.1 to 0.2 ns
@@ -370,11 +583,10 @@ def test_liberty_interpolated_by_hand(name):
 
 @pytest.mark.parametrize("name, message", [
     ("nopulsegen.lib",  "nopulsegen.lib: no cell PULSEGEN_X1"),
-    ("norising.lib",    "pin P of PULSEGEN_X1 has 0 timing groups from CLK of type rising_edge"),
     ("noleakage.lib",   "PULSEGEN_X1 has no leakage_power when !CLK"),
     ("nofallpower.lib", "has no fall_power table"),
     ("thresholds.lib",  "slew_lower_threshold_pct_rise is 10.0, the bench measures at 20"),
-    ("garbled.lib",     "garbled.lib: line 66: end of text inside timing"),
+    ("garbled.lib",     "garbled.lib: line 92: end of text inside timing"),
     ("missing.lib",     "Liberty file .*missing.lib of the corner does not exist"),
 ])
 def test_bad_liberty_fails(name, message):
@@ -382,11 +594,171 @@ def test_bad_liberty_fails(name, message):
         pulse.liberty_figures(CASES / name, 10.0)
 
 
+def variant(folder, edits, name="pulsegen.lib"):
+    # the made-up library with each edit made exactly once
+    text = (CASES / name).read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"{old!r} is not in {name} exactly once"
+        text = text.replace(old, new)
+    path = folder / "variant.lib"
+    path.write_text(text)
+    return path
+
+
+RISE_ARC = ('''        timing_sense : positive_unate;
+        timing_type : combinational_rise;''')
+FALL_ARC = ('''        timing_sense : negative_unate;
+        timing_type : combinational_fall;''')
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([(RISE_ARC, "        timing_sense : non_unate;\n        timing_type : rising_edge;")],
+     "timing group from CLK on line 68 is of type rising_edge, not combinational_rise or combinational_fall"),
+    ([(RISE_ARC, "        timing_sense : non_unate;\n        timing_type : combinational_rise;")],
+     "is combinational_rise with timing_sense non_unate, not positive_unate"),
+    ([(FALL_ARC, "        timing_type : combinational_fall;")],
+     "is combinational_fall with timing_sense None, not negative_unate"),
+    ([(FALL_ARC, "        timing_sense : negative_unate;\n        timing_type : combinational;")],
+     "is of type combinational, not combinational_rise or combinational_fall"),
+    ([("        cell_rise (DELAY_3x2) {", "        cell_fall (DELAY_3x2) {")],
+     "is combinational_rise but holds a cell_fall table"),
+    ([('''      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;''', '''      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;''')],
+     "pin P of PULSEGEN_X1 has no combinational_fall timing group from CLK"),
+    ([('''      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;''', '''      timing () {
+        related_pin : "CLK D";
+        timing_sense : positive_unate;''')],
+     "pin P of PULSEGEN_X1 has no combinational_rise timing group from CLK"),
+])
+def test_pulse_arcs_of_another_form_fail(tmp_path, edits, message):
+    with pytest.raises(pulse.PulseError, match=message):
+        pulse.liberty_figures(variant(tmp_path, edits), 10.0)
+
+
+def arc_groups(text):
+    # the text of P's two timing groups, from the rise group to the internal power
+    start = text.index("        cell_rise (DELAY_3x2)")
+    return text[text.rindex("      timing () {", 0, start):text.index("      internal_power", start)]
+
+
+def test_old_single_arc_fails():
+    # the former form, one rising_edge group with all four tables
+    text = (CASES / "pulsegen.lib").read_text()
+    both = arc_groups(text)
+    single = (both.replace(RISE_ARC, "        timing_sense : non_unate;\n        timing_type : rising_edge;")
+                  .replace("      }\n      timing () {\n        related_pin : \"CLK\";\n" + FALL_ARC + "\n", ""))
+    assert single.count("timing ()") == 1 and single.count("related_pin") == 1
+    with pytest.raises(pulse.liberty.LibertyError, match="is of type rising_edge"):
+        pulse.stated_figures(pulse.liberty.parse(text.replace(both, single)), "single.lib", 10.0)
+
+
+def test_duplicated_arc_fails():
+    text = (CASES / "pulsegen.lib").read_text()
+    both = arc_groups(text)
+    fall = both[both.index("      timing () {", 1):]
+    with pytest.raises(pulse.liberty.LibertyError,
+                       match="on line 98 is a second combinational_fall group, after line 83"):
+        pulse.stated_figures(pulse.liberty.parse(text.replace(both, both + fall)), "twice.lib", 10.0)
+
+
 def test_project_liberty_has_every_figure():
     for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
-        stated = pulse.liberty_figures(ROOT / pulse.LIBERTY.format(corner=corner), 9.0)
+        path = LIBS / pulse.LIBERTY.format(corner=corner).split("/")[-1]
+        load = pulse.latch_load(path)
+        assert 0 < load <= pulse.liberty.PULSE_LOADS[-1] * 1e3
+        stated = pulse.liberty_figures(path, load)
         assert set(stated) == set(STATED)
         assert 0 < stated["rise_ps"] < stated["fall_ps"]
+        widths = pulse.liberty_clock_widths(path)
+        assert set(widths) == {"clk_high_ps", "clk_low_ps"}
+        assert pulse.liberty_gate_width(path, stated["rise_transition_ps"]) > 0
+
+
+@pytest.mark.parametrize("name", ["pulsegen.lib", "pulsegen_ps.lib"])
+def test_clock_widths_at_the_trial_transition(name):
+    # the first entry of each table, in ps
+    assert pulse.liberty_clock_widths(CASES / name) == pytest.approx({"clk_high_ps": 900, "clk_low_ps": 600})
+
+
+@pytest.mark.parametrize("name", ["pulsegen.lib", "pulsegen_ps.lib"])
+@pytest.mark.parametrize("transition, least", [
+    # 41.4 of the 497.76 ps from the first point to the second, from 400 to 500 ps
+    (60.0,  408.317),
+    # 383.64 of the 746.64 ps from the second point to the third, from 500 to 600 ps
+    (900.0, 551.382),
+    (18.6,  400.0),
+    (2507.4, 800.0),
+])
+def test_gate_width_interpolated_by_hand(name, transition, least):
+    assert pulse.liberty_gate_width(CASES / name, transition) == pytest.approx(least, abs=1e-3)
+
+
+@pytest.mark.parametrize("transition, message", [
+    (18.5,   "the transition 0.0185 is outside its index 0.0186 to 2.5074"),
+    (2507.6, "the transition 2.5076 is outside its index 0.0186 to 2.5074"),
+])
+def test_gate_width_outside_its_index_fails(transition, message):
+    with pytest.raises(pulse.PulseError, match=f"pulsegen.lib: rise_constraint table on line 126: {message}"):
+        pulse.liberty_gate_width(CASES / "pulsegen.lib", transition)
+
+
+CLOCK_GROUP = '''        related_pin : "CLK";
+        timing_type : min_pulse_width;'''
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([(CLOCK_GROUP, CLOCK_GROUP.replace("min_pulse_width", "minimum_period"))],
+     "pin CLK of PULSEGEN_X1 has 0 timing groups from CLK of type min_pulse_width, not one"),
+    ([(CLOCK_GROUP, CLOCK_GROUP + "\n      }\n      timing () {\n" + CLOCK_GROUP)],
+     "pin CLK of PULSEGEN_X1 has 2 timing groups from CLK of type min_pulse_width, not one"),
+    ([("fall_constraint (WIDTH_4)", "fall_transition (WIDTH_4)")],
+     "timing group on line 52 has no fall_constraint table"),
+    ([('values ("0.60, 0.70, 0.80, 1.00")', 'values ("0.60, 0.70, 0.8x, 1.00")')],
+     "fall_constraint table row '0.60, 0.70, 0.8x, 1.00' is not a list of numbers"),
+    ([('values ("0.90, 1.00, 1.10, 1.30")', 'values ("0.90, 1.00, 1.10")')],
+     "rise_constraint table on line 55: values are 1x3, the index 1x4"),
+    ([('values ("0.90, 1.00, 1.10, 1.30")', 'values ("0.90", "1.00", "1.10", "1.30")')],
+     "values are 4x1, the index 1x4"),
+    ([('values ("0.90, 1.00, 1.10, 1.30")', 'values ("0, 1.00, 1.10, 1.30")')],
+     "rise_constraint table on line 55 holds a width that is not positive"),
+    ([("rise_constraint (WIDTH_4) {\n          index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n"
+       "          values (\"0.90",
+       "rise_constraint (WIDTH_5) {\n          index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n"
+       "          values (\"0.90")],
+     "rise_constraint table on line 55 names no template of the library"),
+    ([("    variable_1 : constrained_pin_transition;\n",
+       "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n")],
+     "template WIDTH_4 does not index constrained_pin_transition alone"),
+    ([('time_unit : "1ns"', 'time_unit : "one ns"')],
+     "time_unit 'one ns' is not a number and a prefixed s"),
+])
+def test_bad_clock_width_fails(tmp_path, edits, message):
+    with pytest.raises(pulse.PulseError, match=re.escape(message)):
+        pulse.liberty_clock_widths(variant(tmp_path, edits))
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("cell (HLATN_X1)", "cell (LATN_X1)")], "variant.lib: no cell HLATN_X1"),
+    ([("    pin (G) {", "    pin (GATE) {")], "cell HLATN_X1 has no pin G"),
+    ([('        related_pin : "G";', '        related_pin : "D";')],
+     "pin G of HLATN_X1 has 0 timing groups from G of type min_pulse_width, not one"),
+    ([("        rise_constraint (WIDTH_4) {\n          index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n"
+       "          values (\"0.40",
+       "        fall_constraint (WIDTH_4) {\n          index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n"
+       "          values (\"0.40")],
+     "timing group on line 123 has no rise_constraint table"),
+    ([('index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.40',
+       'index_1 ("0.0186, 1.263, 0.51636, 2.5074");\n          values ("0.40')],
+     "rise_constraint table on line 126: the transition index is not two or more rising points"),
+])
+def test_bad_gate_width_fails(tmp_path, edits, message):
+    with pytest.raises(pulse.PulseError, match=re.escape(message)):
+        pulse.liberty_gate_width(variant(tmp_path, edits), 60.0)
 
 
 def test_bilinear_between_and_on_points():

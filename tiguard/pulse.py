@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,15 +11,14 @@ import numpy as np
 
 from tiguard import liberty, spice
 from tiguard.bench import BenchError, corner_settings, print_figures, setting
-from tiguard.compare import KIT_LIB
 from tiguard.spice import SpiceError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
 
 CELL         = "PULSEGEN_X1"
 PORTS        = ("CLK", "P", "VDD", "VSS")
 NODES        = {"CLK": "clk", "P": "p", "VDD": "supply", "VSS": "0"}
 HELD         = {"CLK": "held", "P": "held_p", "VDD": "held", "VSS": "0"}
-LATCH        = "sg13g2_dlhq_1"
-LATCH_PIN    = "GATE"
+LATCH        = "HLATN_X1"
+LATCH_PIN    = "G"
 LATCHES      = 4
 SLEW         = 0.174
 SLEW_SHARE   = 0.6
@@ -36,6 +34,13 @@ VOLTAGES     = ("v(clk)", "v(p)", "v(supply)")
 CURRENTS     = ("i(vsupply)", "i(vclk)")
 VECTORS      = VOLTAGES + CURRENTS
 UNITS_FF     = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
+
+# CLK width trials
+TRIAL_SLEW    = 0.0186
+SHORT         = 0.7
+TRIAL_STEP    = 0.005
+TRIAL_OPTIONS = "noinit klu method=gear reltol=1e-3 abstol=1e-12"
+PHASES        = {"high": "rise_constraint", "low": "fall_constraint"}
 
 # Liberty comparison
 LIBERTY      = "lib/tiguard_{corner}.lib"
@@ -58,6 +63,9 @@ AXES         = {"input_net_transition":         "slew",
                 "input_transition_time":        "slew",
                 "total_output_net_capacitance": "load"}
 TEMPLATES    = ("lu_table_template", "power_lut_template")
+ARCS         = {"combinational_rise": ("positive_unate", "fall"),
+                "combinational_fall": ("negative_unate", "rise")}
+WIDTH_AXIS   = "constrained_pin_transition"
 
 # figure, measured and stated value, kind, unit
 COMPARISONS  = (("liberty_rise_err_pct",             "rise_ps",             "delay",  "ps"),
@@ -80,13 +88,6 @@ class PulseError(BenchError):
 
 # ---- load --------------------------------------------------------
 
-def kit_liberty(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PulseError("PDK_ROOT is not set, so the kit Liberty for the latch load cannot be found")
-    return Path(root) / KIT_LIB.format(corner=corner)
-
-
 def load_unit_ff(library, path):
     units = [args for name, args in library.complex if name == "capacitive_load_unit"]
     if len(units) != 1 or len(units[0]) != 2:
@@ -107,11 +108,11 @@ def read_library(path, purpose):
     try:
         return liberty.read(path)
     except liberty.LibertyError as error:
-        raise PulseError(f"{path}: {error}") from None
+        # the reader names the file itself
+        raise PulseError(str(error)) from None
 
 
 def latch_load(path):
-    # Until HLATN_X1 has a Liberty view, the kit latch stands in for its G pin.
     library = read_library(path, "for the latch load")
     cell = library.find("cell", LATCH)
     if cell is None:
@@ -175,6 +176,67 @@ def deck_text(corner, header, netlist, ports, load_ff, timing):
              "quit",
              ".endc",
              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trial_plan(widths):
+    # One copy per CLK width tried, in ns. A high trial rises once, and a low trial
+    # rises, stays high as long as the main copy, falls and rises again after the
+    # width. The CLK edge is the first entry of the width index, so the stated
+    # width needs no interpolation and a high phase 30% short still reaches VDD.
+    ramp = TRIAL_SLEW / SLEW_SHARE
+    plan = []
+    for phase in PHASES:
+        for share, suffix in ((1.0, ""), (SHORT, "_short")):
+            width = widths[f"clk_{phase}_ps"] * share / 1e3
+            if width < ramp:
+                raise PulseError(f"the CLK {phase} width {width * 1e3:.4g} ps is shorter than "
+                                 f"the trial's {ramp * 1e3:.4g} ps CLK ramp")
+            if phase == "high":
+                levels = [(START, 0), (START + ramp, 1), (START + width, 1), (START + width + ramp, 0)]
+            else:
+                fall_at = START + ramp + HIGH
+                rise_at = fall_at + width
+                levels = [(START, 0), (START + ramp, 1), (fall_at, 1), (fall_at + ramp, 0),
+                          (rise_at, 0), (rise_at + ramp, 1)]
+            plan.append({"name": f"{phase}{suffix}", "phase": phase, "width": width,
+                         "levels": levels, "rises": 1 if phase == "high" else 2,
+                         "stop": levels[-1][0] + SETTLE})
+    return plan
+
+
+def trial_deck_text(corner, header, netlist, ports, load_ff, plan):
+    stop = max(trial["stop"] for trial in plan)
+    lines = [f"* {CELL} CLK width trials into {LATCHES} latch gates at {corner}",
+             "* ------------------------------------------------------------------",
+             f"* deck.sp : {CELL} least CLK high and low width bench",
+             "* ------------------------------------------------------------------",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             f".param load = {load_ff:.6g}f",
+             "",
+             f"{'vtrial':<17} trial 0 {{vdd}}"]
+    vectors = []
+    for trial in plan:
+        name = trial["name"]
+        nodes = {"CLK": f"clk_{name}", "P": f"p_{name}", "VDD": "trial", "VSS": "0"}
+        points = " ".join(f"{when:.6g}n {'{vdd}' if level else '0'}" for when, level in trial["levels"])
+        lines += ["",
+                  f"{'x' + name:<17} {' '.join(nodes[port] for port in ports)} {CELL}",
+                  f"{'vclk_' + name:<17} clk_{name} 0 pwl(0 0 {points})",
+                  f"{'cload_' + name:<17} p_{name} 0 {{load}}"]
+        vectors += [f"v(clk_{name})", f"v(p_{name})"]
+    lines += ["",
+              f".option {TRIAL_OPTIONS}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(vectors)}",
+              f"tran {TRIAL_STEP / 10:.6g}n {stop:.6g}n 0 {TRIAL_STEP:.6g}n",
+              f"wrdata out.txt {' '.join(vectors)}",
+              "quit",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -296,6 +358,64 @@ def transition_figures(time_points, clock, pulse, vdd):
         # the fall is searched from the rise's upper crossing
         after = spice.crossing(time_points, pulse, SLEW_HIGH * vdd, "rise", clock_rise)
     return figures
+
+
+def trial_width(time_points, clock, pulse, vdd, rises):
+    # P's width in ps at 50% after the given rise of CLK, or 0 when P stays below 50%
+    time_points = np.asarray(time_points, dtype=float)
+    half = THRESHOLD * vdd
+    clock_rise = -np.inf
+    for count in range(rises):
+        clock_rise = first_crossing(time_points, clock, half, "rise", clock_rise, np.inf)
+        if clock_rise is None:
+            raise PulseError(f"CLK rises through 50% of VDD only {count} of {rises} times")
+        clock_rise += 1e-9  # past this crossing
+    rise = first_crossing(time_points, pulse, half, "rise", clock_rise, np.inf)
+    if rise is None:
+        return 0.0
+    fall = first_crossing(time_points, pulse, half, "fall", rise, np.inf)
+    if fall is None:
+        raise PulseError(f"P is still above 50% of VDD at the end, {time_points[-1]:.4g} ns")
+    return (fall - rise) * 1e3
+
+
+def trial_figures(path, plan, vdd):
+    # CLK widths tried and P's width at each, in ps
+    path = Path(path)
+    vectors = [f"v({node}_{trial['name']})" for trial in plan for node in ("clk", "p")]
+    data = read_columns(path, vectors)
+    time_points = data["time"] * 1e9
+    stop = max(trial["stop"] for trial in plan)
+    if time_points[-1] < stop * (1 - 1e-6):
+        raise PulseError(f"{path}: waveforms end at {time_points[-1]:.4g} ns, before {stop:.4g} ns")
+    figures = {}
+    for trial in plan:
+        name = trial["name"]
+        try:
+            width = trial_width(time_points, data[f"v(clk_{name})"], data[f"v(p_{name})"],
+                                vdd, trial["rises"])
+        except PulseError as error:
+            raise PulseError(f"CLK {name.replace('_', ' ')} trial: {error}") from None
+        figures[f"clk_{name}_ps"] = trial["width"] * 1e3
+        figures[f"p_at_{name}_ps"] = width
+    return figures
+
+
+def width_failures(figures, corner):
+    # At the stated width P must reach the least G width, and a share short of it P must not.
+    least = figures["g_least_ps"]
+    failures = []
+    for phase in PHASES:
+        stated, at_stated = figures[f"clk_{phase}_ps"], figures[f"p_at_{phase}_ps"]
+        short, at_short = figures[f"clk_{phase}_short_ps"], figures[f"p_at_{phase}_short_ps"]
+        if at_stated < least:
+            failures.append(f"CLK {phase} width {stated:.4g} ps at {corner}: P is only {at_stated:.4g} ps "
+                            f"wide, short of {LATCH}'s least {LATCH_PIN} width {least:.4g} ps")
+        if at_short >= least:
+            failures.append(f"CLK {phase} width {stated:.4g} ps at {corner}: {1 - SHORT:.0%} short of it, at "
+                            f"{short:.4g} ps, P is still {at_short:.4g} ps wide, not below "
+                            f"{LATCH}'s least {LATCH_PIN} width {least:.4g} ps")
+    return failures
 
 
 def held_leakage(text, vdd):
@@ -427,14 +547,102 @@ def interpolate(library, group, kind, slew, load):
         raise liberty.LibertyError(f"{kind} table on line {table.line}: {error}") from None
 
 
-def only_group(pin, kind, trigger, timing_type=None):
-    found = [group for group in pin.all(kind)
-             if str(group.attrs.get("related_pin", "")).split() == [trigger]
+def related(group, trigger):
+    return str(group.attrs.get("related_pin", "")).split() == [trigger]
+
+
+def only_group(pin, kind, trigger, timing_type=None, cell=CELL):
+    found = [group for group in pin.all(kind) if related(group, trigger)
              and (timing_type is None or group.attrs.get("timing_type") == timing_type)]
     described = f"{kind} groups from {trigger}" + (f" of type {timing_type}" if timing_type else "")
     if len(found) != 1:
-        raise liberty.LibertyError(f"pin {pin.name} of {CELL} has {len(found)} {described}, not one")
+        raise liberty.LibertyError(f"pin {pin.name} of {cell} has {len(found)} {described}, not one")
     return found[0]
+
+
+def pulse_arcs(pin, trigger):
+    # P's edges as two groups that follow the rise of CLK alone, each with its own edge's tables
+    arcs = {}
+    for group in pin.all("timing"):
+        if not related(group, trigger):
+            continue
+        kind, sense = group.attrs.get("timing_type"), group.attrs.get("timing_sense")
+        where = f"pin {pin.name} of {CELL}: timing group from {trigger} on line {group.line}"
+        if kind not in ARCS:
+            raise liberty.LibertyError(f"{where} is of type {kind}, not {' or '.join(ARCS)}")
+        wanted, other = ARCS[kind]
+        if sense != wanted:
+            raise liberty.LibertyError(f"{where} is {kind} with timing_sense {sense}, not {wanted}")
+        if kind in arcs:
+            raise liberty.LibertyError(f"{where} is a second {kind} group, after line {arcs[kind].line}")
+        for table in (f"cell_{other}", f"{other}_transition"):
+            if group.find(table) is not None:
+                raise liberty.LibertyError(f"{where} is {kind} but holds a {table} table")
+        arcs[kind] = group
+    for kind in ARCS:
+        if kind not in arcs:
+            raise liberty.LibertyError(f"pin {pin.name} of {CELL} has no {kind} timing group from {trigger}")
+    return arcs
+
+
+def width_table(library, group, kind):
+    # one row of widths over the constrained pin's transition
+    table = group.find(kind)
+    if table is None:
+        raise liberty.LibertyError(f"{group.kind} group on line {group.line} has no {kind} table")
+    template = library.find("lu_table_template", table.args[0]) if table.args else None
+    if template is None:
+        raise liberty.LibertyError(f"{kind} table on line {table.line} names no template of the library")
+    if template.attrs.get("variable_1") != WIDTH_AXIS or "variable_2" in template.attrs:
+        raise liberty.LibertyError(f"template {template.name} does not index {WIDTH_AXIS} alone")
+    index = axis(table, "index_1")
+    values = group.table(kind)
+    if values.shape != (1, index.size):
+        raise liberty.LibertyError(f"{kind} table on line {table.line}: values are "
+                                   f"{values.shape[0]}x{values.shape[1]}, the index 1x{index.size}")
+    if index.size < 2 or np.any(np.diff(index) <= 0):
+        raise liberty.LibertyError(f"{kind} table on line {table.line}: "
+                                   "the transition index is not two or more rising points")
+    if np.any(values <= 0):
+        raise liberty.LibertyError(f"{kind} table on line {table.line} holds a width that is not positive")
+    return index, values[0], table.line
+
+
+def width_at(library, group, kind, transition):
+    # straight-line interpolation between the two neighbouring index points
+    index, values, line = width_table(library, group, kind)
+    slack = 1e-6 * (index[-1] - index[0])
+    if not index[0] - slack <= transition <= index[-1] + slack:
+        raise liberty.LibertyError(f"{kind} table on line {line}: the transition {transition:.6g} "
+                                   f"is outside its index {index[0]:.6g} to {index[-1]:.6g}")
+    return float(np.interp(transition, index, values))
+
+
+def cell_pin(library, cell_name, pin_name):
+    cell = library.find("cell", cell_name)
+    if cell is None:
+        raise liberty.LibertyError(f"no cell {cell_name}")
+    pin = cell.find("pin", pin_name)
+    if pin is None:
+        raise liberty.LibertyError(f"cell {cell_name} has no pin {pin_name}")
+    return pin
+
+
+def clock_widths(library):
+    # least high and low widths of CLK at the trial's transition, in ps
+    time_ps = unit_scale(library, "time_unit", "s") * 1e12
+    clock = cell_pin(library, CELL, "CLK")
+    group = only_group(clock, "timing", "CLK", "min_pulse_width")
+    return {f"clk_{phase}_ps": width_at(library, group, kind, TRIAL_SLEW * 1e3 / time_ps) * time_ps
+            for phase, kind in PHASES.items()}
+
+
+def gate_width(library, transition_ps):
+    # least high width of the latch's G at P's rise transition, in ps
+    time_ps = unit_scale(library, "time_unit", "s") * 1e12
+    gate = cell_pin(library, LATCH, LATCH_PIN)
+    group = only_group(gate, "timing", LATCH_PIN, "min_pulse_width", LATCH)
+    return width_at(library, group, "rise_constraint", transition_ps / time_ps) * time_ps
 
 
 def pin_number(pin, name):
@@ -481,22 +689,19 @@ def stated_figures(library, path, load_ff):
     cell = library.find("cell", CELL)
     if cell is None:
         raise liberty.LibertyError(f"no cell {CELL}")
-    pins = {}
-    for name in ("CLK", "P"):
-        pins[name] = cell.find("pin", name)
-        if pins[name] is None:
-            raise liberty.LibertyError(f"cell {CELL} has no pin {name}")
+    pins = {name: cell_pin(library, CELL, name) for name in ("CLK", "P")}
     slew, load = SLEW * 1e3 / time_ps, load_ff / cap_ff
 
-    timing = only_group(pins["P"], "timing", "CLK", "rising_edge")
+    arcs = pulse_arcs(pins["P"], "CLK")
+    rise, fall = arcs["combinational_rise"], arcs["combinational_fall"]
     power = only_group(pins["P"], "internal_power", "CLK")
     figures = {}
-    for name, group, kind, scale in (("rise_ps",             timing, "cell_rise",       time_ps),
-                                     ("fall_ps",             timing, "cell_fall",       time_ps),
-                                     ("rise_transition_ps",  timing, "rise_transition", time_ps),
-                                     ("fall_transition_ps",  timing, "fall_transition", time_ps),
-                                     ("energy_rise_fj",      power,  "rise_power",      energy_fj),
-                                     ("energy_fall_fj",      power,  "fall_power",      energy_fj)):
+    for name, group, kind, scale in (("rise_ps",             rise,  "cell_rise",       time_ps),
+                                     ("fall_ps",             fall,  "cell_fall",       time_ps),
+                                     ("rise_transition_ps",  rise,  "rise_transition", time_ps),
+                                     ("fall_transition_ps",  fall,  "fall_transition", time_ps),
+                                     ("energy_rise_fj",      power, "rise_power",      energy_fj),
+                                     ("energy_fall_fj",      power, "fall_power",      energy_fj)):
         figures[name] = interpolate(library, group, kind, slew, load) * scale
     for edge in ("rise", "fall"):
         figures[f"capacitance_{edge}_ff"] = pin_number(pins["CLK"], f"{edge}_capacitance") * cap_ff
@@ -505,13 +710,25 @@ def stated_figures(library, path, load_ff):
     return figures
 
 
-def liberty_figures(path, load_ff):
+def from_liberty(path, reader, *args):
     path = Path(path)
     library = read_library(path, "of the corner")
     try:
-        return stated_figures(library, path, load_ff)
+        return reader(library, *args)
     except liberty.LibertyError as error:
         raise PulseError(f"{path}: {error}") from None
+
+
+def liberty_figures(path, load_ff):
+    return from_liberty(path, stated_figures, Path(path), load_ff)
+
+
+def liberty_clock_widths(path):
+    return from_liberty(path, clock_widths)
+
+
+def liberty_gate_width(path, transition_ps):
+    return from_liberty(path, gate_width, transition_ps)
 
 
 # ---- comparison --------------------------------------------------
@@ -555,11 +772,14 @@ def compare(stated, measured):
     return figures, failures
 
 
-def judge(stated, measured):
+def judge(stated, measured, others=()):
     figures, failures = compare(stated, measured)
     print_figures(figures)
+    messages = list(others)
     if failures:
-        raise PulseError("the Liberty disagrees with the bench: " + "; ".join(failures))
+        messages.append("the Liberty disagrees with the bench: " + "; ".join(failures))
+    if messages:
+        raise PulseError("; ".join(messages))
 
 
 # ---- command -----------------------------------------------------
@@ -570,9 +790,11 @@ def run():
     header, corner, vdd = corner_settings()
     folder = Path(setting("SIGNOFF_DIR"))
 
-    # ports and load
+    # ports, and the load and CLK widths from the corner's Liberty
+    library_path = LIBERTY.format(corner=corner)
     ports = subckt_ports(netlist)
-    load = latch_load(kit_liberty(corner))
+    load = latch_load(library_path)
+    widths = liberty_clock_widths(library_path)
     print_figures({"load_ff": load})
 
     # simulation
@@ -592,8 +814,18 @@ def run():
     more |= held_leakage(log, vdd)
     print_figures(more)
 
+    # CLK width trials against the least G width at P's rise transition
+    plan = trial_plan(widths)
+    try:
+        run_ngspice(folder / "trials", trial_deck_text(corner, header, netlist, ports, load, plan))
+    except SpiceError as error:
+        raise PulseError(str(error)) from None
+    trials = trial_figures(folder / "trials" / "out.txt", plan, vdd)
+    trials["g_least_ps"] = liberty_gate_width(library_path, more["rise_transition_ps"])
+    print_figures(trials)
+
     # Liberty of the corner against the same run
-    judge(liberty_figures(LIBERTY.format(corner=corner), load), figures | more)
+    judge(liberty_figures(library_path, load), figures | more, width_failures(trials, corner))
 
 
 def main():

@@ -6,21 +6,21 @@ library (latch_typ) {
   time_unit : "1ns";
   voltage_unit : "1V";
   capacitive_load_unit (1, pf);
-  cell (sg13g2_inv_1) {
-    area : 5.4432;
+  cell (INV_X1) {
+    area : 9.6768;
     pin (A) { direction : input; capacitance : 0.003; }
     pin (Y) { direction : output; function : "!A"; }
   }
-  cell (sg13g2_dlhq_1) {
-    area : 30.8448;
+  cell (HLATN_X1) {
+    area : 135.475;
     pin (D) { direction : input; capacitance : 0.005; }
-    pin (GATE) {
+    pin (G) {
       clock : true;
       direction : input;
       capacitance : 0.002;
       rise_capacitance : 0.0025;
       fall_capacitance : 0.0015;
     }
-    pin (Q) { direction : output; function : "IQ"; }
+    pin (QN) { direction : output; function : "IQN"; }
   }
 }

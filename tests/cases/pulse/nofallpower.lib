@@ -28,6 +28,10 @@ library (nofallpower_typ) {
     index_1 ("0.001, 0.021");
     index_2 ("0.1, 0.2, 0.4");
   }
+  lu_table_template (WIDTH_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (PULSEGEN_X1) {
     area : 45.9648;
     cell_leakage_power : 275;
@@ -45,14 +49,26 @@ library (nofallpower_typ) {
       capacitance : 0.0059;
       rise_capacitance : 0.006;
       fall_capacitance : 0.0058;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.90, 1.00, 1.10, 1.30");
+        }
+        fall_constraint (WIDTH_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.60, 0.70, 0.80, 1.00");
+        }
+      }
     }
     pin (P) {
       direction : output;
       pulse_clock : rise_triggered_high_pulse;
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (DELAY_3x2) {
           index_1 ("0.1, 0.2, 0.4");
           index_2 ("0.001, 0.021");
@@ -63,6 +79,11 @@ library (nofallpower_typ) {
           index_2 ("0.001, 0.021");
           values ("0.02, 0.06", "0.04, 0.08", "9, 9");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
         cell_fall (DELAY_3x2) {
           index_1 ("0.1, 0.2, 0.4");
           index_2 ("0.001, 0.021");
@@ -82,6 +103,34 @@ library (nofallpower_typ) {
           values ("0.030, 0.032, 9", "0.034, 0.036, 9");
         }
       }
+    }
+  }
+  cell (HLATN_X1) {
+    area : 135.475;
+    pin (D) {
+      direction : input;
+      capacitance : 0.0015;
+    }
+    pin (G) {
+      direction : input;
+      clock : true;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "G";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.40, 0.50, 0.60, 0.80");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+    }
+    latch (IQ, IQN) {
+      enable : "G";
+      data_in : "D";
     }
   }
 }

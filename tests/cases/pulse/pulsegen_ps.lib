@@ -1,5 +1,5 @@
 /* ------------------------------------------------------------------
-   pulsegen_ps.lib : the same cell in ps, fF and nW
+   pulsegen_ps.lib : the same library in ps, fF and nW
    ------------------------------------------------------------------ */
 library (pulsegen_ps_typ) {
   delay_model : table_lookup;
@@ -28,6 +28,10 @@ library (pulsegen_ps_typ) {
     index_1 ("1, 21");
     index_2 ("100, 200, 400");
   }
+  lu_table_template (WIDTH_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("18.6, 516.36, 1263, 2507.4");
+  }
   cell (PULSEGEN_X1) {
     area : 45.9648;
     cell_leakage_power : 0.275;
@@ -45,14 +49,26 @@ library (pulsegen_ps_typ) {
       capacitance : 5.9;
       rise_capacitance : 6;
       fall_capacitance : 5.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH_4) {
+          index_1 ("18.6, 516.36, 1263, 2507.4");
+          values ("900, 1000, 1100, 1300");
+        }
+        fall_constraint (WIDTH_4) {
+          index_1 ("18.6, 516.36, 1263, 2507.4");
+          values ("600, 700, 800, 1000");
+        }
+      }
     }
     pin (P) {
       direction : output;
       pulse_clock : rise_triggered_high_pulse;
       timing () {
         related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
         cell_rise (DELAY_3x2) {
           index_1 ("100, 200, 400");
           index_2 ("1, 21");
@@ -63,6 +79,11 @@ library (pulsegen_ps_typ) {
           index_2 ("1, 21");
           values ("20, 60", "40, 80", "9000, 9000");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
         cell_fall (DELAY_3x2) {
           index_1 ("100, 200, 400");
           index_2 ("1, 21");
@@ -87,6 +108,34 @@ library (pulsegen_ps_typ) {
           values ("18, 20, 9000", "18, 20, 9000");
         }
       }
+    }
+  }
+  cell (HLATN_X1) {
+    area : 135.475;
+    pin (D) {
+      direction : input;
+      capacitance : 1.5;
+    }
+    pin (G) {
+      direction : input;
+      clock : true;
+      capacitance : 2;
+      timing () {
+        related_pin : "G";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH_4) {
+          index_1 ("18.6, 516.36, 1263, 2507.4");
+          values ("400, 500, 600, 800");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+    }
+    latch (IQ, IQN) {
+      enable : "G";
+      data_in : "D";
     }
   }
 }

@@ -1,92 +1,0 @@
-/* ------------------------------------------------------------------
-   norising.lib : P timed as a combinational output
-   ------------------------------------------------------------------ */
-library (norising_typ) {
-  delay_model : table_lookup;
-  capacitive_load_unit (1,pf);
-  leakage_power_unit : "1pW";
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
-  lu_table_template (DELAY_3x2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 0.2, 0.4");
-    index_2 ("0.001, 0.021");
-  }
-  power_lut_template (POWER_2x3) {
-    variable_1 : total_output_net_capacitance;
-    variable_2 : input_transition_time;
-    index_1 ("0.001, 0.021");
-    index_2 ("0.1, 0.2, 0.4");
-  }
-  cell (PULSEGEN_X1) {
-    area : 45.9648;
-    cell_leakage_power : 275;
-    leakage_power () {
-      when : "!CLK";
-      value : 280;
-    }
-    leakage_power () {
-      when : "CLK";
-      value : 270;
-    }
-    pin (CLK) {
-      direction : input;
-      clock : true;
-      capacitance : 0.0059;
-      rise_capacitance : 0.006;
-      fall_capacitance : 0.0058;
-    }
-    pin (P) {
-      direction : output;
-      pulse_clock : rise_triggered_high_pulse;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : non_unate;
-        timing_type : combinational;
-        cell_rise (DELAY_3x2) {
-          index_1 ("0.1, 0.2, 0.4");
-          index_2 ("0.001, 0.021");
-          values ("0.10, 0.20", "0.30, 0.40", "9, 9");
-        }
-        rise_transition (DELAY_3x2) {
-          index_1 ("0.1, 0.2, 0.4");
-          index_2 ("0.001, 0.021");
-          values ("0.02, 0.06", "0.04, 0.08", "9, 9");
-        }
-        cell_fall (DELAY_3x2) {
-          index_1 ("0.1, 0.2, 0.4");
-          index_2 ("0.001, 0.021");
-          values ("0.60, 0.62", "0.70, 0.72", "9, 9");
-        }
-        fall_transition (DELAY_3x2) {
-          index_1 ("0.1, 0.2, 0.4");
-          index_2 ("0.001, 0.021");
-          values ("0.03, 0.05", "0.03, 0.05", "9, 9");
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (POWER_2x3) {
-          index_1 ("0.001, 0.021");
-          index_2 ("0.1, 0.2, 0.4");
-          values ("0.030, 0.032, 9", "0.034, 0.036, 9");
-        }
-        fall_power (POWER_2x3) {
-          index_1 ("0.001, 0.021");
-          index_2 ("0.1, 0.2, 0.4");
-          values ("0.018, 0.020, 9", "0.018, 0.020, 9");
-        }
-      }
-    }
-  }
-}
