@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from tiguard import compare
-from tiguard.liberty import LibertyError, read
+from tiguard.liberty import LibertyError, parse, read
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "compare"
@@ -56,3 +56,27 @@ def test_datasheet_table_current():
     own, kit = compare.paths(ROOT, os.environ["PDK_ROOT"])
     committed = (ROOT / "doc" / "kit_comparison.rst").read_text()
     assert committed == compare.rst_table(compare.rows(own, kit))
+
+
+# ---- latch table -----------------------------------------------------
+
+def test_latch_figures_take_each_table_at_its_entry():
+    values = compare.latch_figures(compare.cell_of(read(CASES / "latch.lib"), "CASE_X1", "latch.lib"), "G")
+    assert values["data"] == pytest.approx((110.0, 120.0))
+    assert values["enable"] == pytest.approx((130.0, 140.0))
+    assert values["setup_falling"] == pytest.approx((210.0, 220.0))
+    assert values["hold_falling"] == pytest.approx((-230.0, -240.0))
+    assert values["width"] == pytest.approx(250.0)
+
+
+def test_latch_without_a_hold_group_fails():
+    text = (CASES / "latch.lib").read_text().replace("hold_falling", "hold_rising")
+    cell = compare.cell_of(parse(text), "CASE_X1", "latch.lib")
+    with pytest.raises(LibertyError, match="has 0 hold_falling groups on D"):
+        compare.latch_figures(cell, "G")
+
+
+def test_latch_table_current():
+    own, kit = compare.paths(ROOT, os.environ["PDK_ROOT"])
+    committed = (ROOT / "doc" / "latch_comparison.rst").read_text()
+    assert committed == compare.latch_table(compare.latch_rows(own, kit))

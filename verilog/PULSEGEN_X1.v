@@ -22,5 +22,7 @@ module PULSEGEN_X1 (P, CLK);
 
   specify
     (posedge CLK => (P : CLK)) = (0.3600, 1.0930);
+    $width(posedge CLK, 0.3031);
+    $width(negedge CLK, 0.4584);
   endspecify
 endmodule
