@@ -150,55 +150,85 @@ CLK   input     clock; the Liberty marks it ``clock : true``
 P     output    a high pulse after each rising edge of CLK, low otherwise
 ===== ========= =============================================================
 
-P carries ``pulse_clock : rise_triggered_high_pulse`` and one timing group
-from CLK of type ``rising_edge``, which gives both the rise and the fall of
-P from the rising edge of CLK, so that timing analysis sees the latches
-close at the fall of P. A pulse is not a level, and a large load would
+P carries ``pulse_clock : rise_triggered_high_pulse`` and two timing groups
+from CLK. A ``combinational_rise`` group of positive sense gives the rise of
+P, and a ``combinational_fall`` group of negative sense gives its fall. Both
+follow the rising edge of CLK alone, so OpenSTA carries the clock through P
+to every latch behind it and places each latch's setup and hold check at the
+fall of P. A ``rising_edge`` group, as the cell had before, makes OpenSTA
+time PULSEGEN_X1 as a register and stop the clock at CLK, and a
+``non_unate`` combinational group would also carry the fall of CLK and give
+every latch a second, false closing edge. A pulse is not a level, and a large load would
 swallow it, so the output tables stop at the kit's fourth load index
 (0.0648 pF) and ``max_capacitance`` is set there. At that load the
 characterised pulse still passes 80% of VDD at every input transition. Four
-latch enables load P with about 9 fF.
+HLATN_X1 enables load P with 58.6 fF at the typical corner, close to that
+limit, because each G drives TG1 to TG4 and both inverted enables.
+
+CLK has a least high and a least low width (``min_pulse_width``, section
+3.1). A shorter high phase cuts P short, and a shorter low phase leaves the
+delay chain unrecovered, so the next pulse starts late and narrow. Both are
+the least widths at which P, loaded with four HLATN_X1 enables, still
+reaches HLATN_X1's least G width.
 
 verilog/PULSEGEN_X1.v is a behavioural model. It raises P after the centre
 entry of the typical cell_rise table and lowers it after the centre entry of
 cell_fall, both counted from the rising edge of CLK, so a gate-level run of a
-block shows the pulse.
+block shows the pulse. Its specify block checks the high and low widths of
+CLK (``$width``) at the table entry for a CLK transition of 0.51636 ns.
 
 The pulse bench (``python3 -m tiguard.pulse``, a signoff bench) drives CLK
 with a straight ramp of 0.174 ns (20% to 80%) and loads P with four times the
-GATE capacitance of the kit's sg13g2_dlhq_1 at the same corner, which stands
-in for four HLATN_X1 enables until that cell has a Liberty view. It measures
+G capacitance of HLATN_X1 in the Liberty of the same corner. It measures
 the pulse of the extracted cell, and because signoff's logic and arcs checks
 cannot see a pulse (section 3), it also compares its run with the Liberty at
 that point, with the tolerances of signoff's arcs check (5% or 2 ps for
 delays and transitions, a factor of 1.35 for energy, capacitance and
-leakage), and fails on any disagreement. The table below gives the figures
-of ``signoff run signoff/central.toml`` on the landing of the delay chain of
-section 2.5.
+leakage), and fails on any disagreement. It then tries the least high and
+low widths of CLK at one point of their tables, a CLK transition of
+18.6 ps, in a second run of four copies. At each table value P must still
+reach HLATN_X1's least G width, read at P's rise transition, and 30% short
+of it P must not. The low-width copies follow a pulse and a 3 ns high phase,
+as the characteriser's do. The table below gives the figures of ``signoff
+run signoff/central.toml`` on the landing of the latch views.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
-load (fF)                 9.13          8.52
-CLK to P rise (ps)        275           409
-CLK to P fall (ps)        995           1534
-pulse.width_ps            720           1125
-pulse.height_pct          102.9         103.0
-P rise, 20-80% (ps)       33.9          51.3
-P fall, 80-20% (ps)       34.4          54.0
-CLK rise energy (fJ)      143.0         112.4
+load (fF)                 58.58         57.00
+CLK to P rise (ps)        346           517
+CLK to P fall (ps)        1058          1634
+pulse.width_ps            712           1117
+pulse.height_pct          101.2         101.2
+P rise, 20-80% (ps)       128.4         194.5
+P fall, 80-20% (ps)       102.8         165.3
+CLK rise energy (fJ)      144.1         113.2
 CLK fall energy (fJ)      83.6          67.1
 CLK capacitance (fF)      5.0           4.9
 leakage, CLK low (pW)     819           3101
 leakage, CLK high (pW)    918           4617
+least G width at P (ps)   288.7         432.5
+CLK high, table (ps)      272.8         408.6
+P at CLK high (ps)        289.6         435.6
+CLK high, 30% short (ps)  191.0         286.0
+P at 30% short (ps)       180.3         264.6
+CLK low, table (ps)       264.6         441.6
+P at CLK low (ps)         296.3         452.8
+CLK low, 30% short (ps)   185.2         309.1
+P at 30% short (ps)       0             0
 ========================= ============= ===============
 
-Every comparison with the Liberty lies within 2.3% (delays and transitions)
-and within 0.2% (energy, capacitance and leakage). The spec row pulse_height
-(at least 90% of VDD) holds at both corners. The copy of the capture path
-draws about 4.4 times the energy of the three-inverter chain that it
-replaced (32.6 fJ and 18.9 fJ a CLK rise and fall at the typical corner)
-and about three times its leakage. In the same run signoff's liberty
+Every comparison with the Liberty lies within 0.2%. The spec row
+pulse_height (at least 90% of VDD) holds at both corners. At the least high
+width P clears the least G width by less than 1 ps at the typical corner,
+because the table value is the least passing width of the bisection and
+the bench and the characteriser agree on the width of P to about 1 ps. A
+low phase 30% short leaves no pulse at all. Against the load of four kit
+latch gates (9.13 fF) that the bench used before, P rises 71 ps later and
+falls 63 ps later at the typical corner, and its width changes by 8 ps.
+The copy of the capture path draws about 4.4 times the energy of the
+three-inverter chain that it replaced (32.6 fJ and 18.9 fJ a CLK rise and
+fall at the typical corner) and about three times its leakage. In the same run signoff's liberty
 check passes PULSEGEN_X1 but notes that it did not check the senses and the
 completeness of its arcs, because P has no function. Its logic check and
 the delays, transitions and energy of its arcs check cannot judge a pulse
@@ -460,10 +490,54 @@ The height gives a further factor of 1.33 against the kit's 3.78 um rows.
 A narrower cell needs fewer columns, for example a C-element of wider
 fingers, which the band height does not allow, or a finer column grid.
 
-The Liberty and Verilog of HLATN_X1 come with its constraint tables, so the
-Makefile keeps it out of the characteriser (``VIEWLESS``). The chain bench
-(section 2.5) and the strike bench (doc/strike.rst, section 2.4) judge the
-extracted cell.
+The chain bench (section 2.5) and the strike bench (doc/strike.rst,
+section 2.4) judge the extracted cell.
+
+2.6.1 Timing views
+~~~~~~~~~~~~~~~~~~
+
+The Liberty describes HLATN_X1 as a latch (``latch (IQ, IQN)``, enable G,
+data D), and QN is the inverted node IQN. QN has a combinational arc from D
+of negative sense and a ``rising_edge`` arc from G. D has the setup and hold
+of both its edges at the fall of G (``setup_falling`` and ``hold_falling``),
+and G its least high width, as characterised in section 3.1. The hold is
+negative, and about as large as the setup, because a D edge that reaches
+the filtered path too late to be captured is held back by it. The table
+below compares HLATN_X1 with sg13g2_dlhq_1. The delays are the centre entry
+of the 7 by 7 tables (input transition 0.3294 ns, load 0.0648 pF), and the
+constraints are the entry at a D and a G transition of 0.51636 ns, the one
+that the Verilog model uses. The figures are read from lib/, written by
+``make char`` on the netlists that ``signoff extract`` gave for the landing
+of the latch views, and from the kit's own Liberty files. The table is
+written by ``python3 -m tiguard.compare --latch``, and a unit test compares it
+with the committed Liberty.
+
+.. include:: latch_comparison.rst
+
+HLATN_X1 is 1.5 to 2.4 times slower than sg13g2_dlhq_1. At the typical
+corner its setup is 2.5 times the kit latch's for a rising D and 13 times
+for a falling D, because D must pass the filtered path and flip the
+C-element before G falls. For
+comparison only, the latch paper (Low-Power Soft Error Hardened Latch,
+section 5, Table 1) gives its 90 nm hardened latch at 1.2 V a delay of
+120 ps with a setup of 60 ps when clocked by level, and a setup of -35 ps
+counted from the clock edge when pulsed. D carries about 66 fF at the
+typical corner, because while G is high it drives both input gates of the
+wide C-element through TG1 and TG2.
+
+verilog/HLATN_X1.v delays D before the stored state by the typical setup at
+the fall of G, from the same table entry (472.7 ps for a rising D and
+425.9 ps for a falling D, zero where a setup is negative). A D edge is then
+stored exactly when it arrives a setup time before G falls, which is what
+timing analysis accepts, and a new QN cannot pass a second stage within one
+pulse. The specify delay from D is the full Liberty delay and is not reduced
+by the setup: iverilog with ``-gspecify`` times a path from the input's own
+change and takes the later of that time and the model's internal delay, so
+a reduced path would make QN follow D after the setup alone. G to QN keeps
+its ``rising_edge`` delays, and ``$setuphold`` and ``$width`` carry the same
+table entry. A unit test runs two stages on one pulse with iverilog and
+checks that a bit moves one stage a pulse, and that a D edge inside the
+setup window is not captured.
 
 2.7 Area
 --------
@@ -576,11 +650,93 @@ returned to its low rail by the end of the window, and after the falling edge
 of CLK P must stay below 10% of VDD. The rise power is the energy of the
 whole CLK rise, less the load's C VDD\ :sup:`2` once, and the fall power is the
 energy of the CLK fall, so that their sum is the energy of one clock cycle.
+The pulse output's CDL also names the enables that it drives in use
+(``*.LOAD P = 4 HLATN_X1:G``), which sets the load of its width trials
+(section 3.1).
+
+A held output whose function is a latch, where one input low holds the
+output and high lets the other input alone set it, is written as a Liberty
+``latch`` group with that enable and data pin. HLATN_X1 is such a cell
+(``QN = (G&!D)|(!G&QN)``), and QN is the latch's inverted node IQN. The data
+arc is one combinational group from D, simulated with G high. The enable arc
+is one ``rising_edge`` group from G. Each of its copies first opens the latch
+on the data level opposite to the one it will capture, closes it, moves D
+0.5 ns before G rises, and times the rise of QN (D low) or its fall (D high)
+from G at 50%. The fall of G must leave QN where it is. A nodeset on QN
+cannot set the inner loops of a latch, so for the leakage each state is
+reached by a DC sweep whose solution carries from point to point: the latch
+opens on the data level that gives the wanted output, the enable falls, and
+the data then moves to the state's level. The currents are read at the last
+point, where the input sources, in series with each pin, count where the
+input is high.
 
 Each ngspice process runs one thread in its own folder under build/char,
 and the decks are spread over a process pool with one process per core
 that the job may use. The characteriser prints the runs and the ngspice
 time of each cell and corner.
+
+3.1 Constraints
+---------------
+
+A latch gets the setup and hold of D at the fall of G, for a rising and a
+falling D, and the least high width of G. A pulse cell gets the least high
+and the least low width of its trigger. The tables use the kit's constraint
+index of sg13g2_dlhq_1 (0.0186, 0.51636, 1.263 and 2.5074 ns). Setup and
+hold tables are 4 by 4, with a row for each D transition and a column for
+each G transition, and the width tables have a column for each transition
+of the pin itself. Every edge is a straight ramp whose 20% to 80% time is
+the index value, and QN carries 1 fF.
+
+The pass rule is the following. QN must end within 10% of VDD of its
+expected level 5 ns after the later of the fall of G and the edge of D. The
+expected level is the new data's for a setup or a width trial and the old
+data's for a hold trial.
+
+============== ==============================================================
+figure         trial
+============== ==============================================================
+setup          G high from the start holds QN at the old data's level, and
+               D moves to the new level a setup time (50% to 50%) before G
+               falls; the least setup that passes
+hold           as for setup, but D moves a hold time after G falls, and QN
+               must keep the old level; negative where D may move before G
+               falls, and the sign is kept
+G width        G closes on the old data, D moves while G is low, and G
+               opens for the width (50% to 50%); both data levels must
+               pass, so the width is the greater of the two
+CLK high       CLK rises from rest and falls after the width; the pulse on
+               P, loaded with the enables of ``*.LOAD``, must be at least
+               the latch's least G width at 50%, read from the latch's
+               table of the same corner at P's own rise transition
+CLK low        CLK rises from rest, stays high for 3 ns, falls, and rises
+               after the width; the pulse after that rise is judged as for
+               CLK high
+============== ==============================================================
+
+A pulse narrower than its two ramps is a triangle with the same 50% width.
+The pulse cell's widths follow the latch's tables, so its constraint decks
+run after the latch's at the same corner.
+
+Each table is bisected entry by entry along its rows. The first entry starts
+from a wide bracket, and every later entry from the entry above it plus the
+step along its row, with a bracket twice as wide as the previous guess
+missed by, between 4 ps and 16 ps either side. One ngspice deck holds two
+copies of the cell at two offsets, each with its own sources (four copies
+for a G width). The first deck tries the two ends of the bracket, and each
+later deck splits the gap between the greatest failing and the least
+passing offset into three, or steps out past the side that both copies
+left, twice as far each time. An entry is done when that gap is at most 2 ps or
+2% of the value, and the least passing offset is written, so every entry
+lies on the side where the cell works. An entry that has not closed after
+12 decks stops the characterisation with the cell, the pin and the entry
+named. The latch decks use ngspice's default time-step control and a 50 ps
+largest step, which is looser than for the delay decks because only the
+final level of QN is read. In a trial on the extracted HLATN_X1 at the
+typical corner this moved the setup of a rising D at 0.51636 ns and
+0.0186 ns from 414 ps to 410 ps. The pulse cell's decks time the width of
+P, which near the least CLK width grows five to ten times as fast as the
+CLK width, so they keep a 5 ps largest step. With a 50 ps step, P after a
+262 ps low phase of CLK came out 11 ps wider at the typical corner.
 
 4 Cells in preparation
 ======================
@@ -588,32 +744,7 @@ time of each cell and corner.
 The views and cells below are not built yet. Their design rules that are
 already fixed are given here, and each open item stands in signoff/pending.
 
-4.1 HLATN_X1 views
-------------------
-
-HLATN_X1 is drawn (section 2.6), but it has no Liberty or Verilog yet. These
-rules apply to them:
-
-- QN is driven from the C-element node CE through two inverters, and both
-  feedback loops read CE, not the QN pin. The capture runs of the sizing
-  study are made with QN at its Liberty maximum load (0.3 pF) as well as at
-  one D pin, so that a heavily loaded QN cannot lose new data when the pulse
-  closes.
-- verilog/HLATN_X1.v delays D by the characterised filter delay before the
-  stored state, and its D to QN delay is reduced by the same amount, so that
-  data cannot pass two stages in one pulse at gate level. The block's chain
-  is simulated once at gate level.
-
-The chosen sizing has a C-element six times as wide as the kit-like one
-(6.72 um PMOS and 4.44 um NMOS, in six fingers), TG1 and TG2 and the
-inverted enables twice as wide, TG2 lengthened to 0.3 um, the loop
-inverters X3 and X4 at 0.6 um by 0.3 um, the hysteresis pair at 0.3 um by
-1.0 um, X5 with a 1.0 um NMOS and X6 in three fingers. Its extracted cell
-holds 328 fC at the typical corner and 240 fC at the slow corner on its
-weakest net, CE. The long NMOS of X5 delays the rise of QN, which the
-constraint and delay tables of its Liberty will carry.
-
-4.2 LATN_X1
+4.1 LATN_X1
 -----------
 
 LATN_X1 (cells/LATN_X1.cdl) is the plain transmission-gate latch with the

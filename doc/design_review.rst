@@ -6,8 +6,8 @@ tiguard design review
 ==========
 
 The table below holds one row for every finding of the design review of the
-architecture (sections 1 to 12 of that review), for findings 13, 15, 17
-and 19 of its second review and of the review of the revised plan, and for
+architecture (sections 1 to 12 of that review), for findings 13 to 17 and
+19 to 23 of its second review and of the review of the revised plan, and for
 finding 25 of the review of the latch after extraction, with its
 failing case, its severity, the fix taken, and the test or run that covers
 it. Where the part is not built yet, the last column names the step that will
@@ -169,6 +169,21 @@ cover it, and the item stands in signoff/pending.
        and 169.9 ps (slow) in the run of datasheet section 2.5.2 (spec row
        capture_margin). The chain also showed that the QN of one stage
        sags when the next stage opens, so X6 now has three fingers.
+   * - 14
+     - PULSEGEN_X1 had only a rising CLK to P arc, so no tool checked when
+       the latches close, and a D 1 ns after the CLK edge passed timing
+       while the latch kept the old bit.
+     - serious
+     - P carries ``pulse_clock : rise_triggered_high_pulse`` and a rise and
+       a fall arc from the rising edge of CLK (of the kind of finding 21),
+       and OpenSTA is run to show the latches' checks at the fall of P.
+     - signoff's liberty check passes PULSEGEN_X1 at both corners in the run
+       of the latch views step. tests/sta/pulse_clock.tcl times a
+       PULSEGEN_X1 driving G of two HLATN_X1 with a propagated clock, and
+       its unit test finds each latch's setup and hold at the fall of P,
+       launched from the rise of CLK (datasheet section 2.4). The run on
+       the routed block comes with the first-release block (row
+       tiguard:case:pulse_fall).
    * - 15
      - The inverted enables and the output were not listed pairs, so one
        particle could discharge both enables.
@@ -179,6 +194,20 @@ cover it, and the item stands in signoff/pending.
        keeps each at 4.1 um or more (spacing deck, spec rows pairs_apart
        and pairs_found; doc/strike.rst, section 2.6). The close_pair fault,
        which loses pairs in the generator, is caught by pairs_apart.
+   * - 16
+     - A Verilog latch of the Liberty function and specify delays lets a new
+       bit pass two stages in one pulse, where the filter in silicon holds
+       it until the pulse has closed.
+     - serious
+     - verilog/HLATN_X1.v delays D before the stored state by the typical
+       setup at the fall of G (finding 20), and the block's chain is
+       simulated at gate level once.
+     - A unit test with iverilog runs two stages on one pulse, on a case
+       model with the finding's numbers (150 ps G to QN, 200 ps pulse,
+       100 ps setup) and on the committed HLATN_X1 and PULSEGEN_X1 models:
+       the bit moves one stage a pulse. The gate-level run of the block's
+       chain comes with the first-release block (row
+       tiguard:case:two_stages).
    * - 17
      - A C-element wide enough for CE on its own does not fit the area goal.
      - serious
@@ -208,6 +237,59 @@ cover it, and the item stands in signoff/pending.
        16.2 fC. On the extracted HLATN_X1 (doc/strike.rst, section 2.4) NS
        and PS are struck in their diffusion's sense and hold 1,000 fC at
        both corners.
+   * - 20
+     - A characterised filter delay is no Liberty figure, so the Verilog
+       model's D delay had no source in the views.
+     - minor
+     - The model delays D by the typical setup at the fall of G from the
+       Liberty, zero where it is negative, so it captures exactly what
+       timing analysis accepts. The specify delay from D stays the full
+       Liberty delay, because iverilog with ``-gspecify`` times a specify
+       path from the input's own change and would otherwise show QN a
+       setup after D (0.13 ns against 0.23 ns and 0.25 ns on a case
+       model).
+     - verilog/HLATN_X1.v takes 472.7 ps and 425.9 ps from the entry at
+       0.51636 ns of the typical setup tables (datasheet section 2.6.1). A
+       unit test with iverilog checks that a D edge 10 ps inside the setup
+       is not captured and one 10 ps before it is, with unequal rise and
+       fall setups, so that a swapped pair fails.
+   * - 21
+     - Once P's arcs stop being ``rising_edge``, the Verilog writer, which
+       demanded one such group, stops ``make``, the pulse bench finds no
+       arc, and a ``non_unate`` combinational arc would carry the fall of
+       CLK to every G.
+     - serious
+     - P has a ``combinational_rise`` arc of positive sense and a
+       ``combinational_fall`` arc of negative sense from CLK, which carry
+       the rise of CLK alone. The Liberty writer, the Verilog writer and
+       the pulse bench read and write that form and refuse the old one.
+     - The unit tests of the characteriser, the Verilog writer and the
+       pulse bench. The OpenSTA test finds every latch check launched from
+       the rise of CLK; on a case Liberty it shows that a ``non_unate``
+       arc gives checks from the fall of CLK and a ``rising_edge`` arc
+       gives the latches no check.
+   * - 22
+     - With a 1.4 ns clock, 1.0 ns high and 0.4 ns low, the delay chain has
+       not recovered when CLK rises, so P starts late and is too narrow;
+       a least high width alone passes it.
+     - serious
+     - CLK has a least low width as well as a least high width, both the
+       least at which P still reaches HLATN_X1's least G width.
+     - PULSEGEN_X1's Liberty gives both as ``min_pulse_width`` tables
+       (datasheet sections 2.4 and 3.1). At a CLK transition of 18.6 ps
+       they are 273 ps high and 265 ps low at the typical corner and
+       409 ps and 442 ps at the slow corner.
+   * - 23
+     - PULSEGEN_X1 runs its own vectors, so signoff simulates none of its
+       constraints, and a CLK width wrong by a factor of 2 passes.
+     - serious
+     - The pulse bench tries each CLK width at one point, at the table
+       value, where P must reach HLATN_X1's least G width, and 30% short
+       of it, where it must not.
+     - The pulse bench in signoff at both corners (datasheet section 2.4),
+       with unit tests of a P width 1 ps either side of the least G width.
+       The item stays open as row tiguard:tool:clk_widths, which names the
+       pulse bench as the stand-in.
    * - 25
      - Setup and hold of both D edges and the G width, 4 by 4 at two
        corners, are some 1,900 transients of the hardened latch, 8 to 18
@@ -218,9 +300,11 @@ cover it, and the item stands in signoff/pending.
        so that the latch views step can be budgeted.
      - One transient of the extracted HLATN_X1, one copy for 6 ns, takes
        1.09 s (typical) and 1.15 s (slow) of one core (doc/strike.rst,
-       section 1.5), so 1,900 transients need about 18 minutes on 2 cores.
-       The narrow brackets come with the constraint tables of the latch
-       views step (row tiguard:cell:HLATN_X1).
+       section 1.5). The constraint tables bisect two staggered copies a
+       deck from the neighbouring entry (datasheet section 3.1) and close an
+       entry in about three decks. The characteriser prints the runs and
+       time of each cell, and the CI log of each landing gives them
+       (datasheet section 3.2).
 
 2 Cases of the second review
 ============================
@@ -228,9 +312,9 @@ cover it, and the item stands in signoff/pending.
 The cases below came from a second reading of the plan and the
 specification. Each held for the plan. Cases 1 and 3 are findings 13 and 15
 of section 1 and are held by the schematic of HLATN_X1 and its pair list.
-The parts of cases 2 and 4 are not built yet, so their rule is written into
-the description of the part in the datasheet (section 4) and the case
-stands in signoff/pending.
+Cases 2 and 4 are findings 14 and 16 and are held by the views of
+PULSEGEN_X1 and HLATN_X1. Their runs on the first-release block are not
+built yet, so those cases stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +339,8 @@ stands in signoff/pending.
      - Rise and fall arcs from rising CLK, and ``pulse_clock :
        rise_triggered_high_pulse``; OpenSTA must show setup and hold at the
        fall of P.
-     - The Liberty of PULSEGEN_X1 has both arcs and passes signoff's
-       liberty check. The OpenSTA run on the block is not built yet (row
-       tiguard:case:pulse_fall).
+     - Finding 14 of section 1. The OpenSTA run on the block is not built
+       yet (row tiguard:case:pulse_fall).
    * - 3
      - The two inverted enables and QN are not listed pairs, so diffusion
        sharing may put them side by side.
@@ -269,5 +352,5 @@ stands in signoff/pending.
      - The Verilog latch model lets data pass two stages in one pulse.
      - The model delays D by the filter delay before the stored state, and
        the block's chain is simulated at gate level once.
-     - Not built yet. verilog/HLATN_X1.v and the block (row
-       tiguard:case:two_stages).
+     - Findings 16 and 20 of section 1. The gate-level run of the block's
+       chain is not built yet (row tiguard:case:two_stages).
