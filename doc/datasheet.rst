@@ -738,6 +738,32 @@ P, which near the least CLK width grows five to ten times as fast as the
 CLK width, so they keep a 5 ps largest step. With a 50 ps step, P after a
 262 ps low phase of CLK came out 11 ps wider at the typical corner.
 
+3.2 Runs and time
+-----------------
+
+The table below gives the ngspice runs and the ngspice time of one core for
+each cell, as printed by ``make char`` in the CI run of the landing of the
+latch views, on 2 cores. HLATN_X1's figures hold its four setup and hold
+tables and its G width table as well as its arcs and leakage, and
+PULSEGEN_X1's its two CLK width tables.
+
+=========== ============= ============= =============== ===============
+cell        runs, typical time, typical runs, slow      time, slow
+=========== ============= ============= =============== ===============
+INV_X1      8             3.3 s         8               3.3 s
+AOI21_X1    22            34.9 s        22              37.1 s
+C2_X1       15            27.7 s        15              30.8 s
+PULSEGEN_X1 42            121.8 s       44              147.3 s
+HLATN_X1    302           592.5 s       276             552.4 s
+=========== ============= ============= =============== ===============
+
+The whole characterisation took 803 s on 2 cores against the 12 minutes of
+its budget (row tiguard:budget:char). Of HLATN_X1's 302 runs at the
+typical corner, 287 are constraint decks of two or four copies and 14 are
+the decks of its 7 by 7 arcs, whose enable decks hold fourteen copies of
+the extracted cell. The split of its time between the two was not
+measured.
+
 4 Cells in preparation
 ======================
 

@@ -302,9 +302,12 @@ cover it, and the item stands in signoff/pending.
        1.09 s (typical) and 1.15 s (slow) of one core (doc/strike.rst,
        section 1.5). The constraint tables bisect two staggered copies a
        deck from the neighbouring entry (datasheet section 3.1) and close an
-       entry in about three decks. The characteriser prints the runs and
-       time of each cell, and the CI log of each landing gives them
-       (datasheet section 3.2).
+       entry in about four decks. The characteriser prints the runs and
+       time of each cell. In the CI run of the landing of the latch views
+       on 2 cores the whole characterisation took 803 s, of which HLATN_X1
+       took 592 s and 552 s of one core at the two corners (datasheet
+       section 3.2), 1.4 minutes over the budget (row
+       tiguard:budget:char).
 
 2 Cases of the second review
 ============================

@@ -282,7 +282,8 @@ def sweep(tmp_path, kind, edge, value):
                for k, middle in enumerate(middles)]
     stop = max(middles) + ramp / 2 + 5.0
     deck = (CASES / "sweep.sp").read_text().format(header=header, latch=EXTRACTED.resolve(),
-                                                   sources="\n".join(sources), stop=f"{stop:.3f}", end=f"{stop + 0.05:.3f}")
+                                                   sources="\n".join(sources), stop=f"{stop:.3f}",
+                                                   end=f"{stop + 0.05:.3f}")
     text = spice.run_ngspice(tmp_path / f"sweep_{kind}", deck)
     finals = spice.read_printed(text, [f"q{k}" for k in range(9)])
     return arrivals, finals

@@ -226,7 +226,8 @@ def latch_arcs(spec):
     # which moves the output one way or the other.
     latch = spec.latch
     levels = tuple(((latch.data, level),) for level in (0, 1))
-    return next_state_arcs(spec, latch.output, [latch.data]) + [Arc(latch.enable, latch.output, "non_unate", levels, levels, "enable")]
+    enable = Arc(latch.enable, latch.output, "non_unate", levels, levels, "enable")
+    return next_state_arcs(spec, latch.output, [latch.data]) + [enable]
 
 
 def next_state_arcs(spec, output, pins=None):
