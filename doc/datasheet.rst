@@ -158,12 +158,12 @@ to every latch behind it and places each latch's setup and hold check at the
 fall of P. A ``rising_edge`` group, as the cell had before, makes OpenSTA
 time PULSEGEN_X1 as a register and stop the clock at CLK, and a
 ``non_unate`` combinational group would also carry the fall of CLK and give
-every latch a second, false closing edge. A pulse is not a level, and a large load would
-swallow it, so the output tables stop at the kit's fourth load index
-(0.0648 pF) and ``max_capacitance`` is set there. At that load the
-characterised pulse still passes 80% of VDD at every input transition. Four
-HLATN_X1 enables load P with 58.6 fF at the typical corner, close to that
-limit, because each G drives TG1 to TG4 and both inverted enables.
+every latch a second, false closing edge. A pulse is not a level, and a
+large load would swallow it, so the output tables stop at the kit's fourth
+load index (0.0648 pF) and ``max_capacitance`` is set there. At that load
+the characterised pulse still passes 80% of VDD at every input transition.
+Four HLATN_X1 enables load P with 58.6 fF at the typical corner, close to
+that limit, because each G drives TG1 to TG4 and both inverted enables.
 
 CLK has a least high and a least low width (``min_pulse_width``, section
 3.1). A shorter high phase cuts P short, and a shorter low phase leaves the
@@ -221,20 +221,20 @@ P at 30% short (ps)       0             0
 Every comparison with the Liberty lies within 0.2%. The spec row
 pulse_height (at least 90% of VDD) holds at both corners. At the least high
 width P clears the least G width by less than 1 ps at the typical corner,
-because the table value is the least passing width of the bisection and
-the bench and the characteriser agree on the width of P to about 1 ps. A
-low phase 30% short leaves no pulse at all. Against the load of four kit
-latch gates (9.13 fF) that the bench used before, P rises 71 ps later and
-falls 63 ps later at the typical corner, and its width changes by 8 ps.
-The copy of the capture path draws about 4.4 times the energy of the
-three-inverter chain that it replaced (32.6 fJ and 18.9 fJ a CLK rise and
-fall at the typical corner) and about three times its leakage. In the same run signoff's liberty
-check passes PULSEGEN_X1 but notes that it did not check the senses and the
-completeness of its arcs, because P has no function. Its logic check and
-the delays, transitions and energy of its arcs check cannot judge a pulse
-and stand open in signoff/pending. pulse.width_ps is also compared
-by a unit test with a second, separately written deck on the schematic
-netlist at the typical corner, in which ngspice measures the width itself.
+because the table value is the least passing width of the bisection and the
+bench and the characteriser agree on the width of P to about 1 ps. A low
+phase 30% short leaves no pulse at all. Against the load of four kit latch
+gates (9.13 fF) that the bench used before, P rises 71 ps later and falls 63
+ps later at the typical corner, and its width changes by 8 ps. The copy of
+the capture path draws about 4.4 times the energy of the three-inverter
+chain that it replaced (32.6 fJ and 18.9 fJ a CLK rise and fall at the
+typical corner) and about three times its leakage. In the same run signoff's
+liberty check passes PULSEGEN_X1 but notes that it did not check the senses
+and the completeness of its arcs, because P has no function. Its logic check
+and the delays, transitions and energy of its arcs check cannot judge a
+pulse and stand open in signoff/pending. pulse.width_ps is also compared by
+a unit test with a second, separately written deck on the schematic netlist
+at the typical corner, in which ngspice measures the width itself.
 
 2.5 Pulse window
 ---------------
@@ -517,13 +517,12 @@ with the committed Liberty.
 HLATN_X1 is 1.5 to 2.4 times slower than sg13g2_dlhq_1. At the typical
 corner its setup is 2.5 times the kit latch's for a rising D and 13 times
 for a falling D, because D must pass the filtered path and flip the
-C-element before G falls. For
-comparison only, the latch paper (Low-Power Soft Error Hardened Latch,
-section 5, Table 1) gives its 90 nm hardened latch at 1.2 V a delay of
-120 ps with a setup of 60 ps when clocked by level, and a setup of -35 ps
-counted from the clock edge when pulsed. D carries about 66 fF at the
-typical corner, because while G is high it drives both input gates of the
-wide C-element through TG1 and TG2.
+C-element before G falls. For comparison only, the latch paper (Low-Power
+Soft Error Hardened Latch, section 5, Table 1) gives its 90 nm hardened
+latch at 1.2 V a delay of 120 ps with a setup of 60 ps when clocked by
+level, and a setup of -35 ps counted from the clock edge when pulsed. D
+carries about 66 fF at the typical corner, because while G is high it drives
+both input gates of the wide C-element through TG1 and TG2.
 
 verilog/HLATN_X1.v delays D before the stored state by the typical setup at
 the fall of G, from the same table entry (472.7 ps for a rising D and
@@ -723,20 +722,20 @@ step along its row, with a bracket twice as wide as the previous guess
 missed by, between 4 ps and 16 ps either side. One ngspice deck holds two
 copies of the cell at two offsets, each with its own sources (four copies
 for a G width). The first deck tries the two ends of the bracket, and each
-later deck splits the gap between the greatest failing and the least
-passing offset into three, or steps out past the side that both copies
-left, twice as far each time. An entry is done when that gap is at most 2 ps or
-2% of the value, and the least passing offset is written, so every entry
-lies on the side where the cell works. An entry that has not closed after
-12 decks stops the characterisation with the cell, the pin and the entry
-named. The latch decks use ngspice's default time-step control and a 50 ps
-largest step, which is looser than for the delay decks because only the
-final level of QN is read. In a trial on the extracted HLATN_X1 at the
-typical corner this moved the setup of a rising D at 0.51636 ns and
-0.0186 ns from 414 ps to 410 ps. The pulse cell's decks time the width of
-P, which near the least CLK width grows five to ten times as fast as the
-CLK width, so they keep a 5 ps largest step. With a 50 ps step, P after a
-262 ps low phase of CLK came out 11 ps wider at the typical corner.
+later deck splits the gap between the greatest failing and the least passing
+offset into three, or steps out past the side that both copies left, twice
+as far each time. An entry is done when that gap is at most 2 ps or 2% of
+the value, and the least passing offset is written, so every entry lies on
+the side where the cell works. An entry that has not closed after 12 decks
+stops the characterisation with the cell, the pin and the entry named. The
+latch decks use ngspice's default time-step control and a 50 ps largest
+step, which is looser than for the delay decks because only the final level
+of QN is read. In a trial on the extracted HLATN_X1 at the typical corner
+this moved the setup of a rising D at 0.51636 ns and 0.0186 ns from 414 ps
+to 410 ps. The pulse cell's decks time the width of P, which near the least
+CLK width grows five to ten times as fast as the CLK width, so they keep a 5
+ps largest step. With a 50 ps step, P after a 262 ps low phase of CLK came
+out 11 ps wider at the typical corner.
 
 3.2 Runs and time
 -----------------
