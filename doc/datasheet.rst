@@ -741,8 +741,8 @@ out 11 ps wider at the typical corner.
 -----------------
 
 The table below gives the ngspice runs and the ngspice time of one core for
-each cell, as printed by ``make char`` in the CI run of the landing of the
-latch views, on 2 cores. HLATN_X1's figures hold its four setup and hold
+each cell, as printed by ``make char`` in a run of .ci/run on a clean clone
+held to 2 cores (``taskset -c 0,1``) before the landing of the latch views. HLATN_X1's figures hold its four setup and hold
 tables and its G width table as well as its arcs and leakage, and
 PULSEGEN_X1's its two CLK width tables.
 

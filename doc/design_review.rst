@@ -303,10 +303,10 @@ cover it, and the item stands in signoff/pending.
        section 1.5). The constraint tables bisect two staggered copies a
        deck from the neighbouring entry (datasheet section 3.1) and close an
        entry in about four decks. The characteriser prints the runs and
-       time of each cell. In the CI run of the landing of the latch views
-       on 2 cores the whole characterisation took 803 s, of which HLATN_X1
-       took 592 s and 552 s of one core at the two corners (datasheet
-       section 3.2), 1.4 minutes over the budget (row
+       time of each cell. In a run of .ci/run held to 2 cores before the
+       landing of the latch views the whole characterisation took 803 s,
+       of which HLATN_X1 took 592 s and 552 s of one core at the two
+       corners (datasheet section 3.2), 1.4 minutes over the budget (row
        tiguard:budget:char).
 
 2 Cases of the second review
