@@ -72,7 +72,7 @@ def test_latch_figures_take_each_table_at_its_entry():
 def test_latch_without_a_hold_group_fails():
     text = (CASES / "latch.lib").read_text().replace("hold_falling", "hold_rising")
     cell = compare.cell_of(parse(text), "CASE_X1", "latch.lib")
-    with pytest.raises(LibertyError, match="has 0 hold_falling groups on D"):
+    with pytest.raises(LibertyError, match="pin D has no hold_falling timing group related to G"):
         compare.latch_figures(cell, "G")
 
 

@@ -20,7 +20,7 @@ from tiguard.constraint import Latch, Load
 from tiguard.files import write_text
 from tiguard.liberty import (CONSTRAINT_SLEWS, LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition,
                              library_text, output_edges)
-from tiguard.netlist import logical_lines
+from tiguard.netlist import logical_lines, pin_directions
 from tiguard.spice import (DELAY_AT, SLEW_HIGH, SLEW_LOW, SpiceError, crossing, delay, header, integral,
                            read_config, read_printed, read_wrdata, run_ngspice, subckt_ports, transition,
                            value_at, window_energy)
@@ -70,15 +70,12 @@ def read_cell(cdl, lef, extracted):
         text = Path(cdl).read_text()
     except OSError as error:
         raise CharError(f"{name}: cannot read {cdl}") from error
-    ports, directions, functions, kinds, load = None, {}, {}, {}, None
+    ports, functions, kinds, load = None, {}, {}, None
+    directions = pin_directions(text)
     for _, line in logical_lines(text):
         words = line.split()
         if words[:1] and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == name:
             ports = words[2:]
-        elif words[:1] == ["*.PININFO"]:
-            for word in words[1:]:
-                pin, _, kind = word.partition(":")
-                directions[pin] = kind
         elif words[:1] in (["*.FUNCTION"], ["*.NEXT"], ["*.PULSE"]):
             pin, _, expression = line[len(words[0]):].partition("=")
             pin = pin.strip()

@@ -9,15 +9,13 @@ from pathlib import Path
 
 from tiguard.liberty import LibertyError, read
 from tiguard.rst import simple_table
+from tiguard.verilog import constraint_entry, constraint_group
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 CENTRE  = (3, 3)
 PAIRS   = (("INV_X1", "sg13g2_inv_1", "A", "A"),
            ("AOI21_X1", "sg13g2_a21oi_1", "A1", "A1"))
 LATCHES = (("HLATN_X1", "G"), ("sg13g2_dlhq_1", "GATE"))
-# constraint entry at D and enable transitions of 0.51636 ns, the nearest to
-# the delay tables' centre transition of 0.3294 ns
-ENTRY   = (1, 1)
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 OWN_LIB = "lib/tiguard_{corner}.lib"
 
@@ -93,26 +91,28 @@ def rst_table(lines):
 
 # ---- latch table ---------------------------------------------------
 
-def constraint(cell, pin, kind):
-    groups = [group for group in cell.find("pin", pin).all("timing")
-              if group.attrs.get("timing_type") == kind] if cell.find("pin", pin) else []
-    if len(groups) != 1:
-        raise LibertyError(f"{cell.name} has {len(groups)} {kind} groups on {pin}, expected one")
-    return groups[0]
+def pin_of(cell, name):
+    pin = cell.find("pin", name)
+    if pin is None:
+        raise LibertyError(f"{cell.name} has no pin {name}")
+    return pin
 
 
 def latch_figures(cell, enable):
-    # D and enable delays at the centre point, setup and hold at ENTRY, least enable width
+    # D and enable delays at the centre point; setup, hold and least enable
+    # width at the entry that the Verilog model takes
     values = {}
     for pin, label in (("D", "data"), (enable, "enable")):
         groups = timing_from(cell, pin)
         values[label] = tuple(max(group.table(kind)[CENTRE] for group in groups) * 1000
                               for kind in ("cell_rise", "cell_fall"))
+    data, gate = pin_of(cell, "D"), pin_of(cell, enable)
     for kind in ("setup_falling", "hold_falling"):
-        group = constraint(cell, "D", kind)
-        values[kind] = tuple(group.table(edge)[ENTRY] * 1000 for edge in ("rise_constraint", "fall_constraint"))
-    width = constraint(cell, enable, "min_pulse_width").table("rise_constraint")
-    values["width"] = width[0, ENTRY[1]] * 1000
+        group = constraint_group(data, kind, enable)
+        values[kind] = tuple(constraint_entry(data, group, edge) * 1000
+                             for edge in ("rise_constraint", "fall_constraint"))
+    width = constraint_group(gate, "min_pulse_width", enable)
+    values["width"] = constraint_entry(gate, width, "rise_constraint") * 1000
     return values
 
 

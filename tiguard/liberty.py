@@ -73,6 +73,17 @@ class Group:
                                "empty or of unequal length")
         return np.array(rows, dtype=float)
 
+    def index(self, name):
+        # one index_1 or index_2 line of a table group, as numbers
+        found = [args for key, args in self.complex if key == name]
+        if len(found) != 1 or len(found[0]) != 1:
+            raise LibertyError(f"{self.kind} table on line {self.line} has no single {name}")
+        try:
+            return np.array([float(entry) for entry in str(found[0][0]).split(",")])
+        except ValueError:
+            raise LibertyError(f"{self.kind} table on line {self.line}: "
+                               f"{name} {found[0][0]!r} is not a list of numbers") from None
+
 
 # ---- tokens ------------------------------------------------------
 
@@ -254,6 +265,39 @@ def read(path) -> Group:
         raise LibertyError(f"{path}: {error}") from None
 
 
+# ---- pulse arcs --------------------------------------------------
+
+# the timing type of each edge of a pulse, its sense and the other edge
+PULSE_ARCS = {"combinational_rise": ("positive_unate", "fall"),
+              "combinational_fall": ("negative_unate", "rise")}
+
+
+def pulse_arcs(pin, trigger, owner):
+    # A pulse's edges as two groups that follow the rise of the trigger alone,
+    # each with its own edge's tables; owner names the pin in messages.
+    arcs = {}
+    for group in pin.all("timing"):
+        if str(group.attrs.get("related_pin", "")).split() != [trigger]:
+            continue
+        kind, sense = group.attrs.get("timing_type"), group.attrs.get("timing_sense")
+        where = f"{owner}: timing group from {trigger} on line {group.line}"
+        if kind not in PULSE_ARCS:
+            raise LibertyError(f"{where} is of type {kind}, not {' or '.join(PULSE_ARCS)}")
+        wanted, other = PULSE_ARCS[kind]
+        if sense != wanted:
+            raise LibertyError(f"{where} is {kind} with timing_sense {sense}, not {wanted}")
+        if kind in arcs:
+            raise LibertyError(f"{where} is a second {kind} group, after line {arcs[kind].line}")
+        for table in (f"cell_{other}", f"{other}_transition"):
+            if group.find(table) is not None:
+                raise LibertyError(f"{where} is {kind} but holds a {table} table")
+        arcs[kind] = group
+    for kind in PULSE_ARCS:
+        if kind not in arcs:
+            raise LibertyError(f"{owner} has no {kind} timing group from {trigger}")
+    return arcs
+
+
 # ---- boolean functions -------------------------------------------
 
 _FUNCTION_TOKEN = re.compile(r"""
@@ -431,13 +475,12 @@ def index_line(values):
     return ", ".join(number(value) for value in values)
 
 
-def table_lines(kind, template, table, indent, loads=LOADS):
+def table_lines(kind, template, table, indent, indexes=(SLEWS, LOADS)):
     pad = " " * indent
     rows = [f'{pad}    "{index_line(row)}"' for row in table]
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{index_line(SLEWS)}");',
-             f'{pad}  index_2 ("{index_line(loads)}");',
-             f"{pad}  values ( \\"]
+    lines = [f"{pad}{kind} ({template}) {{"]
+    lines += [f'{pad}  index_{k} ("{index_line(index)}");' for k, index in enumerate(indexes, 1)]
+    lines.append(f"{pad}  values ( \\")
     lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
@@ -551,8 +594,8 @@ def statetable_lines(spec, output):
 def timing_lines(spec, arc, tables):
     delay_template, _ = template_names(spec.loads(arc.output))
     loads = spec.loads(arc.output)
-    pieces = {edge: table_lines("cell_" + edge, delay_template, tables[edge, "delay"], 8, loads)
-              + table_lines(edge + "_transition", delay_template, tables[edge, "slew"], 8, loads)
+    pieces = {edge: table_lines("cell_" + edge, delay_template, tables[edge, "delay"], 8, (SLEWS, loads))
+              + table_lines(edge + "_transition", delay_template, tables[edge, "slew"], 8, (SLEWS, loads))
               for edge in ("rise", "fall")}
     start = ["      timing () {", f'        related_pin : "{arc.pin}";']
     # Both edges of a pulse follow the trigger's rise alone, so a timing tool
@@ -583,15 +626,9 @@ CONSTRAINT_TYPES = {"setup": "setup_falling", "hold": "hold_falling"}
 
 def constraint_table_lines(kind, table, indent):
     # 4x4 by constrained and related transition, or one row by the pin's own
-    pad = " " * indent
-    rows = [f'{pad}    "{index_line(row)}"' for row in table]
-    template = CONSTRAINT_TEMPLATE if table.shape[0] > 1 else WIDTH_TEMPLATE
-    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{index_line(CONSTRAINT_SLEWS)}");']
     if table.shape[0] > 1:
-        lines.append(f'{pad}  index_2 ("{index_line(CONSTRAINT_SLEWS)}");')
-    lines.append(f"{pad}  values ( \\")
-    lines += [row + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
-    return lines + [f"{pad}  );", f"{pad}}}"]
+        return table_lines(kind, CONSTRAINT_TEMPLATE, table, indent, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))
+    return table_lines(kind, WIDTH_TEMPLATE, table, indent, (CONSTRAINT_SLEWS,))
 
 
 def constraint_lines(pin, constraints):
@@ -669,8 +706,9 @@ def cell_lines(spec, result):
             if arc.output != output:
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            lines += table_lines("rise_power", power_template, tables["rise", "energy"], 8, spec.loads(output))
-            lines += table_lines("fall_power", power_template, tables["fall", "energy"], 8, spec.loads(output))
+            indexes = (SLEWS, spec.loads(output))
+            lines += table_lines("rise_power", power_template, tables["rise", "energy"], 8, indexes)
+            lines += table_lines("fall_power", power_template, tables["fall", "energy"], 8, indexes)
             lines.append("      }")
         lines.append("    }")
     if spec.latch:

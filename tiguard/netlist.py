@@ -81,13 +81,14 @@ def device_parameters(text, cell):
 
 
 def pin_directions(text):
+    # PININFO pins and their I, O or B, as written
     found = {}
     for _, line in logical_lines(text):
         words = line.split()
         if words[:1] == ["*.PININFO"]:
             for word in words[1:]:
                 pin, _, kind = word.partition(":")
-                found[pin.upper()] = kind.upper()
+                found[pin] = kind
     return found
 
 
@@ -117,7 +118,8 @@ def read(path, band_capacity=None, least_width=0, least_length=0, grid=5):
     for supply in ("VDD", "VSS"):
         if supply not in ports:
             raise NetlistError(f"{cell}: port {supply} is missing")
-    result = Cell(cell, ports, nets=set(ports), directions=pin_directions(text))
+    directions = {pin.upper(): kind.upper() for pin, kind in pin_directions(text).items()}
+    result = Cell(cell, ports, nets=set(ports), directions=directions)
 
     for device in sorted(circuit.each_device(), key=lambda d: d.expanded_name()):
         name = "M" + device.name

@@ -63,8 +63,6 @@ AXES         = {"input_net_transition":         "slew",
                 "input_transition_time":        "slew",
                 "total_output_net_capacitance": "load"}
 TEMPLATES    = ("lu_table_template", "power_lut_template")
-ARCS         = {"combinational_rise": ("positive_unate", "fall"),
-                "combinational_fall": ("negative_unate", "rise")}
 WIDTH_AXIS   = "constrained_pin_transition"
 
 # figure, measured and stated value, kind, unit
@@ -483,17 +481,6 @@ def check_thresholds(library):
             raise liberty.LibertyError(f"{name} is {stated!r}, the bench measures at {value:g}")
 
 
-def axis(table, name):
-    found = [args for kind, args in table.complex if kind == name]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise liberty.LibertyError(f"{table.kind} table on line {table.line} has no single {name}")
-    try:
-        return np.array([float(entry) for entry in found[0][0].split(",")])
-    except ValueError:
-        raise liberty.LibertyError(f"{table.kind} table on line {table.line}: "
-                                   f"{name} {found[0][0]!r} is not a list of numbers") from None
-
-
 def table_axes(library, table):
     # The template names which index is the slew and which the load.
     if not table.args:
@@ -537,7 +524,7 @@ def interpolate(library, group, kind, slew, load):
     if table is None:
         raise liberty.LibertyError(f"{group.kind} group on line {group.line} has no {kind} table")
     axes = table_axes(library, table)
-    indexes = [axis(table, "index_1"), axis(table, "index_2")]
+    indexes = [table.index("index_1"), table.index("index_2")]
     values = group.table(kind)
     if axes[0] == "load":
         indexes, values = indexes[::-1], values.T
@@ -560,31 +547,6 @@ def only_group(pin, kind, trigger, timing_type=None, cell=CELL):
     return found[0]
 
 
-def pulse_arcs(pin, trigger):
-    # P's edges as two groups that follow the rise of CLK alone, each with its own edge's tables
-    arcs = {}
-    for group in pin.all("timing"):
-        if not related(group, trigger):
-            continue
-        kind, sense = group.attrs.get("timing_type"), group.attrs.get("timing_sense")
-        where = f"pin {pin.name} of {CELL}: timing group from {trigger} on line {group.line}"
-        if kind not in ARCS:
-            raise liberty.LibertyError(f"{where} is of type {kind}, not {' or '.join(ARCS)}")
-        wanted, other = ARCS[kind]
-        if sense != wanted:
-            raise liberty.LibertyError(f"{where} is {kind} with timing_sense {sense}, not {wanted}")
-        if kind in arcs:
-            raise liberty.LibertyError(f"{where} is a second {kind} group, after line {arcs[kind].line}")
-        for table in (f"cell_{other}", f"{other}_transition"):
-            if group.find(table) is not None:
-                raise liberty.LibertyError(f"{where} is {kind} but holds a {table} table")
-        arcs[kind] = group
-    for kind in ARCS:
-        if kind not in arcs:
-            raise liberty.LibertyError(f"pin {pin.name} of {CELL} has no {kind} timing group from {trigger}")
-    return arcs
-
-
 def width_table(library, group, kind):
     # one row of widths over the constrained pin's transition
     table = group.find(kind)
@@ -595,7 +557,7 @@ def width_table(library, group, kind):
         raise liberty.LibertyError(f"{kind} table on line {table.line} names no template of the library")
     if template.attrs.get("variable_1") != WIDTH_AXIS or "variable_2" in template.attrs:
         raise liberty.LibertyError(f"template {template.name} does not index {WIDTH_AXIS} alone")
-    index = axis(table, "index_1")
+    index = table.index("index_1")
     values = group.table(kind)
     if values.shape != (1, index.size):
         raise liberty.LibertyError(f"{kind} table on line {table.line}: values are "
@@ -692,7 +654,7 @@ def stated_figures(library, path, load_ff):
     pins = {name: cell_pin(library, CELL, name) for name in ("CLK", "P")}
     slew, load = SLEW * 1e3 / time_ps, load_ff / cap_ff
 
-    arcs = pulse_arcs(pins["P"], "CLK")
+    arcs = liberty.pulse_arcs(pins["P"], "CLK", f"pin P of {CELL}")
     rise, fall = arcs["combinational_rise"], arcs["combinational_fall"]
     power = only_group(pins["P"], "internal_power", "CLK")
     figures = {}

@@ -10,17 +10,16 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tiguard.liberty import SLEWS, Function, LibertyError, read
+from tiguard.liberty import SLEWS, Function, LibertyError, pulse_arcs, read
 
-GENERATOR   = "python3 -m tiguard.verilog"
-SLEW_POINTS = 7
-LOAD_POINTS = (4, 7)
-SEQUENTIAL  = ("ff", "latch", "ff_bank", "latch_bank")
-PULSE       = "rise_triggered_high_pulse"
-PULSE_ARCS  = (("combinational_rise", "positive_unate", "cell_rise"),
-               ("combinational_fall", "negative_unate", "cell_fall"))
-CENTRE_SLEW = SLEWS[SLEW_POINTS // 2]
-RULE        = "// " + "-" * 66
+GENERATOR    = "python3 -m tiguard.verilog"
+SLEW_POINTS  = 7
+LOAD_POINTS  = (4, 7)
+SEQUENTIAL   = ("ff", "latch", "ff_bank", "latch_bank")
+PULSE        = "rise_triggered_high_pulse"
+PULSE_TABLES = (("combinational_rise", "cell_rise"), ("combinational_fall", "cell_fall"))
+CENTRE_SLEW  = SLEWS[SLEW_POINTS // 2]
+RULE         = "// " + "-" * 66
 
 
 # ---- pins --------------------------------------------------------
@@ -123,17 +122,6 @@ def nearest(index, slew):
                key=lambda position: (abs(index[position] - slew), position))
 
 
-def axis(group, name, where):
-    found = [args for key, args in group.complex if key == name]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise LibertyError(f"{where}: needs one {name} line")
-    try:
-        return [float(entry) for entry in str(found[0][0]).split(",")]
-    except ValueError:
-        raise LibertyError(f"{where}: {name} {found[0][0]!r} is not a list "
-                           "of numbers") from None
-
-
 def constraint_entry(pin, timing, kind):
     # Constraints and widths are read at the transitions nearest the 0.3294 ns
     # slew of the centre delay entry (0.51636 ns on the kit's constraint
@@ -145,12 +133,12 @@ def constraint_entry(pin, timing, kind):
         raise LibertyError(f"{where}: missing")
     try:
         table = timing.table(kind)
+        rows = group.index("index_1")
+        columns = group.index("index_2") if any(key == "index_2" for key, _ in group.complex) else None
     except LibertyError as error:
         raise LibertyError(f"{where}: {error}") from None
 
-    rows = axis(group, "index_1", where)
-    if any(key == "index_2" for key, _ in group.complex):
-        columns = axis(group, "index_2", where)
+    if columns is not None:
         if table.shape != (len(rows), len(columns)):
             raise LibertyError(f"{where}: shape {table.shape[0]}x{table.shape[1]}, "
                                f"expected {len(rows)}x{len(columns)} by its index")
@@ -250,44 +238,13 @@ def statetable_model(table, pin, inputs):
 def pulse_model(pin, inputs):
     # The pulse rises after the rise delay and falls after the fall delay,
     # both from the rising trigger, at the centre of the tables.
-    found = {}
-    for timing in pin.all("timing"):
-        kind = timing.attrs.get("timing_type")
-        if kind not in ("combinational_rise", "combinational_fall"):
-            raise LibertyError(f"pulse output {pin.name}: timing group on line "
-                               f"{timing.line} is {kind or 'untyped'}, expected "
-                               "combinational_rise or combinational_fall")
-        if kind in found:
-            raise LibertyError(f"pulse output {pin.name} has two {kind} "
-                               "timing groups")
-        found[kind] = timing
-
-    delays, triggers = [], []
-    for kind, sense, table in PULSE_ARCS:
-        timing = found.get(kind)
-        if timing is None:
-            raise LibertyError(f"pulse output {pin.name} has no {kind} "
-                               "timing group")
-        where = f"pulse output {pin.name}: {kind} timing group on line {timing.line}"
-        found_sense = timing.attrs.get("timing_sense")
-        if found_sense != sense:
-            raise LibertyError(f"{where} is {found_sense or 'without sense'}, "
-                               f"expected {sense}")
-        other = "cell_fall" if table == "cell_rise" else "cell_rise"
-        if timing.find(other) is not None:
-            raise LibertyError(f"{where} holds a {other} table")
-        related = related_pins(pin, timing, inputs)
-        if len(related) != 1:
-            raise LibertyError(f"pulse output {pin.name} needs one trigger pin, "
-                               f"{kind} has {' '.join(related)}")
-        triggers.append(related[0])
-        delays.append(centre_delay(pin, timing, table))
-
-    trigger = triggers[0]
-    if triggers[1] != trigger:
-        raise LibertyError(f"pulse output {pin.name}: combinational_fall is "
-                           f"related to {triggers[1]}, not {trigger} as "
-                           "combinational_rise")
+    related = {tuple(related_pins(pin, timing, inputs)) for timing in pin.all("timing")}
+    if len(related) != 1 or len(next(iter(related))) != 1:
+        named = ", ".join(" ".join(names) for names in sorted(related)) or "none"
+        raise LibertyError(f"pulse output {pin.name} needs one trigger pin; its timing groups name {named}")
+    (trigger,), = related
+    arcs = pulse_arcs(pin, trigger, f"pulse output {pin.name}")
+    delays = [centre_delay(pin, arcs[kind], table) for kind, table in PULSE_TABLES]
     rise, fall = delays
     if not 0 < rise < fall:
         raise LibertyError(f"pulse output {pin.name} falls at {fall:.4f} ns, "

@@ -10,9 +10,13 @@ library (latch_case) {
         related_pin : "G";
         timing_type : setup_falling;
         rise_constraint (c4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.9, 0.9, 0.9, 0.9", "0.9, 0.21, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9" );
         }
         fall_constraint (c4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.9, 0.9, 0.9, 0.9", "0.9, 0.22, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9" );
         }
       }
@@ -20,9 +24,13 @@ library (latch_case) {
         related_pin : "G";
         timing_type : hold_falling;
         rise_constraint (c4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.9, 0.9, 0.9, 0.9", "0.9, -0.23, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9" );
         }
         fall_constraint (c4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.9, 0.9, 0.9, 0.9", "0.9, -0.24, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9", "0.9, 0.9, 0.9, 0.9" );
         }
       }
@@ -35,6 +43,7 @@ library (latch_case) {
         related_pin : "G";
         timing_type : min_pulse_width;
         rise_constraint (w4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.9, 0.25, 0.9, 0.9" );
         }
       }
