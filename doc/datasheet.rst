@@ -50,11 +50,38 @@ wider devices are split into equal fingers.
 1.3 Pins and routing
 --------------------
 
-Pins are on Metal1 only. Each signal pin holds a crossing of a Metal2 track
-(x = 0.24 + 0.48 k um) with a Metal1 track from 2 to 10, with a Via1 landing
-pad drawn on it. Tracks 1 and 11 lie too close to the 0.44 um rails under
-M1.b and carry no wire. Inside a cell the router uses Metal1 first and
-Metal2 only where Metal1 cannot complete a net.
+Each signal pin holds a crossing of a Metal2 track (x = 0.24 + 0.48 k um)
+with a Metal1 track from 2 to 10, with a Via1 landing pad drawn on it. Tracks
+1 and 11 lie too close to the 0.44 um rails under M1.b and carry no wire.
+Inside a cell the router uses Metal1 first and Metal2 only where Metal1
+cannot complete a net. The LEF pin of a net holds all of the net's Metal1
+and Metal2, so a pin whose net was completed on Metal2 has Metal2 shapes.
+The pins with Metal2 shapes are listed below. The pins of INV_X1 and FILL_X1
+are on Metal1 only.
+
+=========== ==============
+cell        pins on Metal2
+=========== ==============
+AOI21_X1    Y
+C2_X1       B, Y
+HLATN_X1    D, G, QN
+PULSEGEN_X1 CLK
+=========== ==============
+
+Every Via1 cut in a cell is an obstruction (OBS) in the LEF, including the
+cuts on pin nets, because the pins carry metal only. Every Metal1 and Metal2
+shape of a net that is not a port is an obstruction too.
+
+Signal pins carry antenna data computed from the drawn shapes, given on
+Metal1 in um\ :sup:`2` to four decimals. The gate area (ANTENNAGATEAREA,
+with ANTENNAMODEL OXIDE1) is the GatPoly over Activ of every gate on the
+pin's net. The diffusion area (ANTENNADIFFAREA) is the device Activ outside
+the gates on that net, without the guard rings, and a column shared by two
+devices of the net counts once. Note that D of HLATN_X1 is an input with a
+diffusion area only, because it reaches the latch through TG1 and TG2 and
+drives no gate. Y of C2_X1 carries both areas, because it also gates the
+keeper. VDD and VSS carry no antenna data, and a signal pin with neither
+area stops the generator.
 
 2 Cells
 =======

@@ -11,6 +11,8 @@ MACRO AOI21_X1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 1.55 1.04 1.575 ;
@@ -21,6 +23,8 @@ MACRO AOI21_X1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.6 1.55 1.76 2.415 ;
@@ -31,6 +35,8 @@ MACRO AOI21_X1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.32 1.55 2.48 1.575 ;
@@ -41,6 +47,7 @@ MACRO AOI21_X1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.884 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.625 0.55 0.785 0.76 ;
@@ -89,6 +96,11 @@ MACRO AOI21_X1
       RECT 1.96 3.675 2.305 3.885 ;
       RECT 0.625 3.885 0.785 4.47 ;
       RECT 1.96 3.885 2.12 4.47 ;
+    LAYER Via1 ;
+      RECT 1.105 0.745 1.295 0.935 ;
+      RECT 2.545 0.745 2.735 0.935 ;
+      RECT 0.625 3.685 0.815 3.875 ;
+      RECT 2.065 3.685 2.255 3.875 ;
     LAYER Metal2 ;
       RECT 0.575 3.68 2.305 3.88 ;
   END

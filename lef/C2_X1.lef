@@ -11,6 +11,8 @@ MACRO C2_X1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.351 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 1.55 1.04 1.6 ;
@@ -29,6 +31,8 @@ MACRO C2_X1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.351 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.08 1.55 2.24 2.415 ;
@@ -46,6 +50,9 @@ MACRO C2_X1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1092 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.495 0.55 4.655 0.76 ;
@@ -125,6 +132,15 @@ MACRO C2_X1
       RECT 0.625 4.44 0.785 4.48 ;
       RECT 3.16 4.44 3.32 4.48 ;
       RECT 2.44 4.465 2.6 4.48 ;
+    LAYER Via1 ;
+      RECT 2.545 0.745 2.735 0.935 ;
+      RECT 3.505 1.165 3.695 1.355 ;
+      RECT 4.465 1.165 4.655 1.355 ;
+      RECT 3.025 2.005 3.215 2.195 ;
+      RECT 2.065 2.845 2.255 3.035 ;
+      RECT 3.505 2.845 3.695 3.035 ;
+      RECT 3.505 3.685 3.695 3.875 ;
+      RECT 2.545 4.105 2.735 4.295 ;
     LAYER Metal2 ;
       RECT 2.54 0.695 2.74 1.16 ;
       RECT 2.54 1.16 3.745 1.36 ;

@@ -11,6 +11,7 @@ MACRO HLATN_X1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.4444 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 23.8 0.55 23.96 0.76 ;
@@ -44,6 +45,8 @@ MACRO HLATN_X1
   PIN G
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9904 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 14.56 1.55 14.72 1.6 ;
@@ -79,6 +82,7 @@ MACRO HLATN_X1
   PIN QN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.7298 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 17.185 0.55 17.345 0.76 ;
@@ -429,6 +433,63 @@ MACRO HLATN_X1
       RECT 20.18 4.44 20.34 4.54 ;
       RECT 23.905 4.44 24.065 4.48 ;
       RECT 24.52 4.465 24.68 4.48 ;
+    LAYER Via1 ;
+      RECT 0.145 0.745 0.335 0.935 ;
+      RECT 1.105 0.745 1.295 0.935 ;
+      RECT 2.545 0.745 2.735 0.935 ;
+      RECT 3.985 0.745 4.175 0.935 ;
+      RECT 12.145 0.745 12.335 0.935 ;
+      RECT 16.465 0.745 16.655 0.935 ;
+      RECT 18.385 0.745 18.575 0.935 ;
+      RECT 23.185 0.745 23.375 0.935 ;
+      RECT 24.625 0.745 24.815 0.935 ;
+      RECT 25.585 0.745 25.775 0.935 ;
+      RECT 0.625 1.165 0.815 1.355 ;
+      RECT 2.065 1.165 2.255 1.355 ;
+      RECT 3.505 1.165 3.695 1.355 ;
+      RECT 4.945 1.165 5.135 1.355 ;
+      RECT 6.385 1.165 6.575 1.355 ;
+      RECT 7.825 1.165 8.015 1.355 ;
+      RECT 9.265 1.165 9.455 1.355 ;
+      RECT 11.185 1.165 11.375 1.355 ;
+      RECT 14.545 1.165 14.735 1.355 ;
+      RECT 23.665 1.165 23.855 1.355 ;
+      RECT 21.745 1.585 21.935 1.775 ;
+      RECT 8.305 2.005 8.495 2.195 ;
+      RECT 9.265 2.005 9.455 2.195 ;
+      RECT 17.905 2.005 18.095 2.195 ;
+      RECT 9.745 2.425 9.935 2.615 ;
+      RECT 22.225 2.425 22.415 2.615 ;
+      RECT 23.185 2.425 23.375 2.615 ;
+      RECT 24.625 2.425 24.815 2.615 ;
+      RECT 25.105 2.425 25.295 2.615 ;
+      RECT 10.705 2.845 10.895 3.035 ;
+      RECT 15.985 2.845 16.175 3.035 ;
+      RECT 23.665 2.845 23.855 3.035 ;
+      RECT 0.145 3.265 0.335 3.455 ;
+      RECT 1.105 3.265 1.295 3.455 ;
+      RECT 2.545 3.265 2.735 3.455 ;
+      RECT 3.985 3.265 4.175 3.455 ;
+      RECT 14.545 3.265 14.735 3.455 ;
+      RECT 21.745 3.265 21.935 3.455 ;
+      RECT 23.185 3.265 23.375 3.455 ;
+      RECT 24.145 3.265 24.335 3.455 ;
+      RECT 10.705 3.685 10.895 3.875 ;
+      RECT 13.585 3.685 13.775 3.875 ;
+      RECT 25.105 3.685 25.295 3.875 ;
+      RECT 0.625 4.105 0.815 4.295 ;
+      RECT 2.065 4.105 2.255 4.295 ;
+      RECT 3.505 4.105 3.695 4.295 ;
+      RECT 4.945 4.105 5.135 4.295 ;
+      RECT 6.385 4.105 6.575 4.295 ;
+      RECT 7.825 4.105 8.015 4.295 ;
+      RECT 9.265 4.105 9.455 4.295 ;
+      RECT 11.185 4.105 11.375 4.295 ;
+      RECT 13.105 4.105 13.295 4.295 ;
+      RECT 14.545 4.105 14.735 4.295 ;
+      RECT 16.945 4.105 17.135 4.295 ;
+      RECT 18.385 4.105 18.575 4.295 ;
+      RECT 24.625 4.105 24.815 4.295 ;
     LAYER Metal2 ;
       RECT 0.14 0.695 0.34 0.74 ;
       RECT 0.14 0.74 12.385 0.94 ;

@@ -11,6 +11,8 @@ MACRO INV_X1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.88 1.55 1.04 1.575 ;
@@ -21,6 +23,7 @@ MACRO INV_X1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.135 0.55 1.295 0.76 ;

@@ -11,6 +11,8 @@ MACRO PULSEGEN_X1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4704 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 14.8 1.55 14.96 1.6 ;
@@ -28,6 +30,7 @@ MACRO PULSEGEN_X1
   PIN P
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.9902 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 12.76 0.55 12.92 0.76 ;
@@ -300,6 +303,52 @@ MACRO PULSEGEN_X1
       RECT 9.535 4.305 9.695 4.47 ;
       RECT 14.335 4.305 14.495 4.44 ;
       RECT 17.185 4.305 17.345 4.44 ;
+    LAYER Via1 ;
+      RECT 0.625 0.745 0.815 0.935 ;
+      RECT 2.065 0.745 2.255 0.935 ;
+      RECT 3.505 0.745 3.695 0.935 ;
+      RECT 5.425 0.745 5.615 0.935 ;
+      RECT 6.865 0.745 7.055 0.935 ;
+      RECT 8.305 0.745 8.495 0.935 ;
+      RECT 9.265 0.745 9.455 0.935 ;
+      RECT 11.185 0.745 11.375 0.935 ;
+      RECT 15.025 0.745 15.215 0.935 ;
+      RECT 16.945 0.745 17.135 0.935 ;
+      RECT 4.945 1.165 5.135 1.355 ;
+      RECT 6.385 1.165 6.575 1.355 ;
+      RECT 7.825 1.165 8.015 1.355 ;
+      RECT 14.545 1.165 14.735 1.355 ;
+      RECT 19.345 1.165 19.535 1.355 ;
+      RECT 15.985 1.585 16.175 1.775 ;
+      RECT 8.785 2.005 8.975 2.195 ;
+      RECT 11.185 2.005 11.375 2.195 ;
+      RECT 19.345 2.005 19.535 2.195 ;
+      RECT 6.865 2.425 7.055 2.615 ;
+      RECT 14.065 2.425 14.255 2.615 ;
+      RECT 15.025 2.425 15.215 2.615 ;
+      RECT 17.905 2.425 18.095 2.615 ;
+      RECT 4.465 2.845 4.655 3.035 ;
+      RECT 7.825 2.845 8.015 3.035 ;
+      RECT 9.265 2.845 9.455 3.035 ;
+      RECT 10.225 2.845 10.415 3.035 ;
+      RECT 14.545 2.845 14.735 3.035 ;
+      RECT 18.865 2.845 19.055 3.035 ;
+      RECT 5.425 3.265 5.615 3.455 ;
+      RECT 6.865 3.265 7.055 3.455 ;
+      RECT 12.145 3.265 12.335 3.455 ;
+      RECT 13.585 3.265 13.775 3.455 ;
+      RECT 17.905 3.265 18.095 3.455 ;
+      RECT 0.625 3.685 0.815 3.875 ;
+      RECT 2.065 3.685 2.255 3.875 ;
+      RECT 3.505 3.685 3.695 3.875 ;
+      RECT 10.225 3.685 10.415 3.875 ;
+      RECT 19.345 3.685 19.535 3.875 ;
+      RECT 4.945 4.105 5.135 4.295 ;
+      RECT 6.385 4.105 6.575 4.295 ;
+      RECT 7.825 4.105 8.015 4.295 ;
+      RECT 9.265 4.105 9.455 4.295 ;
+      RECT 14.545 4.105 14.735 4.295 ;
+      RECT 16.945 4.105 17.135 4.295 ;
     LAYER Metal2 ;
       RECT 16.94 0.695 17.14 1.16 ;
       RECT 0.575 0.74 3.745 0.94 ;

@@ -72,7 +72,7 @@ def build(cdl, table=None):
 # ---- command -------------------------------------------------------
 
 ERRORS = (netlist.NetlistError, place.PlaceError, route.RouteError,
-          rules.RuleError, template.TemplateError)
+          rules.RuleError, template.TemplateError, lef.LefError)
 
 
 def main(argv=None):
@@ -88,14 +88,14 @@ def main(argv=None):
     try:
         table = rules.load(args.rules)
         built = [build(path, table) for path in args.cdl]
+        abstracts = [lef.macro_lef(placement, metal) for _cell, _t, placement, _ly, metal in built]
     except ERRORS as error:
         print(f"tiguard: {error}", file=sys.stderr)
         return 1
 
-    for cell, t, placement, ly, metal in built:
+    for (cell, t, placement, ly, _metal), abstract in zip(built, abstracts):
         write_atomic(os.path.join(args.gds, cell.name + ".gds"), lambda name: draw.write_gds(ly, name))
-        write_text(os.path.join(args.lef, cell.name + ".lef"),
-                   lef.macro_lef(cell, t, placement.width, metal))
+        write_text(os.path.join(args.lef, cell.name + ".lef"), abstract)
         print(f"{cell.name:<12} {placement.width / 1000:.2f} x {t.height / 1000:.2f} um "
               f"({placement.width // t.site_width} sites)")
     if built:
