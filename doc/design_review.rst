@@ -6,9 +6,9 @@ tiguard design review
 ==========
 
 The table below holds one row for every finding of the design review of the
-architecture (sections 1 to 12 of that review), for findings 13 to 17 and
-19 to 23 of its second review and of the review of the revised plan, and for
-finding 25 of the review of the latch after extraction, with its
+architecture (sections 1 to 12 of that review), for findings 13 to 23 of
+its second review and of the review of the revised plan, and for findings 24
+and 25 of the review of the latch after extraction, with its
 failing case, its severity, the fix taken, and the test or run that covers
 it. Where the part is not built yet, the last column names the step that will
 cover it, and the item stands in signoff/pending.
@@ -181,9 +181,11 @@ cover it, and the item stands in signoff/pending.
        of the latch views step. tests/sta/pulse_clock.tcl times a
        PULSEGEN_X1 driving G of two HLATN_X1 with a propagated clock, and
        its unit test finds each latch's setup and hold at the fall of P,
-       launched from the rise of CLK (datasheet section 2.4). The run on
-       the routed block comes with the first-release block (row
-       tiguard:case:pulse_fall).
+       launched from the rise of CLK (datasheet section 2.4). block/sta.tcl
+       times the routed first-release block at both corners with OpenROAD's
+       parasitics, and ``python3 -m tiguard.block timing`` finds the setup
+       and hold of all four HLATN_X1 taken at the fall of P through the
+       CLK rise to P fall arc (doc/block.rst, section 3).
    * - 15
      - The inverted enables and the output were not listed pairs, so one
        particle could discharge both enables.
@@ -205,9 +207,11 @@ cover it, and the item stands in signoff/pending.
      - A unit test with iverilog runs two stages on one pulse, on a case
        model with the finding's numbers (150 ps G to QN, 200 ps pulse,
        100 ps setup) and on the committed HLATN_X1 and PULSEGEN_X1 models:
-       the bit moves one stage a pulse. The gate-level run of the block's
-       chain comes with the first-release block (row
-       tiguard:case:two_stages).
+       the bit moves one stage a pulse. The routed first-release block runs
+       in iverilog with OpenSTA's SDF, and its four stages move one bit one
+       stage a pulse over 16 pulses in ``make block``; a unit test on a
+       copy of the model without the D delay sees a bit pass two stages
+       (doc/block.rst, section 4).
    * - 17
      - A C-element wide enough for CE on its own does not fit the area goal.
      - serious
@@ -224,6 +228,20 @@ cover it, and the item stands in signoff/pending.
        holds 328 fC and 240 fC. The drawn cell is 56 sites, 4.39 times the
        area of sg13g2_dlhq_1 (goal hlatn_area_ratio, datasheet section
        2.6), so the area goal of twice the kit latch is not met.
+   * - 18
+     - With an ideal clock OpenSTA takes the pulse as zero wide and checks
+       hold at the CLK edge, which hides a race as wide as the pulse.
+     - moderate
+     - The block's SDC sets a propagated clock, and the run shows that each
+       hold check goes through the CLK rise to P fall arc.
+     - block/first_release.sdc sets ``set_propagated_clock``. In the run of
+       ``make block`` on the landing of the first-release block, every hold
+       check of the four HLATN_X1 is taken at the fall of P through that
+       arc at both corners, and ``python3 -m tiguard.block timing`` fails
+       when one is not (unit test with P's fall turned into a rise). The
+       latch-to-latch holds have 0.174 ns (typical) and 0.326 ns (slow) of
+       slack. The hold from the block's inputs to u_l1 is negative, which is
+       row tiguard:block:hold_inputs.
    * - 19
      - A rule that charges a node at 0 never strikes the C-element's NMOS
        mid-stack node the way a particle does.
@@ -290,6 +308,22 @@ cover it, and the item stands in signoff/pending.
        with unit tests of a P width 1 ps either side of the least G width.
        The item stays open as row tiguard:tool:clk_widths, which names the
        pulse bench as the stand-in.
+   * - 24
+     - The ORFS ihp-sg13g2 tracks run the other way from the tech LEF's
+       pitches, so a pin is reached off its own crossing, and a router on
+       them dropped a Via1 onto a cut that the LEF did not declare.
+     - serious
+     - The LEF declares every Via1 cut and every inner Metal1 and Metal2
+       shape as an obstruction, and the block is routed on the platform's
+       tracks in several rows, so that cells sit at many offsets and in
+       both flips.
+     - The generator writes the obstructions and the antenna areas, with
+       unit tests against the drawn cuts and a hand sum of the areas. The
+       first-release block (four rows, cells in R0, MX and R180) routes on
+       the platform's make_tracks.tcl to zero violations and passes
+       signoff's routed check (DRC and LVS). With the router's default
+       count of access points a pin it left two shorts at G of HLATN_X1 in
+       the MX rows, so block/ asks for four (row tiguard:cell:pin_access).
    * - 25
      - Setup and hold of both D edges and the G width, 4 by 4 at two
        corners, are some 1,900 transients of the hardened latch, 8 to 18
@@ -316,8 +350,7 @@ The cases below came from a second reading of the plan and the
 specification. Each held for the plan. Cases 1 and 3 are findings 13 and 15
 of section 1 and are held by the schematic of HLATN_X1 and its pair list.
 Cases 2 and 4 are findings 14 and 16 and are held by the views of
-PULSEGEN_X1 and HLATN_X1. Their runs on the first-release block are not
-built yet, so those cases stand in signoff/pending.
+PULSEGEN_X1 and HLATN_X1 and by the runs on the first-release block.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +375,8 @@ built yet, so those cases stand in signoff/pending.
      - Rise and fall arcs from rising CLK, and ``pulse_clock :
        rise_triggered_high_pulse``; OpenSTA must show setup and hold at the
        fall of P.
-     - Finding 14 of section 1. The OpenSTA run on the block is not built
-       yet (row tiguard:case:pulse_fall).
+     - Finding 14 of section 1. The OpenSTA run on the routed block shows
+       setup and hold of every HLATN_X1 at the fall of P (doc/block.rst).
    * - 3
      - The two inverted enables and QN are not listed pairs, so diffusion
        sharing may put them side by side.
@@ -355,5 +388,5 @@ built yet, so those cases stand in signoff/pending.
      - The Verilog latch model lets data pass two stages in one pulse.
      - The model delays D by the filter delay before the stored state, and
        the block's chain is simulated at gate level once.
-     - Findings 16 and 20 of section 1. The gate-level run of the block's
-       chain is not built yet (row tiguard:case:two_stages).
+     - Findings 16 and 20 of section 1. The gate-level run of the routed
+       block moves one bit one stage a pulse (doc/block.rst).
