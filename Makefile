@@ -116,7 +116,8 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb $(BLOCK)/klayout.lyt
 		|| { tail -30 $(BLOCK)/6_merge.log; rm -f $@; exit 1; }
 
 $(BLOCK)/block_route.rst: $(BLOCK)/6_final.odb tiguard/block.py
-	$(PYTHON) -m tiguard.block route $(BLOCK) --rst $@
+	$(PYTHON) -m tiguard.block route $(BLOCK) --rst $@.part
+	mv $@.part $@
 
 # ---- block timing and gate-level run -------------------------------
 # OpenSTA on the routed netlist with OpenROAD's parasitics at each corner;
@@ -131,7 +132,8 @@ $(BLOCK)/sta_%.rpt: block/sta.tcl block/checks.tcl block/first_release.sdc lib/t
 	mv $@.part $@
 
 $(BLOCK)/block_timing.rst: $(CORNERS:%=$(BLOCK)/sta_%.rpt) tiguard/block.py tiguard/sta.py
-	$(PYTHON) -m tiguard.block timing $(BLOCK) --rst $@
+	$(PYTHON) -m tiguard.block timing $(BLOCK) --rst $@.part
+	mv $@.part $@
 
 $(BLOCK)/gate.txt: $(BLOCK)/sta_typ_1p20V_25C.rpt block/first_release_tb.v $(wildcard verilog/*.v) tiguard/block.py
 	$(PYTHON) -m tiguard.block gate $(BLOCK) --sdf $(BLOCK)/6_final_typ_1p20V_25C.sdf > $@.part \

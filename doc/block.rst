@@ -8,8 +8,9 @@ tiguard first-release block
 The first-release block shows that the five central cells abut, route and
 time in a real block. PULSEGEN_X1 drives G of a chain of four HLATN_X1, QN
 of each stage to D of the next, and the chain's data input is fed through
-AOI21_X1, C2_X1 and INV_X1. The netlist is written by hand in
-block/first_release.v. Its ports are listed below.
+AOI21_X1, C2_X1 and INV_X1. The structural netlist block/first_release.v
+instantiates the cells directly, with no synthesis step. Its ports are
+listed below.
 
 ====== ========= ==========================================================
 port   direction function
