@@ -264,7 +264,7 @@ a unit test with a second, separately written deck on the schematic netlist
 at the typical corner, in which ngspice measures the width itself.
 
 2.5 Pulse window
----------------
+----------------
 
 The pulse must be wide enough for every HLATN_X1 of a chain to capture D
 through its filtered path and the C-element, and it must close before the
