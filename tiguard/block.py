@@ -12,8 +12,8 @@ from pathlib import Path
 
 from tiguard.files import write_text
 from tiguard.rst import simple_table
-from tiguard.sta import (ReportError, clock, gate_width, latch_problems, limits, paths, section,
-                         sections, stray_lines)
+from tiguard.sta import (ReportError, clock, gate_width, latch_paths, latch_problems, limits, sections,
+                         stray_lines)
 
 ROOT       = Path(__file__).resolve().parent.parent
 CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -51,20 +51,6 @@ def read_report(folder, corner):
     return path.read_text()
 
 
-def pulse_arc_problems(path, latch, kind):
-    # the capture clock must pass the rise of CLK straight into P's edge
-    edge = "v" if kind == "hold" else "^"
-    rows = path["capture"]
-    for first, second in zip(rows, rows[1:]):
-        if first.text.startswith("CLK (in)") and first.mark == "^" \
-                and second.text.startswith(f"{PULSE} ") and second.mark == edge:
-            return []
-    side = "fall" if kind == "hold" else "rise"
-    start = path["Startpoint"].split()[0]
-    return [f"{kind} of {latch} from {start}: the capture does not pass the arc "
-            f"from the rise of CLK to the {side} of P"]
-
-
 def corner_summary(text, corner):
     # worst slacks, G width and pin limits of one corner
     found, before = sections(text)
@@ -77,10 +63,7 @@ def corner_summary(text, corner):
         width = gate_width(found, latch)
         problems += [f"{corner}: {problem}" for problem in latch_problems(found, latch, period, PULSE)]
         worst = {}
-        for kind in ("setup", "hold"):
-            checks = paths(f"{kind} {latch}", section(found, f"{kind} {latch}"))
-            for path in checks:
-                problems += [f"{corner}: {problem}" for problem in pulse_arc_problems(path, latch, kind)]
+        for kind, checks in latch_paths(found, latch).items():
             if checks:
                 path = min(checks, key=lambda path: path["slack"])
                 worst[kind] = (path["slack"], path["Startpoint"].split()[0])

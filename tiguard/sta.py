@@ -189,6 +189,14 @@ def path_problems(path, latch, kind, width, period, pulse):
         if row.text.startswith("CLK (in)") and row.mark != "^":
             problems.append(f"{where}: passes the fall of CLK at {row.time:g} ns")
 
+    # capture through P's arc from the rise of CLK, to its fall for hold
+    edge, side = ("v", "fall") if kind == "hold" else ("^", "rise")
+    rows = path["capture"]
+    if not any(first.text.startswith("CLK (in)") and first.mark == "^"
+               and second.text.startswith(f"{pulse} ") and second.mark == edge
+               for first, second in zip(rows, rows[1:])):
+        problems.append(f"{where}: the capture does not pass the arc from the rise of CLK to the {side} of P")
+
     # hold at the fall of P
     if kind == "hold":
         if not (has(path["capture"], "v", f"{pulse} ") and has(path["capture"], "v", f"{latch}/G ")
@@ -221,6 +229,11 @@ def path_problems(path, latch, kind, width, period, pulse):
     return problems
 
 
+def latch_paths(found, latch):
+    # every setup and every hold path to one latch's D
+    return {kind: paths(f"{kind} {latch}", section(found, f"{kind} {latch}")) for kind in ("setup", "hold")}
+
+
 def latch_problems(found, latch, period, pulse):
     # one latch behind P: its G arrivals and width, and every setup and hold path
     problems = []
@@ -240,13 +253,12 @@ def latch_problems(found, latch, period, pulse):
                         f"least G width {width['least']:.4f} ns")
 
     # setup and hold
-    for kind, delay in (("setup", "max"), ("hold", "min")):
-        name = f"{kind} {latch}"
-        checks = paths(name, section(found, name))
+    for kind, checks in latch_paths(found, latch).items():
+        delay = "max" if kind == "setup" else "min"
         if not checks:
             problems.append(f"{latch} has no {kind} check")
         for path in checks:
             if path["Path Type"] != delay or not path["Endpoint"].startswith(f"{latch} "):
-                problems.append(f"{name}: a {path['Path Type']} path to {path['Endpoint']}")
+                problems.append(f"{kind} {latch}: a {path['Path Type']} path to {path['Endpoint']}")
             problems += path_problems(path, latch, kind, width, period, pulse)
     return problems
