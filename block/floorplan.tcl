@@ -10,9 +10,9 @@ link_design  $design
 read_sdc     $sdc
 
 # ---- rows ----------------------------------------------------------
-# Four rows of TgSite, so that cells sit in both flips. The core's corner
-# is at no multiple of the platform's pitches, so the tracks meet the sites
-# at many offsets.
+# Four rows of TgSite, so that cells sit in both flips. A row is 10.5 of the
+# platform's Metal1 pitches and a site 8/7 of its Metal2 pitch, so the tracks
+# meet the cells at many offsets and in either phase from row to row.
 
 set row_height 5.04
 set rows       4
@@ -27,11 +27,8 @@ initialize_floorplan \
   -core_area [list $margin_x $margin_y $core_right $core_top] \
   -site      TgSite
 
-# ---- tracks and pins -----------------------------------------------
+# ---- tracks --------------------------------------------------------
 
 source [file join $platform make_tracks.tcl]
-
-place_pins -hor_layers Metal3 -ver_layers Metal2
-report_design_area
 
 save_design 2_1_floorplan.odb

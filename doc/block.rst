@@ -34,9 +34,9 @@ below.
 ================= ===================== ======================================
 script            writes                step
 ================= ===================== ======================================
-floorplan.tcl     2_1_floorplan.odb     rows, tracks and pins
+floorplan.tcl     2_1_floorplan.odb     rows and tracks
 pdn.tcl           2_2_pdn.odb           Metal1 followpins and TopMetal1 straps
-place.tcl         3_place.odb           global and detailed placement
+place.tcl         3_place.odb           placement and pins
 global_route.tcl  5_1_grt.odb           pin access and global routes
 detail_route.tcl  5_2_route.odb         detailed routes
 fillcell.tcl      5_3_fillcell.odb      FILL_X1 in every gap
