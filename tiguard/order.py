@@ -183,6 +183,11 @@ def mutate(order, rng):
     return tuple(order)
 
 
+def temperature(step):
+    # falls geometrically from HOT at the first step to COLD after the last
+    return HOT * (COLD / HOT) ** (step / ANNEAL_STEPS)
+
+
 def anneal(base, spans, start, count):
     # Listed pairs pull a good order far from the greedy one, so it is annealed
     # from the beam's best with a fixed seed and step count.
@@ -192,7 +197,7 @@ def anneal(base, spans, start, count):
     current_cost = total(current)
     seen = {current: current_cost}
     for step in range(ANNEAL_STEPS):
-        heat = HOT * (COLD / HOT) ** (step / ANNEAL_STEPS)
+        heat = temperature(step)
         trial = mutate(current, rng)
         trial_cost = seen[trial] if trial in seen else total(trial)
         seen[trial] = trial_cost
@@ -217,6 +222,13 @@ def signature_of(column):
                  for finger in column)
 
 
+def ranked(base, order, spans):
+    # (breaks and crowding, order, placed columns with their best flips)
+    sequence = [base[index] for index in order]
+    breaks, flips_n, flips_p = score(sequence)
+    return breaks + crowding(sequence, spans), order, apply(sequence, flips_n, flips_p)
+
+
 def candidates(cell, count=16, spans=None):
     # spans: least column distance for each listed pair of nets, (first, second): columns
     base = columns(cell)
@@ -227,10 +239,7 @@ def candidates(cell, count=16, spans=None):
     bound = sum(least_strips([f for f in cell.fingers if f.kind == kind]) for kind in "np")
     if len(base) <= EXHAUSTIVE:
         for order in itertools.permutations(range(len(base))):
-            sequence = [base[index] for index in order]
-            breaks, flips_n, flips_p = score(sequence)
-            total = breaks + crowding(sequence, spans)
-            found.append((total, order, apply(sequence, flips_n, flips_p)))
+            found.append(ranked(base, order, spans))
             if sum(1 for item in found if item[0] <= bound) >= count:
                 break
     else:
@@ -249,9 +258,6 @@ def candidates(cell, count=16, spans=None):
         if spans:
             orders = anneal(base, spans, orders[0], count)
         for order in orders:
-            sequence = [base[index] for index in order]
-            breaks, flips_n, flips_p = score(sequence)
-            total = breaks + crowding(sequence, spans)
-            found.append((total, order, apply(sequence, flips_n, flips_p)))
+            found.append(ranked(base, order, spans))
     found.sort(key=lambda item: (item[0], item[1]))
     return [placed for _total, _order, placed in found[:count]]

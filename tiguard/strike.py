@@ -415,8 +415,8 @@ def prepare(name, path, work, only=None):
     return Target(latch, subckt, netlist, cases)
 
 
-def strike_all(targets, corners, work, workers, ceilings=None, report=print):
-    # corners: name -> (header path, vdd); ceilings, where given, stand for LATN_X1's
+def bisect_jobs(targets, corners, work):
+    # One job, and one work folder, for each net and stored bit; HLATN_X1's first
     jobs = []
     for corner, (header, vdd) in corners.items():
         for target in targets:
@@ -426,6 +426,12 @@ def strike_all(targets, corners, work, workers, ceilings=None, report=print):
                 jobs.append(("bisect", target.latch, target.subckt, header, target.netlist,
                              corner, vdd, cases, None, folder))
     jobs.sort(key=lambda job: job[1].name != HARDENED)
+    return jobs
+
+
+def strike_all(targets, corners, work, workers, ceilings=None, report=print):
+    # corners: name -> (header path, vdd); ceilings, where given, stand for LATN_X1's
+    jobs = bisect_jobs(targets, corners, work)
     found = {}
     with Pool(workers) as pool:
         for done, (_, name, corner, result) in enumerate(pool.imap_unordered(run_job, jobs), 1):
