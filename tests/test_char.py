@@ -308,6 +308,28 @@ def test_next_deck_moves_side_inputs_outside_windows():
     assert len([line for line in deck.splitlines() if line.startswith("cload")]) == len(liberty.LOADS)
 
 
+def test_input_ramp_of_a_deck_by_hand():
+    # A slew of 0.0966 ns from 20% to 80% is a 0.161 ns ramp. The rise starts
+    # at 0.1 + 0.5 ns and the fall 0.161 + 2 + 0.5 ns after it.
+    cell = held(C_ELEMENT)
+    arc = next(arc for arc in char.arcs(cell) if arc.pin == "A")
+    deck, _timing = char.arc_deck(cell, CORNER, arc, liberty.SLEWS[1], 2.0)
+    vin = [line for line in deck.splitlines() if line.startswith("vin0 ")]
+    assert vin == ["vin0 in0 0 pwl(0 0 0.6n 0 0.761n {vdd} 3.261n {vdd} 3.422n 0)"]
+
+
+@pytest.mark.parametrize("cell", [held(C_ELEMENT), pulsed()], ids=["next", "pulse"])
+def test_input_times_run_forwards(cell):
+    arc = char.arcs(cell)[0]
+    for slew in (liberty.SLEWS[0], liberty.SLEWS[-1]):
+        deck, _timing = char.arc_deck(cell, CORNER, arc, slew, 2.0)
+        for line in deck.splitlines():
+            if line.startswith("vin"):
+                words = line[line.index("pwl(") + 4:-1].split()
+                times = [float(word.rstrip("n")) for word in words[0::2]]
+                assert times == sorted(times) and len(set(times)) == len(times), line
+
+
 # ---- leakage power -----------------------------------------------
 
 def test_leakage_power_adds_the_high_input_source(monkeypatch, tmp_path):

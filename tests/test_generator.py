@@ -38,10 +38,13 @@ def draw(tmp_path, *cells, extra=()):
     ("NARROW_X1",  ["NARROW_X1", "MN0", "0.295"]),
     ("SPLIT_X1",   ["SPLIT_X1", "MN0", "3 equal copies"]),
     ("TIED_X1",    ["TIED_X1", "MN0", "gate on VDD"]),
+    ("NOFINGER_X1", ["NOFINGER_X1", "MN0", "ng or m below 1"]),
+    ("NOCOPY_X1",  ["NOCOPY_X1", "M=0"]),
 ])
 def test_bad_input_fails_cleanly(tmp_path, cell, words):
     result, out = draw(tmp_path, cell)
     assert result.returncode == 1
+    assert "Traceback" not in result.stderr
     for word in words:
         assert word in result.stderr
     assert not out.exists() or not list(out.iterdir())
@@ -117,6 +120,23 @@ def test_order_picks_least_in_both_orders():
         assert scores[0] == 2 and scores[-1] == 3
 
 
+def test_order_puts_a_listed_pair_apart_by_hand():
+    # GAP_X1's three inverters need two strips a band in every order; with Y1
+    # and Y2 asked two columns apart, only C's inverter between them meets it.
+    cell = netlist.read(os.path.join(CASES, "GAP_X1.cdl"))
+    for pair in (("Y1", "Y2"), ("Y2", "Y1")):
+        found = order.candidates(cell, 6, {pair: 2})
+        assert [column[0].gate for column in found[0]] in (["A", "C", "B"], ["B", "C", "A"])
+        assert [order.score(sequence)[0] + order.crowding(sequence, {pair: 2}) for sequence in found] \
+            == [4, 4, 6, 6, 6, 6]
+
+
+def test_anneal_cools_from_hot_to_cold():
+    assert order.temperature(0) == pytest.approx(3.0)
+    assert order.temperature(order.ANNEAL_STEPS // 2) == pytest.approx((3.0 * 0.05) ** 0.5)
+    assert order.temperature(order.ANNEAL_STEPS) == pytest.approx(0.05)
+
+
 def least_distance(p, first, second):
     least = None
     for net_a, a in p.diffusion:
@@ -179,6 +199,31 @@ def test_router_fails_when_nets_must_cross():
     assert "CROSS_X1" in str(error.value)
 
 
+def test_metal1_neighbours_conflict_on_both_sides():
+    # 0.24 um apart, two Metal1 wires keep 0.08 um, below M1.b
+    for left, right in (("A", "B"), ("B", "A")):
+        routes = {left: route.Route(nodes={(route.M1, 5, 3)}), right: route.Route(nodes={(route.M1, 6, 3)})}
+        assert route.overuse(routes) == {(route.M1, 5, 3), (route.M1, 6, 3)}
+    apart = {"A": route.Route(nodes={(route.M1, 5, 3)}), "B": route.Route(nodes={(route.M1, 7, 3)})}
+    assert route.overuse(apart) == set()
+
+
+def test_router_keeps_clear_of_a_wire_on_its_left():
+    # A runs straight up column 4. C's pad blocks B's column 6 at track 6, and
+    # B's short way round, column 5, lies within M1.b of A, so B goes round on
+    # the right through column 9.
+    t = template.derive()
+    p = place.Placement(netlist.Cell("LEFT_X1", ["VDD", "VSS"]), t)
+    p.width = 6 * t.pitch_m2
+    for net, m, k in (("A", 4, 2), ("A", 4, 10), ("B", 6, 3), ("B", 6, 9), ("C", 7, 6)):
+        x, y = m * t.pitch_m2 // 2, k * t.pitch_m1
+        p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
+    routes = route.route(p)
+    assert routes["A"].wires == {(route.M1, 4, k) for k in range(2, 11)}
+    columns = {m for _layer, m, _k in routes["B"].wires}
+    assert 5 not in columns and 9 in columns and not routes["B"].vias
+
+
 # ---- determinism ---------------------------------------------------
 
 def test_same_inputs_same_bytes(tmp_path):
@@ -187,6 +232,23 @@ def test_same_inputs_same_bytes(tmp_path):
     assert first.returncode == 0 and second.returncode == 0
     for name in ("INV_X1.gds", "INV_X1.lef"):
         assert (out_first / name).read_bytes() == (out_second / name).read_bytes()
+
+
+# ---- labels --------------------------------------------------------
+
+def test_supply_labels_lie_on_their_own_rails():
+    from tiguard.__main__ import build
+    _cell, t, placement, ly, metal = build(os.path.join(ROOT, "cells", "INV_X1.cdl"))
+    texts = {}
+    for shape in ly.top_cell().shapes(ly.layer(8, 25)).each():
+        texts[shape.text.string] = shape.text.trans.disp
+    rails = {"VSS": 0, "VDD": t.height}
+    for net, y in rails.items():
+        spot = texts[net]
+        assert spot.y == y, net
+        probe = db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))
+        assert not metal["Metal1"][net].interacting(probe).is_empty(), net
+        assert 0 < spot.x < placement.width, net
 
 
 # ---- datasheet table -----------------------------------------------
@@ -369,6 +431,18 @@ def test_gap_only_where_a_pair_is_short():
     assert least_distance(short, "Y1", "Y2") < 2500 <= least_distance(p, "Y1", "Y2")
     assert least_distance(p, "Y1", "Y2") - least_distance(short, "Y1", "Y2") == grid
     assert steps >= 1
+
+
+def test_pair_gap_in_the_column_table():
+    # Y1 and Y2 lie 1.58 um apart when closed, so 2.5 um asks 0.92 um more:
+    # four steps of 0.24 um, 0.96 um in all, before the column between them
+    cell, t, p = placed("GAP_X1")
+    assert least_distance(place.place(cell, t, p.sequence), "Y1", "Y2") == 1580
+    rows = place.column_rows(p)
+    assert [row[7] for row in rows] == [0, 960, 0]
+    assert [row[8] for row in rows] == [0, 0, 0]
+    line = next(line for line in place.column_table(p).splitlines() if line.startswith("1 "))
+    assert line.split()[-1] == "0.96"
 
 
 def test_pair_columns_avoid_listed_partners():

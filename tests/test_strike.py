@@ -163,6 +163,26 @@ def test_deck_holds_each_copy_with_its_own_strike():
     assert any(line.startswith("istrike1 x1.b 0 exp(") for line in lines)
 
 
+# ---- work folders ------------------------------------------------
+
+def test_each_folder_runs_just_its_own_cases(tmp_path):
+    cases = strike.cases_for(SENSE, {"ps": ("rise",), "na": ("fall", "rise")})
+    target = strike.Target(SENSE, None, None, cases)
+    corners = {"typ_1p20V_25C": ("typ.sp", 1.2), "slow_1p08V_125C": ("slow.sp", 1.08)}
+    jobs = strike.bisect_jobs([target], corners, tmp_path)
+    assert len(jobs) == 2 * 4
+    for corner in corners:
+        ran = []
+        for job in jobs:
+            folder, job_cases = job[9], job[7]
+            if job[5] != corner:
+                continue
+            assert folder.parent == tmp_path / corner / "SENSE_X1"
+            assert {f"{case.net}_s{case.stored}" for case in job_cases} == {folder.name}, folder
+            ran += job_cases
+        assert sorted(ran, key=repr) == sorted(cases, key=repr)
+
+
 # ---- fail rule ---------------------------------------------------
 
 @pytest.mark.parametrize("before, after, fails", [(VDD, HALF + LITTLE, False),
