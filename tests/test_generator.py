@@ -208,20 +208,22 @@ def test_metal1_neighbours_conflict_on_both_sides():
     assert route.overuse(apart) == set()
 
 
-def test_router_keeps_clear_of_a_wire_on_its_left():
+@pytest.mark.parametrize("mirror", [False, True])
+def test_router_keeps_clear_of_a_wire_beside_it(mirror):
     # A runs straight up column 4. C's pad blocks B's column 6 at track 6, and
-    # B's short way round, column 5, lies within M1.b of A, so B goes round on
-    # the right through column 9.
+    # B's short way round, column 5, lies within M1.b of A, so B goes round the
+    # far side through column 9. Mirrored, A's wire lies on B's other side.
     t = template.derive()
-    p = place.Placement(netlist.Cell("LEFT_X1", ["VDD", "VSS"]), t)
+    p = place.Placement(netlist.Cell("BESIDE_X1", ["VDD", "VSS"]), t)
     p.width = 6 * t.pitch_m2
+    column = (lambda m: 12 - m) if mirror else (lambda m: m)
     for net, m, k in (("A", 4, 2), ("A", 4, 10), ("B", 6, 3), ("B", 6, 9), ("C", 7, 6)):
-        x, y = m * t.pitch_m2 // 2, k * t.pitch_m1
+        x, y = column(m) * t.pitch_m2 // 2, k * t.pitch_m1
         p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
     routes = route.route(p)
-    assert routes["A"].wires == {(route.M1, 4, k) for k in range(2, 11)}
+    assert routes["A"].wires == {(route.M1, column(4), k) for k in range(2, 11)}
     columns = {m for _layer, m, _k in routes["B"].wires}
-    assert 5 not in columns and 9 in columns and not routes["B"].vias
+    assert column(5) not in columns and column(9) in columns and not routes["B"].vias
 
 
 # ---- determinism ---------------------------------------------------
