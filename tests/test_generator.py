@@ -11,7 +11,7 @@ import pytest
 
 from tiguard import netlist, order, place, route, template
 from tiguard.draw import clear_of, neck_fills
-from tiguard.__main__ import placements
+from tiguard.__main__ import build, placements
 from tiguard.place import spacing_ok
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -239,7 +239,6 @@ def test_same_inputs_same_bytes(tmp_path):
 # ---- labels --------------------------------------------------------
 
 def test_supply_labels_lie_on_their_own_rails():
-    from tiguard.__main__ import build
     _cell, t, placement, ly, metal = build(os.path.join(ROOT, "cells", "INV_X1.cdl"))
     texts = {}
     for shape in ly.top_cell().shapes(ly.layer(8, 25)).each():
