@@ -174,17 +174,19 @@ def test_uncontacted_node_has_diffusion():
 
 # ---- router --------------------------------------------------------
 
-def crossing_placement(nets):
+def pad_placement(name, sites, pads):
+    # a Metal1 pad of 0.16 um at each (net, column, track)
     t = template.derive()
-    cell = netlist.Cell("CROSS_X1", ["VDD", "VSS"])
-    p = place.Placement(cell, t)
-    p.width = t.site_width
-    x = t.pitch_m2 // 2
-    for net, low, high in nets:
-        for k in (low, high):
-            y = k * t.pitch_m1
-            p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
+    p = place.Placement(netlist.Cell(name, ["VDD", "VSS"]), t)
+    p.width = sites * t.site_width
+    for net, m, k in pads:
+        x, y = m * t.pitch_m2 // 2, k * t.pitch_m1
+        p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
     return p
+
+
+def crossing_placement(nets):
+    return pad_placement("CROSS_X1", 1, [(net, 1, k) for net, low, high in nets for k in (low, high)])
 
 
 def test_router_joins_two_terminals():
@@ -213,14 +215,9 @@ def test_router_keeps_clear_of_a_wire_beside_it(mirror):
     # A runs straight up column 4. C's pad blocks B's column 6 at track 6, and
     # B's short way round, column 5, lies within M1.b of A, so B goes round the
     # far side through column 9. Mirrored, A's wire lies on B's other side.
-    t = template.derive()
-    p = place.Placement(netlist.Cell("BESIDE_X1", ["VDD", "VSS"]), t)
-    p.width = 6 * t.pitch_m2
     column = (lambda m: 12 - m) if mirror else (lambda m: m)
-    for net, m, k in (("A", 4, 2), ("A", 4, 10), ("B", 6, 3), ("B", 6, 9), ("C", 7, 6)):
-        x, y = column(m) * t.pitch_m2 // 2, k * t.pitch_m1
-        p.add("Metal1", x - 80, y - 80, x + 80, y + 80, net)
-    routes = route.route(p)
+    pads = (("A", 4, 2), ("A", 4, 10), ("B", 6, 3), ("B", 6, 9), ("C", 7, 6))
+    routes = route.route(pad_placement("BESIDE_X1", 6, [(net, column(m), k) for net, m, k in pads]))
     assert routes["A"].wires == {(route.M1, column(4), k) for k in range(2, 11)}
     columns = {m for _layer, m, _k in routes["B"].wires}
     assert column(5) not in columns and column(9) in columns and not routes["B"].vias

@@ -173,9 +173,8 @@ def test_each_folder_runs_just_its_own_cases(tmp_path):
     assert len(jobs) == 2 * 4
     for corner in corners:
         ran = []
-        for job in jobs:
-            folder, job_cases = job[9], job[7]
-            if job[5] != corner:
+        for _kind, _latch, _subckt, _header, _netlist, where, _vdd, job_cases, _ceiling, folder in jobs:
+            if where != corner:
                 continue
             assert folder.parent == tmp_path / corner / "SENSE_X1"
             assert {f"{case.net}_s{case.stored}" for case in job_cases} == {folder.name}, folder
