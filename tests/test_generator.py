@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from tiguard import netlist, order, place, route, template
-from tiguard.draw import clear_of, neck_fills
+from tiguard.draw import clear_of, closed, corner_fills, neck_fills
 from tiguard.__main__ import build, placements
 from tiguard.place import spacing_ok
 
@@ -295,6 +295,40 @@ def test_spacing_to_fixed_metal(second, near):
     first = (0, 0, 100, 100)
     assert route.closer_than(first, second, 180) is near
     assert route.closer_than(second, first, 180) is near
+
+
+# ---- Metal1 corner fill --------------------------------------------
+
+SPACE = 180
+
+
+def bend_beside_pad(gap):
+    # A bend's arm whose top corner lies gap nm left of, and 5 nm below, the
+    # corner of a landing pad on the same net: the notch opens to the
+    # outside, so closing leaves it, as drawn in PULSEGEN_X1.
+    return closed(db.Region([db.Box(5560, 550, 5720, 1150), db.Box(5720, 760, 6080, 920),
+                             db.Box(5920, 760, 6080, 1155), db.Box(5720 + gap, 1155, 6010 + gap, 1365)]),
+                  SPACE)
+
+
+@pytest.mark.parametrize("gap, filled", [(135, True), (175, True), (180, False)])
+def test_corner_fill_closes_a_notch_that_opens_outward(gap, filled):
+    region = bend_beside_pad(gap)
+    assert (region.space_check(SPACE).count() > 0) is filled
+    fills = corner_fills(region, SPACE, RULE, 5, lambda box: True)
+    assert all(coordinate % 5 == 0 for box in fills for coordinate in (box.left, box.bottom, box.right, box.top))
+    assert bool(fills) is filled
+    mended = closed(region + db.Region(fills), SPACE)
+    assert mended.space_check(SPACE).count() == 0
+    assert mended.width_check(RULE).count() == 0
+
+
+def test_corner_fill_keeps_clear_of_another_net():
+    region = bend_beside_pad(135)
+    other = db.Region(db.Box(5700, 1300, 5800, 1500))
+    assert corner_fills(region, SPACE, RULE, 5, clear_of(other, SPACE)) == []
+    far = db.Region(db.Box(5200, 2000, 5300, 2200))
+    assert corner_fills(region, SPACE, RULE, 5, clear_of(far, SPACE))
 
 
 # ---- Metal1 neck fill ----------------------------------------------

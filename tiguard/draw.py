@@ -151,6 +151,28 @@ def neck_fills(boxes, width, clear=None):
     return fills
 
 
+def corner_fills(region, space, width, grid, clear):
+    # Closing leaves two corners of one net closer than the space rule where
+    # the gap between them opens to the outside, as beside a landing pad one
+    # grid step off a bend. The box that each such edge pair spans is filled,
+    # grown on the grid to the width rule on both sides so that it leaves no
+    # neck, where it keeps clear of other nets.
+    fills = []
+    for pair in region.space_check(space).each():
+        box = pair.bbox()
+        if box.width() <= 0 or box.height() <= 0:
+            continue
+        # the pair holds only the parts of its edges within the rule, off the grid
+        box = db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                     -(-box.right // grid) * grid, -(-box.top // grid) * grid)
+        grow_x = -(-max(0, width - box.width()) // (2 * grid)) * grid
+        grow_y = -(-max(0, width - box.height()) // (2 * grid)) * grid
+        box = box.enlarged(grow_x, grow_y)
+        if clear(box):
+            fills.append(box)
+    return fills
+
+
 def clear_of(others, space):
     # a fill may neither touch nor come within the space rule of other nets' metal
     def clear(box):
@@ -195,8 +217,14 @@ def net_regions(p, layer, space, area, width):
                     others += shapes
             for fill in neck_fills(boxes[net], width, clear_of(others, space)):
                 region.insert(fill)
-        region = closed(region.merged(), space) if net is not None else region.merged()
-        result[net] = grow_to_area(region, area, grid) if net is not None else region
+        if net is None:
+            result[net] = region.merged()
+            continue
+        region = closed(region.merged(), space)
+        fills = corner_fills(region, space, width, grid, clear_of(others, space))
+        if fills:
+            region = closed(region + db.Region(fills), space)
+        result[net] = grow_to_area(region, area, grid)
     return result
 
 
