@@ -3,8 +3,9 @@
 * of TG2's size against a hysteresis pair of MN3/MP3's size, a C-element of
 * HLATN_X1's size drives CE from A and B, and a loop inverter drives C, so
 * the pulse tracks the latch's capture across corners and extraction.
-* P = CLK & !C. MNR discharges B while CLK is low. MPX3 (W 0.5 um) sets
-* the width.
+* P = CLK & !C. MNR discharges B while CLK is low. MPX3 (W 0.9 um,
+* L 0.6 um) sets the width. The output stage drives four enables and
+* their routed wire up to the kit's fifth load index (0.108 pF).
 .SUBCKT PULSEGEN_X1 CLK P VDD VSS
 *.PININFO CLK:I P:O VDD:B VSS:B
 *.PULSE P = CLK
@@ -23,13 +24,13 @@ MP5 CE B PS VDD sg13_lv_pmos w=6.720u l=0.130u ng=6
 MN4 NS A VSS VSS sg13_lv_nmos w=4.440u l=0.130u ng=6
 MN5 CE B NS VSS sg13_lv_nmos w=4.440u l=0.130u ng=6
 MNX3 C CE VSS VSS sg13_lv_nmos w=0.300u l=0.300u ng=1
-MPX3 C CE VDD VDD sg13_lv_pmos w=0.500u l=0.300u ng=1
+MPX3 C CE VDD VDD sg13_lv_pmos w=0.900u l=0.600u ng=1
 MNN1 Q EN VSS VSS sg13_lv_nmos w=0.420u l=0.130u ng=1
 MNN2 Q C VSS VSS sg13_lv_nmos w=0.420u l=0.130u ng=1
 MPN1 Q C QM VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
 MPN2 QM EN VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
 MN9 PN Q VSS VSS sg13_lv_nmos w=0.740u l=0.130u ng=1
-MP9 PN Q VDD VDD sg13_lv_pmos w=0.840u l=0.130u ng=1
-MN10 P PN VSS VSS sg13_lv_nmos w=1.480u l=0.130u ng=2
-MP10 P PN VDD VDD sg13_lv_pmos w=2.240u l=0.130u ng=2
+MP9 PN Q VDD VDD sg13_lv_pmos w=1.120u l=0.130u ng=1
+MN10 P PN VSS VSS sg13_lv_nmos w=2.960u l=0.130u ng=4
+MP10 P PN VDD VDD sg13_lv_pmos w=4.480u l=0.130u ng=4
 .ENDS

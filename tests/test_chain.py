@@ -185,6 +185,51 @@ def test_deck_presets_and_wires_the_chain(tmp_path):
     assert deck.count(".ic ") == 8
 
 
+def test_pulsegen_gates_carry_the_routed_wire(tmp_path):
+    ports = (list(chain.LATCH_PORTS), list(chain.PULSE_PORTS))
+    instances = [chain.Instance("pin", "pin", True), chain.Instance("max", "max", True, 600.0)]
+    deck = chain.deck_text("title", tmp_path / "h.sp", tmp_path / "l.spice", tmp_path / "p.spice",
+                           ports, instances, PLAN, wire_ff=5.62621)
+    assert re.findall(r"^cwire_.*$", deck, re.MULTILINE) == ["cwire_pin g_pin 0 5.62621f"]
+
+
+def test_ideal_gates_carry_no_wire(tmp_path):
+    ports = (list(chain.LATCH_PORTS), None)
+    instances = [chain.Instance("pin", "pin", True, 600.0), chain.Instance("max", "max", True, 600.0)]
+    deck = chain.deck_text("title", tmp_path / "h.sp", tmp_path / "l.spice", tmp_path / "p.spice",
+                           ports, instances, PLAN, wire_ff=5.62621)
+    assert "cwire" not in deck and "PULSEGEN_X1" not in deck
+
+
+def test_setup_wire_reaches_the_deck(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, deck):
+        decks.append(deck)
+        raise spice.SpiceError("stopped after the deck")
+    monkeypatch.setattr(spice, "run_ngspice", fake_run)
+    setup = chain.Setup(tmp_path / "h.sp", TYPICAL, VDD, tmp_path / "l.spice", tmp_path / "p.spice",
+                        (list(chain.LATCH_PORTS), list(chain.PULSE_PORTS)), tmp_path, 14.0)
+    with pytest.raises(chain.ChainError, match="stopped after the deck"):
+        chain.simulate(setup, chain.pulse_instances(), "pulse")
+    assert re.findall(r"^cwire_.*$", decks[0], re.MULTILINE) == ["cwire_pin g_pin 0 14f", "cwire_max g_max 0 14f"]
+
+
+def test_chain_figures_print_the_wire(tmp_path, monkeypatch):
+    # both chains from synthetic waves, and a window found elsewhere
+    data = synthetic(PIN, *uniform())
+    data |= {name: wave for name, wave in synthetic(chain.Instance("max", "max", True), *uniform()).items()
+             if name != "time"}
+    monkeypatch.setattr(chain, "simulate", lambda setup, instances, name, edges=None: (data, PLAN, 1.0))
+    monkeypatch.setattr(chain, "search_window", lambda setup, width, edges, report: (580.0, 700.0))
+    setup = chain.Setup(tmp_path / "h.sp", TYPICAL, VDD, tmp_path / "l.spice", tmp_path / "p.spice",
+                        (list(chain.LATCH_PORTS), list(chain.PULSE_PORTS)), tmp_path, 5.62621)
+    figures, unswitched = chain.chain_figures(setup, lambda line: None)
+    assert unswitched == {}
+    assert figures["wire_ff"] == 5.62621
+    assert figures["pulse_ps"] == pytest.approx(600, abs=0.5)
+
+
 def test_ideal_pulse_shorter_than_its_edges_fails():
     with pytest.raises(chain.ChainError, match="shorter than its edges"):
         chain.ideal_source(PLAN, 30.0, (0.05, 0.05))
@@ -206,6 +251,32 @@ def test_netlist_without_inner_net_fails(tmp_path):
                        "X0 QN D VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
     with pytest.raises(chain.ChainError, match="has no net B1, B2, C1, C2, CE, QB"):
         chain.check_nets(netlist)
+
+
+def inner_latch(folder):
+    # a latch netlist with every net that the bench presets and probes
+    netlist = folder / "HLATN_X1.spice"
+    netlist.write_text(".subckt HLATN_X1 D G QN VDD VSS\n"
+                       "X0 B1 D VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X1 B2 G B1 VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X2 C1 B2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X3 C2 C1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X4 CE C2 VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X5 QB CE VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X6 QN QB VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
+    return netlist
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pin_cap.spef",   '*DESIGN_FLOW does not say "PIN_CAP NONE"'),
+    ("no_driver.spef", "no net is driven by P of a PULSEGEN_X1"),
+])
+def test_bad_parasitics_fail(tmp_path, capsys, name, message):
+    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--corner", TYPICAL, "--config", str(CONFIG),
+                         "--ideal-ps", "600", "--spef", str(ROOT / "tests" / "cases" / "routed" / name),
+                         "--work", str(tmp_path / "run")])
+    assert status == 1
+    assert message in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, message", [

@@ -238,7 +238,7 @@ def test_next_and_pulse_cells_read():
     found = char.read_cell(CASES / "PULSE_X1.cdl", CASES / "NAND_X1.lef", CASES / "PULSE_X1.spice")
     assert found.inputs == ["CLK"] and found.outputs == ["P"]
     assert found.kinds == {"P": "pulse"}
-    assert found.loads("P") == liberty.PULSE_LOADS == liberty.LOADS[:4]
+    assert found.loads("P") == liberty.PULSE_LOADS == liberty.LOADS[:5]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -504,11 +504,32 @@ def test_inverted_pulse_fails(pulse_timing):
     assert not isinstance(error.value, char.SettleError)
 
 
-def test_short_pulse_fails(pulse_timing):
+@pytest.mark.parametrize("peak, message", [
+    (0.81, None),
+    (0.79, "P of copy 0 peaks at 79.0% of VDD at a load of 0.001 pF, below 80%"),
+    (0.49, "P of copy 0 peaks at 49.0% of VDD"),
+])
+def test_pulse_below_eighty_percent_fails(pulse_timing, peak, message):
     cell, arc, timing = pulse_timing
-    runt = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [0, 0, 0.49 * VDD, 0.49 * VDD, 0, 0])
-    with pytest.raises(spice.SpiceError, match="no rise crossing"):
-        char.measure_arc(pulse_data(timing, runt), cell, CORNER, arc, timing)
+    runt = shaped([0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [0, 0, peak * VDD, peak * VDD, 0, 0])
+    if message is None:
+        assert char.measure_arc(pulse_data(timing, runt), cell, CORNER, arc, timing)
+    else:
+        with pytest.raises(char.CharError, match=message) as error:
+            char.measure_arc(pulse_data(timing, runt), cell, CORNER, arc, timing)
+        assert not isinstance(error.value, char.SettleError)
+
+
+def test_low_pulse_names_its_load(pulse_timing):
+    # only the copy at the heaviest load falls short
+    cell, arc, timing = pulse_timing
+    last = len(liberty.PULSE_LOADS) - 1
+
+    def shape(k):
+        peak = 0.79 if k == last else 1.0
+        return [0, 0.3, 0.4, 0.9, 1.0, timing["stop"]], [0, 0, peak * VDD, peak * VDD, 0, 0]
+    with pytest.raises(char.CharError, match=f"P of copy {last} peaks at 79.0% of VDD at a load of 0.108 pF"):
+        char.measure_arc(pulse_data(timing, shape), cell, CORNER, arc, timing)
 
 
 @pytest.mark.parametrize("bump, passes", [(0.099, True), (0.101, False)])
@@ -553,7 +574,7 @@ def test_pulse_tables_have_pulse_loads():
               for load in liberty.PULSE_LOADS]
     slices = {index: copies for index in range(len(liberty.SLEWS))}
     tables = char.arc_tables(arc, slices, liberty.PULSE_LOADS)
-    assert tables["rise", "delay"].shape == (len(liberty.SLEWS), 4)
+    assert tables["rise", "delay"].shape == (len(liberty.SLEWS), 5)
     assert np.all(tables["fall", "delay"] == 0.6)
 
 
@@ -586,12 +607,12 @@ def state_library():
 
 def test_library_has_pulse_templates(state_library):
     loads = [float(load) for load in liberty.index_line(liberty.PULSE_LOADS).split(",")]
-    for kind, name in (("lu_table_template", "TIMING_DELAY_7x4ds1"), ("power_lut_template", "POWER_7x4ds1"),
+    for kind, name in (("lu_table_template", "TIMING_DELAY_7x5ds1"), ("power_lut_template", "POWER_7x5ds1"),
                        ("lu_table_template", "TIMING_DELAY_7x7ds1"), ("power_lut_template", "POWER_7x7ds1")):
         template = state_library.find(kind, name)
         assert template is not None, name
         found = [float(value) for value in dict(template.complex)["index_2"][0].split(",")]
-        assert found == (loads if "7x4" in name else list(liberty.LOADS))
+        assert found == (loads if "7x5" in name else list(liberty.LOADS))
 
 
 def test_next_cell_liberty(state_library):
@@ -637,11 +658,11 @@ def test_pulse_cell_liberty(state_library):
     assert [group.kind for group in rising.groups] == ["cell_rise", "rise_transition"]
     assert [group.kind for group in falling.groups] == ["cell_fall", "fall_transition"]
     for timing, kind, value in ((rising, "cell_rise", 0.25), (falling, "cell_fall", 0.75)):
-        assert timing.find(kind).args == ["TIMING_DELAY_7x4ds1"]
-        assert timing.table(kind).shape == (7, 4) and np.all(timing.table(kind) == value)
+        assert timing.find(kind).args == ["TIMING_DELAY_7x5ds1"]
+        assert timing.table(kind).shape == (7, 5) and np.all(timing.table(kind) == value)
     (power,) = output.all("internal_power")
-    assert power.find("rise_power").args == ["POWER_7x4ds1"]
-    assert power.table("fall_power").shape == (7, 4)
+    assert power.find("rise_power").args == ["POWER_7x5ds1"]
+    assert power.table("fall_power").shape == (7, 5)
 
 
 def test_state_liberty_gives_verilog(state_library):
@@ -796,8 +817,24 @@ def test_clock_jobs_follow_the_latch_and_pickle(tmp_path):
                                             "capacitance": {"G": (0.004, 0.005)}}}
     jobs = char.clock_jobs([latch, pulse], [(CORNER, "case.lib")], tmp_path, results)
     assert [job[3].kind for job in jobs] == ["clock_high", "clock_low"]
-    # four enables of 4.5 fF each
-    assert jobs[0][5] == pytest.approx(0.018)
-    assert pickle.loads(pickle.dumps(jobs))[0][6](0.51636) == pytest.approx(0.3)
+    # tried at the last load of P's tables, not at the four enables of 4.5 fF each
+    assert jobs[0][5] == pytest.approx(liberty.PULSE_LOADS[-1])
+    assert pickle.loads(pickle.dumps(jobs))[1][5] == pytest.approx(liberty.PULSE_LOADS[-1])
     with pytest.raises(char.CharError, match="drives LATCH_X1:G, which is not a latch enable"):
         char.clock_jobs([pulse], [(CORNER, "case.lib")], tmp_path, results)
+
+
+@pytest.mark.parametrize("capacitance, fits", [(0.026999, True), (0.027, True), (0.027001, False)])
+def test_enables_past_the_last_load_stop_the_widths(tmp_path, capacitance, fits):
+    # four enables against the last load of 0.108 pF, 1 aF either side of it
+    latch = latch_cell()
+    pulse = char.read_cell(CASES / "PULSE_X1.cdl", CASES / "NAND_X1.lef", CASES / "PULSE_X1.spice")
+    results = {("LATCH_X1", CORNER.name): {"capacitance": {"G": (capacitance, capacitance)}}}
+    if fits:
+        assert len(char.clock_jobs([latch, pulse], [(CORNER, "case.lib")], tmp_path, results)) == 2
+    else:
+        with pytest.raises(char.CharError, match="PULSE_X1 at typ_1p20V_25C: 4 LATCH_X1:G take 108.004 fF, "
+                                                 "past the last load of P's tables, 108 fF"):
+            char.clock_jobs([latch, pulse], [(CORNER, "case.lib")], tmp_path, results)
+
+

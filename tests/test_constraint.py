@@ -124,50 +124,126 @@ def test_width_trial_needs_both_data_levels(levels):
     assert constraint.latch_outcomes(waves(finals), copies, VDD, 8.0) == [False, True]
 
 
-def test_least_width_interpolates_at_the_pulse_transition():
-    required = constraint.least_width(liberty.CONSTRAINT_SLEWS, [0.25, 0.35, 0.55, 0.9])
-    # hand value: a quarter of the way from 0.51636 to 1.263 ns
-    slew = 0.51636 + 0.25 * (1.263 - 0.51636)
-    assert required(slew) == pytest.approx(0.35 + 0.25 * 0.2)
-    assert required(0.0186) == pytest.approx(0.25)
+def clock_waves(copies):
+    # CLK of each copy rises at 0.2 ns; P rises 0.3 ns after CLK's 50% and
+    # falls at the given time after it; a copy of None has no pulse.
+    # (rises, fall in ns, second_rise) with second_rise for a low phase trial
+    time_points = np.linspace(0, 6, 6001)
+    data = {"time": time_points * 1e-9}
+    for k, (fall, second, rise_delay) in enumerate(copies):
+        clock_points = [0, 0.19, 0.21]
+        clock_levels = [0, 0, VDD]
+        if second is not None:
+            clock_points += [second - 0.5, second - 0.49, second - 0.01, second + 0.01, 6]
+            clock_levels += [VDD, 0, 0, VDD, VDD]
+        else:
+            clock_points += [6]
+            clock_levels += [VDD]
+        data[f"v(clock{k})"] = np.interp(time_points, clock_points, clock_levels)
+        pulse = np.zeros_like(time_points)
+        if fall is not None:
+            starts = (second if second is not None else 0.2) + rise_delay
+            ends = (second if second is not None else 0.2) + fall
+            pulse = np.interp(time_points, [0, starts - 0.01, starts + 0.01, ends - 0.01, ends + 0.01, 6],
+                              [0, 0, VDD, VDD, 0, 0])
+            if second is not None:
+                # the first pulse, from rest, with the reference's edges
+                pulse += np.interp(time_points, [0, 0.49, 0.51, 0.99, 1.01, 6], [0, 0, VDD, VDD, 0, 0])
+        data[f"v(out{k})"] = pulse
+    return data
 
 
-@pytest.mark.parametrize("widths", [[0.25, np.nan, 0.5, 0.9], [0.25], []])
-def test_least_width_refuses_an_incomplete_table(widths):
-    with pytest.raises(ConstraintError, match="missing or incomplete"):
-        constraint.least_width(liberty.CONSTRAINT_SLEWS[:len(widths)] if widths else (), widths)
+HIGH = Check("clock_high", "CLK", "CLK", "rise")
+LOW  = Check("clock_low", "CLK", "CLK", "fall")
 
 
-def pulse_waves(width, clock_high=1.0):
-    # a trigger rising at 0.2 ns and a pulse from 0.5 ns of the given width, 20 ps edges
-    time_points = np.linspace(0, 5, 5001)
-    clock = np.interp(time_points, [0, 0.19, 0.21, 0.2 + clock_high - 0.01, 0.2 + clock_high + 0.01, 5],
-                      [0, 0, VDD, VDD, 0, 0])
-    pulse = np.interp(time_points, [0, 0.49, 0.51, 0.5 + width - 0.01, 0.5 + width + 0.01, 5],
-                      [0, 0, VDD, VDD, 0, 0])
-    return {"time": time_points * 1e-9, "v(clock0)": clock, "v(out0)": pulse}
+@pytest.mark.parametrize("fall, passes", [
+    # the reference falls 0.8 ns after CLK; 0.1 ps either side of the 2 ps
+    # slack less its 0.5 ps guard, both senses
+    (0.801, True), (0.799, True), (0.8014, True), (0.7986, True),
+    (0.8016, False), (0.7984, False), (0.8021, False), (0.5, False), (None, False),
+])
+def test_high_trial_holds_the_fall_within_the_guarded_slack(fall, passes):
+    data = clock_waves([(0.8, None, 0.3), (fall, None, 0.3)])
+    assert constraint.clock_outcomes(data, [{}, {}], VDD, HIGH, 0.1) == [passes]
 
 
-def test_pulse_width_just_either_side_of_the_least_enable_width():
-    check = Check("clock_high", "CLK", "CLK", "rise")
-    required = lambda slew: 0.300
-    assert constraint.clock_outcomes(pulse_waves(0.301), [{}], VDD, check, 0.1, required) == [True]
-    assert constraint.clock_outcomes(pulse_waves(0.299), [{}], VDD, check, 0.1, required) == [False]
+def test_high_trial_judges_the_fall_alone():
+    # a rise 10 ps late with the fall in place still passes a high phase
+    data = clock_waves([(0.8, None, 0.3), (0.8, None, 0.31)])
+    assert constraint.clock_outcomes(data, [{}, {}], VDD, HIGH, 0.1) == [True]
 
 
-def test_pulse_width_measured_at_half_supply():
-    check = Check("clock_high", "CLK", "CLK", "rise")
-    data = pulse_waves(0.4)
-    width, slew = constraint.pulse_width(data["time"] * 1e9, data["v(clock0)"], data["v(out0)"], VDD, check, 0.1)
-    assert width == pytest.approx(0.4, abs=1e-4)
-    assert slew == pytest.approx(0.012, abs=1e-3)
+@pytest.mark.parametrize("rise, fall, passes", [
+    (0.3, 0.8, True), (0.3014, 0.8, True), (0.2986, 0.8014, True),
+    (0.3016, 0.8, False), (0.2984, 0.8, False), (0.3, 0.8016, False), (0.3, 0.7984, False),
+])
+def test_low_trial_holds_both_edges_of_the_next_pulse(rise, fall, passes):
+    # the judged pulses follow the second CLK rise, at 3.5 ns in the reference
+    # and at 3 ns in the trial; their edges are timed from that rise
+    data = clock_waves([(0.8, 3.5, 0.3), (fall, 3.0, rise)])
+    assert constraint.clock_outcomes(data, [{}, {}], VDD, LOW, 0.1) == [passes]
 
 
-def test_missing_pulse_fails_the_trial():
-    check = Check("clock_high", "CLK", "CLK", "rise")
-    data = pulse_waves(0.4)
-    data["v(out0)"] = np.zeros_like(data["v(out0)"])
-    assert constraint.clock_outcomes(data, [{}], VDD, check, 0.1, lambda slew: 0.1) == [False]
+def test_low_trial_without_a_second_pulse_fails():
+    data = clock_waves([(0.8, 3.5, 0.3), (0.8, 3.0, 0.3)])
+    # only the first pulse: the pulse after the second rise is lost
+    data["v(out1)"] = np.interp(data["time"] * 1e9, [0, 0.49, 0.51, 0.99, 1.01, 6], [0, 0, VDD, VDD, 0, 0])
+    assert constraint.clock_outcomes(data, [{}, {}], VDD, LOW, 0.1) == [False]
+
+
+@pytest.mark.parametrize("check, reference", [(HIGH, (None, None, 0.3)), (LOW, (None, 3.5, 0.3))])
+def test_reference_that_never_rises_stops_the_trial(check, reference):
+    data = clock_waves([reference, (0.8, 3.0 if check is LOW else None, 0.3)])
+    with pytest.raises(ConstraintError, match="P never rises through 50% of VDD in the copy with long CLK phases"):
+        constraint.clock_outcomes(data, [{}, {}], VDD, check, 0.1, "P")
+
+
+def test_low_reference_is_judged_after_its_own_long_low_phase():
+    # a reference whose second pulse comes 2.1 ps late fails a trial that
+    # matches the first pulse, and passes one 1 ps late
+    late = clock_waves([(0.8021, 3.5, 0.3021), (0.8, 3.0, 0.3)])
+    assert constraint.clock_outcomes(late, [{}, {}], VDD, LOW, 0.1) == [False]
+    near = clock_waves([(0.8021, 3.5, 0.3021), (0.801, 3.0, 0.301)])
+    assert constraint.clock_outcomes(near, [{}, {}], VDD, LOW, 0.1) == [True]
+
+
+def test_pulse_stuck_high_fails_the_trial():
+    data = clock_waves([(0.8, None, 0.3), (0.8, None, 0.3)])
+    data["v(out1)"] = np.where(data["time"] * 1e9 > 0.5, VDD, 0.0)
+    with pytest.raises(ConstraintError, match="still above 50% of VDD at the end of the run"):
+        constraint.clock_outcomes(data, [{}, {}], VDD, HIGH, 0.1)
+
+
+def test_clock_copies_start_with_an_unbroken_phase():
+    copies, starts, stop = constraint.clock_copies(HIGH, (0.0186, 0.0186), [0.5, 0.7])
+    assert stop == pytest.approx(starts + 0.7 + 0.0186 / 0.6 / 2 + constraint.CLOCK_TAIL)
+    assert [copy["offset"] for copy in copies] == [None, 0.5, 0.7]
+    # copy 0 rises once and stays high
+    assert [level for _, level in copies[0]["clock"][1]] == ["0", "{vdd}"]
+    assert len(copies[1]["clock"][1]) == 4
+    low, _, low_stop = constraint.clock_copies(LOW, (0.0186, 0.0186), [0.5, 0.7])
+    assert [len(copy["clock"][1]) for copy in low] == [6, 6, 6]
+    # the reference's low phase is as long as its high phase, 3 ns flat
+    ramp = 0.0186 / 0.6
+    reference = [when for when, _ in low[0]["clock"][1]]
+    assert reference[3] - reference[2] == pytest.approx(ramp)
+    assert reference[4] - reference[3] == pytest.approx(constraint.LONG_PHASE)
+    assert low_stop == pytest.approx(starts + 2 * (constraint.LONG_PHASE + ramp) + ramp / 2 + constraint.CLOCK_TAIL)
+
+
+@pytest.mark.parametrize("slew", [0.0186, 2.5074])
+def test_low_phase_copies_run_forwards(slew):
+    # at the slowest edge the ramp (4.18 ns) outlasts the long high phase's
+    # flat part, and the points must still rise in time
+    copies, starts, _ = constraint.clock_copies(LOW, (slew, slew), [0.05, 2.0])
+    for copy in copies:
+        times = [when for when, _ in copy["clock"][1]]
+        assert times == sorted(times) and len(set(times)) == len(times)
+    # CLK stays at VDD for the long high phase between its edges
+    rising, falling = copies[1]["clock"][1][1], copies[1]["clock"][1][2]
+    assert rising[1] == falling[1] == "{vdd}"
+    assert falling[0] - rising[0] == pytest.approx(constraint.LONG_PHASE)
 
 
 # ---- waveforms -----------------------------------------------------------
@@ -304,3 +380,49 @@ def test_committed_entry_agrees_with_a_sweep(tmp_path, kind, edge):
     boundary = min(arrival for arrival, ok in zip(arrivals, passed) if ok)
     assert all(ok for arrival, ok in zip(arrivals, passed) if arrival > value + 0.008)
     assert boundary == pytest.approx(value, abs=0.008)
+
+
+# ---- least CLK high width against a stepped deck -------------------------------
+
+PULSE_EXTRACTED = ROOT / "build" / "extracted" / "PULSEGEN_X1.spice"
+STEPS           = 20
+
+
+def stepped_falls(tmp_path, highs, load_ff):
+    # P's 50% fall in ns for each CLK high phase, the first one unbroken
+    ports = spice.subckt_ports(PULSE_EXTRACTED, "PULSEGEN_X1")
+    nodes = {"CLK": "clk", "P": "p", "VDD": "supply", "VSS": "0"}
+    header = tmp_path / "header.sp"
+    header.write_text("\n".join(spice.model_lines(CORNER)) + "\n")
+    copies = [f"x{k} p{k} supply trial high={high:.6f}n" for k, high in enumerate(highs)]
+    measures = [f".meas tran fall{k} when v(p{k})={VDD / 2:g} fall=1" for k in range(len(highs))]
+    deck = (ROOT / "tests" / "cases" / "pulse" / "clk_high_steps.sp").read_text().format(
+        header=header, netlist=PULSE_EXTRACTED.resolve(), ramp=f"{0.0186 / 0.6:.6g}", load=f"{load_ff:.6g}",
+        ports=" ".join(nodes[port] for port in ports), copies="\n".join(copies),
+        measures="\n".join(measures), stop="2.5")
+    text = spice.run_ngspice(tmp_path / "steps", deck)
+    return spice.read_printed(text, [f"fall{k}" for k in range(len(highs))])
+
+
+def test_least_clk_high_width_by_stepping(tmp_path):
+    # PULSEGEN_X1's least CLK high width at a 0.0186 ns transition against a
+    # deck that shortens the high phase in 2 ps steps from the table value and
+    # reads where P's fall first moves by more than 2 ps from an unbroken
+    # phase's. The bisection stops up to 2% above the point where the fall
+    # has moved by the guarded 1.5 ps, which lies up to 10 ps above the 2 ps
+    # boundary, so the table must lie no further than that above it; half or
+    # twice the width, or a width set by P's rise, lies far outside.
+    library = liberty.read(TYPICAL)
+    group = next(timing for timing in library.find("cell", "PULSEGEN_X1").find("pin", "CLK").all("timing")
+                 if timing.attrs["timing_type"] == "min_pulse_width")
+    least = float(group.table("rise_constraint")[0, 0])
+    # at the last load of its tables, as the characteriser tries it
+    load_ff = liberty.PULSE_LOADS[-1] * 1e3
+    highs = [20.0] + [least - 0.002 * k for k in range(STEPS)]
+    falls = stepped_falls(tmp_path, highs, load_ff)
+
+    held = [abs(fall - falls[0]) <= 2e-12 for fall in falls[1:]]
+    assert held[0], f"P's fall moves at the table's own width, {least * 1e3:.1f} ps"
+    assert not all(held), f"P's fall holds {2 * (STEPS - 1)} ps below the table's width"
+    boundary = highs[1 + held.index(False) - 1]
+    assert least - max(0.02 * least, 0.002) - 0.010 - 0.004 <= boundary <= least

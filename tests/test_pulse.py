@@ -13,10 +13,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiguard import pulse, spice
+from tiguard import pulse, routed, spice
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "pulse"
+BLOCK  = Path(__file__).parent / "cases" / "block"
+SPEFS  = Path(__file__).parent / "cases" / "routed"
 VDD    = 1.2
 CORNER = "typ_1p20V_25C"
 
@@ -128,6 +130,88 @@ def test_bad_load_fails(name, message):
         pulse.latch_load(CASES / name)
 
 
+MAX_CAP = ("      pulse_clock : rise_triggered_high_pulse;\n",
+           "      pulse_clock : rise_triggered_high_pulse;\n      max_capacitance : {};\n")
+
+
+def capped(folder, value, name="pulsegen.lib"):
+    # the made-up library, whose tables end at 21 fF, under a max_capacitance
+    return variant(folder, [(MAX_CAP[0], MAX_CAP[1].format(value))], name)
+
+
+def test_load_limits_in_fF(tmp_path):
+    for path, limits in ((CASES / "pulsegen_wire.lib", (30.0, 41.0)),
+                         (capped(tmp_path, "0.03"), (30.0, 21.0)),
+                         (capped(tmp_path, "30", "pulsegen_ps.lib"), (30.0, 21.0))):
+        assert pulse.from_liberty(path, pulse.load_limit, path) == pytest.approx(limits)
+
+
+@pytest.mark.parametrize("latches, wire, passes", [
+    # 1 aF either side of max_capacitance, 30 fF, below the last column of 41 fF
+    (8.0,   21.999, True),
+    (8.0,   22.0,   True),
+    (8.0,   22.001, False),
+    (8.001, 22.0,   False),
+])
+def test_load_at_max_capacitance(latches, wire, passes):
+    path = CASES / "pulsegen_wire.lib"
+    if passes:
+        assert pulse.check_load(path, latches, wire) == pytest.approx(latches + wire)
+    else:
+        with pytest.raises(pulse.PulseError) as caught:
+            pulse.check_load(path, latches, wire)
+        message = str(caught.value)
+        load = f"{latches + wire:.6g}"
+        assert message.startswith(f"PULSEGEN_X1 pin P at pulsegen_wire: a load of {load} fF (4 HLATN_X1 G pins, ")
+        assert f"{latches:.6g} fF, and {wire:.6g} fF of routed wire" in message
+        # only the limit that the load passes
+        assert message.endswith("is past max_capacitance, 30 fF")
+
+
+@pytest.mark.parametrize("wire, passes", [(12.999, True), (13.001, False)])
+def test_load_at_the_last_column(tmp_path, wire, passes):
+    # a max_capacitance of 30 fF past the tables' last column, 21 fF
+    path = capped(tmp_path, "0.03")
+    if passes:
+        assert pulse.check_load(path, 8.0, wire) == pytest.approx(8.0 + wire)
+    else:
+        message = ("PULSEGEN_X1 pin P at variant: a load of 21.001 fF (4 HLATN_X1 G pins, 8 fF, and 13.001 fF of "
+                   "routed wire) is past the last column of its tables, 21 fF")
+        with pytest.raises(pulse.PulseError, match=re.escape(message) + "$"):
+            pulse.check_load(path, 8.0, wire)
+
+
+def test_load_past_both_limits_names_both(tmp_path):
+    # max_capacitance 20 fF and the last column 21 fF, both passed by 22 fF
+    message = ("a load of 22 fF (4 HLATN_X1 G pins, 8 fF, and 14 fF of routed wire) is past "
+               "max_capacitance, 20 fF and the last column of its tables, 21 fF")
+    with pytest.raises(pulse.PulseError, match=re.escape(message) + "$"):
+        pulse.check_load(capped(tmp_path, "0.02"), 8.0, 14.0)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None,    "pulsegen.lib: pin P of PULSEGEN_X1 has no positive max_capacitance"),
+    ("0",     "variant.lib: pin P of PULSEGEN_X1 has no positive max_capacitance"),
+    ("-0.03", "variant.lib: pin P of PULSEGEN_X1 has no positive max_capacitance"),
+    ("many",  "variant.lib: pin P of PULSEGEN_X1 has no positive max_capacitance"),
+])
+def test_bad_max_capacitance_fails(tmp_path, value, message):
+    path = CASES / "pulsegen.lib" if value is None else capped(tmp_path, value)
+    with pytest.raises(pulse.PulseError, match=re.escape(message)):
+        pulse.check_load(path, 8.0, 1.0)
+
+
+def test_load_limit_without_its_liberty_fails(tmp_path):
+    with pytest.raises(pulse.PulseError, match="missing.lib of the corner does not exist"):
+        pulse.check_load(tmp_path / "missing.lib", 8.0, 1.0)
+
+
+def test_load_limit_without_a_load_unit_fails(tmp_path):
+    path = variant(tmp_path, [("  capacitive_load_unit (1,pf);\n", "")], "pulsegen_wire.lib")
+    with pytest.raises(pulse.PulseError, match=re.escape("no single capacitive_load_unit (SCALE, UNIT)")):
+        pulse.check_load(path, 8.0, 1.0)
+
+
 def test_ports_follow_the_subckt_line():
     ports = pulse.subckt_ports(CASES / "continued.spice")
     assert ports == ["VSS", "P", "VDD", "CLK"]
@@ -146,10 +230,13 @@ def test_bad_netlist_fails(name, message):
 
 # ---- command -----------------------------------------------------
 
-def bench_root(folder, name="pulsegen.lib"):
-    # a project root whose corner Liberty is a made-up one
+def bench_root(folder, library=CASES / "pulsegen_wire.lib", spef=None):
+    # a project root whose corner Liberty is a made-up one, routed where a SPEF is given
     (folder / "lib").mkdir(parents=True)
-    shutil.copy(CASES / name, folder / "lib" / f"tiguard_{CORNER}.lib")
+    shutil.copy(library, folder / "lib" / f"tiguard_{CORNER}.lib")
+    if spef:
+        (folder / "build" / "block").mkdir(parents=True)
+        shutil.copy(spef, folder / "build" / "block" / "6_final.spef")
     return folder
 
 
@@ -197,6 +284,38 @@ def test_command_ngspice_error_fails(tmp_path):
     assert "width_ps" not in result.stdout
 
 
+def test_command_takes_the_routed_wire(tmp_path):
+    # The block's P net loads the bench, which stops at ngspice for want of the kit models.
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    root = bench_root(tmp_path / "root", spef=BLOCK / "6_final.spef")
+    result = bench(tmp_path / "bench", root, netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
+    assert result.returncode != 0
+    assert figures(result.stdout) == pytest.approx({"load_ff": 4 * 2.0 + 5.62621, "wire_ff": 5.62621})
+    assert "pulse: routed wire on P from net p of u_pulse/P in build/block/6_final.spef" in result.stderr
+    assert "ngspice failed" in result.stderr
+
+
+@pytest.mark.parametrize("edits, spef, message", [
+    ([("max_capacitance : 0.03;", "max_capacitance : 0.02;")], None,
+     "pulse: PULSEGEN_X1 pin P at tiguard_typ_1p20V_25C: a load of 22 fF (4 HLATN_X1 G pins, 8 fF, and "
+     "14 fF of routed wire) is past max_capacitance, 20 fF\n"),
+    ([("      max_capacitance : 0.03;\n", "")], None,
+     "lib/tiguard_typ_1p20V_25C.lib: pin P of PULSEGEN_X1 has no positive max_capacitance"),
+    ([], SPEFS / "pin_cap.spef",
+     'build/block/6_final.spef: *DESIGN_FLOW does not say "PIN_CAP NONE"'),
+    ([], SPEFS / "no_driver.spef",
+     "build/block/6_final.spef: no net is driven by P of a PULSEGEN_X1"),
+])
+def test_command_fails_on_its_load(tmp_path, edits, spef, message):
+    library = variant(tmp_path, edits, "pulsegen_wire.lib")
+    result = bench(tmp_path / "bench", bench_root(tmp_path / "root", library, spef),
+                   netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("name, value, message", [("VDD", "1.2V", "SIGNOFF_VDD '1.2V' is not a number"),
                                                   ("HEADER", "none.spice", "header none.spice does not exist")])
 def test_bad_setting_fails(monkeypatch, capsys, tmp_path, name, value, message):
@@ -210,7 +329,7 @@ def test_bad_setting_fails(monkeypatch, capsys, tmp_path, name, value, message):
 
 
 def test_command_without_latch_fails(tmp_path):
-    result = bench(tmp_path / "bench", bench_root(tmp_path / "root", "nocell.lib"),
+    result = bench(tmp_path / "bench", bench_root(tmp_path / "root", CASES / "nocell.lib"),
                    netlist=CASES / "continued.spice", header=CASES / "nomodels.spice")
     assert result.returncode != 0
     assert "no cell HLATN_X1 for the latch load" in result.stderr
@@ -260,32 +379,36 @@ def test_width_matches_ngspice_measure(tmp_path):
 
     # The bench starts in a root whose Liberty is made up, so it runs to the end and
     # then fails on the comparison; the schematic netlist has no Liberty of its own.
+    # The root has no routed block, so P carries the stated wire.
     root = bench_root(tmp_path / "root")
     result = bench(tmp_path / "bench", root, netlist=netlist, header=header)
     assert result.returncode == 1, result.stderr
     assert "the Liberty disagrees with the bench: liberty_rise_err_pct" in result.stderr
+    assert "pulse: routed wire on P from no routed block" in result.stderr
     measured = figures(result.stdout)
-    assert measured["load_ff"] == pytest.approx(4 * 2.0)
+    assert measured["load_ff"] == pytest.approx(4 * 2.0 + 14)
+    assert measured["wire_ff"] == pytest.approx(14)
     assert {figure for figure, *_ in pulse.COMPARISONS} <= set(measured)
-    assert set(TRIALS) <= set(measured)
+    assert {f"liberty_{name}_{edge}_err_pct" for name in ("unbroken", "unbroken_low")
+            for edge in ("rise", "fall")} <= set(measured)
+    assert {name for name in TRIALS if "_short" not in name} <= set(measured)
     assert measured["clk_high_ps"] == pytest.approx(900)
+    assert measured["clk_low_ps"] == pytest.approx(600)
 
-    # the least G width at P's measured rise transition, on the table's first segment
-    transition = measured["rise_transition_ps"]
-    assert 18.6 < transition < 516.36
-    assert measured["g_least_ps"] == pytest.approx(400 + 100 * (transition - 18.6) / 497.76, abs=1e-3)
-
-    # ngspice measure on its own deck, with a copy on the high trial's CLK
+    # ngspice measure on its own deck, with copies on the stated widths and both references
     ports = next(line.split()[2:] for line in netlist.read_text().splitlines()
                  if line.upper().startswith(".SUBCKT PULSEGEN_X1"))
-    nodes = {"CLK": "clk", "P": "p", "VDD": "vdd", "VSS": "0"}
-    high = {"CLK": "clk_high", "P": "p_high", "VDD": "vdd", "VSS": "0"}
+    copies = {}
+    for copy, suffix in (("NODES", ""), ("HIGH_NODES", "_high"), ("UNBROKEN_NODES", "_unbroken"),
+                         ("LOW_NODES", "_low"), ("UNBROKEN_LOW_NODES", "_unbroken_low")):
+        nodes = {"CLK": f"clk{suffix}", "P": f"p{suffix}", "VDD": "vdd", "VSS": "0"}
+        copies[copy] = " ".join(nodes[port] for port in ports)
     ramp = 0.0186 / 0.6
     deck = string.Template((CASES / "second.sp").read_text()).substitute(
-        HEADER=header, NETLIST=netlist, NODES=" ".join(nodes[port] for port in ports),
-        HIGH_NODES=" ".join(high[port] for port in ports),
+        HEADER=header, NETLIST=netlist, **copies,
         VDD=VDD, HALF=VDD / 2, RAMP=f"{0.174 / 0.6:.6g}", LOAD=f"{measured['load_ff']:.6g}",
-        TRIAL_RAMP=f"{ramp:.6g}", TRIAL_FLAT=f"{measured['clk_high_ps'] / 1e3 - ramp:.6g}")
+        TRIAL_RAMP=f"{ramp:.6g}", TRIAL_FLAT=f"{measured['clk_high_ps'] / 1e3 - ramp:.6g}",
+        LOW_PERIOD=f"{3 + ramp + measured['clk_low_ps'] / 1e3:.6g}", REST_PERIOD=f"{6 + 2 * ramp:.6g}")
     folder = tmp_path / "second"
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
@@ -293,15 +416,34 @@ def test_width_matches_ngspice_measure(tmp_path):
     second = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert second.returncode == 0, second.stdout[-2000:]
-    widths = {}
-    for name in ("width", "high"):
+    times = {}
+    for name in ("width", "high_fall", "unbroken_rise", "unbroken_fall",
+                 "low_rise", "low_fall", "unbroken_low_rise", "unbroken_low_fall"):
         match = re.search(rf"^{name}\s*=\s*(\S+)", second.stdout, re.MULTILINE)
         assert match, f"ngspice measured no {name}:\n{second.stdout[-2000:]}"
-        widths[name] = float(match.group(1)) * 1e12
+        times[name] = float(match.group(1)) * 1e12
 
-    assert measured["width_ps"] == pytest.approx(widths["width"], rel=0.02)
-    assert measured["p_at_high_ps"] == pytest.approx(widths["high"], rel=0.02)
+    # P's fall after the high trial's CLK rise is the unbroken fall and its shift
+    assert measured["width_ps"] == pytest.approx(times["width"], rel=0.02)
+    assert measured["p_rise_unbroken_ps"] == pytest.approx(times["unbroken_rise"], rel=0.02)
+    assert measured["p_fall_unbroken_ps"] == pytest.approx(times["unbroken_fall"], rel=0.02)
+    high_fall = measured["p_fall_unbroken_ps"] + measured["p_fall_moved_high_ps"]
+    assert high_fall == pytest.approx(times["high_fall"], rel=0.02)
 
+    # P's edges after the low trial's second CLK rise are the low reference's and their shifts
+    for edge in ("rise", "fall"):
+        reference = measured[f"p_{edge}_unbroken_low_ps"]
+        assert reference == pytest.approx(times[f"unbroken_low_{edge}"], rel=0.02)
+        assert reference + measured[f"p_{edge}_moved_low_ps"] == pytest.approx(times[f"low_{edge}"], rel=0.02)
+
+    # Shifts are judged against a 2 ps slack, so both decks must agree on them far closer than 2%.
+    shifts = {"p_fall_moved_high_ps": times["high_fall"] - times["unbroken_fall"],
+              "p_rise_moved_low_ps":  times["low_rise"] - times["unbroken_low_rise"],
+              "p_fall_moved_low_ps":  times["low_fall"] - times["unbroken_low_fall"]}
+    assert {name: measured[name] for name in shifts} == pytest.approx(shifts, abs=0.5)
+    for edge in ("rise", "fall"):
+        apart = measured[f"p_{edge}_unbroken_low_ps"] - measured[f"p_{edge}_unbroken_ps"]
+        assert apart == pytest.approx(times[f"unbroken_low_{edge}"] - times[f"unbroken_{edge}"], abs=0.5)
 
 
 # ---- edges, energy and leakage -----------------------------------
@@ -372,17 +514,35 @@ def test_currents_read():
 # ---- CLK width trials --------------------------------------------
 
 WIDTHS = {"clk_high_ps": 900.0, "clk_low_ps": 600.0}
+RAMP   = 0.0186 / 0.6
 
-# P's width at each trial, of a least G width of 500 ps
-TRIALS = {"clk_high_ps":        900.0,
-          "p_at_high_ps":       700.0,
-          "clk_high_short_ps":  630.0,
-          "p_at_high_short_ps": 300.0,
-          "clk_low_ps":         600.0,
-          "p_at_low_ps":        650.0,
-          "clk_low_short_ps":   420.0,
-          "p_at_low_short_ps":  0.0,
-          "g_least_ps":         500.0}
+# P's rise and fall after the judged CLK rise of each copy, in ps
+EDGES = {"unbroken":     (120.0, 820.0),
+         "unbroken_low": (122.0, 818.0),
+         "high":         (120.0, 820.5),
+         "high_short":   (120.0, 780.0),
+         "low":          (123.0, 817.5),
+         "low_short":    (122.0, 848.0)}
+
+# figures of trials that go the right way
+TRIALS = {"p_rise_unbroken_ps":         120.0,
+          "p_fall_unbroken_ps":         820.0,
+          "p_rise_unbroken_low_ps":     122.0,
+          "p_fall_unbroken_low_ps":     818.0,
+          "clk_high_ps":                900.0,
+          "p_fall_moved_high_ps":       0.5,
+          "clk_high_short_ps":          630.0,
+          "p_fall_moved_high_short_ps": -40.0,
+          "clk_low_ps":                 600.0,
+          "p_rise_moved_low_ps":        1.0,
+          "p_fall_moved_low_ps":        -0.5,
+          "clk_low_short_ps":           420.0,
+          "p_rise_moved_low_short_ps":  0.0,
+          "p_fall_moved_low_short_ps":  30.0}
+
+
+def planned(name):
+    return next(trial for trial in pulse.trial_plan(WIDTHS) if trial["name"] == name)
 
 
 def levels_wave(time_points, levels):
@@ -391,17 +551,25 @@ def levels_wave(time_points, levels):
     return np.interp(time_points, times, [0] + [VDD * level for _, level in levels])
 
 
-def trial_waves(plan, widths, peaks=None):
-    # CLK of each trial, and P as 0.1 ns ramps around a 50% width after its last CLK rise
-    peaks = peaks or {}
-    time_points = np.arange(0, 8.0005, 0.001)
+def judged_rise(trial):
+    # 50% of the CLK rise that the trial's edges follow, in ns
+    start, top = trial["levels"][0 if trial["rises"] == 1 else 4:][:2]
+    return (start[0] + top[0]) / 2
+
+
+def trial_waves(plan, edges):
+    # CLK of each copy, and P on 0.1 ns ramps through its 50% edges; a copy
+    # without edges gets a bump to 40% of VDD, and one that rises twice a
+    # first pulse
+    time_points = np.arange(0, 10.0005, 0.001)
     columns = {}
     for trial in plan:
         name = trial["name"]
         clock = levels_wave(time_points, trial["levels"])
-        rise_at = trial["levels"][0 if trial["rises"] == 1 else 4][0]
-        flat = widths[name] / 1e3 - 0.1
-        pulse_wave = trapezoid(time_points, rise_at + 0.3, 0.1, flat, peaks.get(name, VDD))
+        rise, fall = edges[name] or EDGES["unbroken"]
+        start = judged_rise(trial) + rise / 1e3 - 0.05
+        pulse_wave = trapezoid(time_points, start, 0.1, (fall - rise) / 1e3 - 0.1,
+                               VDD if edges[name] else 0.4 * VDD)
         if trial["rises"] == 2:
             pulse_wave += trapezoid(time_points, trial["levels"][0][0] + 0.3, 0.1, 0.6, VDD)
         columns[f"v(clk_{name})"], columns[f"v(p_{name})"] = clock, pulse_wave
@@ -419,9 +587,10 @@ def write_waves(path, time_points, columns):
 
 def test_trial_plan_widths_at_half_swing():
     plan = pulse.trial_plan(WIDTHS)
-    assert [trial["name"] for trial in plan] == ["high", "high_short", "low", "low_short"]
-    time_points = np.arange(0, 8.0005, 0.0005)
-    for trial, width in zip(plan, (900, 630, 600, 420)):
+    assert [trial["name"] for trial in plan] == ["unbroken", "unbroken_low",
+                                                 "high", "high_short", "low", "low_short"]
+    time_points = np.arange(0, 10.0005, 0.0005)
+    for trial, width in zip(plan[2:], (900, 630, 600, 420)):
         clock = levels_wave(time_points, trial["levels"])
         if trial["phase"] == "high":
             start = spice.crossing(time_points, clock, VDD / 2, "rise")
@@ -430,14 +599,61 @@ def test_trial_plan_widths_at_half_swing():
             start = spice.crossing(time_points, clock, VDD / 2, "fall")
             end = spice.crossing(time_points, clock, VDD / 2, "rise", start)
         assert (end - start) * 1e3 == pytest.approx(width, abs=1e-6)
+        assert trial["width"] * 1e3 == pytest.approx(width)
         # 20-80% of the CLK edge takes the trial's transition
         assert spice.transition(time_points, clock, VDD, "rise") == pytest.approx(0.0186, abs=1e-3)
-        assert trial["stop"] >= trial["levels"][-1][0] + pulse.SETTLE
+
+
+def test_every_copy_settles_after_its_last_edge():
+    plan = pulse.trial_plan(WIDTHS)
+    stops = {trial["name"]: trial["stop"] for trial in plan}
+    assert stops == pytest.approx({trial["name"]: trial["levels"][-1][0] + pulse.SETTLE for trial in plan})
+    # the low reference's second rise ends last
+    assert max(stops.values()) == pytest.approx(stops["unbroken_low"]) == pytest.approx(9.293, abs=1e-3)
+
+
+def test_unbroken_copy_rises_once_and_stays_high():
+    unbroken = pulse.trial_plan(WIDTHS)[0]
+    assert unbroken["name"] == pulse.REFERENCES["high"]
+    assert (unbroken["phase"], unbroken["width"], unbroken["rises"]) == (None, None, 1)
+    time_points = np.arange(0, 10.0005, 0.0005)
+    clock = levels_wave(time_points, unbroken["levels"])
+    rise = spice.crossing(time_points, clock, VDD / 2, "rise")
+    assert rise == pytest.approx(judged_rise(planned("high")))
+    assert spice.transition(time_points, clock, VDD, "rise") == pytest.approx(0.0186, abs=1e-3)
+    with pytest.raises(spice.SpiceError):
+        spice.crossing(time_points, clock, VDD / 2, "fall", rise)
+
+
+def test_low_reference_rests_low_as_long_as_high():
+    reference = pulse.trial_plan(WIDTHS)[1]
+    assert reference["name"] == pulse.REFERENCES["low"]
+    assert (reference["phase"], reference["width"], reference["rises"]) == (None, None, 2)
+
+    # the low trials' first high phase, then 3 ns low after the ramp and a rise that stays
+    levels = reference["levels"]
+    assert levels[:4] == planned("low")["levels"][:4]
+    assert levels[2][0] - levels[1][0] == pytest.approx(pulse.HIGH)
+    assert levels[4][0] - levels[3][0] == pytest.approx(pulse.HIGH)
+    assert [level for _, level in levels] == [0, 1, 1, 0, 0, 1]
+
+    # both phases last HIGH and a ramp at 50%
+    time_points = np.arange(0, 10.0005, 0.0005)
+    clock = levels_wave(time_points, levels)
+    first = spice.crossing(time_points, clock, VDD / 2, "rise")
+    fall = spice.crossing(time_points, clock, VDD / 2, "fall", first)
+    second = spice.crossing(time_points, clock, VDD / 2, "rise", fall)
+    assert fall - first == pytest.approx(pulse.HIGH + RAMP, abs=1e-6)
+    assert second - fall == pytest.approx(pulse.HIGH + RAMP, abs=1e-6)
+    assert second == pytest.approx(judged_rise(reference))
+    assert spice.transition(time_points, clock, VDD, "rise", fall) == pytest.approx(0.0186, abs=1e-3)
+    with pytest.raises(spice.SpiceError):
+        spice.crossing(time_points, clock, VDD / 2, "fall", second)
 
 
 def test_trial_width_shorter_than_its_ramp_fails():
     # 70% of 44 ps is 30.8 ps, just short of the 31 ps ramp
-    assert len(pulse.trial_plan({"clk_high_ps": 44.4, "clk_low_ps": 600.0})) == 4
+    assert len(pulse.trial_plan({"clk_high_ps": 44.4, "clk_low_ps": 600.0})) == 6
     message = "CLK high width 30.8 ps is shorter than the trial's 31 ps CLK ramp"
     with pytest.raises(pulse.PulseError, match=message):
         pulse.trial_plan({"clk_high_ps": 44.0, "clk_low_ps": 600.0})
@@ -452,52 +668,117 @@ def test_trial_deck_has_a_copy_and_clock_per_trial():
         assert re.search(rf"^x{name}\s+0 p_{name} trial clk_{name} PULSEGEN_X1$", deck, re.MULTILINE)
         assert re.search(rf"^vclk_{name}\s+clk_{name} 0 pwl\(0 0 0.2n 0 ", deck, re.MULTILINE)
         assert re.search(rf"^cload_{name}\s+p_{name} 0 {{load}}$", deck, re.MULTILINE)
-    assert deck.count("PULSEGEN_X1\n") == 4
-    assert f"tran 0.0005n {max(trial['stop'] for trial in plan):.6g}n 0 0.005n" in deck
+    assert re.search(r"^vclk_unbroken\s+clk_unbroken 0 pwl\(0 0 0.2n 0 0.231n \{vdd\}\)$", deck, re.MULTILINE)
+    assert re.search(r"^vclk_unbroken_low\s+clk_unbroken_low 0 pwl\(0 0 0.2n 0 0.231n \{vdd\} 3.231n \{vdd\} "
+                     r"3.262n 0 6.262n 0 6.293n \{vdd\}\)$", deck, re.MULTILINE)
+    assert deck.count("PULSEGEN_X1\n") == 6
+    assert "tran 0.0005n 9.293n 0 0.005n" in deck
 
 
 def test_trial_figures_from_waves(tmp_path):
+    # the high trial's rise moves 30 ps, which its phase does not hold
     plan = pulse.trial_plan(WIDTHS)
-    widths = {"high": 700, "high_short": 450, "low": 650, "low_short": 0}
-    time_points, columns = trial_waves(plan, widths, {"low_short": 0.4 * VDD})
-    figures = pulse.trial_figures(write_waves(tmp_path / "out.txt", time_points, columns), plan, VDD)
-    assert figures == pytest.approx({"clk_high_ps": 900, "p_at_high_ps": 700,
-                                     "clk_high_short_ps": 630, "p_at_high_short_ps": 450,
-                                     "clk_low_ps": 600, "p_at_low_ps": 650,
-                                     "clk_low_short_ps": 420, "p_at_low_short_ps": 0}, abs=0.01)
+    edges = EDGES | {"high": (150.0, 820.5), "low_short": None}
+    path = write_waves(tmp_path / "out.txt", *trial_waves(plan, edges))
+    figures, missing = pulse.trial_figures(path, plan, VDD)
+    expected = {name: value for name, value in TRIALS.items() if "low_short" not in name}
+    assert figures == pytest.approx(expected | {"clk_low_short_ps": 420.0}, abs=0.01)
+    assert missing == ["low_short"]
+    assert pulse.width_failures(figures, missing, CORNER) == []
 
 
-def test_low_trial_measures_the_second_pulse():
-    # the first pulse is 700 ps wide, the one after the second rise 320 ps
+HIGH_MOVES  = "PULSEGEN_X1 pin CLK, high width 900 ps at typ_1p20V_25C: P moves its"
+LOW_MOVES   = "PULSEGEN_X1 pin CLK, low width 600 ps at typ_1p20V_25C: P moves its"
+HIGH_SHORT  = ("PULSEGEN_X1 pin CLK, high width 900 ps at typ_1p20V_25C: 30% short of it, at 630 ps, "
+               "P's fall still")
+LOW_SHORT   = ("PULSEGEN_X1 pin CLK, low width 600 ps at typ_1p20V_25C: 30% short of it, at 420 ps, "
+               "P's rise and fall still")
+
+# references 3 ps apart on both edges
+APART = EDGES | {"unbroken": (120.0, 820.0), "unbroken_low": (123.0, 817.0)}
+
+
+@pytest.mark.parametrize("name, like, message", [
+    ("low",  "unbroken_low", None),
+    ("low",  "unbroken",     f"{LOW_MOVES} rise by -3 ps and its fall by +3 ps from long phases, more than 2 ps"),
+    ("high", "unbroken",     None),
+    ("high", "unbroken_low", f"{HIGH_MOVES} fall by -3 ps from long phases, more than 2 ps"),
+])
+def test_each_phase_is_held_to_its_own_reference(tmp_path, name, like, message):
     plan = pulse.trial_plan(WIDTHS)
-    low = plan[2]
-    time_points, columns = trial_waves([low], {"low": 320})
-    width = pulse.trial_width(time_points, columns["v(clk_low)"], columns["v(p_low)"], VDD, 2)
-    assert width == pytest.approx(320, abs=0.01)
-    first = pulse.trial_width(time_points, columns["v(clk_low)"], columns["v(p_low)"], VDD, 1)
-    assert first == pytest.approx(700, abs=0.01)
+    path = write_waves(tmp_path / "out.txt", *trial_waves(plan, APART | {name: APART[like]}))
+    figures, missing = pulse.trial_figures(path, plan, VDD)
+    assert missing == []
+    failures = pulse.width_failures(figures, missing, CORNER)
+    assert failures == ([] if message is None else [message])
+
+
+def test_edges_are_taken_from_the_judged_clk_rise():
+    # the low trial's first pulse follows the first rise, the judged one the second
+    low = planned("low")
+    time_points, columns = trial_waves([low], {"low": (130.0, 450.0)})
+    clock, wave = columns["v(clk_low)"], columns["v(p_low)"]
+    second = pulse.trial_edges(time_points, clock, wave, VDD, 2)
+    assert second == pytest.approx({"rise": 130.0, "fall": 450.0}, abs=0.01)
+    first = pulse.trial_edges(time_points, clock, wave, VDD, 1)
+    first_rise = (low["levels"][0][0] + low["levels"][1][0]) / 2
+    assert first == pytest.approx({"rise": (0.55 - first_rise) * 1e3, "fall": (1.25 - first_rise) * 1e3},
+                                  abs=0.01)
+
+
+def test_low_reference_edges_follow_its_second_rise():
+    # the pulse after the first rise is not the reference
+    reference = planned("unbroken_low")
+    time_points, columns = trial_waves([reference], {"unbroken_low": (124.0, 815.0)})
+    edges = pulse.trial_edges(time_points, columns["v(clk_unbroken_low)"], columns["v(p_unbroken_low)"], VDD, 2)
+    assert edges == pytest.approx({"rise": 124.0, "fall": 815.0}, abs=0.01)
+
+
+def test_trial_where_p_stays_low_has_no_edges():
+    low = planned("low")
+    time_points, columns = trial_waves([low], {"low": None})
+    assert pulse.trial_edges(time_points, columns["v(clk_low)"], columns["v(p_low)"], VDD, 2) is None
 
 
 @pytest.mark.parametrize("edit, message", [
-    ("stuck",   "CLK high trial: P is still above 50% of VDD at the end, 8 ns"),
-    ("column",  "no column v\\(p_low_short\\)"),
-    ("short",   "waveforms end at 5 ns, before"),
-    ("flat",    "CLK low trial: CLK rises through 50% of VDD only 1 of 2 times"),
+    ("stuck",        "CLK high trial: P is still above 50% of VDD at the end, 10 ns"),
+    ("column",       "no column v\\(p_low_short\\)"),
+    ("low column",   "no column v\\(clk_unbroken_low\\)"),
+    ("short",        "waveforms end at 9.2 ns, before 9.293 ns"),
+    ("flat",         "CLK low trial: CLK rises through 50% of VDD only 1 of 2 times"),
+    ("flat low",     "CLK unbroken low trial: CLK rises through 50% of VDD only 1 of 2 times"),
+    ("unbroken",     "PULSEGEN_X1 pin P never rises through 50% of VDD in the reference copy unbroken "
+                     "of the CLK high trials"),
+    ("unbroken_low", "PULSEGEN_X1 pin P never rises through 50% of VDD in the reference copy unbroken_low "
+                     "of the CLK low trials"),
 ])
 def test_bad_trial_waves_fail(tmp_path, edit, message):
     plan = pulse.trial_plan(WIDTHS)
-    time_points, columns = trial_waves(plan, {"high": 700, "high_short": 450, "low": 650, "low_short": 500})
+    time_points, columns = trial_waves(plan, EDGES | ({edit: None} if edit in EDGES else {}))
     if edit == "stuck":
         columns["v(p_high)"] = np.where(time_points > 0.6, VDD, 0.0)
     elif edit == "column":
         del columns["v(p_low_short)"]
+    elif edit == "low column":
+        del columns["v(clk_unbroken_low)"]
     elif edit == "short":
-        cut = time_points <= 5
+        # past every trial's stop, short of the low reference's
+        cut = time_points <= 9.2005
         time_points, columns = time_points[cut], {name: wave[cut] for name, wave in columns.items()}
-    else:
-        columns["v(clk_low)"] = levels_wave(time_points, plan[2]["levels"][:4])
+    elif edit == "flat":
+        columns["v(clk_low)"] = levels_wave(time_points, planned("low")["levels"][:4])
+    elif edit == "flat low":
+        columns["v(clk_unbroken_low)"] = levels_wave(time_points, planned("unbroken_low")["levels"][:4])
     with pytest.raises(pulse.PulseError, match=message):
         pulse.trial_figures(write_waves(tmp_path / "out.txt", time_points, columns), plan, VDD)
+
+
+@pytest.mark.parametrize("name", ["unbroken", "unbroken_low"])
+def test_plan_without_a_reference_fails(tmp_path, name):
+    plan = [trial for trial in pulse.trial_plan(WIDTHS) if trial["name"] != name]
+    path = write_waves(tmp_path / "out.txt", *trial_waves(plan, EDGES))
+    with pytest.raises(pulse.PulseError, match=f"the trial plan has no reference copy {name}$"):
+        pulse.trial_figures(path, plan, VDD)
 
 
 def test_missing_trial_waves_fail(tmp_path):
@@ -506,56 +787,113 @@ def test_missing_trial_waves_fail(tmp_path):
 
 
 def test_trials_that_go_the_right_way_pass():
-    assert pulse.width_failures(TRIALS, CORNER) == []
+    assert pulse.width_failures(TRIALS, [], CORNER) == []
 
 
-@pytest.mark.parametrize("name, value, message", [
-    # P 1 ps either side of the least G width of 500 ps, and on it
-    ("p_at_high_ps",       501.0, None),
-    ("p_at_high_ps",       500.0, None),
-    ("p_at_high_ps",       499.0, "CLK high width 900 ps at typ_1p20V_25C: P is only 499 ps wide, "
-                                  "short of HLATN_X1's least G width 500 ps"),
-    ("p_at_high_short_ps", 499.0, None),
-    ("p_at_high_short_ps", 500.0, "CLK high width 900 ps at typ_1p20V_25C: 30% short of it, at 630 ps, "
-                                  "P is still 500 ps wide, not below HLATN_X1's least G width 500 ps"),
-    ("p_at_high_short_ps", 501.0, "30% short of it, at 630 ps, P is still 501 ps wide"),
-    ("p_at_low_ps",        501.0, None),
-    ("p_at_low_ps",        499.0, "CLK low width 600 ps at typ_1p20V_25C: P is only 499 ps wide"),
-    ("p_at_low_short_ps",  499.0, None),
-    ("p_at_low_short_ps",  501.0, "CLK low width 600 ps at typ_1p20V_25C: 30% short of it, at 420 ps, "
-                                  "P is still 501 ps wide"),
-    # the least G width 1 ps either side of P at the stated widths
-    ("g_least_ps",         649.0, None),
-    ("g_least_ps",         651.0, "CLK low width 600 ps at typ_1p20V_25C: P is only 650 ps wide, short of "
-                                  "HLATN_X1's least G width 651 ps"),
-    ("g_least_ps",         301.0, None),
-    ("g_least_ps",         299.0, "CLK high width 900 ps at typ_1p20V_25C: 30% short of it, at 630 ps, "
-                                  "P is still 300 ps wide, not below HLATN_X1's least G width 299 ps"),
+@pytest.mark.parametrize("edits, message", [
+    # each held edge at the stated width, 1 ps either side of the 2 ps slack and on it
+    ({"p_fall_moved_high_ps": 1.0},  None),
+    ({"p_fall_moved_high_ps": -1.0}, None),
+    ({"p_fall_moved_high_ps": 2.0},  None),
+    ({"p_fall_moved_high_ps": 3.0},  f"{HIGH_MOVES} fall by +3 ps from long phases, more than 2 ps"),
+    ({"p_fall_moved_high_ps": -3.0}, f"{HIGH_MOVES} fall by -3 ps from long phases"),
+    ({"p_rise_moved_low_ps": 1.0},   None),
+    ({"p_rise_moved_low_ps": -1.0},  None),
+    ({"p_rise_moved_low_ps": -2.0},  None),
+    ({"p_rise_moved_low_ps": 3.0},   f"{LOW_MOVES} rise by +3 ps from long phases, more than 2 ps"),
+    ({"p_rise_moved_low_ps": -3.0},  f"{LOW_MOVES} rise by -3 ps"),
+    ({"p_fall_moved_low_ps": 1.0},   None),
+    ({"p_fall_moved_low_ps": -1.0},  None),
+    ({"p_fall_moved_low_ps": 3.0},   f"{LOW_MOVES} fall by +3 ps"),
+    ({"p_fall_moved_low_ps": -3.0},  f"{LOW_MOVES} fall by -3 ps"),
+    ({"p_rise_moved_low_ps": 3.0, "p_fall_moved_low_ps": -3.0},
+     f"{LOW_MOVES} rise by +3 ps and its fall by -3 ps from long phases"),
+    # a high phase holds the fall alone
+    ({"p_rise_moved_high_ps": 50.0}, None),
+    # 30% short, some held edge must move past the slack
+    ({"p_fall_moved_high_short_ps": 3.0},  None),
+    ({"p_fall_moved_high_short_ps": -3.0}, None),
+    ({"p_fall_moved_high_short_ps": 2.0},  HIGH_SHORT),
+    ({"p_fall_moved_high_short_ps": 1.0},  HIGH_SHORT),
+    ({"p_fall_moved_high_short_ps": -1.0}, HIGH_SHORT),
+    ({"p_fall_moved_high_short_ps": 0.5, "p_rise_moved_high_short_ps": 50.0}, HIGH_SHORT),
+    ({"p_fall_moved_low_short_ps": 3.0},   None),
+    ({"p_fall_moved_low_short_ps": -3.0},  None),
+    ({"p_fall_moved_low_short_ps": 1.0},   LOW_SHORT),
+    ({"p_fall_moved_low_short_ps": -1.0},  LOW_SHORT),
+    ({"p_fall_moved_low_short_ps": 0.0, "p_rise_moved_low_short_ps": 3.0},  None),
+    ({"p_fall_moved_low_short_ps": 0.0, "p_rise_moved_low_short_ps": -3.0}, None),
+    ({"p_fall_moved_low_short_ps": 0.0, "p_rise_moved_low_short_ps": 1.0},  LOW_SHORT),
+    ({"p_fall_moved_low_short_ps": 0.0, "p_rise_moved_low_short_ps": -1.0}, LOW_SHORT),
 ])
-def test_width_rule_edges(name, value, message):
-    failures = pulse.width_failures(TRIALS | {name: value}, CORNER)
+def test_width_rule_edges(edits, message):
+    failures = pulse.width_failures(TRIALS | edits, [], CORNER)
     if message is None:
         assert failures == []
     else:
-        assert len(failures) == 1 and message in failures[0]
+        assert len(failures) == 1 and failures[0].startswith(message)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ({"p_fall_moved_high_short_ps": 1.0},
+     f"{HIGH_SHORT} lies within 2 ps of those after long phases"),
+    ({"p_fall_moved_low_short_ps": -1.0},
+     f"{LOW_SHORT} lie within 2 ps of those after long phases"),
+])
+def test_short_width_messages(edits, message):
+    assert pulse.width_failures(TRIALS | edits, [], CORNER) == [message]
+
+
+def lost(name):
+    # the figures of a trial in which P never rises
+    return {figure: value for figure, value in TRIALS.items() if not figure.endswith(f"_moved_{name}_ps")}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("high",       "PULSEGEN_X1 pin CLK, high width 900 ps at typ_1p20V_25C: P never rises through 50% of VDD"),
+    ("low",        "PULSEGEN_X1 pin CLK, low width 600 ps at typ_1p20V_25C: P never rises through 50% of VDD"),
+    ("high_short", None),
+    ("low_short",  None),
+])
+def test_trial_where_p_never_rises(name, message):
+    # lost at the stated width fails, and 30% short of it counts as moved
+    failures = pulse.width_failures(lost(name), [name], CORNER)
+    assert failures == ([] if message is None else [message])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("high", "PULSEGEN_X1 pin CLK, high width 900 ps at typ_1p20V_25C: P never rises through 50% of VDD"),
+    ("low",  "PULSEGEN_X1 pin CLK, low width 600 ps at typ_1p20V_25C: P never rises through 50% of VDD"),
+    ("high_short", None),
+    ("low_short",  None),
+])
+def test_trial_where_p_never_rises_from_waves(tmp_path, name, message):
+    plan = pulse.trial_plan(WIDTHS)
+    path = write_waves(tmp_path / "out.txt", *trial_waves(plan, EDGES | {name: None}))
+    figures, missing = pulse.trial_figures(path, plan, VDD)
+    assert missing == [name]
+    assert not any(figure.endswith(f"_moved_{name}_ps") for figure in figures)
+    assert pulse.width_failures(figures, missing, CORNER) == ([] if message is None else [message])
 
 
 def test_every_wrong_trial_is_named():
-    wrong = TRIALS | {"p_at_high_ps": 400.0, "p_at_low_short_ps": 600.0}
-    failures = pulse.width_failures(wrong, "slow_1p08V_125C")
+    wrong = TRIALS | {"p_fall_moved_high_ps": 3.0, "p_fall_moved_low_short_ps": 1.0}
+    failures = pulse.width_failures(wrong, [], "slow_1p08V_125C")
     assert [failure.split(":")[0] for failure in failures] == [
-        "CLK high width 900 ps at slow_1p08V_125C", "CLK low width 600 ps at slow_1p08V_125C"]
+        "PULSEGEN_X1 pin CLK, high width 900 ps at slow_1p08V_125C",
+        "PULSEGEN_X1 pin CLK, low width 600 ps at slow_1p08V_125C"]
 
 
 def test_command_fails_on_a_wrong_width(monkeypatch, capsys):
-    wrong = TRIALS | {"p_at_low_short_ps": 640.0}
-    failures = pulse.width_failures(wrong, CORNER)
+    wrong = TRIALS | {"p_fall_moved_low_short_ps": 1.5}
+    failures = pulse.width_failures(wrong, [], CORNER)
     monkeypatch.setattr(pulse, "run", lambda: (pulse.print_figures(wrong), pulse.judge(STATED, STATED, failures)))
     assert pulse.main() == 1
     printed = capsys.readouterr()
-    assert "p_at_low_short_ps = 640\n" in printed.out and "g_least_ps = 500\n" in printed.out
+    assert "p_fall_moved_low_short_ps = 1.5\n" in printed.out and "p_fall_unbroken_ps = 820\n" in printed.out
+    assert "p_rise_unbroken_low_ps = 122\n" in printed.out
     assert "liberty_rise_err_pct = 0\n" in printed.out
-    assert "pulse: CLK low width 600 ps at typ_1p20V_25C: 30% short of it" in printed.err
+    assert f"pulse: {LOW_SHORT}" in printed.err
     assert "the Liberty disagrees" not in printed.err
 
 
@@ -579,6 +917,18 @@ STATED = {"rise_ps":             293.0,
 def test_liberty_interpolated_by_hand(name):
     stated = pulse.liberty_figures(CASES / name, 10.0)
     assert stated == pytest.approx(STATED)
+
+
+def test_liberty_at_the_trial_transition():
+    # At 18.6 ps and 22 fF the point lies on the first slew row, 0.05 of the
+    # way from 21 to 41 fF.
+    stated = pulse.liberty_figures(CASES / "pulsegen_wire.lib", 22.0, pulse.TRIAL_SLEW)
+    assert stated == pytest.approx(STATED | {"rise_ps":            1005.0,
+                                             "fall_ps":            1621.0,
+                                             "rise_transition_ps": 62.0,
+                                             "fall_transition_ps": 51.0,
+                                             "energy_rise_fj":     34.2,
+                                             "energy_fall_fj":     18.0})
 
 
 @pytest.mark.parametrize("name, message", [
@@ -676,13 +1026,31 @@ def test_project_liberty_has_every_figure():
         assert 0 < stated["rise_ps"] < stated["fall_ps"]
         widths = pulse.liberty_clock_widths(path)
         assert set(widths) == {"clk_high_ps", "clk_low_ps"}
-        assert pulse.liberty_gate_width(path, stated["rise_transition_ps"]) > 0
+        assert pulse.from_liberty(path, gate_width, stated["rise_transition_ps"]) > 0
+        # at the references' CLK transition
+        assert set(pulse.liberty_figures(path, load, pulse.TRIAL_SLEW)) == set(STATED)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_project_liberty_takes_the_latches_and_stated_wire(corner):
+    # the load of a bench run without a routed block
+    path = LIBS / pulse.LIBERTY.format(corner=corner).split("/")[-1]
+    load = pulse.latch_load(path)
+    assert pulse.check_load(path, load, routed.STATED_FF) == pytest.approx(load + routed.STATED_FF)
 
 
 @pytest.mark.parametrize("name", ["pulsegen.lib", "pulsegen_ps.lib"])
 def test_clock_widths_at_the_trial_transition(name):
     # the first entry of each table, in ps
     assert pulse.liberty_clock_widths(CASES / name) == pytest.approx({"clk_high_ps": 900, "clk_low_ps": 600})
+
+
+def gate_width(library, transition_ps):
+    # least high width of HLATN_X1's G at a transition, in ps
+    time_ps = pulse.unit_scale(library, "time_unit", "s") * 1e12
+    gate = pulse.cell_pin(library, "HLATN_X1", "G")
+    group = pulse.only_group(gate, "timing", "G", "min_pulse_width", "HLATN_X1")
+    return pulse.width_at(library, group, "rise_constraint", transition_ps / time_ps) * time_ps
 
 
 @pytest.mark.parametrize("name", ["pulsegen.lib", "pulsegen_ps.lib"])
@@ -695,7 +1063,7 @@ def test_clock_widths_at_the_trial_transition(name):
     (2507.4, 800.0),
 ])
 def test_gate_width_interpolated_by_hand(name, transition, least):
-    assert pulse.liberty_gate_width(CASES / name, transition) == pytest.approx(least, abs=1e-3)
+    assert pulse.from_liberty(CASES / name, gate_width, transition) == pytest.approx(least, abs=1e-3)
 
 
 @pytest.mark.parametrize("transition, message", [
@@ -704,7 +1072,7 @@ def test_gate_width_interpolated_by_hand(name, transition, least):
 ])
 def test_gate_width_outside_its_index_fails(transition, message):
     with pytest.raises(pulse.PulseError, match=f"pulsegen.lib: rise_constraint table on line 126: {message}"):
-        pulse.liberty_gate_width(CASES / "pulsegen.lib", transition)
+        pulse.from_liberty(CASES / "pulsegen.lib", gate_width, transition)
 
 
 CLOCK_GROUP = '''        related_pin : "CLK";
@@ -758,7 +1126,7 @@ def test_bad_clock_width_fails(tmp_path, edits, message):
 ])
 def test_bad_gate_width_fails(tmp_path, edits, message):
     with pytest.raises(pulse.PulseError, match=re.escape(message)):
-        pulse.liberty_gate_width(variant(tmp_path, edits), 60.0)
+        pulse.from_liberty(variant(tmp_path, edits), gate_width, 60.0)
 
 
 def test_bilinear_between_and_on_points():

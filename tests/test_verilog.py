@@ -330,15 +330,15 @@ def test_state_and_pulse_refused(case, cell, words):
     assert all(word in str(error.value) for word in words), str(error.value)
 
 
-def test_pulse_table_of_five_loads():
+def test_pulse_table_of_four_loads():
     with pytest.raises(LibertyError) as error:
-        model("pulse_7x5.lib", "PULSEGEN_X1")
-    assert all(word in str(error.value) for word in ("P", "cell_rise", "7x5", "expected 7x4 or 7x7"))
+        model("pulse_7x4.lib", "PULSEGEN_X1")
+    assert all(word in str(error.value) for word in ("P", "cell_rise", "7x4", "expected 7x5 or 7x7"))
 
 
-def test_pulse_table_of_five_loads_refused():
-    with pytest.raises(LibertyError, match="PULSEGEN_X1.*cell_rise: shape 7x5"):
-        model("pulse_7x5.lib", "PULSEGEN_X1")
+def test_pulse_table_of_four_loads_refused():
+    with pytest.raises(LibertyError, match="PULSEGEN_X1.*cell_rise: shape 7x4"):
+        model("pulse_7x4.lib", "PULSEGEN_X1")
 
 
 def test_statetable_missing_row_refused():
@@ -350,7 +350,7 @@ def test_statetable_missing_row_refused():
 
 RISE_HEAD = 'timing () {\n        related_pin : "CLK";\n        timing_sense : positive_unate;'
 FALL_HEAD = 'timing () {\n        related_pin : "CLK";\n        timing_sense : negative_unate;'
-RISE_END  = '"0.2650, 0.2660, 0.2670, 0.2680");\n        }\n'
+RISE_END  = '"0.2650, 0.2660, 0.2670, 0.2680, 0.2690");\n        }\n'
 HIGH      = 'index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.4010'
 LOW       = 'values ("0.3010, 0.3150, 0.3260, 0.3370");'
 EXTRA_PIN = ("pin (P) {", "pin (EN) { direction : input; }\n    pin (P) {")
@@ -372,7 +372,7 @@ EXTRA_PIN = ("pin (P) {", "pin (EN) { direction : input; }\n    pin (P) {")
      "line 41 is combinational_fall with timing_sense non_unate, not negative_unate"),
     ([("timing_sense : positive_unate;", "")],
      "line 27 is combinational_rise with timing_sense None, not positive_unate"),
-    ([(RISE_END, RISE_END + '        cell_fall (delay_7x4) { values ("0.5"); }\n')],
+    ([(RISE_END, RISE_END + '        cell_fall (delay_7x5) { values ("0.5"); }\n')],
      "line 27 is combinational_rise but holds a cell_fall table"),
     ([EXTRA_PIN, (FALL_HEAD, FALL_HEAD.replace('"CLK"', '"EN"'))],
      "P needs one trigger pin; its timing groups name CLK, EN"),

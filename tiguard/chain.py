@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tiguard import liberty, spice, strike
+from tiguard import liberty, routed, spice, strike
 from tiguard.bench import BenchError, corner_settings, print_figures, setting
 
 LATCH        = "HLATN_X1"
@@ -141,7 +141,7 @@ def ideal_source(plan, width_ps, edges):
     return pwl(points)
 
 
-def instance_lines(instance, plan, latch_ports, pulse_ports, edges):
+def instance_lines(instance, plan, latch_ports, pulse_ports, edges, wire_ff=0.0):
     def call(name, nodes, ports, cell):
         return f"{name} {' '.join(nodes[port.upper()] for port in ports)} {cell}"
 
@@ -150,6 +150,7 @@ def instance_lines(instance, plan, latch_ports, pulse_ports, edges):
     if instance.width_ps is None:
         nodes = {"CLK": "clk", "P": gate, "VDD": "supply", "VSS": "0"}
         lines.append(call(f"xpulse_{instance.name}", nodes, pulse_ports, PULSE))
+        lines.append(f"cwire_{instance.name} {gate} 0 {wire_ff:.6g}f")
     else:
         lines.append(f"vg_{instance.name} {gate} 0 {ideal_source(plan, instance.width_ps, edges)}")
 
@@ -190,7 +191,7 @@ def vectors(instances):
     return saved
 
 
-def deck_text(title, header, latch_netlist, pulse_netlist, ports, instances, plan, edges=None):
+def deck_text(title, header, latch_netlist, pulse_netlist, ports, instances, plan, edges=None, wire_ff=0.0):
     latch_ports, pulse_ports = ports
     lines = [f"* {title}",
              "* ------------------------------------------------------------------",
@@ -207,7 +208,7 @@ def deck_text(title, header, latch_netlist, pulse_netlist, ports, instances, pla
               f"vdata   data 0 {data_source(plan)}",
               ""]
     for instance in instances:
-        lines += instance_lines(instance, plan, latch_ports, pulse_ports, edges or (IDEAL_EDGE,) * 2)
+        lines += instance_lines(instance, plan, latch_ports, pulse_ports, edges or (IDEAL_EDGE,) * 2, wire_ff)
         lines.append("")
     saved = vectors(instances)
     lines += [f".option {OPTIONS}",
@@ -394,12 +395,14 @@ class Setup:
     pulse:   Path
     ports:   tuple
     folder:  Path
+    wire_ff: float = 0.0
 
 
 def simulate(setup, instances, name, edges=None):
     plan = clock_plan()
     title = f"{LATCH} chain at {setup.corner}, {name}"
-    deck = deck_text(title, setup.header, setup.latch, setup.pulse, setup.ports, instances, plan, edges)
+    deck = deck_text(title, setup.header, setup.latch, setup.pulse, setup.ports, instances, plan, edges,
+                     setup.wire_ff)
     folder = setup.folder / name
     began = time.perf_counter()
     try:
@@ -547,7 +550,7 @@ def chain_figures(setup, report):
     report(f"chain run with {PULSE}: {seconds:.1f} s")
     found = measure(data, instances, plan, setup.vdd, strict=False)
     widths = [gate["width_ps"] for gates in found["gates"].values() for gate in gates]
-    figures = {"pulse_ps": min(widths)}
+    figures = {"pulse_ps": min(widths), "wire_ff": setup.wire_ff}
     pin = found["gates"]["pin"][0]
     edges = tuple(edge / SLEW_SHARE for edge in pin["edges"])
 
@@ -612,7 +615,10 @@ def run(options, report):
              ordered_ports(pulse, PULSE, PULSE_PORTS) if options.ideal_ps is None else None)
     check_nets(latch)
     report(f"{LATCH} from {latch}" + ("" if options.ideal_ps is not None else f", {PULSE} from {pulse}"))
-    setup = Setup(header, corner, vdd, latch, pulse, ports, work)
+    wire, source = routed.wire_load(options.spef)
+    if options.ideal_ps is None:
+        report(f"routed wire on P: {wire:.4g} fF from {source}")
+    setup = Setup(header, corner, vdd, latch, pulse, ports, work, wire)
 
     if options.ideal_ps is None:
         figures, unswitched = chain_figures(setup, report)
@@ -633,6 +639,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of the config, outside signoff")
     parser.add_argument("--ideal-ps", type=float, help="drive the chains with an ideal pulse of this width")
     parser.add_argument("--work", help="run folders (default: SIGNOFF_DIR or build/chain)")
+    parser.add_argument("--spef", default=routed.SPEF, help="the block's parasitics, for the routed wire on P "
+                                                           f"(default: {routed.SPEF}, else {routed.STATED_FF:g} fF)")
     options = parser.parse_args(argv)
     try:
         run(options, lambda line: print(f"chain: {line}", file=sys.stderr, flush=True))

@@ -18,7 +18,7 @@ import numpy as np
 from tiguard import constraint
 from tiguard.constraint import Latch, Load
 from tiguard.files import write_text
-from tiguard.liberty import (CONSTRAINT_SLEWS, LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition,
+from tiguard.liberty import (LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, condition,
                              library_text, output_edges)
 from tiguard.netlist import logical_lines, pin_directions
 from tiguard.spice import (DELAY_AT, SLEW_HIGH, SLEW_LOW, SpiceError, crossing, delay, header, integral,
@@ -34,6 +34,7 @@ CAP_SLEW    = 2
 PRESET      = 0.5
 SIDE_RAMP   = 0.02
 PULSE_LOW   = 0.1
+PULSE_HIGH  = SLEW_HIGH
 HELD_SLACK  = 0.1
 OPTIONS     = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.2e-09"
 
@@ -432,6 +433,11 @@ def pulse_copy(time_points, source, sink, supply, vdd, load, windows, arc, k):
         raise CharError(f"{arc.output} of copy {k} is {before:.3f} V before {arc.pin} rises, "
                         f"above {PULSE_LOW:.0%} of VDD")
     settled_at(time_points, sink, 0.0, rise_end, vdd, arc.output, k)
+    inside = (time_points >= rise_start) & (time_points <= rise_end)
+    peak = float(np.max(sink[inside], initial=0.0))
+    if peak < PULSE_HIGH * vdd:
+        raise CharError(f"{arc.output} of copy {k} peaks at {peak / vdd:.1%} of VDD at a load of "
+                        f"{load:g} pF, below {PULSE_HIGH:.0%}")
     edges = pulse_edges(time_points, source, sink, vdd, rise_start, rise_end)
     inside = (time_points >= fall_start) & (time_points <= fall_end)
     if np.max(sink[inside], initial=0.0) > PULSE_LOW * vdd:
@@ -547,9 +553,9 @@ def leakage_job(job):
 
 
 def constraint_job(job):
-    spec, corner, check, folder, load, required = job
+    spec, corner, check, folder, load = job
     try:
-        table, decks, seconds = constraint.characterise_table(spec, corner, check, folder, load, required)
+        table, decks, seconds = constraint.characterise_table(spec, corner, check, folder, load)
     except SpiceError as error:
         raise CharError(str(error)) from None
     return ("constraint", spec.name, corner.name, check, table, decks, seconds)
@@ -618,7 +624,7 @@ def jobs_for(specs, corners, work):
             for check in constraint.checks(spec):
                 if check.kind in constraint.LATCH:
                     name = f"{check.kind}_{check.pin}_{check.edge}"
-                    jobs.append(("constraint", spec, corner, check, folder / name, None, None))
+                    jobs.append(("constraint", spec, corner, check, folder / name, None))
             jobs.append(("leakage", spec, corner, folder / "leakage"))
             for arc in arcs(spec):
                 for index in range(len(SLEWS)):
@@ -630,8 +636,10 @@ def jobs_for(specs, corners, work):
 
 
 def clock_jobs(specs, corners, work, results):
-    # A pulse's trigger widths are judged against the enable width of the latch
-    # it drives, so they follow the latch's tables of the same corner.
+    # A pulse's trigger widths are tried at the pulse's max_capacitance, where
+    # the fall of the trigger moves the pulse longest, so that they hold at
+    # every load of its tables. The enables that it drives in use must fit
+    # below that load, so the widths follow the latch's arcs of the same corner.
     jobs = []
     names = {spec.name: spec for spec in specs}
     for corner, _ in corners:
@@ -645,13 +653,15 @@ def clock_jobs(specs, corners, work, results):
                 raise CharError(f"{spec.name}: its pulse drives {load.cell}:{load.pin}, which is not "
                                 f"a latch enable characterised in this run")
             result = results[load.cell, corner.name]
-            widths = [table for check, table in result["constraints"].items() if check.kind == "width"]
-            required = constraint.least_width(CONSTRAINT_SLEWS, widths[0][0])
-            capacitance = load.count * float(np.mean(result["capacitance"][load.pin]))
+            enables = load.count * float(np.mean(result["capacitance"][load.pin]))
+            largest = max(spec.loads(load.output))
+            if enables > largest:
+                raise CharError(f"{spec.name} at {corner.name}: {load.count} {load.cell}:{load.pin} take "
+                                f"{enables * 1e3:.6g} fF, past the last load of {load.output}'s tables, "
+                                f"{largest * 1e3:.6g} fF")
             folder = Path(work) / corner.name / spec.name
             for check in clocks:
-                jobs.append(("constraint", spec, corner, check, folder / f"{check.kind}_{check.pin}",
-                             capacitance, required))
+                jobs.append(("constraint", spec, corner, check, folder / f"{check.kind}_{check.pin}", largest))
     return jobs
 
 

@@ -23,13 +23,15 @@ LEAST_SPAN = 0.004
 RUNS       = 12
 STEP       = 0.05
 CLOCK_STEP = 0.005
-LONG_HIGH  = 3.0
+LONG_PHASE  = 3.0
 CLOCK_TAIL = 2.5
+EDGE_SLACK = 0.002
+EDGE_GUARD = 0.0005
 OPTIONS    = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=7 abstol=1.2e-09"
 
 # where a table's first entry starts, in ns; a wider boundary is reached by widening
 FIRST      = {"setup": (-0.2, 0.8), "hold": (-0.8, 0.2), "width": (0.1, 1.1),
-              "clock_high": (0.1, 1.1), "clock_low": (0.1, 1.1)}
+              "clock_high": (0.4, 1.6), "clock_low": (0.1, 1.1)}
 LATCH      = ("setup", "hold", "width")
 CLOCK      = ("clock_high", "clock_low")
 
@@ -233,18 +235,25 @@ def latch_copies(spec, check, slews, offsets):
 
 def clock_copies(check, slews, offsets):
     # A high phase starts from rest. A low phase follows a pulse and a long
-    # high phase, as in use, and the pulse after it is judged.
+    # high phase, as in use, and the pulse after it is judged. Copy 0 has
+    # the long phases alone and gives the edges that the others are held to.
     clock_ramp = ramp(slews[1])
     starts = LEAD + clock_ramp / 2
+    # Long phases are held at their level for LONG_PHASE, so that the slowest
+    # edges never overlap.
+    long_phase = LONG_PHASE + clock_ramp
+    rising = edge_points(starts, True, clock_ramp)
     copies = []
-    for offset in offsets:
+    for offset in [None] + list(offsets):
         if check.kind == "clock_high":
-            points = pulse_points(starts, offset, clock_ramp, True)
+            points = rising if offset is None else pulse_points(starts, offset, clock_ramp, True)
         else:
-            falls = starts + LONG_HIGH
-            points = edge_points(starts, True, clock_ramp) + pulse_points(falls, offset, clock_ramp, False)
+            low = long_phase if offset is None else offset
+            points = rising + pulse_points(starts + long_phase, low, clock_ramp, False)
         copies.append({"offset": offset, "clock": ("0", points)})
-    last = starts + max(offsets) + (LONG_HIGH if check.kind == "clock_low" else 0.0)
+    last = starts + max(offsets)
+    if check.kind == "clock_low":
+        last = starts + long_phase + max(max(offsets), long_phase)
     return copies, starts, last + clock_ramp / 2 + CLOCK_TAIL
 
 
@@ -305,50 +314,52 @@ def latch_outcomes(data, copies, vdd, stop):
     return [per_offset[offset] for offset in dict.fromkeys(copy["offset"] for copy in copies)]
 
 
-def pulse_width(time_points, clock, pulse, vdd, check, starts):
-    # width and rise transition of the pulse that the trial's rising trigger starts
-    edge = "rise" if check.kind == "clock_high" else "fall"
-    trigger = crossing(time_points, clock, DELAY_AT * vdd, edge, starts - 1e-3)
-    if check.kind == "clock_low":
-        trigger = crossing(time_points, clock, DELAY_AT * vdd, "rise", trigger)
+def pulse_edges(time_points, clock, pulse, vdd, rises, after):
+    # rise and fall of the pulse after the given rise of the trigger, from that
+    # rise, or None where the pulse never rises through half the supply
+    trigger = after
+    for count in range(rises):
+        trigger = crossing(time_points, clock, DELAY_AT * vdd, "rise", trigger + (1e-6 if count else 0.0))
     try:
         rise = crossing(time_points, pulse, DELAY_AT * vdd, "rise", trigger)
+    except SpiceError:
+        return None
+    try:
         fall = crossing(time_points, pulse, DELAY_AT * vdd, "fall", rise)
     except SpiceError:
-        return 0.0, None
-    try:
-        slew = transition(time_points, pulse, vdd, "rise", trigger, fall)
-    except SpiceError:
-        slew = None
-    return fall - rise, slew
+        raise ConstraintError(f"the pulse is still above {DELAY_AT:.0%} of VDD at the end of the run, "
+                              f"{time_points[-1]:.4g} ns") from None
+    return rise - trigger, fall - trigger
 
 
-def clock_outcomes(data, copies, vdd, check, starts, required):
+# edges that each check holds to those of an unbroken high phase
+HELD_EDGES = {"clock_high": ("fall",), "clock_low": ("rise", "fall")}
+
+
+def clock_outcomes(data, copies, vdd, check, starts, output="P"):
+    # A copy passes where the edges that its check names lie within EDGE_SLACK
+    # of copy 0's, less EDGE_GUARD. Near the least widths an edge moves by
+    # about 1.3 ps a 100 ps of phase, and other decks with their own step
+    # control read it up to 0.3 ps apart, so the guard keeps the table value
+    # inside the 2 ps for them too. A copy whose pulse never rises fails.
     time_points = data["time"] * 1e9
+    after = starts - 1e-3
+    rises = 1 if check.kind == "clock_high" else 2
+    reference = pulse_edges(time_points, data["v(clock0)"], data["v(out0)"], vdd, rises, after)
+    if reference is None:
+        raise ConstraintError(f"{output} never rises through {DELAY_AT:.0%} of VDD in the copy "
+                              f"with long {check.pin} phases")
+    reference = dict(zip(("rise", "fall"), reference))
     outcomes = []
-    for k, _ in enumerate(copies):
-        width, slew = pulse_width(time_points, data[f"v(clock{k})"], data[f"v(out{k})"], vdd, check, starts)
-        outcomes.append(slew is not None and width >= required(slew))
+    for k in range(1, len(copies)):
+        edges = pulse_edges(time_points, data[f"v(clock{k})"], data[f"v(out{k})"], vdd, rises, after)
+        if edges is None:
+            outcomes.append(False)
+            continue
+        edges = dict(zip(("rise", "fall"), edges))
+        outcomes.append(all(abs(edges[edge] - reference[edge]) <= EDGE_SLACK - EDGE_GUARD
+                            for edge in HELD_EDGES[check.kind]))
     return outcomes
-
-
-@dataclass(frozen=True)
-class LeastWidth:
-    # the latch's least enable width at a pulse's own rise transition
-    slews:  tuple
-    widths: tuple
-
-    def __post_init__(self):
-        slews, widths = np.asarray(self.slews, dtype=float), np.asarray(self.widths, dtype=float)
-        if slews.shape != widths.shape or slews.size < 2 or np.any(np.isnan(widths)):
-            raise ConstraintError("the latch's enable width table is missing or incomplete")
-
-    def __call__(self, slew):
-        return float(np.interp(slew, self.slews, self.widths))
-
-
-def least_width(slews, widths):
-    return LeastWidth(tuple(float(slew) for slew in slews), tuple(float(width) for width in widths))
 
 
 # ---- tables ------------------------------------------------------
@@ -366,7 +377,7 @@ def entry_slews(check, row, column):
     return CONSTRAINT_SLEWS[column], CONSTRAINT_SLEWS[column]
 
 
-def trial_runner(spec, corner, check, folder, load=None, required=None):
+def trial_runner(spec, corner, check, folder, load=None):
     # Runs one deck of staggered copies at the given slews and judges each offset.
     decks = [0]
 
@@ -384,14 +395,15 @@ def trial_runner(spec, corner, check, folder, load=None, required=None):
                                   f"before {timing['stop']:.4g} ns")
         if check.kind in LATCH:
             return latch_outcomes(data, trial, corner.vdd, timing["stop"])
-        return clock_outcomes(data, trial, corner.vdd, check, timing["starts"], required)
+        output = next(name for name in spec.outputs if spec.kinds.get(name) == "pulse")
+        return clock_outcomes(data, trial, corner.vdd, check, timing["starts"], output)
     run.decks = decks
     return run
 
 
-def characterise_table(spec, corner, check, folder, load=None, required=None, **options):
+def characterise_table(spec, corner, check, folder, load=None, **options):
     began = time.perf_counter()
-    run = trial_runner(spec, corner, check, folder, load, required)
+    run = trial_runner(spec, corner, check, folder, load)
     floor = 0.0 if check.kind not in ("setup", "hold") else None
     try:
         table, _ = walk(lambda row, column, offsets: run(entry_slews(check, row, column), offsets),

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tiguard import liberty, spice
+from tiguard import liberty, routed, spice
 from tiguard.bench import BenchError, corner_settings, print_figures, setting
 from tiguard.spice import SpiceError, crossing, integral, read_printed, read_wrdata_file, run_ngspice
 
@@ -38,9 +38,12 @@ UNITS_FF     = {"ff": 1.0, "pf": 1e3, "nf": 1e6}
 # CLK width trials
 TRIAL_SLEW    = 0.0186
 SHORT         = 0.7
+EDGE_SLACK    = 2.0
 TRIAL_STEP    = 0.005
 TRIAL_OPTIONS = "noinit klu method=gear reltol=1e-3 abstol=1e-12"
 PHASES        = {"high": "rise_constraint", "low": "fall_constraint"}
+HELD_EDGES    = {"high": ("fall",), "low": ("rise", "fall")}
+REFERENCES    = {"high": "unbroken", "low": "unbroken_low"}
 
 # Liberty comparison
 LIBERTY      = "lib/tiguard_{corner}.lib"
@@ -178,12 +181,22 @@ def deck_text(corner, header, netlist, ports, load_ff, timing):
 
 
 def trial_plan(widths):
-    # One copy per CLK width tried, in ns. A high trial rises once, and a low trial
-    # rises, stays high as long as the main copy, falls and rises again after the
-    # width. The CLK edge is the first entry of the width index, so the stated
-    # width needs no interpolation and a high phase 30% short still reaches VDD.
+    # One copy per CLK width tried, in ns, after two references with long
+    # phases alone. A high trial rises once and is held to the copy whose CLK
+    # rises once and stays high. A low trial rises, stays high as long as the
+    # main copy, falls and rises again after the width, and is held to the
+    # copy whose low phase is as long as its high phase, because after a
+    # pulse the stack nodes take far longer than a clock cycle to return to
+    # rest. The CLK edge
+    # is the first entry of the width index, so the stated width needs no
+    # interpolation and a high phase 30% short still reaches VDD.
     ramp = TRIAL_SLEW / SLEW_SHARE
-    plan = []
+    fall_at = START + ramp + HIGH
+    rising = [(START, 0), (START + ramp, 1)]
+    plan = [{"name": REFERENCES["high"], "phase": None, "width": None, "levels": rising, "rises": 1},
+            {"name": REFERENCES["low"], "phase": None, "width": None, "rises": 2,
+             "levels": rising + [(fall_at, 1), (fall_at + ramp, 0),
+                                 (fall_at + ramp + HIGH, 0), (fall_at + 2 * ramp + HIGH, 1)]}]
     for phase in PHASES:
         for share, suffix in ((1.0, ""), (SHORT, "_short")):
             width = widths[f"clk_{phase}_ps"] * share / 1e3
@@ -193,13 +206,12 @@ def trial_plan(widths):
             if phase == "high":
                 levels = [(START, 0), (START + ramp, 1), (START + width, 1), (START + width + ramp, 0)]
             else:
-                fall_at = START + ramp + HIGH
                 rise_at = fall_at + width
-                levels = [(START, 0), (START + ramp, 1), (fall_at, 1), (fall_at + ramp, 0),
-                          (rise_at, 0), (rise_at + ramp, 1)]
+                levels = rising + [(fall_at, 1), (fall_at + ramp, 0), (rise_at, 0), (rise_at + ramp, 1)]
             plan.append({"name": f"{phase}{suffix}", "phase": phase, "width": width,
-                         "levels": levels, "rises": 1 if phase == "high" else 2,
-                         "stop": levels[-1][0] + SETTLE})
+                         "levels": levels, "rises": 1 if phase == "high" else 2})
+    for trial in plan:
+        trial["stop"] = trial["levels"][-1][0] + SETTLE
     return plan
 
 
@@ -358,8 +370,9 @@ def transition_figures(time_points, clock, pulse, vdd):
     return figures
 
 
-def trial_width(time_points, clock, pulse, vdd, rises):
-    # P's width in ps at 50% after the given rise of CLK, or 0 when P stays below 50%
+def trial_edges(time_points, clock, pulse, vdd, rises):
+    # P's rise and fall in ps from the given rise of CLK, at 50%, or None
+    # where P stays below 50% after it
     time_points = np.asarray(time_points, dtype=float)
     half = THRESHOLD * vdd
     clock_rise = -np.inf
@@ -370,15 +383,17 @@ def trial_width(time_points, clock, pulse, vdd, rises):
         clock_rise += 1e-9  # past this crossing
     rise = first_crossing(time_points, pulse, half, "rise", clock_rise, np.inf)
     if rise is None:
-        return 0.0
+        return None
     fall = first_crossing(time_points, pulse, half, "fall", rise, np.inf)
     if fall is None:
         raise PulseError(f"P is still above 50% of VDD at the end, {time_points[-1]:.4g} ns")
-    return (fall - rise) * 1e3
+    return {"rise": (rise - clock_rise) * 1e3, "fall": (fall - clock_rise) * 1e3}
 
 
 def trial_figures(path, plan, vdd):
-    # CLK widths tried and P's width at each, in ps
+    # CLK widths tried, and how far each edge that a width holds moved from
+    # its reference's, in ps; a trial in which P never rises gets no shift
+    # and is listed under "missing"
     path = Path(path)
     vectors = [f"v({node}_{trial['name']})" for trial in plan for node in ("clk", "p")]
     data = read_columns(path, vectors)
@@ -386,33 +401,57 @@ def trial_figures(path, plan, vdd):
     stop = max(trial["stop"] for trial in plan)
     if time_points[-1] < stop * (1 - 1e-6):
         raise PulseError(f"{path}: waveforms end at {time_points[-1]:.4g} ns, before {stop:.4g} ns")
-    figures = {}
+    edges = {}
     for trial in plan:
         name = trial["name"]
         try:
-            width = trial_width(time_points, data[f"v(clk_{name})"], data[f"v(p_{name})"],
-                                vdd, trial["rises"])
+            edges[name] = trial_edges(time_points, data[f"v(clk_{name})"], data[f"v(p_{name})"],
+                                      vdd, trial["rises"])
         except PulseError as error:
             raise PulseError(f"CLK {name.replace('_', ' ')} trial: {error}") from None
+    figures, missing = {}, []
+    for phase, name in REFERENCES.items():
+        if name not in edges:
+            raise PulseError(f"the trial plan has no reference copy {name}")
+        if edges[name] is None:
+            raise PulseError(f"{CELL} pin P never rises through 50% of VDD in the reference copy {name} "
+                             f"of the CLK {phase} trials")
+        figures |= {f"p_{edge}_{name}_ps": edges[name][edge] for edge in ("rise", "fall")}
+    for trial in plan:
+        name = trial["name"]
+        if trial["phase"] is None:
+            continue
         figures[f"clk_{name}_ps"] = trial["width"] * 1e3
-        figures[f"p_at_{name}_ps"] = width
-    return figures
+        if edges[name] is None:
+            missing.append(name)
+            continue
+        reference = edges[REFERENCES[trial["phase"]]]
+        for edge in HELD_EDGES[trial["phase"]]:
+            figures[f"p_{edge}_moved_{name}_ps"] = edges[name][edge] - reference[edge]
+    return figures, missing
 
 
-def width_failures(figures, corner):
-    # At the stated width P must reach the least G width, and a share short of it P must not.
-    least = figures["g_least_ps"]
+def width_failures(figures, missing, corner):
+    # At the stated width every edge that it holds stays within EDGE_SLACK of
+    # the reference's, and a share short of it one moves further or P is lost.
     failures = []
-    for phase in PHASES:
-        stated, at_stated = figures[f"clk_{phase}_ps"], figures[f"p_at_{phase}_ps"]
-        short, at_short = figures[f"clk_{phase}_short_ps"], figures[f"p_at_{phase}_short_ps"]
-        if at_stated < least:
-            failures.append(f"CLK {phase} width {stated:.4g} ps at {corner}: P is only {at_stated:.4g} ps "
-                            f"wide, short of {LATCH}'s least {LATCH_PIN} width {least:.4g} ps")
-        if at_short >= least:
-            failures.append(f"CLK {phase} width {stated:.4g} ps at {corner}: {1 - SHORT:.0%} short of it, at "
-                            f"{short:.4g} ps, P is still {at_short:.4g} ps wide, not below "
-                            f"{LATCH}'s least {LATCH_PIN} width {least:.4g} ps")
+    for phase, held in HELD_EDGES.items():
+        stated, short = figures[f"clk_{phase}_ps"], figures[f"clk_{phase}_short_ps"]
+        named = " and ".join(held)
+        if phase in missing:
+            failures.append(f"{CELL} pin CLK, {phase} width {stated:.4g} ps at {corner}: "
+                            f"P never rises through 50% of VDD")
+        else:
+            moved = [f"its {edge} by {figures[f'p_{edge}_moved_{phase}_ps']:+.4g} ps" for edge in held
+                     if abs(figures[f"p_{edge}_moved_{phase}_ps"]) > EDGE_SLACK]
+            if moved:
+                failures.append(f"{CELL} pin CLK, {phase} width {stated:.4g} ps at {corner}: P moves "
+                                f"{' and '.join(moved)} from long phases, more than {EDGE_SLACK:g} ps")
+        if f"{phase}_short" not in missing and all(
+                abs(figures[f"p_{edge}_moved_{phase}_short_ps"]) <= EDGE_SLACK for edge in held):
+            failures.append(f"{CELL} pin CLK, {phase} width {stated:.4g} ps at {corner}: {1 - SHORT:.0%} "
+                            f"short of it, at {short:.4g} ps, P's {named} {'still lie' if len(held) > 1 else 'still lies'} within "
+                            f"{EDGE_SLACK:g} ps of those after long phases")
     return failures
 
 
@@ -599,14 +638,6 @@ def clock_widths(library):
             for phase, kind in PHASES.items()}
 
 
-def gate_width(library, transition_ps):
-    # least high width of the latch's G at P's rise transition, in ps
-    time_ps = unit_scale(library, "time_unit", "s") * 1e12
-    gate = cell_pin(library, LATCH, LATCH_PIN)
-    group = only_group(gate, "timing", LATCH_PIN, "min_pulse_width", LATCH)
-    return width_at(library, group, "rise_constraint", transition_ps / time_ps) * time_ps
-
-
 def pin_number(pin, name):
     value = pin.attrs.get(name)
     if not isinstance(value, float):
@@ -639,8 +670,8 @@ def leakage_states(cell, trigger):
     return states
 
 
-def stated_figures(library, path, load_ff):
-    # Each figure in the bench's units, at the bench's CLK transition and load
+def stated_figures(library, path, load_ff, slew_ns=SLEW):
+    # Each figure in the bench's units, at a CLK transition and load
     cap_ff = load_unit_ff(library, path)
     time_ps = unit_scale(library, "time_unit", "s") * 1e12
     volt = unit_scale(library, "voltage_unit", "V")
@@ -652,7 +683,7 @@ def stated_figures(library, path, load_ff):
     if cell is None:
         raise liberty.LibertyError(f"no cell {CELL}")
     pins = {name: cell_pin(library, CELL, name) for name in ("CLK", "P")}
-    slew, load = SLEW * 1e3 / time_ps, load_ff / cap_ff
+    slew, load = slew_ns * 1e3 / time_ps, load_ff / cap_ff
 
     arcs = liberty.pulse_arcs(pins["P"], "CLK", f"pin P of {CELL}")
     rise, fall = arcs["combinational_rise"], arcs["combinational_fall"]
@@ -681,16 +712,42 @@ def from_liberty(path, reader, *args):
         raise PulseError(f"{path}: {error}") from None
 
 
-def liberty_figures(path, load_ff):
-    return from_liberty(path, stated_figures, Path(path), load_ff)
+def liberty_figures(path, load_ff, slew_ns=SLEW):
+    return from_liberty(path, stated_figures, Path(path), load_ff, slew_ns)
+
+
+def load_limit(library, path):
+    # P's max_capacitance and the last load of its delay tables, in fF
+    cap_ff = load_unit_ff(library, path)
+    pin = cell_pin(library, CELL, "P")
+    limit = pin.attrs.get("max_capacitance")
+    if not isinstance(limit, float) or limit <= 0:
+        raise liberty.LibertyError(f"pin P of {CELL} has no positive max_capacitance")
+    group = liberty.pulse_arcs(pin, "CLK", f"pin P of {CELL}")["combinational_rise"]
+    table = group.find("cell_rise")
+    if table is None:
+        raise liberty.LibertyError(f"pin P of {CELL} has no cell_rise table")
+    axes = table_axes(library, table)
+    last = table.index("index_1" if axes[0] == "load" else "index_2")[-1]
+    return limit * cap_ff, last * cap_ff
+
+
+def check_load(path, latches_ff, wire_ff):
+    # The load must lie inside P's tables, or their edges are extrapolated.
+    limit, last = from_liberty(path, load_limit, Path(path))
+    load = latches_ff + wire_ff
+    passed = [f"{name}, {value:.6g} fF" for name, value in (("max_capacitance", limit),
+                                                              ("the last column of its tables", last))
+              if load > value * (1 + 1e-9)]
+    if passed:
+        raise PulseError(f"{CELL} pin P at {Path(path).stem}: a load of {load:.6g} fF ({LATCHES} {LATCH} "
+                         f"{LATCH_PIN} pins, {latches_ff:.6g} fF, and {wire_ff:.6g} fF of routed wire) is past "
+                         + " and ".join(passed))
+    return load
 
 
 def liberty_clock_widths(path):
     return from_liberty(path, clock_widths)
-
-
-def liberty_gate_width(path, transition_ps):
-    return from_liberty(path, gate_width, transition_ps)
 
 
 # ---- comparison --------------------------------------------------
@@ -752,12 +809,15 @@ def run():
     header, corner, vdd = corner_settings()
     folder = Path(setting("SIGNOFF_DIR"))
 
-    # ports, and the load and CLK widths from the corner's Liberty
+    # ports, the enables and routed wire on P, and the CLK widths from the corner's Liberty
     library_path = LIBERTY.format(corner=corner)
     ports = subckt_ports(netlist)
-    load = latch_load(library_path)
+    latches = latch_load(library_path)
+    wire, source = routed.wire_load()
+    print(f"pulse: routed wire on P from {source}", file=sys.stderr, flush=True)
+    load = check_load(library_path, latches, wire)
     widths = liberty_clock_widths(library_path)
-    print_figures({"load_ff": load})
+    print_figures({"load_ff": load, "wire_ff": wire})
 
     # simulation
     timing = clock_timing()
@@ -776,18 +836,29 @@ def run():
     more |= held_leakage(log, vdd)
     print_figures(more)
 
-    # CLK width trials against the least G width at P's rise transition
+    # CLK width trials against the edges after long phases
     plan = trial_plan(widths)
     try:
         run_ngspice(folder / "trials", trial_deck_text(corner, header, netlist, ports, load, plan))
     except SpiceError as error:
         raise PulseError(str(error)) from None
-    trials = trial_figures(folder / "trials" / "out.txt", plan, vdd)
-    trials["g_least_ps"] = liberty_gate_width(library_path, more["rise_transition_ps"])
+    trials, missing = trial_figures(folder / "trials" / "out.txt", plan, vdd)
     print_figures(trials)
+    others = width_failures(trials, missing, corner)
+
+    # the references against the Liberty at the trials' CLK transition
+    stated = liberty_figures(library_path, load, TRIAL_SLEW)
+    for name in REFERENCES.values():
+        for edge in ("rise", "fall"):
+            measured = trials[f"p_{edge}_{name}_ps"]
+            error_pct, passed = delay_apart(stated[f"{edge}_ps"], measured)
+            print_figures({f"liberty_{name}_{edge}_err_pct": error_pct})
+            if not passed:
+                others.append(f"CLK to P {edge} at a CLK transition of {TRIAL_SLEW * 1e3:g} ps: the Liberty "
+                              f"gives {stated[f'{edge}_ps']:.4g} ps, the {name} copy {measured:.4g} ps")
 
     # Liberty of the corner against the same run
-    judge(liberty_figures(library_path, load), figures | more, width_failures(trials, corner))
+    judge(liberty_figures(library_path, load), figures | more, others)
 
 
 def main():

@@ -10,11 +10,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tiguard.liberty import SLEWS, Function, LibertyError, pulse_arcs, read
+from tiguard.liberty import LOADS, PULSE_LOADS, SLEWS, Function, LibertyError, pulse_arcs, read
 
 GENERATOR    = "python3 -m tiguard.verilog"
 SLEW_POINTS  = 7
-LOAD_POINTS  = (4, 7)
+LOAD_POINTS  = (len(PULSE_LOADS), len(LOADS))
 SEQUENTIAL   = ("ff", "latch", "ff_bank", "latch_bank")
 PULSE        = "rise_triggered_high_pulse"
 PULSE_TABLES = (("combinational_rise", "cell_rise"), ("combinational_fall", "cell_fall"))

@@ -12,28 +12,28 @@ library (tiguard_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational_rise;
-        cell_rise (delay_7x4) {
-          values ("0.2050, 0.2060, 0.2070, 0.2080", \
-"0.2150, 0.2160, 0.2170, 0.2180", \
-"0.2250, 0.2260, 0.2270, 0.2280", \
-"0.2350, 0.2360, 0.2370, 0.2380", \
-"0.2450, 0.2460, 0.2470, 0.2480", \
-"0.2550, 0.2560, 0.2570, 0.2580", \
-"0.2650, 0.2660, 0.2670, 0.2680");
+        cell_rise (delay_7x5) {
+          values ("0.2050, 0.2060, 0.2070, 0.2080, 0.2090", \
+"0.2150, 0.2160, 0.2170, 0.2180, 0.2190", \
+"0.2250, 0.2260, 0.2270, 0.2280, 0.2290", \
+"0.2350, 0.2360, 0.2370, 0.2380, 0.2390", \
+"0.2450, 0.2460, 0.2470, 0.2480, 0.2490", \
+"0.2550, 0.2560, 0.2570, 0.2580, 0.2590", \
+"0.2650, 0.2660, 0.2670, 0.2680, 0.2690");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_sense : negative_unate;
         timing_type : combinational_fall;
-        cell_fall (delay_7x4) {
-          values ("0.7110, 0.7120, 0.7130, 0.7140", \
-"0.7210, 0.7220, 0.7230, 0.7240", \
-"0.7310, 0.7320, 0.7330, 0.7340", \
-"0.7410, 0.7420, 0.7430, 0.7440", \
-"0.7510, 0.7520, 0.7530, 0.7540", \
-"0.7610, 0.7620, 0.7630, 0.7640", \
-"0.7710, 0.7720, 0.7730, 0.7740");
+        cell_fall (delay_7x5) {
+          values ("0.7110, 0.7120, 0.7130, 0.7140, 0.7150", \
+"0.7210, 0.7220, 0.7230, 0.7240, 0.7250", \
+"0.7310, 0.7320, 0.7330, 0.7340, 0.7350", \
+"0.7410, 0.7420, 0.7430, 0.7440, 0.7450", \
+"0.7510, 0.7520, 0.7530, 0.7540, 0.7550", \
+"0.7610, 0.7620, 0.7630, 0.7640, 0.7650", \
+"0.7710, 0.7720, 0.7730, 0.7740, 0.7750");
         }
       }
     }
