@@ -60,6 +60,10 @@ shown {report_clock_properties}
 latch_checks $latches 16
 gate_widths  $latches
 
+# ---- CLK phases --------------------------------------------------
+
+clock_phases
+
 # ---- capacitance and slew ----------------------------------------
 
 # A count of every pin and port, so that every pin with a limit is listed

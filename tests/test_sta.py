@@ -8,14 +8,20 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tiguard import pulse
-from tiguard.sta import ReportError, gate_width, latch_problems, paths, section, sections, stray_lines
+from tiguard import liberty, pulse
+from tiguard.sta import (ReportError, clock_phases, gate_width, latch_problems, paths, phase_pins, section,
+                         sections, short_phases, stray_lines)
 
 ROOT    = Path(__file__).resolve().parent.parent
 SCRIPT  = ROOT / "tests" / "sta" / "pulse_clock.tcl"
 SDC     = ROOT / "tests" / "sta" / "pulse_clock.sdc"
+PHASES  = ROOT / "tests" / "sta" / "clock_phases.tcl"
+NARROW  = ROOT / "tests" / "sta" / "narrow_clock.sdc"
+EVEN    = ROOT / "tests" / "sta" / "even_clock.sdc"
+CLK     = "u_pulse/CLK"
 CASES   = ROOT / "tests" / "cases" / "sta"
 CORNER  = "typ_1p20V_25C"
 LATCHES = ("u_l1", "u_l2")
@@ -27,13 +33,13 @@ LIBS    = Path(os.environ.get("TIGUARD_LIB_DIR") or ROOT / "lib")
 
 # ---- running -----------------------------------------------------
 
-def run_script(folder):
+def run_script(folder, script=SCRIPT, sdc=None):
     # the script's whole output on the Liberty of the folder
     sta = shutil.which("sta")
     if not sta:
-        pytest.fail("sta (OpenSTA) is not on PATH, so the pulse clock script cannot run")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                            env=dict(os.environ, TIGUARD_LIB_DIR=str(folder)),
+        pytest.fail(f"sta (OpenSTA) is not on PATH, so {script.name} cannot run")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            env=dict(os.environ, TIGUARD_LIB_DIR=str(folder), TIGUARD_SDC=str(sdc or "")),
                             capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         pytest.fail(f"sta ended with status {result.returncode}:\n"
@@ -84,11 +90,14 @@ def test_both_latches_are_checked(project_report):
 def test_least_gate_width_is_the_liberty_one(project_report):
     # OpenSTA's width check against the bench's reading of the same table
     found, _ = sections(project_report)
-    path = LIBS / f"tiguard_{CORNER}.lib"
+    library = liberty.read(LIBS / f"tiguard_{CORNER}.lib")
+    time_ps = pulse.unit_scale(library, "time_unit", "s") * 1e12
+    enable = pulse.cell_pin(library, "HLATN_X1", "G")
+    group = pulse.only_group(enable, "timing", "G", "min_pulse_width", "HLATN_X1")
     for latch in LATCHES:
         width = gate_width(found, latch)
-        assert width["least"] * 1e3 == pytest.approx(
-            pulse.liberty_gate_width(path, width["transition"] * 1e3), abs=0.02)
+        least_ps = pulse.width_at(library, group, "rise_constraint", width["transition"] * 1e3 / time_ps) * time_ps
+        assert width["least"] * 1e3 == pytest.approx(least_ps, abs=0.02)
 
 
 # ---- made-up Liberty ---------------------------------------------
@@ -190,6 +199,89 @@ def test_cut_path_fails(tmp_path):
     message = "hold u_l1: the path from DIN (input port clocked by clk) is cut short"
     with pytest.raises(ReportError, match=re.escape(message)):
         report_problems(report[:cut] + report[report.index("==== setup u_l2"):])
+
+
+# ---- CLK phases of PULSEGEN_X1 -----------------------------------
+
+def phase_report(sdc, folder=LIBS):
+    text = run_script(folder, PHASES, sdc)
+    found, before = sections(text)
+    assert stray_lines(text, before) == []
+    return found
+
+
+def liberty_widths(transition):
+    # least high and low widths of CLK in the project Liberty, in ns
+    library = liberty.read(LIBS / f"tiguard_{CORNER}.lib")
+    clock = library.find("cell", "PULSEGEN_X1").find("pin", "CLK")
+    group = next(group for group in clock.all("timing") if group.attrs.get("timing_type") == "min_pulse_width")
+    widths = {}
+    for phase, kind in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        index = group.find(kind).index("index_1")
+        widths[phase] = float(np.interp(transition, index, group.table(kind)[0]))
+    return widths
+
+
+@pytest.fixture(scope="module")
+def narrow_phases():
+    return phase_report(NARROW)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: OpenSTA checks a least pulse width only at the clock pin of a "
+                          "register or latch, so it reports none at CLK of PULSEGEN_X1; the block's "
+                          "comparison of the SDC phases with the widths of CLK stands in")
+def test_opensta_checks_clk_width(narrow_phases):
+    checks = section(narrow_phases, "min pulse width")
+    assert CLK in checks and "VIOLATED" in checks
+
+
+def test_narrow_high_phase_fails(narrow_phases):
+    assert phase_pins(narrow_phases) == [CLK]
+    phases = clock_phases(narrow_phases, CLK)
+    assert (phases["clock"], phases["period"], phases["high"]["phase"], phases["low"]["phase"]) == \
+        ("clk", 10.0, 0.2, 9.8)
+    least = phases["high"]["least"]
+    assert short_phases(CLK, phases) == [
+        f"{CLK} is high for 0.2000 ns, below PULSEGEN_X1's least high width {least:.4f} ns, "
+        f"slack {0.2 - least:.4f} ns"]
+
+
+def test_narrow_low_phase_fails(tmp_path):
+    sdc = tmp_path / "low.sdc"
+    sdc.write_text(NARROW.read_text().replace("-waveform {0 0.2}", "-waveform {0 9.8}"))
+    phases = clock_phases(phase_report(sdc), CLK)
+    assert (phases["high"]["phase"], phases["low"]["phase"]) == (9.8, 0.2)
+    found = short_phases(CLK, phases)
+    assert len(found) == 1 and found[0].startswith(f"{CLK} is low for 0.2000 ns, below")
+
+
+def test_even_clock_passes():
+    phases = clock_phases(phase_report(EVEN), CLK)
+    assert (phases["high"]["phase"], phases["low"]["phase"]) == (5.0, 5.0)
+    assert short_phases(CLK, phases) == []
+
+
+def test_least_clk_widths_are_the_liberty_ones(narrow_phases):
+    phases = clock_phases(narrow_phases, CLK)
+    for phase in ("high", "low"):
+        widths = liberty_widths(phases[phase]["transition"])
+        assert phases[phase]["least"] == pytest.approx(widths[phase], abs=2e-5)
+
+
+def test_missing_low_width_fails(tmp_path):
+    # PULSEGEN_X1's CLK without its fall_constraint table
+    text = (LIBS / f"tiguard_{CORNER}.lib").read_text()
+    start = text.index("fall_constraint (", text.index("cell (PULSEGEN_X1)"))
+    end = text.index("}\n", start) + 2
+    (tmp_path / f"tiguard_{CORNER}.lib").write_text(text[:start] + text[end:])
+    with pytest.raises(pytest.fail.Exception, match=f"error: no single low width check at {CLK}"):
+        phase_report(EVEN, tmp_path)
+
+
+def test_missing_sdc_fails():
+    with pytest.raises(pytest.fail.Exception, match="error: TIGUARD_SDC names no SDC file"):
+        run_script(LIBS, PHASES)
 
 
 def test_missing_liberty_fails(tmp_path):

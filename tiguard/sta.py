@@ -18,6 +18,9 @@ ARRIVAL = re.compile(r"^(?:\((\S+) ([\^v])\) )?r (-?\d+\.\d+):(-?\d+\.\d+) f (-?
 WIDTH   = re.compile(r"^rise (\S+) fall (\S+) high (\S+) least (\S+) transition (\S+)$")
 LIMIT   = re.compile(r"^(\S+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 CLOCK   = re.compile(r"^(\S+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)$")
+AT_CLK  = re.compile(r"^clock (\S+) period (\d+\.\d+)$")
+PHASE   = re.compile(r"^(high|low) (\d+\.\d+) least (\d+\.\d+) transition (\d+\.\d+)$")
+PHASES  = ("high", "low")
 
 
 class ReportError(Exception):
@@ -157,6 +160,46 @@ def limits(found, name):
             raise ReportError(f"{where}: slack {slack:g} does not follow from {line.strip()!r}")
         rows.append(Limit(match.group(1), limit, value, slack, met))
     return rows
+
+
+# ---- CLK phases --------------------------------------------------
+
+def phase_pins(found):
+    # every CLK of PULSEGEN_X1 that the script printed phases for
+    return sorted(name[len("clk phases "):] for name in found if name.startswith("clk phases "))
+
+
+def clock_phases(found, pin):
+    # the clock at one CLK, its high and low phase and their least widths, in ns
+    name = f"clk phases {pin}"
+    lines = [line.strip() for line in section(found, name).splitlines() if line.strip()]
+    if len(lines) != 1 + len(PHASES):
+        raise ReportError(f"section {name!r} has {len(lines)} lines, not {1 + len(PHASES)}")
+    clock = AT_CLK.match(lines[0])
+    if not clock:
+        raise ReportError(f"section {name!r}, line 1 cannot be read: {lines[0]!r}")
+    found_phases = {"clock": clock.group(1), "period": float(clock.group(2))}
+    for number, (phase, line) in enumerate(zip(PHASES, lines[1:]), 2):
+        match = PHASE.match(line)
+        if not match or match.group(1) != phase:
+            raise ReportError(f"section {name!r}, line {number} cannot be read: {line!r}")
+        value, least, transition = (float(value) for value in match.groups()[1:])
+        found_phases[phase] = {"phase": value, "least": least, "transition": transition,
+                               "slack": value - least}
+
+    period = found_phases["period"]
+    high, low = (found_phases[phase]["phase"] for phase in PHASES)
+    if not (0 < high and 0 < low and high + low <= period + SLACK):
+        raise ReportError(f"section {name!r}: a high phase of {high:g} ns and a low phase of "
+                          f"{low:g} ns do not fit in the period of {period:g} ns")
+    return found_phases
+
+
+def short_phases(pin, phases):
+    # every phase at CLK shorter than PULSEGEN_X1's least width for it
+    return [f"{pin} is {phase} for {phases[phase]['phase']:.4f} ns, below PULSEGEN_X1's least "
+            f"{phase} width {phases[phase]['least']:.4f} ns, slack {phases[phase]['slack']:.4f} ns"
+            for phase in PHASES if phases[phase]["slack"] < 0]
 
 
 # ---- judging -----------------------------------------------------
