@@ -109,30 +109,37 @@ inputs arrive 0.5 ns after the rise of CLK, with a 0.0738 ns transition.
 ``python3 -m tiguard.block timing`` reads both reports. It fails when a
 report or a section is missing, when a line cannot be read, when a setup or
 hold check of a latch is not launched from the rise of CLK and taken from
-the rise of CLK through P's edge (the fall of P for hold), or when a pin
-breaks its ``max_capacitance`` or ``max_transition`` limit. A negative slack
-is a figure of the block and is printed as a finding. The table below is
-copied from the run of ``make block`` by ``make doc``.
+the rise of CLK through P's edge (the fall of P for hold), when a pin
+breaks its ``max_capacitance`` or ``max_transition`` limit, or when the
+SDC clock's high or low phase at CLK of a PULSEGEN_X1 is shorter than the
+least width that its Liberty gives at CLK's transition there. OpenSTA makes
+no pulse width check at that pin, because it checks one only at the clock
+pin of a register or latch, so the script prints CLK's arrivals and its
+width checks for this comparison. A negative slack is a figure of the block
+and is printed as a finding. The tables below are copied from the run of
+``make block`` by ``make doc``.
 
 .. include:: block_timing.rst
 
 The latch-to-latch checks of the chain are met at both corners. The
 setup of every latch is met by more than 8.6 ns, because the chain launches
 at the rise of P and captures at the fall of P a period later. The hold at
-u_l1 from the block's inputs is negative at both corners, -0.077 ns at the
-typical corner and -0.361 ns at the slow corner. An input that changes
+u_l1 from the block's inputs is negative at both corners, -0.041 ns at the
+typical corner and -0.304 ns at the slow corner. An input that changes
 0.5 ns after the rise of CLK passes AOI21_X1, C2_X1 and INV_X1 and reaches
 D before P has fallen, so the latch takes it in the same pulse. The data
-path needs a delay cell of at least 0.37 ns at the slow corner, or inputs
+path needs a delay cell of at least 0.31 ns at the slow corner, or inputs
 launched no earlier than the chain's own stages. The library has no delay
 cell yet, so the finding stands as row tiguard:block:hold_inputs.
 
-P carries four HLATN_X1 enables and its routed wire, 62.95 fF at the typical
-corner against its ``max_capacitance`` of 64.8 fF. The 1.85 fF left is 10 um
-to 13 um of wire at the platform's wire capacitance, so a placement with the
-latches further apart breaks the limit. P's output stage is sized for the
-kit's fifth load index in the step after the block (tiguard architecture,
-section 7).
+P carries four HLATN_X1 enables and its routed wire, 63.56 fF at the
+typical corner, against its ``max_capacitance`` of 108 fF. The block's
+parasitics give 4.97 fF of routed wire on P, so 44.44 fF is left, some
+247 um to 306 um of Metal1 and Metal2 at the platform's wire
+capacitance of 0.145 fF/um to 0.18 fF/um, well beyond four latches in one
+or two rows. The pulse and chain benches load P with the same routed wire
+(datasheet sections 2.4 and 2.5). The SDC clock's 5 ns phases clear CLK's
+least widths at both corners.
 
 4 Gate-level run
 ================

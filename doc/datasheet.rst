@@ -167,8 +167,11 @@ drives CE from A and B, and a loop inverter drives C from CE. A NOR of EN and
 C and two inverters give P = CLK & !C, so P rises after CLK and falls once
 the copy has captured, as the latch does. While CLK is low, EN discharges B
 through MNR and holds P low, so no pulse is made on the falling edge. The
-width is set by MPX3 (0.5 um, L 0.3 um). The cell has 23 devices and takes
-44 sites (106.4448 um\ :sup:`2`). Section 2.5 gives how it was chosen.
+width is set by MPX3 (0.9 um, L 0.6 um). The output inverter has four
+fingers a side (2.96 um and 4.48 um), so that P drives four HLATN_X1
+enables and their routed wire up to the kit's fifth load index. The cell has
+23 devices and takes 51 sites (123.3792 um\ :sup:`2`). Section 2.5 gives
+how it was chosen.
 
 ===== ========= =============================================================
 pin   direction function
@@ -186,17 +189,43 @@ fall of P. A ``rising_edge`` group, as the cell had before, makes OpenSTA
 time PULSEGEN_X1 as a register and stop the clock at CLK, and a
 ``non_unate`` combinational group would also carry the fall of CLK and give
 every latch a second, false closing edge. A pulse is not a level, and a
-large load would swallow it, so the output tables stop at the kit's fourth
-load index (0.0648 pF) and ``max_capacitance`` is set there. At that load
-the characterised pulse still passes 80% of VDD at every input transition.
-Four HLATN_X1 enables load P with 58.6 fF at the typical corner, close to
-that limit, because each G drives TG1 to TG4 and both inverted enables.
+large load would swallow it, so the output tables stop at the kit's fifth
+load index (0.108 pF) and ``max_capacitance`` is set there. The
+characteriser fails a pulse that does not pass 80% of VDD, and at that load
+P passes it at every input transition. Four HLATN_X1 enables load P with
+58.6 fF at the typical corner, because each G drives TG1 to TG4 and both
+inverted enables, so about 49 fF is left for the routed wire, some 270 um to
+340 um at the ORFS platform's wire capacitance of 0.145 fF/um to
+0.18 fF/um. A block needs one PULSEGEN_X1 for every four latches.
 
 CLK has a least high and a least low width (``min_pulse_width``, section
-3.1). A shorter high phase cuts P short, and a shorter low phase leaves the
-delay chain unrecovered, so the next pulse starts late and narrow. Both are
-the least widths at which P, loaded with four HLATN_X1 enables, still
-reaches HLATN_X1's least G width.
+3.1), set by whether P's edges stay where the Liberty puts them, because
+timing tools take both edges of P from the rise of CLK. P = CLK & !C, so a
+high phase that ends before P has fallen pulls P down through the NOR's
+other input, and a low phase that ends before the delay chain has recovered
+leaves C high when CLK rises, so the next pulse starts late and narrow. The
+least high width is the least high phase after which P still falls within
+2 ps of its fall after an unbroken high phase, and the least low width the
+least low phase after which the next P rises and falls within 2 ps of the
+edges after a long low phase. At the fastest CLK transition they are
+0.963 ns and 0.495 ns at the typical corner and 1.526 ns and 0.964 ns at the
+slow corner. The high width is longer than the pulse itself (about 0.69 ns
+and 1.07 ns), because the fall of CLK still reaches P through EN and the
+NOR after C has ended the pulse, and delays P's fall by more than 2 ps until
+CLK stays high almost as long as P's fall delay. The table below gives the
+shift of P's fall against the high phase at the typical corner and the
+fastest CLK transition, with P loaded by four enables (58.6 fF) and by the
+last load of its tables (108 fF). It comes from the stepped deck of the
+unit test described in section 3.1, run by hand on the extracted cell of
+this landing. Below about 0.74 ns the fall of CLK ends the pulse early, and
+from there to 0.93 ns (four enables) or 0.96 ns (108 fF) it makes P fall
+2 ps to 9 ps late, which narrows the race margin of a latch by as much.
+
+============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+CLK high (ns)  0.700 0.725 0.750 0.775 0.800 0.850 0.900 0.932 0.960 0.980
+58.6 fF (ps)   -16.3 -4.4  +4.1  +8.3  +7.6  +3.1  +3.2  +2.0  0.0   0.0
+108 fF (ps)    -16.0 -3.9  +4.8  +9.2  +8.6  +3.8  +2.9  +2.9  +1.9  +0.3
+============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 verilog/PULSEGEN_X1.v is a behavioural model. It raises P after the centre
 entry of the typical cell_rise table and lowers it after the centre entry of
@@ -206,62 +235,77 @@ CLK (``$width``) at the table entry for a CLK transition of 0.51636 ns.
 
 The pulse bench (``python3 -m tiguard.pulse``, a signoff bench) drives CLK
 with a straight ramp of 0.174 ns (20% to 80%) and loads P with four times the
-G capacitance of HLATN_X1 in the Liberty of the same corner. It measures
-the pulse of the extracted cell, and because signoff's logic and arcs checks
-cannot see a pulse (section 3), it also compares its run with the Liberty at
-that point, with the tolerances of signoff's arcs check (5% or 2 ps for
-delays and transitions, a factor of 1.35 for energy, capacitance and
-leakage), and fails on any disagreement. It then tries the least high and
-low widths of CLK at one point of their tables, a CLK transition of
-18.6 ps, in a second run of four copies. At each table value P must still
-reach HLATN_X1's least G width, read at P's rise transition, and 30% short
-of it P must not. The low-width copies follow a pulse and a 3 ns high phase,
-as the characteriser's do. The table below gives the figures of ``signoff
-run signoff/central.toml`` on the landing of the latch views.
+G capacitance of HLATN_X1 in the Liberty of the same corner and the routed
+wire of P in the first-release block. The wire is read from the block's
+parasitics (build/block/6_final.spef, the greatest net driven by P of a
+PULSEGEN_X1), and where the block has not been routed the bench takes
+14 fF, the upper end of four latches placed in two rows, which is more
+than the block's. A load past ``max_capacitance`` or the last column of P's
+tables stops the bench. It measures the pulse of the extracted cell, and
+because signoff's logic and arcs checks cannot see a pulse (section 3), it
+also compares its run with the Liberty at that point, with the tolerances
+of signoff's arcs check (5% or 2 ps for delays and transitions, a factor of
+1.35 for energy, capacitance and leakage), and fails on any disagreement.
+
+It then tries the least high and low widths of CLK at one point of their
+tables, a CLK transition of 18.6 ps, in a second run of six copies. Two of
+them have long phases alone. In one CLK rises once and stays high, and in
+the other it rises, stays high for 3 ns, falls, stays low for 3 ns and
+rises again. At each table value the edges that the width holds (the fall
+of P for a high phase, both edges of the next P for a low phase) must lie
+within 2 ps of those of the copy with long phases, and 30% short of it one
+of them must move further or P must be lost. The low-width copies follow a
+pulse and a 3 ns high phase, as the characteriser's do. Both copies with
+long phases are compared with the Liberty's delays at that transition, with
+the tolerance of the arcs check. The table below gives the figures of
+``signoff run signoff/central.toml`` on the landing of this output stage.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
-load (fF)                 58.58         57.00
-CLK to P rise (ps)        346           517
-CLK to P fall (ps)        1058          1634
-pulse.width_ps            712           1117
-pulse.height_pct          101.2         101.2
-P rise, 20-80% (ps)       128.4         194.5
-P fall, 80-20% (ps)       102.8         165.3
-CLK rise energy (fJ)      144.1         113.2
-CLK fall energy (fJ)      83.6          67.1
-CLK capacitance (fF)      5.0           4.9
-leakage, CLK low (pW)     819           3101
-leakage, CLK high (pW)    918           4617
-least G width at P (ps)   288.7         432.5
-CLK high, table (ps)      272.8         408.6
-P at CLK high (ps)        289.6         435.6
-CLK high, 30% short (ps)  191.0         286.0
-P at 30% short (ps)       180.3         264.6
-CLK low, table (ps)       264.6         441.6
-P at CLK low (ps)         296.3         452.8
-CLK low, 30% short (ps)   185.2         309.1
-P at 30% short (ps)       0             0
+load (fF)                 63.56         61.97
+routed wire (fF)          4.97          4.97
+CLK to P rise (ps)        326           492
+CLK to P fall (ps)        1012          1560
+pulse.width_ps            685           1067
+pulse.height_pct          101.5         101.5
+P rise, 20-80% (ps)       79.0          120.6
+P fall, 80-20% (ps)       68.6          109.1
+CLK rise energy (fJ)      155.2         121.4
+CLK fall energy (fJ)      81.3          64.9
+CLK capacitance (fF)      6.3           6.2
+leakage, CLK low (pW)     980           4106
+leakage, CLK high (pW)    1118          5579
+CLK high, table (ps)      977.8         1525.9
+P's fall moved (ps)       0.0           0.0
+CLK high, 30% short (ps)  684.4         1068.2
+P's fall moved (ps)       -24.5         -41.8
+CLK low, table (ps)       519.8         1075.3
+P's rise, fall moved (ps) -1.7, -1.0    -1.5, -0.2
+CLK low, 30% short (ps)   363.8         752.7
+P's rise, fall moved (ps) +40.0, -44.6  -4.3, -7.7
 ========================= ============= ===============
 
-Every comparison with the Liberty lies within 0.2%. The spec row
-pulse_height (at least 90% of VDD) holds at both corners. At the least high
-width P clears the least G width by less than 1 ps at the typical corner,
-because the table value is the least passing width of the bisection and the
-bench and the characteriser agree on the width of P to about 1 ps. A low
-phase 30% short leaves no pulse at all. Against the load of four kit latch
-gates (9.13 fF) that the bench used before, P rises 71 ps later and falls 63
-ps later at the typical corner, and its width changes by 8 ps. The copy of
-the capture path draws about 4.4 times the energy of the three-inverter
-chain that it replaced (32.6 fJ and 18.9 fJ a CLK rise and fall at the
-typical corner) and about three times its leakage. In the same run signoff's
-liberty check passes PULSEGEN_X1 but notes that it did not check the senses
-and the completeness of its arcs, because P has no function. Its logic check
-and the delays, transitions and energy of its arcs check cannot judge a
-pulse and stand open in signoff/pending. pulse.width_ps is also compared by
-a unit test with a second, separately written deck on the schematic netlist
-at the typical corner, in which ngspice measures the width itself.
+Every comparison with the Liberty lies within 0.7%, the largest being the
+rise of P after a long low phase against the Liberty's rise from rest. The
+spec row pulse_height (at least 90% of VDD) holds at both corners. At each
+table width the held edges stay within 2 ps, and 30% short of it one moves
+by 4.3 ps or more. Against the previous landing's run, with its two-finger
+output stage and MPX3 of 0.5 um (L 0.3 um) on the enables alone, P rises
+20 ps and falls 46 ps sooner at the typical corner, although the block's
+routed wire adds 5 fF. The four-finger stage and the longer MPX3 cost 7
+sites and about 11 fJ of the CLK rise energy, and the cell's leakage grows
+by about a fifth. The copy of the capture path draws about 4.4 times
+the energy of the three-inverter chain that it replaced (32.6 fJ and 18.9 fJ
+a CLK rise and fall at the typical corner) and about three times its
+leakage. In the same run signoff's liberty check passes PULSEGEN_X1 but
+notes that it did not check the senses and the completeness of its arcs,
+because P has no function. Its logic check and the delays, transitions and
+energy of its arcs check cannot judge a pulse and stand open in
+signoff/pending. pulse.width_ps is also compared by a unit test with a
+second, separately written deck on the schematic netlist at the typical
+corner, in which ngspice measures the width itself, and so are the shifts
+of P's edges at the stated CLK widths.
 
 2.5 Pulse window
 ----------------
@@ -277,7 +321,9 @@ gives the spec rows capture_margin and race_margin.
 ~~~~~~~~~~~~~~~~~
 
 The extracted PULSEGEN_X1 drives G of four extracted HLATN_X1, QN of one
-stage to D of the next, in two chains. The last QN of one chain drives the D
+stage to D of the next, in two chains. Each chain's gate net also carries
+the routed wire of P, read from the block's parasitics as the pulse bench
+reads it (14 fF where the block has not been routed). The last QN of one chain drives the D
 pin of a fifth latch that holds, and that of the other carries 0.3 pF, the
 largest load of the characteriser's tables. Every stage holds QN high
 before the first CLK rise, and D of the first stage follows the stored bit,
@@ -329,30 +375,31 @@ caught.
 ~~~~~~~~~~~~~
 
 The table below gives the figures of the chain bench in ``signoff run
-signoff/central.toml`` on the landing of this pulse generator.
+signoff/central.toml`` on the landing of P's four-finger output stage,
+with the block's routed wire of 4.97 fF on each gate net.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
-chain.pulse_ps            710.9         1120.3
-chain.capture_margin_ps   91.8          169.9
-chain.race_margin_ps      117.1         247.2
-chain.earliest_ps         606.9         935.2
-chain.latest_ps           810.8         1342.4
-chain.window_ps           203.9         407.2
-chain.pulse_offset_ps     2.0           -18.5
+chain.pulse_ps            681.2         1067.8
+chain.capture_margin_ps   92.2          161.7
+chain.race_margin_ps      121.5         261.6
+chain.earliest_ps         585.0         901.2
+chain.latest_ps           790.9         1311.6
+chain.window_ps           205.9         410.4
+chain.pulse_offset_ps     -6.8          -38.6
 ========================= ============= ===============
 
 The least capture margin is that of stage 3 with QN falling, and the least
 race margin that of stage 4 of the chain with one D pin, with QN rising, at
 both corners. The bench ran five ngspice runs at each corner, whose times
-add up to 123 s at the typical corner and 117 s at the slow corner, on one
+add up to 116 s at the typical corner and 122 s at the slow corner, on one
 core each, in the same run.
 
-P lies 2 ps above the middle of the window at the typical corner and 19 ps
-below it at the slow corner, and the window is 29% (typical) and 36% (slow)
-of the pulse width. The pulse and the window both slow by about 1.6 times
-from the typical to the slow corner.
+P lies 7 ps below the middle of the window at the typical corner and 39 ps
+below it at the slow corner, and the window is 30% (typical) and 38% (slow)
+of the pulse width. The pulse slows by 1.57 times from the typical to the
+slow corner and the window's middle by 1.61 times.
 
 2.5.3 Delay chains tried
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,7 +429,14 @@ E, MPX3 0.6   as E, MPX3 0.6 um                703       +96/+108  1102      +16
 E, MPX3 0.7   as E, MPX3 0.7 um                646       +39/+165  1003      +68/+339
 E, MPX3 0.8   as E, MPX3 0.8 um                609       +2/+202   948       +13/+394
 E, MPX3 1.0   as E, MPX3 1.0 um                646       +39/+165  1004      +69/+338
-E, MPX3 0.5   the chosen chain, chain bench    711       +92/+117  1120      +170/+247
+E, MPX3 0.5   the chain of the first release,  711       +92/+117  1120      +170/+247
+              chain bench
+F             E with the four-finger output    599       +14/+192  934       +33/+378
+              stage
+F, L 0.6      F, MPX3 0.5 um, L 0.6 um         773       +188/+18  1206      +305/+106
+F, 1.0/0.6    F, MPX3 1.0 um, L 0.6 um         764       +179/+27  1196      +295/+116
+F, 0.9/0.6    the chosen chain, MPX3 0.9 um,   681       +92/+122  1068      +162/+262
+              L 0.6 um, chain bench
 ============= ================================ ========= ========= ========= =========
 
 The copies of the capture path grow by 1.57 to 1.60 times from the typical
@@ -401,6 +455,21 @@ MPX3 widens up to 0.8 um; the layouts at 1.0 um were not examined further.
 The copy costs area and energy: the cell grows from 19 to 44 sites, and a
 clock cycle draws about 4.4 times the energy of the three-inverter chain
 (section 2.4).
+
+The rows F were drawn for the four-finger output stage (section 2.4), and
+all but the chosen one were measured in a deck of their own into 63 fF, so
+their margins are their distance from this landing's window (section
+2.5.2). The width depends on the drawn wiring far more than on the output
+stage. In schematic simulation the new stage changes the width by 3 ps,
+yet the first drawing of F narrowed the extracted pulse from 711 ps to
+599 ps at the typical corner, because the generator placed and routed the
+cell afresh and the coupling of A, P and CLK to B and CE changed (A to B
+fell from about 2.7 fF to 1.3 fF, and P to B and CE rose to 1.3 fF and
+1.5 fF). Three drawings of nearly the same netlist gave 599 ps to 773 ps.
+MPX3 was therefore sized on each drawing's own extraction and kept where
+the drawn cell put P near the middle of the window at both corners. Each
+change of PULSEGEN_X1's devices can move the pulse by this much again, so
+the chain bench's margins must be read after every redraw.
 
 2.5.4 Schematic capture study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -576,7 +645,7 @@ cell        sites size (um)       area (um2)   kit cell       area ratio
 INV_X1      4     1.92 x 5.04     9.6768       sg13g2_inv_1   1.7778
 AOI21_X1    7     3.36 x 5.04     16.9344      sg13g2_a21oi_1 1.8667
 C2_X1       11    5.28 x 5.04     26.6112      (none)
-PULSEGEN_X1 44    21.12 x 5.04    106.4448     (none)
+PULSEGEN_X1 51    24.48 x 5.04    123.3792     (none)
 HLATN_X1    56    26.88 x 5.04    135.4752     sg13g2_dlhq_1  4.3922
 FILL_X1     1     0.48 x 5.04     2.4192       (none)
 =========== ===== =============== ============ ============== ===========
@@ -585,10 +654,11 @@ The areas and the ratios are the figures ``INV_X1.area_um2``,
 ``AOI21_X1.area_um2``, ``FILL_X1.area_um2``, ``inv_area_ratio`` and
 ``aoi21_area_ratio`` of ``signoff run signoff/central.toml`` on the landing of
 AOI21_X1 (2026-12-19), and that of C2_X1 is the figure ``C2_X1.area_um2`` of
-the run on its landing. The areas of PULSEGEN_X1 and HLATN_X1 and the ratio
-of HLATN_X1 are the figures ``PULSEGEN_X1.area_um2``, ``HLATN_X1.area_um2``
+the run on its landing. The area of HLATN_X1 and its ratio are the figures ``HLATN_X1.area_um2``
 and ``hlatn_area_ratio`` of ``signoff run signoff/central.toml`` on the
-landing of the chain bench, in which both cells pass the kit's DRC, abutment
+landing of the chain bench, and that of PULSEGEN_X1 is the figure
+``PULSEGEN_X1.area_um2`` of the run on the landing of its four-finger output
+stage, in each of which the cell passes the kit's DRC, abutment
 in every flip, LVS, extraction, the LEF check and the originality check.
 The kit has no C-element and no pulse generator. Of the ratio of 1.78 for INV_X1, the height gives a
 factor of 1.33 (5.04 um against the kit's 3.78 um) and the ring edges the
@@ -677,8 +747,8 @@ of CLK P must stay below 10% of VDD. The rise power is the energy of the
 whole CLK rise, less the load's C VDD\ :sup:`2` once, and the fall power is the
 energy of the CLK fall, so that their sum is the energy of one clock cycle.
 The pulse output's CDL also names the enables that it drives in use
-(``*.LOAD P = 4 HLATN_X1:G``), which sets the load of its width trials
-(section 3.1).
+(``*.LOAD P = 4 HLATN_X1:G``), which must fit below the last load of its
+tables (section 3.1).
 
 A held output whose function is a latch, where one input low holds the
 output and high lets the other input alone set it, is written as a Liberty
@@ -730,18 +800,38 @@ hold           as for setup, but D moves a hold time after G falls, and QN
 G width        G closes on the old data, D moves while G is low, and G
                opens for the width (50% to 50%); both data levels must
                pass, so the width is the greater of the two
-CLK high       CLK rises from rest and falls after the width; the pulse on
-               P, loaded with the enables of ``*.LOAD``, must be at least
-               the latch's least G width at 50%, read from the latch's
-               table of the same corner at P's own rise transition
-CLK low        CLK rises from rest, stays high for 3 ns, falls, and rises
-               after the width; the pulse after that rise is judged as for
-               CLK high
+CLK high       CLK rises from rest and falls after the width; P, loaded
+               with the last load of its tables (0.108 pF), must fall
+               within 2 ps of its fall in a copy of the same deck whose
+               CLK rises and stays high, both timed from CLK at 50%
+CLK low        CLK rises from rest, stays at VDD for 3 ns after its ramp,
+               falls, and rises after the width; the pulse after that rise
+               must rise and fall within 2 ps of the pulse in a copy whose
+               low phase is as long as its high phase
 ============== ==============================================================
 
 A pulse narrower than its two ramps is a triangle with the same 50% width.
-The pulse cell's widths follow the latch's tables, so its constraint decks
-run after the latch's at the same corner.
+The decks hold the edges to 1.5 ps, 0.5 ps inside the 2 ps of the
+definition. Near the least widths an edge moves by only about 1.3 ps for
+every 100 ps of phase, and the pulse bench's decks, with their own step
+control, read it up to 0.3 ps apart from the characteriser's (a low phase
+of 495 ps that passed 2 ps in the characteriser moved P's rise by 2.2 ps in
+the pulse bench), so the guard keeps the table value inside 2 ps for both.
+A trial in which P never rises fails, and a copy with long phases in which
+P never rises stops the characterisation with the cell, the pin and the
+entry named. The low trials are held to a pulse after a long low phase
+rather than to one from rest. After a pulse the stack nodes of the
+C-element and the NOR take far longer than a clock cycle to return to rest,
+and in that time the next P rises about 1.6 ps early at the fastest CLK
+transition and more at the slowest (2 ps to 3 ps after a 16 ns low phase at
+a 2.5 ns transition), so a limit against rest would never be met at the
+slow transitions. The fall of CLK moves P
+longer at a heavier load (the least high width at the fastest transition
+is about 932 ps at 58.6 fF and 958 ps at 108 fF at the typical corner, in
+the stepped deck of section 2.4), so the widths are tried at the last load
+of P's tables and hold at every load below it. The enables named by ``*.LOAD`` must fit below that
+load, or the characterisation stops, so the pulse cell's constraint decks
+run after the latch's arcs at the same corner.
 
 Each table is bisected entry by entry along its rows. The first entry starts
 from a wide bracket, and every later entry from the entry above it plus the
@@ -763,6 +853,14 @@ to 410 ps. The pulse cell's decks time the width of P, which near the least
 CLK width grows five to ten times as fast as the CLK width, so they keep a 5
 ps largest step. With a 50 ps step, P after a 262 ps low phase of CLK came
 out 11 ps wider at the typical corner.
+
+A unit test steps CLK's high phase at the fastest transition in 2 ps steps
+down from the typical table value on the extracted PULSEGEN_X1, in a deck
+written separately from the characteriser, and reads where P's fall first
+moves by more than 2 ps from that after an unbroken high phase. The table
+value must lie at that boundary or above it by no more than the guard's
+10 ps, 2% and a step, so a width half or twice as long, or one set by the
+rise of P, fails.
 
 3.2 Runs and time
 -----------------

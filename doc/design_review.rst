@@ -7,8 +7,9 @@ tiguard design review
 
 The table below holds one row for every finding of the design review of the
 architecture (sections 1 to 12 of that review), for findings 13 to 23 of
-its second review and of the review of the revised plan, and for findings 24
-and 25 of the review of the latch after extraction, with its
+its second review and of the review of the revised plan, for findings 24
+and 25 of the review of the latch after extraction, and for findings 26 to
+29 of the review of the library after the first release, with its
 failing case, its severity, the fix taken, and the test or run that covers
 it. Where the part is not built yet, the last column names the step that will
 cover it, and the item stands in signoff/pending.
@@ -291,21 +292,22 @@ cover it, and the item stands in signoff/pending.
        not recovered when CLK rises, so P starts late and is too narrow;
        a least high width alone passes it.
      - serious
-     - CLK has a least low width as well as a least high width, both the
-       least at which P still reaches HLATN_X1's least G width.
+     - CLK has a least low width as well as a least high width. Since
+       finding 28 both are set by whether P's edges hold within 2 ps.
      - PULSEGEN_X1's Liberty gives both as ``min_pulse_width`` tables
        (datasheet sections 2.4 and 3.1). At a CLK transition of 18.6 ps
-       they are 273 ps high and 265 ps low at the typical corner and
-       409 ps and 442 ps at the slow corner.
+       they are 963 ps high and 495 ps low at the typical corner and
+       1526 ps and 964 ps at the slow corner.
    * - 23
      - PULSEGEN_X1 runs its own vectors, so signoff simulates none of its
        constraints, and a CLK width wrong by a factor of 2 passes.
      - serious
      - The pulse bench tries each CLK width at one point, at the table
-       value, where P must reach HLATN_X1's least G width, and 30% short
-       of it, where it must not.
+       value, where the edges of P that the width holds must stay within
+       2 ps of those after an unbroken high phase, and 30% short of it,
+       where one of them must move further or P must be lost.
      - The pulse bench in signoff at both corners (datasheet section 2.4),
-       with unit tests of a P width 1 ps either side of the least G width.
+       with unit tests of each edge 1 ps either side of the 2 ps limit.
        The item stays open as row tiguard:tool:clk_widths, which names the
        pulse bench as the stand-in.
    * - 24
@@ -342,6 +344,60 @@ cover it, and the item stands in signoff/pending.
        of which HLATN_X1 took 592 s and 552 s of one core at the two
        corners (datasheet section 3.2), 1.4 minutes over the budget (row
        tiguard:budget:char).
+   * - 26
+     - From the rates of the latch views' landing, the strike bench on three
+       extracted latches, one_loop, LATN_X1's tables, eight more cells and
+       the block, and the SET, setup and energy benches bring CI on 2 cores
+       to 59 to 62 minutes.
+     - serious
+     - The strike bench is counted twice and one_loop's catch may run it at
+       the slow corner alone, HLATN_X1's bisections stop at the resolution
+       its figures are read to, and each step measures its additions.
+     - The CI time on 2 cores of each landing, in its closing note, against
+       the 45-minute trigger. The strike bench and one_loop come with the
+       LATN_X1 step (rows tiguard:cell:LATN_X1 and tiguard:fault:one_loop).
+   * - 27
+     - A strike of LATN_X1's least charge on an INV_X1 output moves it by
+       75 mV to 84 mV, with no 50% crossing, so the SET filter would be
+       compared with nothing.
+     - serious
+     - The reference is a strike at the ceiling on an INV_X1 driving one
+       INV_X1 input, run by the strike bench and printed as
+       strike.inv_set_ps; no 50% crossing fails the bench.
+     - The strike bench of the LATN_X1 step and the SET bench of the
+       SETFILT_X1 step (rows tiguard:cell:LATN_X1 and tiguard:bench:set).
+   * - 28
+     - A CLK high phase shorter than the delay chain cuts P at the fall of
+       CLK, so a 1 ns clock at half duty passes the old least high width
+       (272.8 ps) and the ``$width`` checks, yet closes every latch about
+       200 ps before the edge that OpenSTA uses.
+     - serious
+     - CLK's least high width is the least high phase at which P still
+       falls within 2 ps of its fall after an unbroken high phase, and its
+       least low width the least low phase after which the next P rises
+       and falls within 2 ps of those edges. The tables, the Verilog
+       ``$width`` checks and the pulse bench's trials follow them, and the
+       block's STA compares the SDC clock's phases with the tables.
+     - The constraint decks of ``make char`` (datasheet section 3.1), a unit
+       test that steps the high phase in 2 ps from the typical table value
+       on the extracted cell, the pulse bench's width trials in signoff at
+       both corners, and the block's timing check (doc/block.rst, section
+       3). OpenSTA makes no check at CLK (row tiguard:tool:sta_clk_width).
+   * - 29
+     - P's ``max_capacitance`` of 64.8 fF leaves 6.2 fF beside four
+       HLATN_X1 enables (58.6 fF), 34 um to 43 um of routed wire, so an
+       ordinary placement breaks the library's limit and P's edges are
+       extrapolated. The chain and pulse benches load P with bare G pins.
+     - serious
+     - P's output stage has four fingers a side and its tables run to the
+       kit's fifth load index (0.108 pF), its ``max_capacitance``. The
+       pulse and chain benches add the routed wire of P from the block's
+       parasitics, and the block's STA fails on any ``max_capacitance`` or
+       ``max_transition`` violation.
+     - The characteriser's 80% height check at every load and transition,
+       the pulse and chain benches in signoff at both corners (datasheet
+       sections 2.4 and 2.5), and the block's timing check, which gives P's
+       routed load and its headroom (doc/block.rst, section 3).
 
 2 Cases of the second review
 ============================
