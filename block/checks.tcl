@@ -28,6 +28,19 @@ proc latch_checks {latches paths} {
   }
 }
 
+# ---- arrivals and width checks ------------------------------------
+
+# Prints a pin's arrivals and its width checks, and returns both texts.
+proc pin_widths {pin} {
+  puts "==== arrival $pin"
+  set arrivals [captured {report_arrival -digits 4 [get_pins $pin]}]
+  puts -nonewline $arrivals
+  puts "==== width check $pin"
+  set widths [captured {report_dcalc -from [get_pins $pin] -to [get_pins $pin] -digits 5}]
+  puts -nonewline $widths
+  return [list $arrivals $widths]
+}
+
 # ---- G high width ------------------------------------------------
 
 # OpenSTA makes no pulse width check on a pin behind P, because both edges of P
@@ -36,12 +49,7 @@ proc gate_widths {latches} {
   set number {-?[0-9]+\.[0-9]+}
   foreach latch $latches {
     set pin $latch/G
-    puts "==== arrival $pin"
-    set arrivals [captured {report_arrival -digits 4 [get_pins $pin]}]
-    puts -nonewline $arrivals
-    puts "==== width check $pin"
-    set widths [captured {report_dcalc -from [get_pins $pin] -to [get_pins $pin] -digits 5}]
-    puts -nonewline $widths
+    lassign [pin_widths $pin] arrivals widths
 
     if {![regexp "\\(clk \\^\\) r ($number):($number) f ($number):($number)" $arrivals \
             -> rise_min rise_max fall_min fall_max]} {
@@ -78,12 +86,7 @@ proc clock_phases {} {
 
   foreach name [lsort $names] {
     set pin $name/CLK
-    puts "==== arrival $pin"
-    set arrivals [captured {report_arrival -digits 4 [get_pins $pin]}]
-    puts -nonewline $arrivals
-    puts "==== width check $pin"
-    set widths [captured {report_dcalc -from [get_pins $pin] -to [get_pins $pin] -digits 5}]
-    puts -nonewline $widths
+    lassign [pin_widths $pin] arrivals widths
 
     # rise and fall of CLK from one clock
     set clocks {}

@@ -8,23 +8,11 @@ set corner  typ_1p20V_25C
 set latches {u_l1 u_l2}
 
 source [file join $root block checks.tcl]
+source [file join $here pair.tcl]
 
 # ---- design ------------------------------------------------------
 
-# TIGUARD_LIB_DIR points at another folder of Liberty files than lib/.
-if {[info exists ::env(TIGUARD_LIB_DIR)] && $::env(TIGUARD_LIB_DIR) ne ""} {
-  set liberty [file join $::env(TIGUARD_LIB_DIR) tiguard_$corner.lib]
-} else {
-  set liberty [file join $root lib tiguard_$corner.lib]
-}
-if {![file isfile $liberty]} {
-  puts "error: no Liberty file $liberty"
-  exit 1
-}
-read_liberty $liberty
-read_verilog [file join $here pulse_pair.v]
-link_design  pulse_pair
-read_sdc     [file join $here pulse_clock.sdc]
+load_pair $root $here $corner [file join $here pulse_clock.sdc]
 
 # ---- checks ------------------------------------------------------
 
