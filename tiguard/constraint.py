@@ -10,7 +10,7 @@ import numpy as np
 
 from tiguard.liberty import CONSTRAINT_SLEWS, LOADS
 from tiguard.spice import (DELAY_AT, SLEW_HIGH, SLEW_LOW, SpiceError, crossing, header, read_wrdata,
-                           run_ngspice, subckt_ports, transition, value_at)
+                           run_ngspice, subckt_ports, value_at)
 
 LEAD       = 0.1
 HOLD_FOR   = 5.0
@@ -23,7 +23,7 @@ LEAST_SPAN = 0.004
 RUNS       = 12
 STEP       = 0.05
 CLOCK_STEP = 0.005
-LONG_PHASE  = 3.0
+LONG_PHASE = 3.0
 CLOCK_TAIL = 2.5
 EDGE_SLACK = 0.002
 EDGE_GUARD = 0.0005
@@ -332,7 +332,7 @@ def pulse_edges(time_points, clock, pulse, vdd, rises, after):
     return rise - trigger, fall - trigger
 
 
-# edges that each check holds to those of an unbroken high phase
+# edges that each check holds to those of copy 0
 HELD_EDGES = {"clock_high": ("fall",), "clock_low": ("rise", "fall")}
 
 
