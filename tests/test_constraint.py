@@ -300,6 +300,62 @@ def test_table_that_never_closes_names_cell_and_pin(tmp_path, monkeypatch):
         constraint.characterise_table(latch, CORNER, check, tmp_path, runs=3)
 
 
+PULSE_CASES = Path(__file__).parent / "cases" / "char"
+
+
+def pulse_cell():
+    return char.read_cell(PULSE_CASES / "PULSE_X1.cdl", PULSE_CASES / "NAND_X1.lef", PULSE_CASES / "PULSE_X1.spice")
+
+
+def flat_run(level):
+    # every copy's trigger rises at 0.2 ns and again at 0.8 ns, and every
+    # output steps from 0 to level with the first rise and stays there
+    clock = {0.0: 0.0, 0.1: 0.0, 0.3: VDD, 0.5: VDD, 0.6: 0.0, 0.7: 0.0, 0.9: VDD, 1000.0: VDD}
+
+    def run(folder, deck):
+        copies = deck.count("\nvclock")
+        names = " ".join(f"v(clock{k}) v(out{k})" for k in range(copies))
+        rows = [f"{when * 1e-9:.6e} " + " ".join(f"{high} {level if when > 0.1 else 0.0}" for _ in range(copies))
+                for when, high in clock.items()]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "out.txt").write_text(f"time {names}\n" + "\n".join(rows) + "\n")
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("kind, edge", [("clock_high", "rise"), ("clock_low", "fall")])
+def test_pulse_that_never_rises_names_cell_pin_and_entry(tmp_path, monkeypatch, kind, edge):
+    # P held at 49% of VDD in every copy, the one with long phases too
+    monkeypatch.setattr(constraint, "run_ngspice", flat_run(0.49 * VDD))
+    check = Check(kind, "CLK", "CLK", edge)
+    message = (f"PULSE_X1 {kind} {edge} of CLK at CLK at typ_1p20V_25C: entry 0,0: P never rises "
+               "through 50% of VDD in the copy with long CLK phases")
+    with pytest.raises(ConstraintError, match=message):
+        constraint.characterise_table(pulse_cell(), CORNER, check, tmp_path, 0.108)
+
+
+def test_clock_width_that_never_closes_names_cell_pin_and_entry(tmp_path, monkeypatch):
+    # P steps to 51% of VDD once the trigger is high and never falls again, so
+    # every copy, the one with long phases first, leaves P above half the supply
+    monkeypatch.setattr(constraint, "run_ngspice", flat_run(0.51 * VDD))
+    check = Check("clock_high", "CLK", "CLK", "rise")
+    with pytest.raises(ConstraintError, match="PULSE_X1 clock_high rise of CLK at CLK at typ_1p20V_25C: "
+                                              "entry 0,0: the pulse is still above 50% of VDD"):
+        constraint.characterise_table(pulse_cell(), CORNER, check, tmp_path, 0.108)
+
+
+def test_clock_bracket_that_never_closes_names_the_entry(tmp_path, monkeypatch):
+    # every trial fails, so the search steps out until its runs are spent
+    monkeypatch.setattr(constraint, "run_ngspice", lambda folder, deck: "")
+    monkeypatch.setattr(constraint, "clock_outcomes", lambda data, copies, *rest: [False] * (len(copies) - 1))
+    monkeypatch.setattr(constraint, "read_wrdata", lambda text: {"time": np.array([0.0, 1.0])})
+    (tmp_path / "out.txt").write_text("time\n0\n")
+    check = Check("clock_low", "CLK", "CLK", "fall")
+    with pytest.raises(ConstraintError, match="PULSE_X1 clock_low fall of CLK at CLK at typ_1p20V_25C: entry 0,0: "
+                                              "the bracket did not close in 3 runs"):
+        constraint.characterise_table(pulse_cell(), CORNER, check, tmp_path, 0.108, runs=3)
+
+
 def test_garbled_ngspice_output_fails(tmp_path, monkeypatch):
     latch = char.read_cell(CASES / "LATCH_X1.cdl", CASES / "LATCH_X1.lef", CASES / "LATCH_X1.spice")
 
