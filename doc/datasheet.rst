@@ -162,16 +162,16 @@ drives B through a TG of the size of HLATN_X1's TG2 (0.84 um, L 0.3 um),
 gated by CLK and EN as TG2 is by G and EN2, so that it is on while CLK is
 high, against a hysteresis pair (0.3 um, L 0.5 um) driven from CE. A TG held
 on by gates on the supplies would be simpler, but the generator does not
-route a gate to a rail and refuses such a device. A C-element of HLATN_X1's size (six fingers a side)
-drives CE from A and B, and a loop inverter drives C from CE. A NOR of EN and
-C and two inverters give P = CLK & !C, so P rises after CLK and falls once
-the copy has captured, as the latch does. While CLK is low, EN discharges B
-through MNR and holds P low, so no pulse is made on the falling edge. The
-width is set by MPX3 (0.9 um, L 0.6 um). The output inverter has four
-fingers a side (2.96 um and 4.48 um), so that P drives four HLATN_X1
-enables and their routed wire up to the kit's fifth load index. The cell has
-23 devices and takes 51 sites (123.3792 um\ :sup:`2`). Section 2.5 gives
-how it was chosen.
+route a gate to a rail and refuses such a device. A C-element of HLATN_X1's
+size (six fingers a side) drives CE from A and B, and a loop inverter drives
+C from CE. A NOR of EN and C and two inverters give P = CLK & !C, so P rises
+after CLK and falls once the copy has captured, as the latch does. While CLK
+is low, EN discharges B through MNR and holds P low, so no pulse is made on
+the falling edge. The width is set by MPX3 (0.9 um, L 0.6 um). The output
+inverter has four fingers a side (2.96 um and 4.48 um), so that P drives
+four HLATN_X1 enables and their routed wire up to the kit's fifth load
+index. The cell has 23 devices and takes 51 sites (123.3792 um\ :sup:`2`).
+Section 2.5 gives how it was chosen.
 
 ===== ========= =============================================================
 pin   direction function
@@ -323,17 +323,17 @@ gives the spec rows capture_margin and race_margin.
 The extracted PULSEGEN_X1 drives G of four extracted HLATN_X1, QN of one
 stage to D of the next, in two chains. Each chain's gate net also carries
 the routed wire of P, read from the block's parasitics as the pulse bench
-reads it (14 fF where the block has not been routed). The last QN of one chain drives the D
-pin of a fifth latch that holds, and that of the other carries 0.3 pF, the
-largest load of the characteriser's tables. Every stage holds QN high
-before the first CLK rise, and D of the first stage follows the stored bit,
-so that every stage changes on each of two pulses, QN falling on the first
-and rising on the second. Beside every stage sits a transparent copy of the
-next one (G held high), whose D follows the stage's QN through a unity
-voltage source and so loads nothing. Its CE gives the time at which the new
-QN has passed the next stage's filtered path. CLK has 0.174 ns edges, a
-2 ns high and a 2 ns low phase, and ngspice runs with one thread and a step
-of at most 20 ps. The bench prints these figures:
+reads it (14 fF where the block has not been routed). The last QN of one
+chain drives the D pin of a fifth latch that holds, and that of the other
+carries 0.3 pF, the largest load of the characteriser's tables. Every stage
+holds QN high before the first CLK rise, and D of the first stage follows
+the stored bit, so that every stage changes on each of two pulses, QN
+falling on the first and rising on the second. Beside every stage sits a
+transparent copy of the next one (G held high), whose D follows the stage's
+QN through a unity voltage source and so loads nothing. Its CE gives the
+time at which the new QN has passed the next stage's filtered path. CLK has
+0.174 ns edges, a 2 ns high and a 2 ns low phase, and ngspice runs with one
+thread and a step of at most 20 ps. The bench prints these figures:
 
 =================== ========================================================
 figure              definition
@@ -814,24 +814,24 @@ A pulse narrower than its two ramps is a triangle with the same 50% width.
 The decks hold the edges to 1.5 ps, 0.5 ps inside the 2 ps of the
 definition. Near the least widths an edge moves by only about 1.3 ps for
 every 100 ps of phase, and the pulse bench's decks, with their own step
-control, read it up to 0.3 ps apart from the characteriser's (a low phase
-of 495 ps that passed 2 ps in the characteriser moved P's rise by 2.2 ps in
-the pulse bench), so the guard keeps the table value inside 2 ps for both.
-A trial in which P never rises fails, and a copy with long phases in which
-P never rises stops the characterisation with the cell, the pin and the
-entry named. The low trials are held to a pulse after a long low phase
-rather than to one from rest. After a pulse the stack nodes of the
-C-element and the NOR take far longer than a clock cycle to return to rest,
-and in that time the next P rises about 1.6 ps early at the fastest CLK
-transition and more at the slowest (2 ps to 3 ps after a 16 ns low phase at
-a 2.5 ns transition), so a limit against rest would never be met at the
-slow transitions. The fall of CLK moves P
-longer at a heavier load (the least high width at the fastest transition
-is about 932 ps at 58.6 fF and 958 ps at 108 fF at the typical corner, in
-the stepped deck of section 2.4), so the widths are tried at the last load
-of P's tables and hold at every load below it. The enables named by ``*.LOAD`` must fit below that
-load, or the characterisation stops, so the pulse cell's constraint decks
-run after the latch's arcs at the same corner.
+control, read it up to 0.3 ps apart from the characteriser's (a low phase of
+495 ps that passed 2 ps in the characteriser moved P's rise by 2.2 ps in the
+pulse bench), so the guard keeps the table value inside 2 ps for both. A
+trial in which P never rises fails, and a copy with long phases in which P
+never rises stops the characterisation with the cell, the pin and the entry
+named. The low trials are held to a pulse after a long low phase rather than
+to one from rest. After a pulse the stack nodes of the C-element and the NOR
+take far longer than a clock cycle to return to rest, and in that time the
+next P rises about 1.6 ps early at the fastest CLK transition and more at
+the slowest (2 ps to 3 ps after a 16 ns low phase at a 2.5 ns transition),
+so a limit against rest would never be met at the slow transitions. A
+heavier load widens the range of high phases over which the fall of CLK
+moves P (the least high width at the fastest transition is about 932 ps at
+58.6 fF and 958 ps at 108 fF at the typical corner, in the stepped deck of
+section 2.4), so the widths are tried at the last load of P's tables and
+hold at every load below it. The enables named by ``*.LOAD`` must fit below
+that load, or the characterisation stops, so the pulse cell's constraint
+decks run after the latch's arcs at the same corner.
 
 Each table is bisected entry by entry along its rows. The first entry starts
 from a wide bracket, and every later entry from the entry above it plus the
@@ -867,9 +867,9 @@ rise of P, fails.
 
 The table below gives the ngspice runs and the ngspice time of one core for
 each cell, as printed by ``make char`` in a run of .ci/run on a clean clone
-held to 2 cores (``taskset -c 0,1``) before the landing of the latch views. HLATN_X1's figures hold its four setup and hold
-tables and its G width table as well as its arcs and leakage, and
-PULSEGEN_X1's its two CLK width tables.
+held to 2 cores (``taskset -c 0,1``) before the landing of the latch views.
+HLATN_X1's figures hold its four setup and hold tables and its G width table
+as well as its arcs and leakage, and PULSEGEN_X1's its two CLK width tables.
 
 =========== ============= ============= =============== ===============
 cell        runs, typical time, typical runs, slow      time, slow
