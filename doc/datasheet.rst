@@ -401,6 +401,22 @@ below it at the slow corner, and the window is 30% (typical) and 38% (slow)
 of the pulse width. The pulse slows by 1.57 times from the typical to the
 slow corner and the window's middle by 1.61 times.
 
+The table below gives the margins at heavier routed wire, from the chain
+bench run by hand on the same extracted cells (``python3 -m tiguard.chain
+--corner CORNER --spef FILE``), with no routed block (the stated 14 fF) and
+with a copy of the block's parasitics whose wire on P is 49.4 fF, which
+brings P to its ``max_capacitance``. A heavier load delays both edges of
+the pulse and the latches' capture alike, so the margins hold up to the
+library's limit.
+
+============== ============= ============= =============== ===============
+wire on P      capture, typ  race, typ     capture, slow   race, slow
+============== ============= ============= =============== ===============
+4.97 fF        92.2 ps       121.5 ps      161.7 ps        261.6 ps
+14 fF          86.7 ps       125.4 ps      153.4 ps        267.8 ps
+49.4 fF        59.7 ps       140.5 ps      117.8 ps        292.4 ps
+============== ============= ============= =============== ===============
+
 2.5.3 Delay chains tried
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
