@@ -405,9 +405,10 @@ The table below gives the margins at heavier routed wire, from the chain
 bench run by hand on the same extracted cells (``python3 -m tiguard.chain
 --corner CORNER --spef FILE``), with no routed block (the stated 14 fF) and
 with a copy of the block's parasitics whose wire on P is 49.4 fF, which
-brings P to its ``max_capacitance``. A heavier load delays both edges of
-the pulse and the latches' capture alike, so the margins hold up to the
-library's limit.
+brings P to its ``max_capacitance``. A heavier load slows G's edges, so the
+latches capture later and the next stage's new QN arrives later. The
+capture margin falls by 33 ps (typical) and 44 ps (slow) at the limit, the
+race margin grows, and both stay positive up to the library's limit.
 
 ============== ============= ============= =============== ===============
 wire on P      capture, typ  race, typ     capture, slow   race, slow
