@@ -884,26 +884,30 @@ rise of P, fails.
 
 The table below gives the ngspice runs and the ngspice time of one core for
 each cell, as printed by ``make char`` in a run of .ci/run on a clean clone
-held to 2 cores (``taskset -c 0,1``) before the landing of the latch views.
-HLATN_X1's figures hold its four setup and hold tables and its G width table
-as well as its arcs and leakage, and PULSEGEN_X1's its two CLK width tables.
+held to 2 cores (``taskset -c 0,1``) on the landing of P's four-finger
+output stage. HLATN_X1's figures hold its four setup and hold tables and
+its G width table as well as its arcs and leakage, and PULSEGEN_X1's its
+two CLK width tables.
 
 =========== ============= ============= =============== ===============
 cell        runs, typical time, typical runs, slow      time, slow
 =========== ============= ============= =============== ===============
-INV_X1      8             3.3 s         8               3.3 s
-AOI21_X1    22            34.9 s        22              37.1 s
-C2_X1       15            27.7 s        15              30.8 s
-PULSEGEN_X1 42            121.8 s       44              147.3 s
-HLATN_X1    302           592.5 s       276             552.4 s
+INV_X1      8             4.6 s         8               2.9 s
+AOI21_X1    22            41.3 s        22              34.3 s
+C2_X1       15            30.9 s        15              28.9 s
+PULSEGEN_X1 50            404.2 s       51              438.9 s
+HLATN_X1    302           631.6 s       276             505.7 s
 =========== ============= ============= =============== ===============
 
-The whole characterisation took 803 s on 2 cores against the 12 minutes of
-its budget (row tiguard:budget:char). Of HLATN_X1's 302 runs at the
+The whole characterisation took 1152 s on 2 cores against the 12 minutes of
+its budget (row tiguard:budget:char). PULSEGEN_X1 takes more than twice what
+it took when its CLK widths were judged by P's width alone (179.5 s and
+194.2 s in the same kind of run on the previous landing), because each deck
+carries a copy with long phases, the low decks run two long phases, and the
+bisection closes on a 1.5 ps edge limit. Of HLATN_X1's 302 runs at the
 typical corner, 287 are constraint decks of two or four copies and 14 are
-the decks of its 7 by 7 arcs, whose enable decks hold fourteen copies of
-the extracted cell. The split of its time between the two was not
-measured.
+the decks of its 7 by 7 arcs, whose enable decks hold fourteen copies of the
+extracted cell. The split of its time between the two was not measured.
 
 4 Cells in preparation
 ======================
