@@ -272,11 +272,26 @@ def inner_latch(folder):
     ("no_driver.spef", "no net is driven by P of a PULSEGEN_X1"),
 ])
 def test_bad_parasitics_fail(tmp_path, capsys, name, message):
-    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--corner", TYPICAL, "--config", str(CONFIG),
-                         "--ideal-ps", "600", "--spef", str(ROOT / "tests" / "cases" / "routed" / name),
+    # the parasitics are read before PULSEGEN_X1 is simulated
+    pulse = tmp_path / "PULSEGEN_X1.spice"
+    pulse.write_text(".subckt PULSEGEN_X1 CLK P VDD VSS\nR1 CLK P 1k\n.ends\n")
+    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--pulse", str(pulse), "--corner", TYPICAL,
+                         "--config", str(CONFIG), "--spef", str(ROOT / "tests" / "cases" / "routed" / name),
                          "--work", str(tmp_path / "run")])
     assert status == 1
     assert message in capsys.readouterr().err
+    assert not (tmp_path / "run" / "pulse").exists()
+
+
+def test_ideal_pulse_reads_no_parasitics(tmp_path, monkeypatch):
+    # a chain driven by an ideal source has no wire, so a broken file is not read
+    read = []
+    monkeypatch.setattr(chain.routed, "wire_load", lambda *args: read.append(args) or (14.0, "stated"))
+    monkeypatch.setattr(chain, "ideal_figures", lambda setup, width, report: ({"wire": setup.wire_ff}, {}))
+    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--corner", TYPICAL, "--config", str(CONFIG),
+                         "--ideal-ps", "600", "--spef", str(ROOT / "tests" / "cases" / "routed" / "pin_cap.spef"),
+                         "--work", str(tmp_path / "run")])
+    assert status == 0 and read == []
 
 
 @pytest.mark.parametrize("text, message", [

@@ -615,8 +615,10 @@ def run(options, report):
              ordered_ports(pulse, PULSE, PULSE_PORTS) if options.ideal_ps is None else None)
     check_nets(latch)
     report(f"{LATCH} from {latch}" + ("" if options.ideal_ps is not None else f", {PULSE} from {pulse}"))
-    wire, source = routed.wire_load(options.spef)
+    # an ideal pulse is a source, which no wire loads
+    wire = 0.0
     if options.ideal_ps is None:
+        wire, source = routed.wire_load(options.spef)
         report(f"routed wire on P: {wire:.4g} fF from {source}")
     setup = Setup(header, corner, vdd, latch, pulse, ports, work, wire)
 
