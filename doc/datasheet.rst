@@ -363,6 +363,18 @@ its bit before the race margin reaches zero. That happens: near the race
 bound the new QN reaches the next stage's B1 through TG1 while G is still
 high, and C1 must then pull B1 back through TG3.
 
+The corners fix the range of supply and temperature, so the chain must also
+shift at every crossing of them. The bench shift (``python3 -m tiguard.chain
+--shift``) runs the chains on PULSEGEN_X1 alone, without the window search,
+at both process corners, both supplies (1.08 V and 1.2 V) and both
+temperatures (25 C and 125 C). It prints ``shift.errors``, the number of
+stages and pulses over both chains that end a pulse without their new bit
+or whose new QN passes the next stage's filtered path before P falls (each
+counted once, 16 cases in all), and ``shift.capture_margin_ps`` and
+``shift.race_margin_ps`` where every stage switched. The spec rows
+shift_errors (none), shift_capture_margin and shift_race_margin (1 ps or
+more) of signoff/central.toml hold them at each crossing.
+
 A unit test compares one capture margin (stage 2, QN falling) and one race
 margin (stage 4 at the maximum load) of a 700 ps ideal pulse at the typical
 corner with a separately written deck on the same extracted netlist, in

@@ -230,6 +230,85 @@ def test_chain_figures_print_the_wire(tmp_path, monkeypatch):
     assert figures["pulse_ps"] == pytest.approx(600, abs=0.5)
 
 
+# ---- shift errors --------------------------------------------------
+
+def both_chains(closes, settles, passes, never=None):
+    # the pin and max chains of a shift run, alike
+    data = synthetic(PIN, closes, settles, passes, never)
+    data |= {name: wave for name, wave in
+             synthetic(chain.Instance("max", "max", True), closes, settles, passes, never).items() if name != "time"}
+    return data
+
+
+def shift_run(tmp_path, monkeypatch, data):
+    monkeypatch.setattr(chain, "simulate", lambda setup, instances, name, edges=None: (data, PLAN, 1.0))
+    setup = chain.Setup(tmp_path / "h.sp", TYPICAL, VDD, tmp_path / "l.spice", tmp_path / "p.spice",
+                        (list(chain.LATCH_PORTS), list(chain.PULSE_PORTS)), tmp_path, 4.97)
+    return chain.shift_figures(setup, lambda line: None)
+
+
+@pytest.mark.parametrize("sign, errors", [(1, 0), (-1, 2)])
+def test_race_either_side_of_the_close_counts(tmp_path, monkeypatch, sign, errors):
+    # stage 2's new QN passes the next stage 1 ps after or before G closes,
+    # in both chains
+    closes, settles, passes = uniform()
+    passes[2][0] = closes[0] + 0.001 * sign
+    figures = shift_run(tmp_path, monkeypatch, both_chains(closes, settles, passes))
+    assert figures["errors"] == errors
+    assert figures["race_margin_ps"] == pytest.approx(sign * 1.0, abs=0.3)
+
+
+def test_lost_and_raced_stage_counts_once(tmp_path, monkeypatch):
+    # Stage 3 never switches, so it loses its bit on both pulses in both
+    # chains; its race on pulse 1 is the same case. Four by hand.
+    closes, settles, passes = uniform()
+    passes[3][0] = closes[0] - 0.05
+    figures = shift_run(tmp_path, monkeypatch, both_chains(closes, settles, passes, never=3))
+    assert figures["errors"] == 4
+    assert "capture_margin_ps" not in figures and "race_margin_ps" not in figures
+    assert figures["pulse_ps"] == pytest.approx(600, abs=0.5)
+
+
+def test_clean_shift_prints_both_margins(tmp_path, monkeypatch):
+    figures = shift_run(tmp_path, monkeypatch, both_chains(*uniform()))
+    assert figures["errors"] == 0
+    assert figures["capture_margin_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["race_margin_ps"] == pytest.approx(200, abs=0.5)
+    assert figures["wire_ff"] == 4.97
+
+
+def test_shift_and_ideal_pulse_refused_together(tmp_path):
+    with pytest.raises(SystemExit):
+        chain.main(["--corner", TYPICAL, "--config", str(CONFIG), "--shift", "--ideal-ps", "600",
+                    "--work", str(tmp_path)])
+
+
+def test_shift_exits_zero_on_lost_bits(tmp_path, monkeypatch, capsys):
+    # the count is the judged figure, so lost bits print it and pass
+    monkeypatch.setattr(chain.routed, "wire_load", lambda *args: (4.97, "stated"))
+    monkeypatch.setattr(chain, "ordered_ports", lambda path, cell, expected: list(expected))
+    closes, settles, passes = uniform()
+    data = both_chains(closes, settles, passes, never=1)
+    monkeypatch.setattr(chain, "simulate", lambda setup, instances, name, edges=None: (data, PLAN, 1.0))
+    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--corner", TYPICAL, "--config", str(CONFIG),
+                         "--shift", "--work", str(tmp_path / "run")])
+    assert status == 0
+    assert figures(capsys.readouterr().out)["errors"] == 4
+
+
+def test_shift_fails_on_a_failed_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(chain.routed, "wire_load", lambda *args: (4.97, "stated"))
+    monkeypatch.setattr(chain, "ordered_ports", lambda path, cell, expected: list(expected))
+
+    def fake_run(folder, deck):
+        raise spice.SpiceError("ngspice stopped")
+    monkeypatch.setattr(spice, "run_ngspice", fake_run)
+    status = chain.main(["--latch", str(inner_latch(tmp_path)), "--corner", TYPICAL, "--config", str(CONFIG),
+                         "--shift", "--work", str(tmp_path / "run")])
+    assert status == 1
+    assert "ngspice stopped" in capsys.readouterr().err
+
+
 def test_ideal_pulse_shorter_than_its_edges_fails():
     with pytest.raises(chain.ChainError, match="shorter than its edges"):
         chain.ideal_source(PLAN, 30.0, (0.05, 0.05))

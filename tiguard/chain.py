@@ -543,19 +543,23 @@ def describe(case):
     return f"stage {stage} of the {name} chain, QN {edge}"
 
 
-def chain_figures(setup, report):
-    # PULSEGEN_X1 on both chains, then the window of an ideal pulse
+def shift_errors(found):
+    # cases that lose their bit or whose new QN passes the next stage's
+    # filtered path before G closes, each counted once
+    raced = {case for case, margin in found["races"].items() if margin < 0}
+    return len(raced | set(found["unswitched"]))
+
+
+def pulse_run(setup, report):
+    # PULSEGEN_X1 on both chains: the margins where every stage switched
     instances = pulse_instances()
     data, plan, seconds = simulate(setup, instances, "pulse")
     report(f"chain run with {PULSE}: {seconds:.1f} s")
     found = measure(data, instances, plan, setup.vdd, strict=False)
     widths = [gate["width_ps"] for gates in found["gates"].values() for gate in gates]
     figures = {"pulse_ps": min(widths), "wire_ff": setup.wire_ff}
-    pin = found["gates"]["pin"][0]
-    edges = tuple(edge / SLEW_SHARE for edge in pin["edges"])
 
-    complete = not found["unswitched"]
-    if complete:
+    if not found["unswitched"]:
         capture, capture_case = least(found["captures"])
         race, race_case = least(found["races"])
         figures |= {"capture_margin_ps": capture, "race_margin_ps": race}
@@ -563,9 +567,27 @@ def chain_figures(setup, report):
                f"race margin {race:+.1f} ps at {describe(race_case)}, pulse {min(widths):.1f} ps")
     else:
         report(f"with {PULSE}: {next(iter(found['unswitched'].values()))}")
+    return figures, found
+
+
+def shift_figures(setup, report):
+    # the pulse run alone, with its count of lost and raced bits
+    figures, found = pulse_run(setup, report)
+    figures["errors"] = shift_errors(found)
+    report(f"{figures['errors']} of {len(pulse_instances()) * STAGES * PULSES} cases lose or race a bit, "
+           f"pulse {figures['pulse_ps']:.1f} ps")
+    return figures
+
+
+def chain_figures(setup, report):
+    # PULSEGEN_X1 on both chains, then the window of an ideal pulse
+    figures, found = pulse_run(setup, report)
+    pin = found["gates"]["pin"][0]
+    edges = tuple(edge / SLEW_SHARE for edge in pin["edges"])
+    complete = not found["unswitched"]
 
     # a run that worked starts the search where its capture margin puts the bound
-    start = min(widths) + (max(0.0, -figures["capture_margin_ps"]) + SEARCH_TOL if complete else STRETCH)
+    start = figures["pulse_ps"] + (max(0.0, -figures["capture_margin_ps"]) + SEARCH_TOL if complete else STRETCH)
     capture_bound, race_bound = search_window(setup, start, edges, report)
     middle = (capture_bound + race_bound) / 2
     figures |= {"earliest_ps": capture_bound, "latest_ps": race_bound,
@@ -622,7 +644,11 @@ def run(options, report):
         report(f"routed wire on P: {wire:.4g} fF from {source}")
     setup = Setup(header, corner, vdd, latch, pulse, ports, work, wire)
 
-    if options.ideal_ps is None:
+    # a shift run is judged by its count, so a lost bit does not stop it
+    unswitched = {}
+    if options.shift:
+        figures = shift_figures(setup, report)
+    elif options.ideal_ps is None:
         figures, unswitched = chain_figures(setup, report)
     else:
         figures, unswitched = ideal_figures(setup, options.ideal_ps, report)
@@ -639,7 +665,10 @@ def main(argv=None):
                                         f"else {EXTRACTED.format(cell=PULSE)})")
     parser.add_argument("--config", default=CONFIG, help="corners, outside signoff")
     parser.add_argument("--corner", help="a corner of the config, outside signoff")
-    parser.add_argument("--ideal-ps", type=float, help="drive the chains with an ideal pulse of this width")
+    drive = parser.add_mutually_exclusive_group()
+    drive.add_argument("--ideal-ps", type=float, help="drive the chains with an ideal pulse of this width")
+    drive.add_argument("--shift", action="store_true",
+                       help=f"the {PULSE} run alone: count the stages that lose or race a bit, no window")
     parser.add_argument("--work", help="run folders (default: SIGNOFF_DIR or build/chain)")
     parser.add_argument("--spef", default=routed.SPEF, help="the block's parasitics, for the routed wire on P "
                                                            f"(default: {routed.SPEF}, else {routed.STATED_FF:g} fF)")
