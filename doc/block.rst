@@ -124,18 +124,18 @@ and is printed as a finding. The tables below are copied from the run of
 The latch-to-latch checks of the chain are met at both corners. The
 setup of every latch is met by more than 8.6 ns, because the chain launches
 at the rise of P and captures at the fall of P a period later. The hold at
-u_l1 from the block's inputs is negative at both corners, -0.041 ns at the
-typical corner and -0.304 ns at the slow corner. An input that changes
+u_l1 from the block's inputs is negative at both corners, -0.049 ns at the
+typical corner and -0.327 ns at the slow corner. An input that changes
 0.5 ns after the rise of CLK passes AOI21_X1, C2_X1 and INV_X1 and reaches
 D before P has fallen, so the latch takes it in the same pulse. The data
-path needs a delay cell of at least 0.31 ns at the slow corner, or inputs
+path needs a delay cell of at least 0.33 ns at the slow corner, or inputs
 launched no earlier than the chain's own stages. The library has no delay
 cell yet, so the finding stands as row tiguard:block:hold_inputs.
 
-P carries four HLATN_X1 enables and its routed wire, 63.56 fF at the
+P carries four HLATN_X1 enables and its routed wire, 63.16 fF at the
 typical corner, against its ``max_capacitance`` of 108 fF. The block's
-parasitics give 4.97 fF of routed wire on P, so 44.44 fF is left, some
-247 um to 306 um of Metal1 and Metal2 at the platform's wire
+parasitics give 4.58 fF of routed wire on P, so 44.84 fF is left, some
+249 um to 309 um of Metal1 and Metal2 at the platform's wire
 capacitance of 0.145 fF/um to 0.18 fF/um, well beyond four latches in one
 or two rows. The pulse and chain benches load P with the same routed wire
 (datasheet sections 2.4 and 2.5). The SDC clock's 5 ns phases clear CLK's

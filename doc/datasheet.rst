@@ -156,21 +156,26 @@ leakage, mean (pW)         157           681
 ---------------
 
 PULSEGEN_X1 makes the pulse that opens the hardened latches. Its delay chain
-is a copy of HLATN_X1's capture path, so that the pulse follows the latch
-across corners and extraction. CLK is inverted into EN and again into A. A
-drives B through a TG of the size of HLATN_X1's TG2 (0.84 um, L 0.3 um),
-gated by CLK and EN as TG2 is by G and EN2, so that it is on while CLK is
-high, against a hysteresis pair (0.3 um, L 0.5 um) driven from CE. A TG held
-on by gates on the supplies would be simpler, but the generator does not
-route a gate to a rail and refuses such a device. A C-element of HLATN_X1's
-size (six fingers a side) drives CE from A and B, and a loop inverter drives
-C from CE. A NOR of EN and C and two inverters give P = CLK & !C, so P rises
-after CLK and falls once the copy has captured, as the latch does. While CLK
-is low, EN discharges B through MNR and holds P low, so no pulse is made on
-the falling edge. The width is set by MPX3 (0.9 um, L 0.6 um). The output
+follows HLATN_X1's capture path, so that the pulse follows the latch across
+corners, supplies, temperatures and extraction. CLK is inverted into EN and
+again into A. A drives B through a TG of the size of HLATN_X1's TG2 (0.84
+um, L 0.3 um), gated by CLK and EN as TG2 is by G and EN2, so that it is on
+while CLK is high, against a hysteresis pair (0.3 um, L 2.0 um) driven from
+CE. The pair is half as strong as the latch's (L 1.0 um). A rises as the TG
+opens, whereas the latch's D has settled before G opens TG2, so B meets the
+pair later and lingers near the threshold of the C-element, longest at low
+supply and 25 C. The weaker pair shortens that stall, so that the pulse
+changes little between 25 C and 125 C (section 2.5.3). A TG held on by gates
+on the supplies would be simpler, but the generator does not route a gate to
+a rail and refuses such a device. A C-element of HLATN_X1's size (six
+fingers a side) drives CE from A and B, and a loop inverter drives C from
+CE. A NOR of EN and C and two inverters give P = CLK & !C, so P rises after
+CLK and falls once the copy has captured, as the latch does. While CLK is
+low, EN discharges B through MNR and holds P low, so no pulse is made on the
+falling edge. The width is set by MPX3 (0.9 um, L 1.0 um). The output
 inverter has four fingers a side (2.96 um and 4.48 um), so that P drives
 four HLATN_X1 enables and their routed wire up to the kit's fifth load
-index. The cell has 23 devices and takes 51 sites (123.3792 um\ :sup:`2`).
+index. The cell has 23 devices and takes 55 sites (133.056 um\ :sup:`2`).
 Section 2.5 gives how it was chosen.
 
 ===== ========= =============================================================
@@ -208,23 +213,23 @@ least high width is the least high phase after which P still falls within
 2 ps of its fall after an unbroken high phase, and the least low width the
 least low phase after which the next P rises and falls within 2 ps of the
 edges after a long low phase. At the fastest CLK transition they are
-0.963 ns and 0.495 ns at the typical corner and 1.526 ns and 0.964 ns at the
+0.859 ns and 0.557 ns at the typical corner and 1.378 ns and 1.112 ns at the
 slow corner. The high width is longer than the pulse itself (about 0.69 ns
-and 1.07 ns), because the fall of CLK still reaches P through EN and the
+and 1.09 ns), because the fall of CLK still reaches P through EN and the
 NOR after C has ended the pulse, and delays P's fall by more than 2 ps until
 CLK stays high almost as long as P's fall delay. The table below gives the
 shift of P's fall against the high phase at the typical corner and the
 fastest CLK transition, with P loaded by four enables (58.6 fF) and by the
 last load of its tables (108 fF). It comes from the stepped deck of the
 unit test described in section 3.1, run by hand on the extracted cell of
-this landing. Below about 0.74 ns the fall of CLK ends the pulse early, and
-from there to 0.93 ns (four enables) or 0.96 ns (108 fF) it makes P fall
-2 ps to 9 ps late, which narrows the race margin of a latch by as much.
+this landing. Below about 0.72 ns the fall of CLK ends the pulse early, and
+from there to about 0.85 ns, with either load, it makes P fall up to 20 ps
+late, which narrows the race margin of a latch by as much.
 
 ============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-CLK high (ns)  0.700 0.725 0.750 0.775 0.800 0.850 0.900 0.932 0.960 0.980
-58.6 fF (ps)   -16.3 -4.4  +4.1  +8.3  +7.6  +3.1  +3.2  +2.0  0.0   0.0
-108 fF (ps)    -16.0 -3.9  +4.8  +9.2  +8.6  +3.8  +2.9  +2.9  +1.9  +0.3
+CLK high (ns)  0.650 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900
+58.6 fF (ps)   -45.7 -11.4 +2.8  +13.9 +19.3 +16.1 +7.5  +1.2  -0.5  -0.2
+108 fF (ps)    -45.7 -11.3 +3.1  +14.4 +20.2 +17.5 +9.0  +2.4  0.0   -0.3
 ============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 verilog/PULSEGEN_X1.v is a behavioural model. It raises P after the centre
@@ -258,44 +263,40 @@ of them must move further or P must be lost. The low-width copies follow a
 pulse and a 3 ns high phase, as the characteriser's do. Both copies with
 long phases are compared with the Liberty's delays at that transition, with
 the tolerance of the arcs check. The table below gives the figures of
-``signoff run signoff/central.toml`` on the landing of this output stage.
+``signoff run signoff/central.toml`` on the landing of the hysteresis pair
+of L 2.0 um.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
-load (fF)                 63.56         61.97
-routed wire (fF)          4.97          4.97
-CLK to P rise (ps)        326           492
-CLK to P fall (ps)        1012          1560
-pulse.width_ps            685           1067
-pulse.height_pct          101.5         101.5
-P rise, 20-80% (ps)       79.0          120.6
-P fall, 80-20% (ps)       68.6          109.1
-CLK rise energy (fJ)      155.2         121.4
-CLK fall energy (fJ)      81.3          64.9
-CLK capacitance (fF)      6.3           6.2
-leakage, CLK low (pW)     980           4106
-leakage, CLK high (pW)    1118          5579
-CLK high, table (ps)      977.8         1525.9
-P's fall moved (ps)       0.0           0.0
-CLK high, 30% short (ps)  684.4         1068.2
-P's fall moved (ps)       -24.5         -41.8
-CLK low, table (ps)       519.8         1075.3
-P's rise, fall moved (ps) -1.7, -1.0    -1.5, -0.2
-CLK low, 30% short (ps)   363.8         752.7
-P's rise, fall moved (ps) +40.0, -44.6  -4.3, -7.7
+load (fF)                 63.16         61.58
+routed wire (fF)          4.58          4.58
+CLK to P rise (ps)        325           491
+CLK to P fall (ps)        1019          1582
+pulse.width_ps            694           1091
+pulse.height_pct          101.6         101.7
+P rise, 20-80% (ps)       79.6          121.5
+P fall, 80-20% (ps)       69.6          110.7
+CLK rise energy (fJ)      148.4         117.4
+CLK fall energy (fJ)      89.1          70.4
+CLK capacitance (fF)      5.5           5.4
+leakage, CLK low (pW)     1333          4136
+leakage, CLK high (pW)    1200          5659
+CLK high, table (ps)      859.3         1377.8
+P's fall moved (ps)       +0.2          -0.6
+CLK high, 30% short (ps)  601.5         964.4
+P's fall moved (ps)       -84.1         -121.3
+CLK low, table (ps)       556.8         1112.4
+P's rise, fall moved (ps) -1.6, -1.8    -1.5, -0.5
+CLK low, 30% short (ps)   389.8         778.6
+P's rise, fall moved (ps) +42.5, -31.4  -3.6, -11.7
 ========================= ============= ===============
 
 Every comparison with the Liberty lies within 0.7%, the largest being the
 rise of P after a long low phase against the Liberty's rise from rest. The
 spec row pulse_height (at least 90% of VDD) holds at both corners. At each
 table width the held edges stay within 2 ps, and 30% short of it one moves
-by 4.3 ps or more. Against the previous landing's run, with its two-finger
-output stage and MPX3 of 0.5 um (L 0.3 um) on the enables alone, P rises
-20 ps and falls 46 ps sooner at the typical corner, although the block's
-routed wire adds 5 fF. The four-finger stage and the longer MPX3 cost 7
-sites and about 11 fJ of the CLK rise energy, and the cell's leakage grows
-by about a fifth. The copy of the capture path draws about 4.4 times
+by 11.7 ps or more. The copy of the capture path draws about 4.4 times
 the energy of the three-inverter chain that it replaced (32.6 fJ and 18.9 fJ
 a CLK rise and fall at the typical corner) and about three times its
 leakage. In the same run signoff's liberty check passes PULSEGEN_X1 but
@@ -313,9 +314,11 @@ of P's edges at the stated CLK widths.
 The pulse must be wide enough for every HLATN_X1 of a chain to capture D
 through its filtered path and the C-element, and it must close before the
 new QN of one stage has passed the next stage's filtered path, at both
-corners. Both are judged on the extracted cells by the chain bench
-(``python3 -m tiguard.chain``), which runs as the signoff bench chain and
-gives the spec rows capture_margin and race_margin.
+corners and at every crossing of their supplies and temperatures. Both are
+judged on the extracted cells by the chain bench (``python3 -m
+tiguard.chain``), which runs as the signoff bench chain and gives the spec
+rows capture_margin and race_margin, and as the bench shift at the
+crossings.
 
 2.5.1 Chain bench
 ~~~~~~~~~~~~~~~~~
@@ -387,30 +390,30 @@ caught.
 ~~~~~~~~~~~~~
 
 The table below gives the figures of the chain bench in ``signoff run
-signoff/central.toml`` on the landing of P's four-finger output stage,
-with the block's routed wire of 4.97 fF on each gate net.
+signoff/central.toml`` on the landing of the hysteresis pair of L 2.0 um,
+with the block's routed wire of 4.58 fF on each gate net.
 
 ========================= ============= ===============
 figure                    typ_1p20V_25C slow_1p08V_125C
 ========================= ============= ===============
-chain.pulse_ps            681.2         1067.8
-chain.capture_margin_ps   92.2          161.7
-chain.race_margin_ps      121.5         261.6
-chain.earliest_ps         585.0         901.2
-chain.latest_ps           790.9         1311.6
-chain.window_ps           205.9         410.4
-chain.pulse_offset_ps     -6.8          -38.6
+chain.pulse_ps            692.4         1092.0
+chain.capture_margin_ps   103.0         185.1
+chain.race_margin_ps      112.4         241.6
+chain.earliest_ps         585.1         901.4
+chain.latest_ps           790.9         1312.4
+chain.window_ps           205.8         410.9
+chain.pulse_offset_ps     +4.4          -14.9
 ========================= ============= ===============
 
 The least capture margin is that of stage 3 with QN falling, and the least
 race margin that of stage 4 of the chain with one D pin, with QN rising, at
 both corners. The bench ran five ngspice runs at each corner, whose times
-add up to 116 s at the typical corner and 122 s at the slow corner, on one
+add up to 93 s at the typical corner and 87 s at the slow corner, on one
 core each, in the same run.
 
-P lies 7 ps below the middle of the window at the typical corner and 39 ps
+P lies 4 ps above the middle of the window at the typical corner and 15 ps
 below it at the slow corner, and the window is 30% (typical) and 38% (slow)
-of the pulse width. The pulse slows by 1.57 times from the typical to the
+of the pulse width. The pulse slows by 1.58 times from the typical to the
 slow corner and the window's middle by 1.61 times.
 
 The table below gives the margins at heavier routed wire, from the chain
@@ -419,18 +422,49 @@ bench run by hand on the same extracted cells (``python3 -m tiguard.chain
 with a copy of the block's parasitics whose wire on P is 49.4 fF, which
 brings P to its ``max_capacitance``. A heavier load slows G's edges, so the
 latches capture later and the next stage's new QN arrives later. The
-capture margin falls by 33 ps (typical) and 44 ps (slow) at the limit, the
+capture margin falls by 31 ps (typical) and 42 ps (slow) at the limit, the
 race margin grows, and both stay positive up to the library's limit.
 
 ============== ============= ============= =============== ===============
 wire on P      capture, typ  race, typ     capture, slow   race, slow
 ============== ============= ============= =============== ===============
-4.97 fF        92.2 ps       121.5 ps      161.7 ps        261.6 ps
-14 fF          86.7 ps       125.4 ps      153.4 ps        267.8 ps
-49.4 fF        59.7 ps       140.5 ps      117.8 ps        292.4 ps
+4.58 fF        103.0 ps      112.4 ps      185.1 ps        241.6 ps
+14 fF          97.7 ps       116.1 ps      176.9 ps        247.7 ps
+49.4 fF        72.1 ps       130.8 ps      143.4 ps        271.5 ps
 ============== ============= ============= =============== ===============
 
-2.5.3 Delay chains tried
+2.5.3 Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the figures of the bench shift in the same run of
+``signoff run signoff/central.toml``, at each process corner, supply and
+temperature, with the block's routed wire of 4.58 fF on each gate net. The
+chain shifts one stage a pulse at every crossing, with at least 103 ps of
+capture margin and 112 ps of race margin, both at tt, 1.2 V, 25 C, so the
+pulse follows the latch over the whole range that the two corners span.
+
+======= ====== ====== ========== ============ ========= =============
+process VDD    temp   pulse (ps) capture (ps) race (ps) shift.errors
+======= ====== ====== ========== ============ ========= =============
+tt      1.2 V  25 C   692.4      103.0        112.4     0
+tt      1.2 V  125 C  703.3      135.1        182.6     0
+tt      1.08 V 25 C   903.2      118.8        120.4     0
+tt      1.08 V 125 C  868.8      161.2        196.2     0
+ss      1.2 V  25 C   852.5      110.6        144.8     0
+ss      1.2 V  125 C  854.8      152.0        218.4     0
+ss      1.08 V 25 C   1151.3     111.9        164.4     0
+ss      1.08 V 125 C  1092.0     185.1        241.6     0
+======= ====== ====== ========== ============ ========= =============
+
+The pulse changes by less than 6% between 25 C and 125 C at each process
+corner and supply. With 49.4 fF of wire on P,
+the least capture margin over the eight crossings is 55 ps, at ss, 1.08 V,
+25 C, and the least race margin 131 ps, at tt, 1.2 V, 25 C, from the bench
+run by hand (``python3 -m tiguard.chain --shift``, with ``--config``
+naming a configuration whose corners are the eight crossings and
+``--spef`` the copy of the block's parasitics above).
+
+2.5.4 Delay chains tried
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drawn PULSEGEN_X1 of three inverters gave 530 ps and 857 ps on the
@@ -439,8 +473,8 @@ section 3.5), and its width grows by 1.62 times from the typical to the slow
 corner where the window's middle grows by 1.61 times. The chains below were
 drawn and extracted, and their pulse was measured into four extracted
 HLATN_X1 G pins of the earlier sizing. The margins are the width's distance
-from the chosen sizing's window (section 2.5.2), except for the chosen chain,
-which the chain bench ran.
+from the chosen sizing's window (section 2.5.2), except for the rows marked
+chain bench, which that bench ran on the landing of each.
 
 ============= ================================ ========= ========= ========= =========
 chain         delay path                       typ (ps)  typ capt/ slow (ps) slow capt/
@@ -464,8 +498,13 @@ F             E with the four-finger output    599       +14/+192  934       +33
               stage
 F, L 0.6      F, MPX3 0.5 um, L 0.6 um         773       +188/+18  1206      +305/+106
 F, 1.0/0.6    F, MPX3 1.0 um, L 0.6 um         764       +179/+27  1196      +295/+116
-F, 0.9/0.6    the chosen chain, MPX3 0.9 um,   681       +92/+122  1068      +162/+262
-              L 0.6 um, chain bench
+F, 0.9/0.6    F, MPX3 0.9 um, L 0.6 um, the    681       +92/+122  1068      +162/+262
+              chain of the four-finger stage,
+              chain bench
+G             F, 0.9/0.6 with the hysteresis   692       +103/+112 1092      +185/+242
+              pair at L 2.0 um and MPX3 at
+              L 1.0 um, the chosen chain,
+              chain bench
 ============= ================================ ========= ========= ========= =========
 
 The copies of the capture path grow by 1.57 to 1.60 times from the typical
@@ -486,7 +525,7 @@ clock cycle draws about 4.4 times the energy of the three-inverter chain
 (section 2.4).
 
 The rows F were drawn for the four-finger output stage (section 2.4), and
-all but the chosen one were measured in a deck of their own into 63 fF, so
+all but F, 0.9/0.6 were measured in a deck of their own into 63 fF, so
 their margins are their distance from this landing's window (section
 2.5.2). The width depends on the drawn wiring far more than on the output
 stage. In schematic simulation the new stage changes the width by 3 ps,
@@ -498,9 +537,12 @@ fell from about 2.7 fF to 1.3 fF, and P to B and CE rose to 1.3 fF and
 MPX3 was therefore sized on each drawing's own extraction and kept where
 the drawn cell put P near the middle of the window at both corners. Each
 change of PULSEGEN_X1's devices can move the pulse by this much again, so
-the chain bench's margins must be read after every redraw.
+the chain bench's margins must be read after every redraw. Of the chains
+in the table, F, 0.9/0.6 and G were also run at every crossing of the
+corners' supplies and temperatures, and only G shifts at all of them
+(section 2.5.3).
 
-2.5.4 Schematic capture study
+2.5.5 Schematic capture study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Before HLATN_X1 was sized, the width of the first PULSEGEN_X1 was chosen
@@ -674,7 +716,7 @@ cell        sites size (um)       area (um2)   kit cell       area ratio
 INV_X1      4     1.92 x 5.04     9.6768       sg13g2_inv_1   1.7778
 AOI21_X1    7     3.36 x 5.04     16.9344      sg13g2_a21oi_1 1.8667
 C2_X1       11    5.28 x 5.04     26.6112      (none)
-PULSEGEN_X1 51    24.48 x 5.04    123.3792     (none)
+PULSEGEN_X1 55    26.40 x 5.04    133.056      (none)
 HLATN_X1    56    26.88 x 5.04    135.4752     sg13g2_dlhq_1  4.3922
 FILL_X1     1     0.48 x 5.04     2.4192       (none)
 =========== ===== =============== ============ ============== ===========
@@ -686,8 +728,8 @@ AOI21_X1 (2026-12-19), and that of C2_X1 is the figure ``C2_X1.area_um2`` of
 the run on its landing. The area of HLATN_X1 and its ratio are the figures ``HLATN_X1.area_um2``
 and ``hlatn_area_ratio`` of ``signoff run signoff/central.toml`` on the
 landing of the chain bench, and that of PULSEGEN_X1 is the figure
-``PULSEGEN_X1.area_um2`` of the run on the landing of its four-finger output
-stage, in each of which the cell passes the kit's DRC, abutment
+``PULSEGEN_X1.area_um2`` of the run on the landing of its hysteresis pair of
+L 2.0 um, in each of which the cell passes the kit's DRC, abutment
 in every flip, LVS, extraction, the LEF check and the originality check.
 The kit has no C-element and no pulse generator. Of the ratio of 1.78 for INV_X1, the height gives a
 factor of 1.33 (5.04 um against the kit's 3.78 um) and the ring edges the
@@ -855,8 +897,8 @@ next P rises about 1.6 ps early at the fastest CLK transition and more at
 the slowest (2 ps to 3 ps after a 16 ns low phase at a 2.5 ns transition),
 so a limit against rest would never be met at the slow transitions. A
 heavier load widens the range of high phases over which the fall of CLK
-moves P (the least high width at the fastest transition is about 932 ps at
-58.6 fF and 958 ps at 108 fF at the typical corner, in the stepped deck of
+moves P (the least high width at the fastest transition is about 846 ps at
+58.6 fF and 853 ps at 108 fF at the typical corner, in the stepped deck of
 section 2.4), so the widths are tried at the last load of P's tables and
 hold at every load below it. The enables named by ``*.LOAD`` must fit below
 that load, or the characterisation stops, so the pulse cell's constraint

@@ -8,8 +8,9 @@ tiguard design review
 The table below holds one row for every finding of the design review of the
 architecture (sections 1 to 12 of that review), for findings 13 to 23 of
 its second review and of the review of the revised plan, for findings 24
-and 25 of the review of the latch after extraction, and for findings 26 to
-29 of the review of the library after the first release, with its
+and 25 of the review of the latch after extraction, for findings 26 to
+29 of the review of the library after the first release, and for row T1,
+the chain across supply and temperature, with its
 failing case, its severity, the fix taken, and the test or run that covers
 it. Where the part is not built yet, the last column names the step that will
 cover it, and the item stands in signoff/pending.
@@ -166,8 +167,8 @@ cover it, and the item stands in signoff/pending.
      - cells/HLATN_X1.cdl buffers QN from CE through QB. The chain bench
        (``python3 -m tiguard.chain``, the signoff bench chain) runs the
        extracted cells with the last QN at one D pin and at 0.3 pF, and
-       takes the least capture margin of both chains: 91.8 ps (typical)
-       and 169.9 ps (slow) in the run of datasheet section 2.5.2 (spec row
+       takes the least capture margin of both chains: 103.0 ps (typical)
+       and 185.1 ps (slow) in the run of datasheet section 2.5.2 (spec row
        capture_margin). The chain also showed that the QN of one stage
        sags when the next stage opens, so X6 now has three fingers.
    * - 14
@@ -398,6 +399,12 @@ cover it, and the item stands in signoff/pending.
        the pulse and chain benches in signoff at both corners (datasheet
        sections 2.4 and 2.5), and the block's timing check, which gives P's
        routed load and its headroom (doc/block.rst, section 3).
+   * - T1
+     - PULSEGEN_X1's hysteresis pair stalled B at low supply and 25 C, so P
+       reached 2.2 ns at ss, 1.08 V and the chain raced.
+     - serious
+     - Pair at L 2.0 um, MPX3 at L 1.0 um.
+     - Rows shift_* at every crossing.
 
 2 Cases of the second review
 ============================

@@ -14,15 +14,15 @@ module PULSEGEN_X1 (P, CLK);
   initial P_pulse = 1'b0;
 
   always @(posedge CLK) begin
-    P_pulse <= #(0.3472) 1'b1;
-    P_pulse <= #(1.0582) 1'b0;
+    P_pulse <= #(0.3455) 1'b1;
+    P_pulse <= #(1.0564) 1'b0;
   end
 
   assign P = P_pulse;
 
   specify
-    (posedge CLK => (P : CLK)) = (0.3472, 1.0582);
-    $width(posedge CLK, 1.3564);
-    $width(negedge CLK, 0.8415);
+    (posedge CLK => (P : CLK)) = (0.3455, 1.0564);
+    $width(posedge CLK, 1.3612);
+    $width(negedge CLK, 0.8643);
   endspecify
 endmodule
