@@ -457,12 +457,12 @@ ss      1.08 V 125 C  1092.0     185.1        241.6     0
 ======= ====== ====== ========== ============ ========= =============
 
 The pulse changes by less than 6% between 25 C and 125 C at each process
-corner and supply. With 49.4 fF of wire on P,
-the least capture margin over the eight crossings is 55 ps, at ss, 1.08 V,
-25 C, and the least race margin 131 ps, at tt, 1.2 V, 25 C, from the bench
-run by hand (``python3 -m tiguard.chain --shift``, with ``--config``
-naming a configuration whose corners are the eight crossings and
-``--spef`` the copy of the block's parasitics above).
+corner and supply. With 49.4 fF of wire on P, the least capture margin over
+the eight crossings is 55 ps, at ss, 1.08 V, 25 C, and the least race margin
+131 ps, at tt, 1.2 V, 25 C, from the bench run by hand (``python3 -m
+tiguard.chain --shift``, with ``--config`` naming a configuration whose
+corners are the eight crossings and ``--spef`` the copy of the block's
+parasitics above).
 
 2.5.4 Delay chains tried
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -938,23 +938,23 @@ rise of P, fails.
 
 The table below gives the ngspice runs and the ngspice time of one core for
 each cell, as printed by ``make char`` in a run of .ci/run on a clean clone
-held to 2 cores (``taskset -c 0,1``) on the landing of P's four-finger
-output stage. HLATN_X1's figures hold its four setup and hold tables and
+held to 2 cores (``taskset -c 0,1``) on the landing of PULSEGEN_X1's
+hysteresis pair of L 2.0 um. HLATN_X1's figures hold its four setup and hold tables and
 its G width table as well as its arcs and leakage, and PULSEGEN_X1's its
 two CLK width tables.
 
 =========== ============= ============= =============== ===============
 cell        runs, typical time, typical runs, slow      time, slow
 =========== ============= ============= =============== ===============
-INV_X1      8             4.6 s         8               2.9 s
-AOI21_X1    22            41.3 s        22              34.3 s
-C2_X1       15            30.9 s        15              28.9 s
-PULSEGEN_X1 50            404.2 s       51              438.9 s
-HLATN_X1    302           631.6 s       276             505.7 s
+INV_X1      8             6.3 s         8               2.6 s
+AOI21_X1    22            41.7 s        22              35.1 s
+C2_X1       15            32.5 s        15              23.8 s
+PULSEGEN_X1 52            312.0 s       49              357.9 s
+HLATN_X1    302           601.9 s       276             567.7 s
 =========== ============= ============= =============== ===============
 
-The whole characterisation took 1152 s on 2 cores against the 12 minutes of
-its budget (row tiguard:budget:char). PULSEGEN_X1 takes more than twice what
+The whole characterisation took 1078 s on 2 cores against the 12 minutes of
+its budget (row tiguard:budget:char). PULSEGEN_X1 takes 1.7 to 1.8 times what
 it took when its CLK widths were judged by P's width alone (179.5 s and
 194.2 s in the same kind of run on the previous landing), because each deck
 carries a copy with long phases, the low decks run two long phases, and the
