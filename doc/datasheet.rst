@@ -178,6 +178,10 @@ four HLATN_X1 enables and their routed wire up to the kit's fifth load
 index. The cell has 23 devices and takes 55 sites (133.056 um\ :sup:`2`).
 Section 2.5 gives how it was chosen.
 
+PULSEGEN_X1 is not hardened. A strike on one of its inner nets, such as C
+while CLK is high, can make an extra pulse on P and overwrite every latch
+that P drives, at charges far below HLATN_X1's ceiling.
+
 ===== ========= =============================================================
 pin   direction function
 ===== ========= =============================================================
@@ -237,6 +241,10 @@ entry of the typical cell_rise table and lowers it after the centre entry of
 cell_fall, both counted from the rising edge of CLK, so a gate-level run of a
 block shows the pulse. Its specify block checks the high and low widths of
 CLK (``$width``) at the table entry for a CLK transition of 0.51636 ns.
+The models' delays to QN stand in specify blocks, so a chain of HLATN_X1 on
+one P moves one stage a pulse only in a simulator that applies them
+(iverilog -gspecify). In one that ignores specify (iverilog's default,
+Verilator), a bit passes two stages on one pulse.
 
 The pulse bench (``python3 -m tiguard.pulse``, a signoff bench) drives CLK
 with a straight ramp of 0.174 ns (20% to 80%) and loads P with four times the
@@ -695,15 +703,17 @@ verilog/HLATN_X1.v delays D before the stored state by the typical setup at
 the fall of G, from the same table entry (472.7 ps for a rising D and
 425.9 ps for a falling D, zero where a setup is negative). A D edge is then
 stored exactly when it arrives a setup time before G falls, which is what
-timing analysis accepts, and a new QN cannot pass a second stage within one
-pulse. The specify delay from D is the full Liberty delay and is not reduced
-by the setup: iverilog with ``-gspecify`` times a path from the input's own
-change and takes the later of that time and the model's internal delay, so
-a reduced path would make QN follow D after the setup alone. G to QN keeps
+timing analysis accepts. Where the specify delays are applied, a new QN
+cannot pass a second stage within one pulse (section 2.4). The specify
+delay from D is the full Liberty delay and is not reduced by the setup:
+iverilog with ``-gspecify`` times a path from the input's own change and
+takes the later of that time and the model's internal delay, so a reduced
+path would make QN follow D after the setup alone. G to QN keeps
 its ``rising_edge`` delays, and ``$setuphold`` and ``$width`` carry the same
-table entry. A unit test runs two stages on one pulse with iverilog and
-checks that a bit moves one stage a pulse, and that a D edge inside the
-setup window is not captured.
+table entry. A unit test runs two stages of the models in verilog/ on one
+pulse of PULSEGEN_X1.v's width with iverilog and checks that a bit moves one
+stage a pulse with ``-gspecify`` and two without it, and another that a D
+edge inside the setup window is not captured.
 
 2.7 Area
 --------
@@ -775,7 +785,10 @@ and slow_1p08V_125C (ss, 1.08 V, 125 C), with the kit's sg13_lv models. The
 corners are read from the specification. Delays and transitions are 7 by 7
 tables on the kit's index values. The input is a straight ramp whose 20% to
 80% time is the table's input transition, delays are taken at 50% of VDD, and
-transitions from 20% to 80%, as in the kit's Liberty.
+transitions from 20% to 80%, as in the kit's Liberty. The library is
+specified for supplies of 1.08 V to 1.2 V and temperatures of 25 C to
+125 C, with typical and slow transistors. Operation below 25 C is not
+specified.
 
 Every side state that sensitises an arc is simulated. The delay and
 transition tables take the slowest state at each point, because a timing

@@ -9,11 +9,11 @@ The table below holds one row for every finding of the design review of the
 architecture (sections 1 to 12 of that review), for findings 13 to 23 of
 its second review and of the review of the revised plan, for findings 24
 and 25 of the review of the latch after extraction, for findings 26 to
-29 of the review of the library after the first release, and for row T1,
-the chain across supply and temperature, with its
-failing case, its severity, the fix taken, and the test or run that covers
-it. Where the part is not built yet, the last column names the step that will
-cover it, and the item stands in signoff/pending.
+29 of the review of the library after the first release, and for rows T1,
+the chain across supply and temperature, and T2, limits the datasheet left
+unsaid, with its failing case, its severity, the fix taken, and the test or
+run that covers it. Where the part is not built yet, the last column names
+the step that will cover it, and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +405,13 @@ cover it, and the item stands in signoff/pending.
      - serious
      - Pair at L 2.0 um, MPX3 at L 1.0 um.
      - Rows shift_* at every crossing.
+   * - T2
+     - The datasheet named no operating range, nor PULSEGEN_X1 as
+       unhardened, nor the Verilog chain's need for specify delays.
+     - moderate
+     - Sentences in datasheet sections 2.4, 2.6.1 and 3, and strike study
+       section 1.2.
+     - A chain unit test without specify.
 
 2 Cases of the second review
 ============================

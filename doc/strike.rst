@@ -43,6 +43,11 @@ net and sense is run with the latch holding 0 and 1, each with D equal to
 the stored bit and opposite to it. The state is named sSdD, for stored bit S
 and D.
 
+The bench strikes latches only. PULSEGEN_X1 is not hardened. A strike on
+one of its inner nets, such as C while CLK is high, can make an extra pulse
+on P and overwrite every latch that P drives, at charges far below
+HLATN_X1's ceiling.
+
 A copy of the cell holds its state by ``.ic`` on its storage nodes and its
 output, with G low. Before the strike, every copy is checked to hold the
 intended levels within 10% of VDD. The storage nodes are listed in the

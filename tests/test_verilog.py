@@ -536,8 +536,8 @@ def test_latch_setup_window(tmp_path, flags, start, edge, printed):
                     (*flags, f"-DSTART={start}", f"-DEDGE={edge}")) == [printed]
 
 
-def chain(tmp_path, text, width):
-    return simulate(tmp_path, text, bench("chain_bench.v"), ("-gspecify", f"-DWIDTH={width}"))
+def chain(tmp_path, text, width, flags=("-gspecify",)):
+    return simulate(tmp_path, text, bench("chain_bench.v"), (*flags, f"-DWIDTH={width}"))
 
 
 # After pulse k the first stage holds D of pulse k and the second D of
@@ -569,3 +569,10 @@ def pulse_width(text):
 def test_views_chain_holds_old_bit(tmp_path):
     width = pulse_width((VIEWS / "PULSEGEN_X1.v").read_text())
     assert chain(tmp_path, (VIEWS / "HLATN_X1.v").read_text(), f"{width:.4f}") == CHAIN
+
+
+def test_views_chain_runs_through_without_specify(tmp_path):
+    # iverilog's default ignores specify, so QN follows the setup delay alone,
+    # which is shorter than the pulse (datasheet section 2.4)
+    width = pulse_width((VIEWS / "PULSEGEN_X1.v").read_text())
+    assert chain(tmp_path, (VIEWS / "HLATN_X1.v").read_text(), f"{width:.4f}", ()) == RUN_THROUGH
